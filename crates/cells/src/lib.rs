@@ -1,0 +1,87 @@
+//! Layout generators of the lr_sc cells, drawn on the row template.
+
+pub mod inv;
+pub mod row;
+pub mod rules;
+pub mod tap;
+
+use geometry::Template;
+
+pub use row::Drawn;
+
+pub type Generator = fn(&Template) -> Drawn;
+
+/// Every cell that has a generator, in library order.
+pub const GENERATORS: &[(&str, Generator)] = &[
+    ("lr_sc__inv_1", inv::inv_1),
+    ("lr_sc__tap_1", tap::tap_1),
+];
+
+pub fn generator(name: &str) -> Option<Generator> {
+    GENERATORS.iter().find(|(cell, _)| *cell == name).map(|(_, generate)| *generate)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use geometry::{gds, layer, lef};
+
+    fn template() -> Template {
+        Template::parse(include_str!("../../../template/lr_sc.toml"), "lr_sc.toml").unwrap()
+    }
+
+    #[test]
+    fn every_cell_fills_whole_sites_of_the_row() {
+        let template = template();
+        for (name, generate) in GENERATORS {
+            let drawn = generate(&template);
+            assert_eq!(drawn.cell.name, *name);
+            assert_eq!(drawn.cell.width() % template.site_width, 0, "{name}");
+            assert_eq!(drawn.cell.height(), template.height, "{name}");
+            assert_eq!(drawn.cell.rects_on(layer::AREAID_SC), vec![drawn.cell.boundary], "{name}");
+        }
+    }
+
+    #[test]
+    fn every_cell_writes_on_grid_with_a_whole_abstract() {
+        let template = template();
+        for (name, generate) in GENERATORS {
+            let drawn = generate(&template);
+            gds::library(name, std::slice::from_ref(&drawn.cell), &template.grid).unwrap();
+            let view = lef::Abstract { cell: &drawn.cell, class: drawn.class, site: &template.site, symmetry: drawn.symmetry, pins: drawn.pins.clone() };
+            lef::macro_text(&view, "test", &template.grid).unwrap();
+        }
+    }
+
+    #[test]
+    fn signal_metal_keeps_clear_of_the_sides() {
+        let template = template();
+        for (name, generate) in GENERATORS {
+            let drawn = generate(&template);
+            let width = drawn.cell.width();
+            let straps = template.strap_width / 2;
+            for rect in drawn.cell.rects_on(layer::LI1) {
+                let is_strap = rect.x0 == 0 && rect.x1 == width && (rect.y1 <= straps || rect.y0 >= template.height - straps);
+                if !is_strap {
+                    assert!(rect.x0 >= template.budget.side_margin_li1 && width - rect.x1 >= template.budget.side_margin_li1, "{name}: {rect:?}");
+                }
+            }
+            for rect in drawn.cell.rects_on(layer::DIFF).into_iter().chain(drawn.cell.rects_on(layer::TAP)) {
+                assert!(rect.x0 >= template.budget.side_margin_diffusion && width - rect.x1 >= template.budget.side_margin_diffusion, "{name}: {rect:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn inverter_meets_its_area_goal_of_three_sites() {
+        let drawn = inv::inv_1(&template());
+        assert_eq!(drawn.cell.width(), 1380);
+        assert!(drawn.cell.area_um2() <= 3.2845);
+    }
+
+    #[test]
+    fn unknown_cell_has_no_generator() {
+        assert!(generator("nokit__inv_1").is_none());
+        assert!(generator("lr_sc__tap_1").is_some());
+    }
+}

@@ -1,0 +1,83 @@
+use geometry::layer;
+use geometry::lef::{Direction, PinSpec, Use};
+use geometry::template::WellPlan;
+use geometry::{Cell, Nm, Point, Rect, Template};
+
+use crate::rules::MCON;
+
+/// A drawn cell with what its LEF needs to say of it.
+#[derive(Clone, Debug)]
+pub struct Drawn {
+    pub cell: Cell,
+    pub pins: Vec<PinSpec>,
+    pub class: &'static str,
+    pub symmetry: &'static str,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Class {
+    Logic,
+    Tap,
+}
+
+/// Boundary, rails with their li1 straps and mcons, wells, implants and the supply labels of a row cell.
+pub fn frame(template: &Template, name: &str, sites: i64, class: Class) -> Cell {
+    let width = template.sites(sites);
+    let height = template.height;
+    let mut cell = Cell::new(name, width, height);
+    let boundary = cell.boundary;
+    cell.rect(layer::PR_BOUNDARY, boundary).rect(layer::AREAID_SC, boundary);
+
+    // rails
+    for (centre, net) in [(0, "VGND"), (height, "VPWR")] {
+        let rail = Rect::new(0, centre - template.rail_width / 2, width, centre + template.rail_width / 2);
+        let strap = Rect::new(0, centre - template.strap_width / 2, width, centre + template.strap_width / 2);
+        cell.rect(layer::MET1, rail).rect(layer::LI1, strap).rect(layer::MET1_PIN, rail);
+        for site in 0..sites {
+            cell.rect(layer::MCON, Rect::centred(template.vertical_track(site), centre, MCON, MCON));
+        }
+        cell.label(layer::MET1_LABEL, net, Point::new(template.vertical_track(0), centre));
+    }
+
+    // wells and implants
+    let plan: &WellPlan = match class {
+        Class::Logic => &template.logic,
+        Class::Tap => &template.tap,
+    };
+    cell.rect(layer::NWELL, Rect::new(-plan.side_overhang, plan.nwell.0, width + plan.side_overhang, plan.nwell.1));
+    for (bottom, top) in &plan.nsdm {
+        cell.rect(layer::NSDM, Rect::new(0, *bottom, width, *top));
+    }
+    for (bottom, top) in &plan.psdm {
+        cell.rect(layer::PSDM, Rect::new(0, *bottom, width, *top));
+    }
+
+    // body labels
+    let track = template.vertical_track(0);
+    let strap = template.strap_width;
+    cell.rect(layer::NWELL_PIN, Rect::centred(track, height, strap, strap));
+    cell.label(layer::NWELL_LABEL, "VPB", Point::new(track, height));
+    cell.rect(layer::PWELL_PIN, Rect::centred(track, 0, strap, strap));
+    cell.label(layer::PWELL_LABEL, "VNB", Point::new(track, 0));
+    cell
+}
+
+pub fn supply_pins() -> Vec<PinSpec> {
+    vec![
+        PinSpec::rail("VGND", Use::Ground),
+        PinSpec::new("VNB", Direction::Inout, Use::Ground),
+        PinSpec::new("VPB", Direction::Inout, Use::Power),
+        PinSpec::rail("VPWR", Use::Power),
+    ]
+}
+
+/// Labels a signal pin on li1 at a point of its shape, with the pin shape over that li1.
+pub fn signal(cell: &mut Cell, net: &str, shape: Rect, at: Point) {
+    cell.rect(layer::LI1, shape).rect(layer::LI1_PIN, shape);
+    cell.label(layer::LI1_LABEL, net, at);
+}
+
+/// A square of the given side centred on a point.
+pub fn square(x: Nm, y: Nm, side: Nm) -> Rect {
+    Rect::centred(x, y, side, side)
+}

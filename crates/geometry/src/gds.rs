@@ -1,0 +1,216 @@
+use std::path::Path;
+
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+
+use crate::cell::{Cell, Label};
+use crate::layer;
+use crate::shape::{Nm, Point, Polygon, Rect, Shape};
+use crate::template::{Grid, OffGridError};
+
+#[derive(Debug, thiserror::Error)]
+pub enum GdsWriteError {
+    #[error("cell {cell}, layer {layer}: {source}")]
+    OffGrid { cell: String, layer: String, source: OffGridError },
+    #[error("cell {cell}: coordinate {value} nm does not fit a GDS integer")]
+    Range { cell: String, value: Nm },
+    #[error("writing {path}: {message}")]
+    Io { path: String, message: String },
+}
+
+#[derive(Debug, thiserror::Error)]
+pub enum GdsReadError {
+    #[error("gds21 refused the stream: {0}")]
+    Parse(String),
+    #[error("database unit is {0} m, not 1 nm")]
+    Units(f64),
+    #[error("cell {cell}: layer {layer}/{datatype} is not a layer of the kit's table")]
+    UnknownLayer { cell: String, layer: i16, datatype: i16 },
+    #[error("cell {cell}: element {kind} is not read by this core")]
+    Element { cell: String, kind: &'static str },
+    #[error("cell {cell}: {message}")]
+    Shape { cell: String, message: String },
+}
+
+// Fixed stamps so that a rebuilt GDS is byte-for-byte the same.
+fn stamp() -> GdsDateTimes {
+    let epoch = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: epoch.clone(), accessed: epoch }
+}
+
+fn coordinate(cell: &Cell, layer: &str, grid: &Grid, value: Nm) -> Result<i32, GdsWriteError> {
+    let value = grid.apply(value).map_err(|source| GdsWriteError::OffGrid { cell: cell.name.clone(), layer: layer.into(), source })?;
+    i32::try_from(value).map_err(|_| GdsWriteError::Range { cell: cell.name.clone(), value })
+}
+
+fn points(cell: &Cell, layer: &str, grid: &Grid, shape: &Shape) -> Result<Vec<GdsPoint>, GdsWriteError> {
+    let mut xy = Vec::new();
+    for point in shape.points() {
+        xy.push(GdsPoint::new(coordinate(cell, layer, grid, point.x)?, coordinate(cell, layer, grid, point.y)?));
+    }
+    xy.push(xy[0].clone());
+    Ok(xy)
+}
+
+/// Builds a gds21 library of the cells, one structure each, in nanometre units.
+pub fn library(name: &str, cells: &[Cell], grid: &Grid) -> Result<GdsLibrary, GdsWriteError> {
+    let mut library = GdsLibrary::new(name);
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = stamp();
+    for cell in cells {
+        let mut structure = GdsStruct::new(cell.name.clone());
+        structure.dates = stamp();
+        for (on, shape) in &cell.shapes {
+            structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                layer: on.layer,
+                datatype: on.datatype,
+                xy: points(cell, on.name, grid, shape)?,
+                ..Default::default()
+            }));
+        }
+        for label in &cell.labels {
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: label.layer.layer,
+                texttype: label.layer.datatype,
+                xy: GdsPoint::new(coordinate(cell, label.layer.name, grid, label.at.x)?, coordinate(cell, label.layer.name, grid, label.at.y)?),
+                ..Default::default()
+            }));
+        }
+        library.structs.push(structure);
+    }
+    Ok(library)
+}
+
+pub fn write(path: impl AsRef<Path>, cells: &[Cell], grid: &Grid) -> Result<(), GdsWriteError> {
+    let path = path.as_ref();
+    let name = cells.first().map(|cell| cell.name.as_str()).unwrap_or("lucidrows");
+    let library = library(name, cells, grid)?;
+    library.save(path).map_err(|error| GdsWriteError::Io { path: path.display().to_string(), message: error.to_string() })
+}
+
+fn shape_of(xy: &[GdsPoint]) -> Result<Shape, String> {
+    let mut corners: Vec<Point> = xy.iter().map(|point| Point::new(point.x as Nm, point.y as Nm)).collect();
+    if corners.len() > 1 && corners.first() == corners.last() {
+        corners.pop();
+    }
+    if corners.len() == 4 {
+        let rect = Rect::new(corners[0].x, corners[0].y, corners[2].x, corners[2].y);
+        if rect.points().iter().all(|corner| corners.contains(corner)) {
+            return Ok(Shape::Rect(rect));
+        }
+    }
+    Polygon::new(corners).map(Shape::Polygon).map_err(|error| error.to_string())
+}
+
+/// Reads cells back from a stream written in nanometre units; only boundaries and texts are taken.
+pub fn read(bytes: &[u8]) -> Result<Vec<Cell>, GdsReadError> {
+    let library = GdsLibrary::from_bytes(bytes).map_err(|error| GdsReadError::Parse(error.to_string()))?;
+    if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
+        return Err(GdsReadError::Units(library.units.db_unit()));
+    }
+    let mut cells = Vec::new();
+    for structure in &library.structs {
+        let mut cell = Cell::new(structure.name.clone(), 0, 0);
+        let known = |number: i16, datatype: i16| {
+            layer::by_number(number, datatype).ok_or(GdsReadError::UnknownLayer { cell: structure.name.clone(), layer: number, datatype })
+        };
+        for element in &structure.elems {
+            match element {
+                GdsElement::GdsBoundary(boundary) => {
+                    let shape = shape_of(&boundary.xy).map_err(|message| GdsReadError::Shape { cell: structure.name.clone(), message })?;
+                    cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
+                }
+                GdsElement::GdsTextElem(text) => cell.labels.push(Label {
+                    text: text.string.clone(),
+                    layer: known(text.layer, text.texttype)?,
+                    at: Point::new(text.xy.x as Nm, text.xy.y as Nm),
+                }),
+                GdsElement::GdsPath(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "PATH" }),
+                GdsElement::GdsStructRef(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "SREF" }),
+                GdsElement::GdsArrayRef(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "AREF" }),
+                GdsElement::GdsNode(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "NODE" }),
+                GdsElement::GdsBox(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "BOX" }),
+            }
+        }
+        if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first() {
+            cell.boundary = *outline;
+        }
+        cells.push(cell);
+    }
+    Ok(cells)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::template::OffGrid;
+
+    const REFUSE: Grid = Grid { step: 5, off_grid: OffGrid::Refuse };
+
+    fn sample() -> Cell {
+        let mut cell = Cell::new("sample", 1380, 2380);
+        cell.rect(layer::PR_BOUNDARY, Rect::new(0, 0, 1380, 2380))
+            .rect(layer::LI1, Rect::new(145, 700, 325, 1275))
+            .rect(layer::MET1, Rect::new(0, -240, 1380, 240))
+            .shape(layer::POLY, Shape::Polygon(Polygon::new(vec![
+                Point::new(565, 105), Point::new(815, 105), Point::new(815, 2275),
+                Point::new(565, 2275), Point::new(565, 1065), Point::new(105, 1065), Point::new(105, 795), Point::new(565, 795),
+            ]).unwrap()))
+            .label(layer::LI1_LABEL, "A", Point::new(230, 850));
+        cell
+    }
+
+    #[test]
+    fn written_shapes_read_back_the_same() {
+        let cell = sample();
+        let mut bytes = Vec::new();
+        library("sample", std::slice::from_ref(&cell), &REFUSE).unwrap().write(&mut bytes).unwrap();
+        let cells = read(&bytes).unwrap();
+        assert_eq!(cells.len(), 1);
+        assert_eq!(cells[0], cell);
+    }
+
+    #[test]
+    fn written_file_is_repeatable() {
+        let folder = tempfile::tempdir().unwrap();
+        let first = folder.path().join("first.gds");
+        let second = folder.path().join("second.gds");
+        write(&first, &[sample()], &REFUSE).unwrap();
+        write(&second, &[sample()], &REFUSE).unwrap();
+        assert_eq!(std::fs::read(first).unwrap(), std::fs::read(second).unwrap());
+    }
+
+    #[test]
+    fn off_grid_coordinate_is_refused_and_on_grid_kept() {
+        let mut cell = sample();
+        cell.rect(layer::LI1, Rect::new(0, 0, 171, 170));
+        let error = library("sample", &[cell.clone()], &REFUSE).unwrap_err().to_string();
+        assert!(error.contains("171 nm is off the 5 nm grid"), "{error}");
+        cell.shapes.pop();
+        cell.rect(layer::LI1, Rect::new(0, 0, 170, 170));
+        let written = library("sample", &[cell], &REFUSE).unwrap();
+        let GdsElement::GdsBoundary(last) = written.structs[0].elems.iter().filter(|element| matches!(element, GdsElement::GdsBoundary(_))).last().unwrap() else { unreachable!() };
+        assert_eq!(last.xy[2], GdsPoint::new(170, 170));
+    }
+
+    #[test]
+    fn off_grid_coordinate_is_snapped_when_asked() {
+        let mut cell = Cell::new("snap", 460, 2380);
+        cell.rect(layer::LI1, Rect::new(0, 0, 171, 169));
+        let snapped = library("snap", &[cell], &Grid { step: 5, off_grid: OffGrid::Snap }).unwrap();
+        let GdsElement::GdsBoundary(shape) = &snapped.structs[0].elems[0] else { unreachable!() };
+        assert_eq!(shape.xy[2], GdsPoint::new(170, 170));
+    }
+
+    #[test]
+    fn unknown_layer_and_garbage_fail() {
+        let mut bytes = Vec::new();
+        let mut stray = library("sample", &[sample()], &REFUSE).unwrap();
+        if let GdsElement::GdsBoundary(boundary) = &mut stray.structs[0].elems[0] {
+            boundary.layer = 999;
+        }
+        stray.write(&mut bytes).unwrap();
+        assert!(matches!(read(&bytes), Err(GdsReadError::UnknownLayer { layer: 999, .. })));
+        assert!(matches!(read(b"not a stream"), Err(GdsReadError::Parse(_))));
+    }
+}

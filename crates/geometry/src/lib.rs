@@ -1,0 +1,13 @@
+//! Layout geometry of the lucidrows kit: kit layers, integer-nanometre shapes, cells, and the GDS and LEF writers.
+
+pub mod cell;
+pub mod gds;
+pub mod layer;
+pub mod lef;
+pub mod shape;
+pub mod template;
+
+pub use cell::{Cell, Label};
+pub use layer::Layer;
+pub use shape::{Nm, Point, Polygon, Rect, Shape, Transform};
+pub use template::Template;
