@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 
 use crate::cell::Cell;
-use crate::layer::{self, Layer};
+use crate::layer;
 use crate::shape::{microns, Nm, Rect, Shape};
 use crate::template::{Grid, OffGridError};
 
@@ -252,11 +252,6 @@ pub fn site_text(name: &str, width: Nm, height: Nm, first_line: &str) -> String 
         microns(width),
         microns(height)
     )
-}
-
-/// The metal layers that a LEF abstract must cover.
-pub fn metal_layers() -> Vec<Layer> {
-    layer::METALS.iter().map(|(metal, _)| *metal).collect()
 }
 
 #[cfg(test)]

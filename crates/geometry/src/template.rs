@@ -142,8 +142,7 @@ impl<'a> Reader<'a> {
     }
 
     /// A length in um, which must sit on the grid to within a float's rounding.
-    fn length(&self, key: &str) -> Result<Nm, TemplateError> {
-        let microns = self.float(key)?;
+    fn on_grid(&self, key: &str, microns: f64) -> Result<Nm, TemplateError> {
         let nanometres = (microns * 1000.0).round();
         if (microns * 1000.0 - nanometres).abs() > 1e-6 || (nanometres as Nm).rem_euclid(self.grid_step) != 0 {
             return Err(TemplateError::OffGrid { path: self.path.into(), key: key.into(), value: microns, grid: self.grid_step as f64 / 1000.0 });
@@ -151,23 +150,21 @@ impl<'a> Reader<'a> {
         Ok(nanometres as Nm)
     }
 
-    fn span(&self, key: &str) -> Result<(Nm, Nm), TemplateError> {
-        let list = self.value(key)?.as_array().ok_or_else(|| TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a list [bottom, top] in um" })?;
-        if list.len() != 2 {
-            return Err(TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a list [bottom, top] in um" });
-        }
+    fn length(&self, key: &str) -> Result<Nm, TemplateError> {
+        self.on_grid(key, self.float(key)?)
+    }
+
+    fn span_of(&self, key: &str, value: &toml::Value) -> Result<(Nm, Nm), TemplateError> {
+        let shape = || TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a list [bottom, top] in um" };
+        let list = value.as_array().filter(|list| list.len() == 2).ok_or_else(shape)?;
         let mut ends = [0; 2];
-        for (index, item) in list.iter().enumerate() {
+        for (end, item) in ends.iter_mut().zip(list) {
             let microns = match item {
                 toml::Value::Float(value) => *value,
                 toml::Value::Integer(value) => *value as f64,
-                _ => return Err(TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a list [bottom, top] in um" }),
+                _ => return Err(shape()),
             };
-            let nanometres = (microns * 1000.0).round();
-            if (microns * 1000.0 - nanometres).abs() > 1e-6 || (nanometres as Nm).rem_euclid(self.grid_step) != 0 {
-                return Err(TemplateError::OffGrid { path: self.path.into(), key: key.into(), value: microns, grid: self.grid_step as f64 / 1000.0 });
-            }
-            ends[index] = nanometres as Nm;
+            *end = self.on_grid(key, microns)?;
         }
         if ends[0] >= ends[1] {
             return Err(TemplateError::Value { path: self.path.into(), key: key.into(), message: "bottom must lie below top".into() });
@@ -175,17 +172,13 @@ impl<'a> Reader<'a> {
         Ok((ends[0], ends[1]))
     }
 
+    fn span(&self, key: &str) -> Result<(Nm, Nm), TemplateError> {
+        self.span_of(key, self.value(key)?)
+    }
+
     fn spans(&self, key: &str) -> Result<Vec<(Nm, Nm)>, TemplateError> {
         let list = self.value(key)?.as_array().ok_or_else(|| TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a list of [bottom, top] spans" })?;
-        let mut spans = Vec::new();
-        for index in 0..list.len() {
-            let item_key = format!("{key}.{index}");
-            let mut single = toml::Table::new();
-            single.insert("span".into(), list[index].clone());
-            let inner = Reader { path: self.path, root: single, grid_step: self.grid_step };
-            spans.push(inner.span("span").map_err(|error| rename(error, &item_key))?);
-        }
-        Ok(spans)
+        list.iter().enumerate().map(|(index, item)| self.span_of(&format!("{key}.{index}"), item)).collect()
     }
 
     fn wells(&self, class: &str) -> Result<WellPlan, TemplateError> {
@@ -195,15 +188,6 @@ impl<'a> Reader<'a> {
             nsdm: self.spans(&format!("wells.{class}.nsdm_um"))?,
             psdm: self.spans(&format!("wells.{class}.psdm_um"))?,
         })
-    }
-}
-
-fn rename(error: TemplateError, key: &str) -> TemplateError {
-    match error {
-        TemplateError::OffGrid { path, value, grid, .. } => TemplateError::OffGrid { path, key: key.into(), value, grid },
-        TemplateError::Kind { path, expected, .. } => TemplateError::Kind { path, key: key.into(), expected },
-        TemplateError::Value { path, message, .. } => TemplateError::Value { path, key: key.into(), message },
-        other => other,
     }
 }
 

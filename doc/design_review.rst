@@ -1,0 +1,82 @@
+Design review
+=============
+
+Before any design work, the plan went to reviewers who had no part in it and who got only the requirements and the plan.
+Each row is a fault they could show with a failing case, the fix taken into the plan, and what now covers it.
+Rows 10 to 13 come from a second reading of the plan and the specification.
+Where the cover does not exist yet, the row says so and names the part of the work that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Poly contacts at y = 0.845 to 1.015 sat 0.195 um from pfet diffusion starting at 1.21, with the psdm edge at 0.96 running through them. Magic's full rules need 0.235 um from a poly contact to pfet diffusion (licon.9 with psd.5a), and the KLayout deck has no such rule, so every logic cell failed Magic's DRC only.
+     - critical
+     - The nsdm to psdm boundary moved to 1.125 and pfet diffusion starts at 1.25 (``template/lr_sc.toml``, budget).
+     - ``signoff run`` drc with Magic's full rules, on lr_sc__inv_1 (no violation). The ST cells bring their own items as they are drawn.
+   * - 2
+     - pfet diffusion up to 2.245 put its gate end (poly.8, 0.13) at 2.375, 0.01 um from the poly of the mirrored row above, against poly.2 (0.21).
+     - major
+     - pfet diffusion ends at or below 2.145, and gate poly ends at least 0.105 from the top and bottom edges (budget keys ``pfet_diffusion_top_max_um`` and ``poly_end_margin_um``).
+     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip); lr_sc__inv_1 and lr_sc__tap_1 are in it now. The routed block comes with the block part.
+   * - 3
+     - With pfet fingers matched to nfet strength at 0.40 V, the gain-oriented ST would need about 92 pfet fingers, about 105 sites, fitting between no two taps.
+     - critical
+     - No n/p matching. Units are one finger each (nfet 0.42/0.25, pfet 0.55/0.25), the cell is about 21 sites, and taps go in every 32 sites.
+     - Not covered yet. lr_sc__stinvhg_1 brings ``signoff run`` drc between taps and the width test; the VTC part brings the five-corner run.
+   * - 4
+     - Magic regrows npc from poly contacts and writes areaid.sc only around standard-cell devices, so a Magic round trip never gives an empty XOR, and tap and fill lose 81/4.
+     - major
+     - The .mag writer adds FIXED_BBOX and the MASKHINTS properties, and tap and fill are in the round-trip set.
+     - Not covered yet. The .mag writer and the round-trip test come with the readers part of the geometry core.
+   * - 5
+     - With taps every 26 sites, removing one leaves the farthest cell 11.73 um from a tap, inside the 15 um reach, so the tap fault catches nothing.
+     - major
+     - The fault and its twin use rows built for them in tests/cases, one cell 0.005 um beyond reach and the twin exactly at reach.
+     - Not covered yet. Comes with the tap-reach check of the check engine and its [[fault]] entry.
+   * - 6
+     - Peak gain of a hysteretic VTC grows without bound near the fold, and an AC check at the same input lands on the other branch.
+     - major
+     - Hysteresis is a change of branch; peak gain is taken on each stable branch 2% of VDD before its fold; the AC run uses .nodeset from that branch.
+     - Not covered yet. Comes with the VTC part (cargo tests at two step sizes and the AC cross-check).
+   * - 7
+     - A midpoint spread over sf and fs cannot be a sign-off spec row, because each bench run sees one corner's models.
+     - major
+     - The spread is the VTC step's own figure, with a hand check; spec rows bound hysteresis and midpoint per corner.
+     - Not covered yet. Comes with the VTC part.
+   * - 8
+     - Hysteresis figures in the plan came from another sizing, and a row locked at them would have failed before parasitics.
+     - major
+     - Rows are set against a five-corner schematic run of the chosen units, with margin.
+     - Not covered yet. The spec rows are locked and stand on ``signoff/pending`` until the VTC bench exists.
+   * - 9
+     - With feedback on a plain A1-A2 stack, the input that does not switch holds its half fully on, so the AOI21 had too little hysteresis on A1 and none on A2.
+     - critical
+     - A1 and A2 each drive a split stack in both networks, B stays plain; the ST NAND2 follows the same pattern.
+     - Not covered yet. Comes with lr_sc__staoi21_1 and lr_sc__stnand2_1 and the VTC part.
+   * - 10
+     - lr_sc__staoi21_1 as planned puts B's pfet next to Y. With B = 1 and A1 or A2 low, the A pfets and the feedback pfet (gate on Y = 0) conduct from VPWR through node Z to VGND, in three of the eight input states.
+     - major
+     - B's pfet moves to the VPWR end of the pull-up, and the cell gets a limit on static supply current in all eight states.
+     - Schematic run of ``tests/cases/staoi21_static_current.sp`` (``ngspice -b``, tt, 1.8 V, 25 C): the planned pull-up draws 21.7 to 30.1 uA in the three states, the moved one about 20 pA, and both give Y = !((A1 & A2) | B) in all eight states. The layout rule and the current limit stand on the pending row of lr_sc__staoi21_1.
+   * - 11
+     - Tap reach measured from the cell boundary passes a 21-site cell whose near edge is 14.72 um from the last tap while its far end is 24.38 um away.
+     - major
+     - Reach is taken from every point of a cell to the nearest tap of the same well, and the fault rows are built to that measure.
+     - Not covered yet. The rule stands on the pending row of the tap fault; it comes with the tap-reach check.
+   * - 12
+     - grid.pins cannot fail, because a hit point is a track crossing by definition. A pin shape with no crossing, or a second shape off the tracks, passes.
+     - major
+     - Every merged signal-pin shape must hold at least one track crossing where an mcon fits, and a copy with a pin shifted by half a track must fail.
+     - Not covered yet. The rule stands on the pending row of the check engine.
+   * - 13
+     - For sky130_fd_sc_hd, LEF against GDS and the abutted-array DRC would be listed as not run, so a LEF pin outside its labelled shape goes unreported.
+     - major
+     - For a library that sign-off cannot judge, the kit compares LEF with GDS itself and hands the abutted arrays to Magic and KLayout, reporting without gating. Our own library keeps sign-off's results.
+     - Not covered yet. The rule stands on the pending row of the second library.
