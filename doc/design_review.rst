@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan went to reviewers who had no part in it and who got only the requirements and the plan.
 Each row is a fault they could show with a failing case, the fix taken into the plan, and what now covers it.
-Rows 10 to 13 come from a second reading of the plan and the specification.
+Rows 10 to 13 come from a second reading of the plan and the specification, and row 14 from a review of the row template as first drawn.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -80,3 +80,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - For a library that sign-off cannot judge, the kit compares LEF with GDS itself and hands the abutted arrays to Magic and KLayout, reporting without gating. Our own library keeps sign-off's results.
      - Not covered yet. The rule stands on the pending row of the second library.
+   * - 14
+     - The tap policy (lr_sc__tap_1 every 32 sites in every row) is not what OpenROAD's ``tapcell -distance 14.72`` places. It lays a checkerboard, so in a row of 164 sites starting at x = 2.30 the odd rows get their first tap at x = 31.74. The inverter's diffusion at the start of such a row is then 14.73 um from the nearest tap contact (rows above and below), 0.185 um inside Magic's latch-up reach, against the 7.4 um that the plan states. With ``-distance 7.36`` the inner rows get the policy but the first and last rows get a tap every 16 sites, where lr_sc__stinvhg_1 (about 21 sites) cannot fit.
+     - minor
+     - The block places a tap within every 32 sites of each row, and tap reach counts the taps of the rows that share the well. The row notes (``doc/row_template.rst``) now say so.
+     - Not covered yet. The rule stands on the pending row of the block part, whose routed DRC runs Magic's full rules. A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed it: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3.

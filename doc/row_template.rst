@@ -62,4 +62,6 @@ The tap's middle edge sits at 1.505, 0.38 above the logic split.
 A tap's upper nsdm then keeps nsdm.2 (0.38) to the nsdm of a logic neighbour, whose corner it would otherwise meet diagonally.
 Its lower psdm overlaps the neighbour's psdm from 1.125 up, so the two merge instead of leaving a gap.
 
-Taps go in every 32 sites (14.72 um), so a cell of up to 31 sites fits between two taps and no point of a row is more than 7.4 um from one, against the 15 um reach.
+Taps go in every 32 sites (14.72 um) of every row, so a cell of up to 31 sites fits between two taps and no point of a row is more than 7.4 um from one, against the 15 um reach.
+Note that OpenROAD's ``tapcell -distance 14.72`` does not give that policy. It lays taps in a checkerboard, so an odd row can run 29.44 um before its first tap, and the worst point is then 14.73 um from a tap contact in the rows above and below, only 0.185 um inside Magic's latch-up reach (LU.2, LU.3).
+The block must place a tap within every 32 sites of each row.
