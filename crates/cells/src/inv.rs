@@ -14,26 +14,26 @@ pub fn inv_1(template: &Template) -> Drawn {
     let band = budget.poly_contact_band;
 
     // gate and its contact head
-    let gate = Rect::new(gate_track - GATE_LENGTH / 2, 0, gate_track + GATE_LENGTH / 2, 0);
+    let gate = (gate_track - GATE_LENGTH / 2, gate_track + GATE_LENGTH / 2);
     let (nfet_bottom, nfet_top) = budget.nfet_diffusion;
     let pfet_bottom = budget.pfet_diffusion_bottom;
     let pfet_top = pfet_bottom + PFET_WIDTH;
     assert!(nfet_top - nfet_bottom == NFET_WIDTH && pfet_top <= budget.pfet_diffusion_top_max);
-    cell.rect(layer::POLY, Rect::new(gate.x0, nfet_bottom - POLY_PAST_DIFF, gate.x1, pfet_top + POLY_PAST_DIFF));
+    cell.rect(layer::POLY, Rect::new(gate.0, nfet_bottom - POLY_PAST_DIFF, gate.1, pfet_top + POLY_PAST_DIFF));
     let head = Rect::new(budget.side_margin_poly + POLY_ENCLOSE_LICON, band.0, budget.side_margin_poly + POLY_ENCLOSE_LICON + LICON, band.1);
     cell.rect(layer::LICON1, head);
-    cell.rect(layer::POLY, Rect::new(budget.side_margin_poly, band.0 - POLY_ENCLOSE_LICON_ONE_WAY, gate.x1, band.1 + POLY_ENCLOSE_LICON_ONE_WAY));
+    cell.rect(layer::POLY, Rect::new(budget.side_margin_poly, band.0 - POLY_ENCLOSE_LICON_ONE_WAY, gate.1, band.1 + POLY_ENCLOSE_LICON_ONE_WAY));
     cell.rect(layer::NPC, Rect::new(0, band.0 - NPC_ENCLOSE_LICON, width, band.1 + NPC_ENCLOSE_LICON));
 
     // input pin over two horizontal tracks
     let low_track = template.horizontal_track(2);
     let high_track = template.horizontal_track(3);
     let input = Rect::new(head.x0.min(left_track - MCON / 2), low_track - MCON / 2, head.x1.max(left_track + MCON / 2), high_track + MCON / 2);
-    row::signal(&mut cell, "A", input, Point::new(left_track, low_track));
+    row::signal(template, &mut cell, "A", input, Point::new(left_track, low_track));
 
     // source and drain contacts
-    let source_x = (gate.x0 - LICON_TO_GATE - LICON, gate.x0 - LICON_TO_GATE);
-    let drain_x = (gate.x1 + LICON_TO_GATE, gate.x1 + LICON_TO_GATE + LICON);
+    let source_x = (gate.0 - LICON_TO_GATE - LICON, gate.0 - LICON_TO_GATE);
+    let drain_x = (gate.1 + LICON_TO_GATE, gate.1 + LICON_TO_GATE + LICON);
     let nfet_contact = ((nfet_bottom + nfet_top) / 2 - LICON / 2, (nfet_bottom + nfet_top) / 2 + LICON / 2);
     let pfet_contact = (input.y1 + LI1_SPACE, input.y1 + LI1_SPACE + LICON);
     assert!(pfet_contact.0 - pfet_bottom >= DIFF_ENCLOSE_LICON && pfet_top - pfet_contact.1 >= DIFF_ENCLOSE_LICON);
@@ -48,13 +48,13 @@ pub fn inv_1(template: &Template) -> Drawn {
 
     // sources to the rail straps, widened so li.5 holds sideways
     let strap = template.strap_width / 2;
-    cell.rect(layer::LI1, Rect::new(source_x.0 - LI1_ENCLOSE_LICON_END, -strap, source_x.1 + LI1_ENCLOSE_LICON_END, nfet_contact.1));
-    cell.rect(layer::LI1, Rect::new(source_x.0 - LI1_ENCLOSE_LICON_END, pfet_contact.0, source_x.1 + LI1_ENCLOSE_LICON_END, template.height + strap));
+    cell.rect(template.strap_layer, Rect::new(source_x.0 - LI1_ENCLOSE_LICON_END, -strap, source_x.1 + LI1_ENCLOSE_LICON_END, nfet_contact.1));
+    cell.rect(template.strap_layer, Rect::new(source_x.0 - LI1_ENCLOSE_LICON_END, pfet_contact.0, source_x.1 + LI1_ENCLOSE_LICON_END, template.height + strap));
 
     // output pin joining both drains
     let output = Rect::new(drain_x.0, nfet_contact.0 - LI1_ENCLOSE_LICON_END, right_track + MCON / 2, pfet_contact.1 + LI1_ENCLOSE_LICON_END);
     assert!(width - output.x1 >= budget.side_margin_li1);
-    row::signal(&mut cell, "Y", output, Point::new(right_track, low_track));
+    row::signal(template, &mut cell, "Y", output, Point::new(right_track, low_track));
 
     let mut pins = vec![PinSpec::new("A", Direction::Input, Use::Signal), PinSpec::new("Y", Direction::Output, Use::Signal)];
     pins.extend(row::supply_pins());

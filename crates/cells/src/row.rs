@@ -26,17 +26,18 @@ pub fn frame(template: &Template, name: &str, sites: i64, class: Class) -> Cell 
     let height = template.height;
     let mut cell = Cell::new(name, width, height);
     let boundary = cell.boundary;
-    cell.rect(layer::PR_BOUNDARY, boundary).rect(layer::AREAID_SC, boundary);
+    cell.rect(layer::PR_BOUNDARY, boundary).rect(template.areaid_layer, boundary);
 
     // rails
     for (centre, net) in [(0, "VGND"), (height, "VPWR")] {
         let rail = Rect::new(0, centre - template.rail_width / 2, width, centre + template.rail_width / 2);
         let strap = Rect::new(0, centre - template.strap_width / 2, width, centre + template.strap_width / 2);
-        cell.rect(layer::MET1, rail).rect(layer::LI1, strap).rect(layer::MET1_PIN, rail);
+        let metal = template.rail_layer;
+        cell.rect(metal.carrier, rail).rect(template.strap_layer, strap).rect(metal.pin, rail);
         for site in 0..sites {
             cell.rect(layer::MCON, Rect::centred(template.vertical_track(site), centre, MCON, MCON));
         }
-        cell.label(layer::MET1_LABEL, net, Point::new(template.vertical_track(0), centre));
+        cell.label(metal.label, net, Point::new(template.vertical_track(0), centre));
     }
 
     // wells and implants
@@ -71,10 +72,11 @@ pub fn supply_pins() -> Vec<PinSpec> {
     ]
 }
 
-/// Labels a signal pin on li1 at a point of its shape, with the pin shape over that li1.
-pub fn signal(cell: &mut Cell, net: &str, shape: Rect, at: Point) {
-    cell.rect(layer::LI1, shape).rect(layer::LI1_PIN, shape);
-    cell.label(layer::LI1_LABEL, net, at);
+/// Draws a signal pin on the template's pin layer and labels it at a point of its shape.
+pub fn signal(template: &Template, cell: &mut Cell, net: &str, shape: Rect, at: Point) {
+    let metal = template.pin_layer;
+    cell.rect(metal.carrier, shape).rect(metal.pin, shape);
+    cell.label(metal.label, net, at);
 }
 
 /// A square of the given side centred on a point.

@@ -24,7 +24,7 @@ pub fn tap_1(template: &Template) -> Drawn {
         let contact = Rect::new(x.0, tie.y0 + inset, x.1, tie.y0 + inset + LICON);
         cell.rect(layer::LICON1, contact);
         let (bottom, top) = if toward_rail < 0 { (toward_rail, contact.y1 + LI1_ENCLOSE_LICON_END) } else { (contact.y0 - LI1_ENCLOSE_LICON_END, toward_rail) };
-        cell.rect(layer::LI1, Rect::new(x.0 - side, bottom, x.1 + side, top));
+        cell.rect(template.strap_layer, Rect::new(x.0 - side, bottom, x.1 + side, top));
     }
     Drawn { cell, pins: row::supply_pins(), class: "CORE WELLTAP", symmetry: "X Y" }
 }

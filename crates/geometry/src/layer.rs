@@ -68,6 +68,10 @@ pub fn by_number(number: i16, datatype: i16) -> Option<Layer> {
     ALL.iter().copied().find(|layer| layer.layer == number && layer.datatype == datatype)
 }
 
+pub fn pin_layer_of_carrier(carrier: Layer) -> Option<PinLayer> {
+    PIN_LAYERS.iter().copied().find(|pin| pin.carrier == carrier)
+}
+
 pub fn pin_layer_of_label(label: Layer) -> Option<PinLayer> {
     PIN_LAYERS.iter().copied().find(|pin| pin.label == label)
 }

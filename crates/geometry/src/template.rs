@@ -2,6 +2,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::layer::{self, Layer, PinLayer};
 use crate::shape::Nm;
 
 #[derive(Debug, thiserror::Error)]
@@ -86,15 +87,15 @@ pub struct Template {
     pub site_width: Nm,
     pub vertical_tracks: (Nm, Nm),
     pub horizontal_tracks: (Nm, Nm),
-    pub rail_layer: String,
+    pub rail_layer: PinLayer,
     pub rail_width: Nm,
-    pub strap_layer: String,
+    pub strap_layer: Layer,
     pub strap_width: Nm,
-    pub pin_layer: String,
+    pub pin_layer: PinLayer,
     pub hit_points: i64,
     pub logic: WellPlan,
     pub tap: WellPlan,
-    pub areaid_layer: String,
+    pub areaid_layer: Layer,
     pub tap_cell: String,
     pub tap_every_sites: i64,
     pub tap_reach: Nm,
@@ -123,6 +124,19 @@ impl<'a> Reader<'a> {
 
     fn text(&self, key: &str) -> Result<String, TemplateError> {
         self.value(key)?.as_str().map(str::to_owned).ok_or_else(|| TemplateError::Kind { path: self.path.into(), key: key.into(), expected: "a string" })
+    }
+
+    fn layer(&self, key: &str) -> Result<Layer, TemplateError> {
+        let name = self.text(key)?;
+        layer::by_name(&name).ok_or_else(|| TemplateError::Value { path: self.path.into(), key: key.into(), message: format!("'{name}' is not a layer of the kit's table") })
+    }
+
+    /// A metal that carries pins and wires, with its pin and label purposes.
+    fn routing_layer(&self, key: &str) -> Result<PinLayer, TemplateError> {
+        let found = self.layer(key)?;
+        layer::pin_layer_of_carrier(found)
+            .filter(|pin| pin.routing)
+            .ok_or_else(|| TemplateError::Value { path: self.path.into(), key: key.into(), message: format!("{} is not a routing metal", found.name) })
     }
 
     fn integer(&self, key: &str) -> Result<i64, TemplateError> {
@@ -223,15 +237,15 @@ impl Template {
             site_width: reader.length("row.site_width_um")?,
             vertical_tracks: (reader.length("tracks.vertical_offset_um")?, reader.length("tracks.vertical_pitch_um")?),
             horizontal_tracks: (reader.length("tracks.horizontal_offset_um")?, reader.length("tracks.horizontal_pitch_um")?),
-            rail_layer: reader.text("rails.layer")?,
+            rail_layer: reader.routing_layer("rails.layer")?,
             rail_width: reader.length("rails.width_um")?,
-            strap_layer: reader.text("rails.strap_layer")?,
+            strap_layer: reader.routing_layer("rails.strap_layer")?.carrier,
             strap_width: reader.length("rails.strap_width_um")?,
-            pin_layer: reader.text("pins.layer")?,
+            pin_layer: reader.routing_layer("pins.layer")?,
             hit_points: reader.integer("pins.hit_points")?,
             logic: reader.wells("logic")?,
             tap: reader.wells("tap")?,
-            areaid_layer: reader.text("areaid.layer")?,
+            areaid_layer: reader.layer("areaid.layer")?,
             tap_cell: reader.text("taps.cell")?,
             tap_every_sites: reader.integer("taps.every_sites")?,
             tap_reach: reader.length("taps.reach_um")?,
@@ -285,10 +299,6 @@ impl Template {
         self.horizontal_tracks.0 + index * self.horizontal_tracks.1
     }
 
-    /// Sites between the inner edges of two taps.
-    pub fn sites_between_taps(&self) -> i64 {
-        self.tap_every_sites - 1
-    }
 }
 
 #[cfg(test)]
@@ -330,6 +340,16 @@ mod tests {
         let text = TEMPLATE.replace("nsdm_um = [[-0.19, 1.125]]", "nsdm_um = [[-0.19, 1.126]]");
         let error = Template::parse(&text, "t.toml").unwrap_err().to_string();
         assert!(error.contains("wells.logic.nsdm_um.0"), "{error}");
+    }
+
+    #[test]
+    fn unknown_or_unfit_layer_names_its_key() {
+        let text = TEMPLATE.replace("layer = \"met1\"", "layer = \"nokit_metal\"");
+        let error = Template::parse(&text, "t.toml").unwrap_err().to_string();
+        assert!(error.contains("rails.layer: 'nokit_metal' is not a layer"), "{error}");
+        let text = TEMPLATE.replace("[pins]\nlayer = \"li1\"", "[pins]\nlayer = \"nwell\"");
+        let error = Template::parse(&text, "t.toml").unwrap_err().to_string();
+        assert!(error.contains("pins.layer: nwell is not a routing metal"), "{error}");
     }
 
     #[test]
