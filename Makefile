@@ -2,8 +2,10 @@
 CARGO ?= cargo
 LUCIDROWS := target/release/lucidrows
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells check test signoff clean
+.PHONY: all cells pictures check test signoff clean
 
 all: cells
 	@echo "GDS:      build/gds/"
@@ -15,6 +17,13 @@ $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Ca
 
 cells: $(LUCIDROWS)
 	$(LUCIDROWS) draw
+
+# PNG of each drawn cell in build/doc, for doc/datasheet.rst
+pictures: cells
+	mkdir -p build/doc
+	for gds in build/gds/*.gds; do \
+	  $(KLAYOUT) -zz -r tools/cell_picture.py -rd gds=$$gds -rd png=build/doc/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 test:
 	$(CARGO) test --locked --workspace

@@ -19,17 +19,17 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - Poly contacts at y = 0.845 to 1.015 sat 0.195 um from pfet diffusion starting at 1.21, with the psdm edge at 0.96 running through them. Magic's full rules need 0.235 um from a poly contact to pfet diffusion (licon.9 with psd.5a), and the KLayout deck has no such rule, so every logic cell failed Magic's DRC only.
      - critical
      - The nsdm to psdm boundary moved to 1.125 and pfet diffusion starts at 1.25 (``template/lr_sc.toml``, budget).
-     - ``signoff run`` drc with Magic's full rules, on lr_sc__inv_1 (no violation). The ST cells bring their own items as they are drawn.
+     - ``signoff run`` drc with Magic's full rules: no violation on lr_sc__inv_1, lr_sc__stinv_1 and lr_sc__stinvhg_1, whose poly contacts sit exactly 0.235 um below the pfet diffusion. The AOI21 brings its own item when it is drawn.
    * - 2
      - pfet diffusion up to 2.245 put its gate end (poly.8, 0.13) at 2.375, 0.01 um from the poly of the mirrored row above, against poly.2 (0.21).
      - major
      - pfet diffusion ends at or below 2.145, and gate poly ends at least 0.105 from the top and bottom edges (budget keys ``pfet_diffusion_top_max_um`` and ``poly_end_margin_um``).
-     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip); lr_sc__inv_1 and lr_sc__tap_1 are in it now. The routed block comes with the block part.
+     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip): no violation on 36 junctions in 8 rows of lr_sc__inv_1, lr_sc__tap_1, lr_sc__stinv_1 and lr_sc__stinvhg_1. The routed block comes with the block part.
    * - 3
      - With pfet fingers matched to nfet strength at 0.40 V, the gain-oriented ST would need about 92 pfet fingers, about 105 sites, fitting between no two taps.
      - critical
-     - No n/p matching. Units are one finger each (nfet 0.42/0.25, pfet 0.55/0.25), the cell is about 21 sites, and taps go in every 32 sites.
-     - Not covered yet. lr_sc__stinvhg_1 brings ``signoff run`` drc between taps and the width test; the VTC part brings the five-corner run.
+     - No n/p matching. Units are one finger each (nfet 0.42/0.25, pfet 0.55/0.25), and taps go in every 32 sites. The plan estimated the cell at 21 sites; it is drawn at 28, because the five N2 and five P2 fingers each need columns of their own (``doc/datasheet.rst``).
+     - ``signoff run`` drc on lr_sc__stinvhg_1 (no violation, the cell placed between taps) and the cargo test ``every_logic_cell_fits_between_two_taps`` (28 of the 31 sites between taps), with ``a_cell_one_site_past_the_tap_room_does_not_fit``. The five-corner VTC run comes with the VTC part.
    * - 4
      - Magic regrows npc from poly contacts and writes areaid.sc only around standard-cell devices, so a Magic round trip never gives an empty XOR, and tap and fill lose 81/4.
      - major

@@ -3,6 +3,7 @@
 pub mod inv;
 pub mod row;
 pub mod rules;
+pub mod st;
 pub mod tap;
 
 use geometry::Template;
@@ -15,6 +16,8 @@ pub type Generator = fn(&Template) -> Drawn;
 pub const GENERATORS: &[(&str, Generator)] = &[
     ("lr_sc__inv_1", inv::inv_1),
     ("lr_sc__tap_1", tap::tap_1),
+    ("lr_sc__stinv_1", st::stinv_1),
+    ("lr_sc__stinvhg_1", st::stinvhg_1),
 ];
 
 pub fn generator(name: &str) -> Option<Generator> {
@@ -77,6 +80,41 @@ mod tests {
         let drawn = inv::inv_1(&template());
         assert_eq!(drawn.cell.width(), 1380);
         assert!(drawn.cell.area_um2() <= 3.2845);
+    }
+
+    #[test]
+    fn every_logic_cell_fits_between_two_taps() {
+        let template = template();
+        let tap = tap::tap_1(&template).cell.width();
+        for (name, generate) in GENERATORS {
+            let drawn = generate(&template);
+            if drawn.class == "CORE" {
+                let sites = row::sites_between_taps(&template, drawn.cell.width(), tap).unwrap_or_else(|error| panic!("{name}: {error}"));
+                assert!(sites * template.site_width == drawn.cell.width(), "{name}");
+            }
+        }
+        assert_eq!(row::sites_between_taps(&template, st::stinv_1(&template).cell.width(), tap), Ok(7));
+        assert_eq!(row::sites_between_taps(&template, st::stinvhg_1(&template).cell.width(), tap), Ok(28));
+    }
+
+    #[test]
+    fn a_cell_one_site_past_the_tap_room_does_not_fit() {
+        let template = template();
+        let site = template.site_width;
+        assert_eq!(row::sites_between_taps(&template, 31 * site, site), Ok(31));
+        assert_eq!(row::sites_between_taps(&template, 32 * site, site), Err(row::RowFit::PastTaps { sites: 32, room: 31, every: 32 }));
+        assert_eq!(row::sites_between_taps(&template, 31 * site, 2 * site), Err(row::RowFit::PastTaps { sites: 31, room: 30, every: 32 }));
+    }
+
+    #[test]
+    fn a_width_off_the_site_grid_does_not_fit() {
+        let template = template();
+        let site = template.site_width;
+        assert!(matches!(row::sites_between_taps(&template, 7 * site + 5, site), Err(row::RowFit::PartSite { .. })));
+        assert!(matches!(row::sites_between_taps(&template, 7 * site - 5, site), Err(row::RowFit::PartSite { .. })));
+        assert!(matches!(row::sites_between_taps(&template, 0, site), Err(row::RowFit::PartSite { .. })));
+        assert!(matches!(row::sites_between_taps(&template, -site, site), Err(row::RowFit::PartSite { .. })));
+        assert!(matches!(row::sites_between_taps(&template, site, 0), Err(row::RowFit::PartSite { .. })));
     }
 
     #[test]

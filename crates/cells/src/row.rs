@@ -79,6 +79,32 @@ pub fn signal(template: &Template, cell: &mut Cell, net: &str, shape: Rect, at: 
     cell.label(metal.label, net, at);
 }
 
+#[derive(Debug, PartialEq, Eq, thiserror::Error)]
+pub enum RowFit {
+    #[error("width {width} nm is not a positive whole number of {site} nm sites")]
+    PartSite { width: Nm, site: Nm },
+    #[error("{sites} sites do not fit between two taps, which leave {room} sites every {every}")]
+    PastTaps { sites: i64, room: i64, every: i64 },
+}
+
+/// Sites that a logic cell takes in the row, if it fills whole sites and fits between two taps of the
+/// template's policy.
+pub fn sites_between_taps(template: &Template, width: Nm, tap_width: Nm) -> Result<i64, RowFit> {
+    let site = template.site_width;
+    if width <= 0 || width % site != 0 {
+        return Err(RowFit::PartSite { width, site });
+    }
+    if tap_width <= 0 || tap_width % site != 0 {
+        return Err(RowFit::PartSite { width: tap_width, site });
+    }
+    let sites = width / site;
+    let room = template.tap_every_sites - tap_width / site;
+    if sites > room {
+        return Err(RowFit::PastTaps { sites, room, every: template.tap_every_sites });
+    }
+    Ok(sites)
+}
+
 /// A square of the given side centred on a point.
 pub fn square(x: Nm, y: Nm, side: Nm) -> Rect {
     Rect::centred(x, y, side, side)

@@ -13,6 +13,7 @@ pub const LICON_TO_GATE: Nm = 55; // licon.11
 pub const POLY_ENCLOSE_LICON: Nm = 50; // licon.8
 pub const NPC_ENCLOSE_LICON: Nm = 100; // licon.15
 pub const POLY_PAST_DIFF: Nm = 130; // poly.8
+pub const POLY_SPACE: Nm = 210; // poly.2
 pub const LI1_ENCLOSE_LICON_END: Nm = 80; // li.5
 pub const LI1_SPACE: Nm = 170; // li.3
 pub const MCON: Nm = 170; // ct.1
