@@ -142,3 +142,213 @@ Pictures of the layouts are drawn by KLayout in batch mode from ``build/gds`` in
 
 .. image:: ../build/doc/lr_sc__stinvhg_1.png
    :alt: layout of lr_sc__stinvhg_1
+
+Schmitt-trigger AOI21
+---------------------
+
+lr_sc__staoi21_1 gives Y = !((A1 & A2) | B) with hysteresis on A1 and A2 and none on B.
+Each of A1 and A2 drives a split stack in both networks, as the inverter's A does, so that whichever input switches last meets the feedback.
+The pull-down runs Y, A1, u, A2, X, A1, l, A2, VGND, with B alone from Y to VGND, and the feedback nfet NF, gated by Y, ties X to VPWR.
+The pull-up runs VPWR, B, W, then A1 parallel A2 to node Z, then A1 parallel A2 to Y, and the feedback pfet PF, gated by Y, ties Z to VGND.
+B's pfet sits at the VPWR end (design review, row 10), where the plan's order would draw current from VPWR through Z and PF in three input states.
+
+.. list-table:: Devices (drain, gate, source)
+   :header-rows: 1
+
+   * - Device
+     - Nets
+     - Type
+     - Fingers
+   * - MN1, MN2
+     - Y, A1, u and u, A2, X
+     - nfet_01v8
+     - 1 each
+   * - MN3, MN4
+     - X, A1, l and l, A2, VGND
+     - nfet_01v8
+     - 1 each
+   * - MN5
+     - Y, B, VGND
+     - nfet_01v8
+     - 1
+   * - MNF
+     - VPWR, Y, X
+     - nfet_01v8
+     - 2
+   * - MP5
+     - W, B, VPWR
+     - pfet_01v8
+     - 1
+   * - MP1, MP2
+     - Z, A1, W and Z, A2, W
+     - pfet_01v8
+     - 1 each
+   * - MP3, MP4
+     - Y, A1, Z and Y, A2, Z
+     - pfet_01v8
+     - 1 each
+   * - MPF
+     - VGND, Y, Z
+     - pfet_01v8
+     - 3
+
+The feedback devices are two and three fingers because one finger each leaves A2 short at the low supply.
+With one and one, the ramp bench below gives A2 37.7 mV of hysteresis at sf, 0.40 V and 25 C against the 40 mV of the specification (plain ngspice on the schematic).
+With two and three it gives 46.7 mV there, and the midpoint stays at 108.3 mV against a floor of 100 mV.
+These two are the tightest margins of the cell.
+
+.. list-table:: Size
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - lr_sc__staoi21_1
+     - 15
+     - 6.90 x 2.38
+     - 16.422
+
+Layout
+~~~~~~
+
+The generator is ``crates/cells/src/staoi21.rs``.
+Every A1 and A2 gate, and the B gate, is shared by an nfet and a pfet.
+The first island holds, left to right, VGND, B, Y, A1, u, A2, X in the n row, with VPWR, B, W, A1, Z, A2, W above.
+A2 is contacted once, in the gap between the first and second islands, and the two A2 gates join on a poly bar in the contact band.
+The second n island holds VGND, A2, l, A1, X and the two NF fingers, and the p row above it holds Z, A2, Y, A1, Z.
+The three PF fingers follow on an island of their own in the p row.
+The NF gates stop at the poly bar that carries Y, and the PF gates start there, so that one contact on the bar, above an X contact of NF, drives all five.
+
+X joins on a met1 run just above VGND, and W and Z join on met1 runs just below VPWR.
+The Z pads of the first islands also meet on li1 above the p row.
+Y joins its three pieces on a met1 run across the middle of the cell, which belongs to the Y pin, and the two A1 contacts join on a met1 run that belongs to the A1 pin.
+The A2 pin is met1 only, over its li1 riser, and B is the one pin on li1 alone.
+Pins with met1 are common in the kit as well: 47 of the 437 macros of ``sky130_fd_sc_hd.lef`` carry met1 in a signal pin (counted with a script over the file's PIN sections), among them sky130_fd_sc_hd__a211oi_4.
+The Y run is 0.26 um high, so a via1 lands on it with the kit's enclosures.
+
+.. list-table:: Pin hit points, where an mcon fits inside the pin at a track crossing (x, y in um)
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Hit points
+   * - A1
+     - met1
+     - (1.15, 0.85) to (3.45, 0.85), six crossings
+   * - A2
+     - met1
+     - (2.53, 1.87), (2.99, 1.87)
+   * - B
+     - li1
+     - (0.23, 0.85), (0.23, 1.19)
+   * - Y
+     - li1
+     - (4.83, 0.85), (4.83, 1.19)
+
+The plan estimated 10 sites.
+The cell takes 15 because the split stacks need five shared gates on two islands, A2's contact needs a column of its own between them, and the feedback fingers cannot share columns with each other, NF being n only and PF p only.
+It fits between two taps (the cargo test ``every_logic_cell_fits_between_two_taps``).
+The ``aoi21_swap`` fault of ``signoff/lucidrows.toml`` swaps the A1 and B labels in the generator, and LVS catches it.
+
+.. image:: ../build/doc/lr_sc__staoi21_1.png
+   :alt: layout of lr_sc__staoi21_1
+
+Static current
+~~~~~~~~~~~~~~
+
+``benches/staoi21_static.sp`` sets each of the eight input states at the rails and reads the supply current and the level of Y.
+Two rows of ``signoff/lucidrows.toml`` hold the cell to at most 10 nA and to Y within 10 mV of its logic level, at every corner on the extracted netlist.
+In the ``signoff run signoff/lucidrows.toml`` of this change the largest current is 0.139 nA, at ss_100C_1v60, and Y is never more than 0.004 mV from its level.
+The plan's pull-up order drew 21.7 to 30.1 uA at tt and 1.8 V, so the 10 nA row would catch its return by three orders of magnitude.
+
+Hysteresis and midpoint
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification binds A1 and A2 at 1.8 V and at 0.40 V, at five process corners and 25 C.
+``benches/staoi21_vtc.sp`` measures them ahead of the VTC step, as a design aid that gates nothing.
+It ramps the swept input from 0 to VDD and back over 16000 s, in steps of at most 1 s with Gear integration, with the other AND input at VDD and B at VGND.
+Each step is much longer than any time constant of the cell, so each point is a DC solution that starts from the point before it, and the latch keeps its state.
+An up and down DC sweep would be the usual way, but ``signoff`` runs ngspice in its HSPICE compatibility mode, where every DC point starts from gmin stepping and the state is lost (design review, row 15).
+A threshold is the input at which Y crosses VDD/2, hysteresis is the upward threshold minus the downward one, and the midpoint is their mean.
+
+.. code-block:: sh
+
+   signoff sim signoff/lucidrows.toml staoi21_vtc --schematic --at vdd=1.8,0.4 --at temp=25
+
+.. list-table:: Schematic figures in mV from the command above (limits: hysteresis at least 360 at 1.8 V and 40 at 0.40 V, midpoint 450 to 1350 at 1.8 V and 100 to 300 at 0.40 V)
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - A1 hysteresis
+     - A1 midpoint
+     - A2 hysteresis
+     - A2 midpoint
+   * - tt
+     - 1.8
+     - 755.4
+     - 855.6
+     - 733.4
+     - 844.6
+   * - ss
+     - 1.8
+     - 738.7
+     - 866.9
+     - 717.9
+     - 856.5
+   * - ff
+     - 1.8
+     - 771.6
+     - 845.4
+     - 748.7
+     - 833.9
+   * - sf
+     - 1.8
+     - 766.9
+     - 805.2
+     - 741.5
+     - 792.5
+   * - fs
+     - 1.8
+     - 743.3
+     - 905.6
+     - 725.0
+     - 896.4
+   * - tt
+     - 0.40
+     - 84.5
+     - 190.2
+     - 79.2
+     - 185.6
+   * - ss
+     - 0.40
+     - 59.9
+     - 196.9
+     - 52.8
+     - 187.6
+   * - ff
+     - 0.40
+     - 98.5
+     - 184.7
+     - 96.3
+     - 182.9
+   * - sf
+     - 0.40
+     - 58.5
+     - 115.5
+     - 46.7
+     - 108.3
+   * - fs
+     - 0.40
+     - 82.5
+     - 253.7
+     - 84.7
+     - 251.2
+
+Every figure meets its limit.
+The same command without ``--schematic`` runs the extracted netlist, and there the figures move by at most 0.6 mV.
+The cargo tests in ``crates/lucidrows/tests/staoi21_benches.rs`` check the bench twice.
+On a behavioural stand-in whose folds follow by hand (``tests/cases/staoi21_stub_hysteresis.sp``), it must read 134.4 mV of hysteresis on both pins and midpoints of 600 and 900 mV.
+On the schematic at sf and 0.40 V, it must agree within 0.5 mV with up and down DC sweeps run in plain ngspice (``tests/cases/staoi21_dc_sweep.sp``).
+B has no hysteresis by design, and its rows in the specification are stretch rows.

@@ -4,6 +4,7 @@ Design review
 Before any design work, the plan went to reviewers who had no part in it and who got only the requirements and the plan.
 Each row is a fault they could show with a failing case, the fix taken into the plan, and what now covers it.
 Rows 10 to 13 come from a second reading of the plan and the specification, and row 14 from a review of the row template as first drawn.
+Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -19,12 +20,12 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - Poly contacts at y = 0.845 to 1.015 sat 0.195 um from pfet diffusion starting at 1.21, with the psdm edge at 0.96 running through them. Magic's full rules need 0.235 um from a poly contact to pfet diffusion (licon.9 with psd.5a), and the KLayout deck has no such rule, so every logic cell failed Magic's DRC only.
      - critical
      - The nsdm to psdm boundary moved to 1.125 and pfet diffusion starts at 1.25 (``template/lr_sc.toml``, budget).
-     - ``signoff run`` drc with Magic's full rules: no violation on lr_sc__inv_1, lr_sc__stinv_1 and lr_sc__stinvhg_1, whose poly contacts sit exactly 0.235 um below the pfet diffusion. The AOI21 brings its own item when it is drawn.
+     - ``signoff run`` drc with Magic's full rules: no violation on lr_sc__inv_1, lr_sc__stinv_1, lr_sc__stinvhg_1 and lr_sc__staoi21_1, whose poly contacts sit exactly 0.235 um below the pfet diffusion.
    * - 2
      - pfet diffusion up to 2.245 put its gate end (poly.8, 0.13) at 2.375, 0.01 um from the poly of the mirrored row above, against poly.2 (0.21).
      - major
      - pfet diffusion ends at or below 2.145, and gate poly ends at least 0.105 from the top and bottom edges (budget keys ``pfet_diffusion_top_max_um`` and ``poly_end_margin_um``).
-     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip): no violation on 36 junctions in 8 rows of lr_sc__inv_1, lr_sc__tap_1, lr_sc__stinv_1 and lr_sc__stinvhg_1. The routed block comes with the block part.
+     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip): no violation on 55 side-by-side junctions in 11 rows of lr_sc__inv_1, lr_sc__tap_1, lr_sc__stinv_1, lr_sc__stinvhg_1 and lr_sc__staoi21_1. The routed block comes with the block part.
    * - 3
      - With pfet fingers matched to nfet strength at 0.40 V, the gain-oriented ST would need about 92 pfet fingers, about 105 sites, fitting between no two taps.
      - critical
@@ -59,12 +60,12 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - With feedback on a plain A1-A2 stack, the input that does not switch holds its half fully on, so the AOI21 had too little hysteresis on A1 and none on A2.
      - critical
      - A1 and A2 each drive a split stack in both networks, B stays plain; the ST NAND2 follows the same pattern.
-     - Not covered yet. Comes with lr_sc__staoi21_1 and lr_sc__stnand2_1 and the VTC part.
+     - lr_sc__staoi21_1 is drawn with split stacks and passes LVS against ``cells/lr_sc__staoi21_1/lr_sc__staoi21_1.cdl``. The design-aid run ``signoff sim signoff/lucidrows.toml staoi21_vtc --schematic --at vdd=1.8,0.4 --at temp=25`` gives A1 at least 738.7 mV and A2 at least 717.9 mV of hysteresis at 1.8 V, and 58.5 and 46.7 mV at 0.40 V, over five corners (``doc/datasheet.rst``). The spec rows gate this once the VTC part writes the ``vtc`` bench. The ST NAND2 is not drawn yet.
    * - 10
      - lr_sc__staoi21_1 as planned puts B's pfet next to Y. With B = 1 and A1 or A2 low, the A pfets and the feedback pfet (gate on Y = 0) conduct from VPWR through node Z to VGND, in three of the eight input states.
      - major
      - B's pfet moves to the VPWR end of the pull-up, and the cell gets a limit on static supply current in all eight states.
-     - Schematic run of ``tests/cases/staoi21_static_current.sp`` (``ngspice -b``, tt, 1.8 V, 25 C): the planned pull-up draws 21.7 to 30.1 uA in the three states, the moved one about 20 pA, and both give Y = !((A1 & A2) | B) in all eight states. The layout rule and the current limit stand on the pending row of lr_sc__staoi21_1.
+     - Schematic run of ``tests/cases/staoi21_static_current.sp`` (``ngspice -b``, tt, 1.8 V, 25 C): the planned pull-up draws 21.7 to 30.1 uA in the three states, the moved one about 20 pA, and both give Y = !((A1 & A2) | B) in all eight states. The drawn cell has B's pfet at the VPWR end. The spec rows ``staoi21_1_static_current`` (at most 10 nA) and ``staoi21_1_static_levels`` (Y within 10 mV of its level) of ``signoff/lucidrows.toml`` run ``benches/staoi21_static.sp`` on the extracted netlist at every corner; in ``signoff run`` the largest current is 0.139 nA, at ss_100C_1v60. The cargo test ``static_current_is_the_largest_of_the_states_in_either_order`` checks the bench on two stand-ins that draw 5 and 2 nA in two states, in both orders.
    * - 11
      - Tap reach measured from the cell boundary passes a 21-site cell whose near edge is 14.72 um from the last tap while its far end is 24.38 um away.
      - major
@@ -85,3 +86,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - The block places a tap within every 32 sites of each row, and tap reach counts the taps of the rows that share the well. The row notes (``doc/row_template.rst``) now say so.
      - Not covered yet. The rule stands on the pending row of the block part, whose routed DRC runs Magic's full rules. A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed it: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3.
+   * - 15
+     - The VTC step as planned sweeps each input up and down in DC. Run by ``signoff sim``, whose ngspice works in its HSPICE compatibility mode, every DC point of lr_sc__staoi21_1 starts from gmin stepping and loses the latch's state. A1 at sf, 0.40 V, 25 C then reads 86.3 mV both ways, where plain ngspice gives 144.7 mV up and 86.3 mV down. Holding each level for 10 s instead, with large time steps, switched Y at random levels at 1.8 V.
+     - major
+     - A bench that ``signoff`` runs sweeps with a transient ramp over 16000 s in steps of at most 1 s with Gear integration, so that each point is a DC solution that starts from the one before (``benches/staoi21_vtc.sp``). The ``vtc`` bench of the VTC part must do the same. Our own ngspice runs outside ``signoff`` may keep DC sweeps.
+     - The cargo tests ``vtc_ramp_agrees_with_dc_sweeps_of_the_schematic`` (ramp against plain-mode DC sweeps of the schematic at sf and 0.40 V, within 0.5 mV) and ``vtc_reads_a_known_hysteresis_on_the_right_pins`` (a behavioural stand-in with a hand result of 134.4 mV).

@@ -4,6 +4,7 @@ pub mod inv;
 pub mod row;
 pub mod rules;
 pub mod st;
+pub mod staoi21;
 pub mod tap;
 
 use geometry::Template;
@@ -18,6 +19,7 @@ pub const GENERATORS: &[(&str, Generator)] = &[
     ("lr_sc__tap_1", tap::tap_1),
     ("lr_sc__stinv_1", st::stinv_1),
     ("lr_sc__stinvhg_1", st::stinvhg_1),
+    ("lr_sc__staoi21_1", staoi21::staoi21_1),
 ];
 
 pub fn generator(name: &str) -> Option<Generator> {
@@ -95,6 +97,7 @@ mod tests {
         }
         assert_eq!(row::sites_between_taps(&template, st::stinv_1(&template).cell.width(), tap), Ok(7));
         assert_eq!(row::sites_between_taps(&template, st::stinvhg_1(&template).cell.width(), tap), Ok(28));
+        assert_eq!(row::sites_between_taps(&template, staoi21::staoi21_1(&template).cell.width(), tap), Ok(15));
     }
 
     #[test]
@@ -115,6 +118,27 @@ mod tests {
         assert!(matches!(row::sites_between_taps(&template, 0, site), Err(row::RowFit::PartSite { .. })));
         assert!(matches!(row::sites_between_taps(&template, -site, site), Err(row::RowFit::PartSite { .. })));
         assert!(matches!(row::sites_between_taps(&template, site, 0), Err(row::RowFit::PartSite { .. })));
+    }
+
+    #[test]
+    fn aoi21_pins_hold_two_track_crossings_each() {
+        let template = template();
+        let drawn = staoi21::staoi21_1(&template);
+        let (pins, _) = lef::pins(&drawn.cell).unwrap();
+        for name in ["A1", "A2", "B", "Y"] {
+            let pin = pins.iter().find(|pin| pin.name == name).unwrap();
+            let mut crossings = 0;
+            for column in 0..15 {
+                for row in 0..7 {
+                    let (x, y) = (template.vertical_track(column), template.horizontal_track(row));
+                    let landing = geometry::Rect::centred(x, y, rules::MCON, rules::MCON);
+                    if pin.ports.iter().any(|(_, shape)| shape.rects().iter().any(|rect| rect.x0 <= landing.x0 && rect.y0 <= landing.y0 && rect.x1 >= landing.x1 && rect.y1 >= landing.y1)) {
+                        crossings += 1;
+                    }
+                }
+            }
+            assert!(crossings >= 2, "{name}: {crossings} track crossings");
+        }
     }
 
     #[test]
