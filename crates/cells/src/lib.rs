@@ -128,11 +128,10 @@ mod tests {
         for name in ["A1", "A2", "B", "Y"] {
             let pin = pins.iter().find(|pin| pin.name == name).unwrap();
             let mut crossings = 0;
-            for column in 0..15 {
-                for row in 0..7 {
-                    let (x, y) = (template.vertical_track(column), template.horizontal_track(row));
-                    let landing = geometry::Rect::centred(x, y, rules::MCON, rules::MCON);
-                    if pin.ports.iter().any(|(_, shape)| shape.rects().iter().any(|rect| rect.x0 <= landing.x0 && rect.y0 <= landing.y0 && rect.x1 >= landing.x1 && rect.y1 >= landing.y1)) {
+            for column in 0..drawn.cell.width() / template.site_width {
+                for row in 0..template.pitches {
+                    let landing = geometry::Rect::centred(template.vertical_track(column), template.horizontal_track(row), rules::MCON, rules::MCON);
+                    if pin.ports.iter().any(|(_, shape)| shape.rects().iter().any(|rect| rect.contains(&landing))) {
                         crossings += 1;
                     }
                 }

@@ -1,6 +1,7 @@
 use geometry::layer;
 use geometry::lef::{Direction, PinSpec, Use};
 use geometry::template::WellPlan;
+use geometry::layer::Layer;
 use geometry::{Cell, Nm, Point, Rect, Template};
 
 use crate::rules::MCON;
@@ -74,8 +75,16 @@ pub fn supply_pins() -> Vec<PinSpec> {
 
 /// Draws a signal pin on the template's pin layer and labels it at a point of its shape.
 pub fn signal(template: &Template, cell: &mut Cell, net: &str, shape: Rect, at: Point) {
-    let metal = template.pin_layer;
-    cell.rect(metal.carrier, shape).rect(metal.pin, shape);
+    pin(cell, net, template.pin_layer.carrier, &[shape], at);
+}
+
+/// Draws one piece of a pin on a routing layer and on its pin layer, and labels it at a point inside.
+pub fn pin(cell: &mut Cell, net: &str, carrier: Layer, rects: &[Rect], at: Point) {
+    let metal = layer::pin_layer_of_carrier(carrier).filter(|metal| metal.routing).expect("signal pins are drawn on a routing layer");
+    assert!(rects.iter().any(|rect| rect.contains_point(at)), "{net}: label off its piece");
+    for rect in rects {
+        cell.rect(metal.carrier, *rect).rect(metal.pin, *rect);
+    }
     cell.label(metal.label, net, at);
 }
 

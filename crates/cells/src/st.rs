@@ -196,9 +196,8 @@ pub fn schmitt_inverter(template: &Template, name: &str, sizing: Sizing) -> Draw
 
     // A: the pin around its contact, reaching the upper track only on its own column, clear of the Z pad of P1
     let a_pin = Rect::new(a_column - HALF, PIN_LOW.0, a_track + MCON / 2, PIN_LOW.1);
-    row::signal(template, &mut cell, "A", a_pin, Point::new(a_track, template.horizontal_track(2)));
     let a_high = Rect::new(a_track - MCON / 2, PIN_LOW.0, a_track + MCON / 2, PIN_HIGH);
-    cell.rect(template.pin_layer.carrier, a_high).rect(template.pin_layer.pin, a_high);
+    row::pin(&mut cell, "A", template.pin_layer.carrier, &[a_pin, a_high], Point::new(a_track, template.horizontal_track(2)));
 
     let mut pins = vec![PinSpec::new("A", Direction::Input, Use::Signal), PinSpec::new("Y", Direction::Output, Use::Signal)];
     pins.extend(row::supply_pins());

@@ -1,6 +1,6 @@
-use geometry::layer::{self, Layer};
+use geometry::layer;
 use geometry::lef::{Direction, PinSpec, Use};
-use geometry::{Cell, Nm, Point, Rect, Template};
+use geometry::{Nm, Point, Rect, Template};
 
 use crate::row::{self, Class, Drawn};
 use crate::rules::*;
@@ -191,10 +191,10 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         cell.rect(layer::MCON, column_rect(x, Y_MCON.0, Y_MCON.1));
     }
     let y_run = Rect::new(c0 - HALF - MET1_PAST_MCON, Y_RUN.0, c7 + HALF + MET1_PAST_MCON, Y_RUN.1);
-    pin_piece(template, &mut cell, "Y", li1, &y_c0, Point::new(c0, Y_MCON.0));
-    pin_piece(template, &mut cell, "Y", li1, &y_c4, Point::new(c4, P_CONTACT.0));
-    pin_piece(template, &mut cell, "Y", li1, &y_c7, Point::new(y_tracks.0, y_tracks.1));
-    pin_piece(template, &mut cell, "Y", layer::MET1, &[y_run], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
+    row::pin(&mut cell, "Y", li1, &y_c0, Point::new(c0, Y_MCON.0));
+    row::pin(&mut cell, "Y", li1, &y_c4, Point::new(c4, P_CONTACT.0));
+    row::pin(&mut cell, "Y", li1, &y_c7, Point::new(y_tracks.0, y_tracks.1));
+    row::pin(&mut cell, "Y", layer::MET1, &[y_run], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
 
     // A1: two pads on the band, joined on met1 across the first A2 gate
     let a1_run = Rect::new(a1_contacts[0].x0 - MET1_PAST_MCON, A1_RUN.0, a1_contacts[1].x1 + MET1_PAST_MCON, A1_RUN.1);
@@ -202,9 +202,9 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         let pad = Rect::new(contact.x0 - LI1_ENCLOSE_LICON_END, band.0, contact.x1 + LI1_ENCLOSE_LICON_END, band.1);
         cell.rect(layer::MCON, contact);
         let centre = Point::new((contact.x0 + contact.x1) / 2, (band.0 + band.1) / 2);
-        pin_piece(template, &mut cell, "A1", li1, &[pad], centre);
+        row::pin(&mut cell, "A1", li1, &[pad], centre);
     }
-    pin_piece(template, &mut cell, "A1", layer::MET1, &[a1_run], Point::new(template.vertical_track(4), template.horizontal_track(2)));
+    row::pin(&mut cell, "A1", layer::MET1, &[a1_run], Point::new(template.vertical_track(4), template.horizontal_track(2)));
 
     // A2: up from its contact, past the Y run, to a met1 pin below VPWR that holds two track crossings
     cell.rect(li1, Rect::new(a2_column - HALF, POLY_BAR.0, a2_column + HALF, P_MCON.1));
@@ -214,12 +214,12 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     let a2_pin = Rect::new(a2_column - HALF - MET1_PAST_MCON, A2_PIN.0, a2_right, A2_PIN.1);
     assert!(a2_pin.x0 - (c2 + HALF + MET1_PAST_MCON) >= MET1_SPACE && (c5 - HALF - MET1_PAST_MCON) - a2_pin.x1 >= MET1_SPACE);
     assert!(a2_track + MCON / 2 <= A2_PIN.1 && height - template.rail_width / 2 - A2_PIN.1 >= MET1_SPACE);
-    pin_piece(template, &mut cell, "A2", layer::MET1, &[a2_pin], Point::new(template.vertical_track(5), a2_track));
+    row::pin(&mut cell, "A2", layer::MET1, &[a2_pin], Point::new(template.vertical_track(5), a2_track));
 
     // B: its contact left of its gate, and an li1 pin over two horizontal tracks
     let b_pin = Rect::new(template.vertical_track(0) - MCON / 2, POLY_BAR.0, b_contact.x1, template.horizontal_track(3) + MCON / 2);
     assert!(b_pin.x0 >= budget.side_margin_li1);
-    pin_piece(template, &mut cell, "B", li1, &[b_pin], Point::new(template.vertical_track(0), template.horizontal_track(2)));
+    row::pin(&mut cell, "B", li1, &[b_pin], Point::new(template.vertical_track(0), template.horizontal_track(2)));
 
     let mut pins = vec![
         PinSpec::new("A1", Direction::Input, Use::Signal),
@@ -229,14 +229,4 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     ];
     pins.extend(row::supply_pins());
     Drawn { cell, pins, class: "CORE", symmetry: "X Y" }
-}
-
-/// Draws one piece of a pin on its carrier and on the matching pin layer, and labels it at a point inside.
-fn pin_piece(template: &Template, cell: &mut Cell, net: &str, carrier: Layer, rects: &[Rect], at: Point) {
-    let metal = if carrier == template.pin_layer.carrier { template.pin_layer } else { layer::pin_layer_of_carrier(carrier).expect("pins are drawn on li1 or met1") };
-    for rect in rects {
-        cell.rect(metal.carrier, *rect).rect(metal.pin, *rect);
-    }
-    assert!(rects.iter().any(|rect| rect.contains_point(at)), "{net}: label off its piece");
-    cell.label(metal.label, net, at);
 }
