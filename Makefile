@@ -5,7 +5,12 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells pictures check test signoff clean
+# Cells with logic, characterised into Liberty, and the kit's inverter beside them for the datasheet
+LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
+REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+.PHONY: all cells extract lib verilog tables pictures check test signoff clean
 
 all: cells
 	@echo "GDS:      build/gds/"
@@ -18,6 +23,24 @@ $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Ca
 cells: $(LUCIDROWS)
 	$(LUCIDROWS) draw
 
+# Netlists with parasitics in build/extracted, the ones that sign-off simulates
+extract: cells
+	$(SIGNOFF) extract signoff/lucidrows.toml $(LOGIC_CELLS) $(REFERENCE_CELLS)
+
+# One worker for each corner, each with its own run folder under build/characterise/CORNER
+lib: extract
+	$(MAKE) -j2 $(addprefix lib-,$(LIB_CORNERS))
+
+lib-%: $(LUCIDROWS)
+	$(LUCIDROWS) characterise --between --corner $*
+
+verilog: lib
+	$(LUCIDROWS) verilog --lib build/lib/lr_sc__tt_025C_1v80.lib
+
+# Cell tables of doc/datasheet.rst
+tables: lib
+	$(LUCIDROWS) tables --libs build/lib
+
 # PNG of each drawn cell in build/doc, for doc/datasheet.rst
 pictures: cells
 	mkdir -p build/doc
@@ -28,8 +51,8 @@ pictures: cells
 test:
 	$(CARGO) test --locked --workspace
 
-# The rebuild goes first so that sign-off judges views drawn from this source.
-signoff: cells
+# The rebuild goes first so that sign-off judges views drawn and characterised from this source.
+signoff: cells lib verilog tables
 	$(SIGNOFF) run signoff/lucidrows.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -250,6 +250,7 @@ The plan estimated 10 sites.
 The cell takes 15 because the split stacks need five shared gates on two islands, A2's contact needs a column of its own between them, and the feedback fingers cannot share columns with each other, NF being n only and PF p only.
 It fits between two taps (the cargo test ``every_logic_cell_fits_between_two_taps``).
 The ``aoi21_swap`` fault of ``signoff/lucidrows.toml`` swaps the A1 and B labels in the generator, and LVS catches it.
+The same patch as ``aoi21_swap_logic`` is caught by the logic check, where the extracted layout no longer does what the cell's Verilog and Liberty functions say.
 
 .. image:: ../build/doc/lr_sc__staoi21_1.png
    :alt: layout of lr_sc__staoi21_1
@@ -352,3 +353,71 @@ The cargo tests in ``crates/lucidrows/tests/staoi21_benches.rs`` check the bench
 On a behavioural stand-in whose folds follow by hand (``tests/cases/staoi21_stub_hysteresis.sp``), it must read 134.4 mV of hysteresis on both pins and midpoints of 600 and 900 mV.
 On the schematic at sf and 0.40 V, it must agree within 0.5 mV with up and down DC sweeps run in plain ngspice (``tests/cases/staoi21_dc_sweep.sp``).
 B has no hysteresis by design, and its rows in the specification are stretch rows.
+
+Timing, power and leakage
+-------------------------
+
+Every logic cell has Liberty at tt_025C_1v80 and ss_100C_1v60, in ``lib/lr_sc__tt_025C_1v80.lib`` and ``lib/lr_sc__ss_100C_1v60.lib``.
+``make lib`` writes them with ``lucidrows characterise``, one worker for each corner, from the netlists that ``signoff extract`` writes into ``build/extracted``.
+Each worker runs one ngspice process at a time with one thread, on the kit's ``libs.tech/combined`` models of the corner's process, with the simulator settings that ``signoff`` uses for its own runs.
+The committed copies are held equal to a rebuild by ``[[rebuilt]]``, and ``signoff run`` simulates every table again at a grid point and at sharp bends.
+
+The input is driven by a straight ramp from rail to rail.
+Delays are taken from 50% of the input to 50% of the output, and slews between 20% and 80% with no derating, so a slew of 80 ps is a full ramp of 133 ps.
+The tables are indexed by input slew (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.48, 0.64, 0.96 and 1.28 ns) and load (0.5 to 64 fF, doubling).
+Each run simulates for 4 ns plus 400 ns/pF of load after the ramp, and a run whose output does not start at its rail or ends more than 2% of the supply short of the other one fails the characterisation.
+
+The cells are characterised per arc and side state.
+The side states are found from the function in ``cells/CELL/CELL.v``, and each timing group names them in its ``when``.
+B of lr_sc__staoi21_1 is sensitised by three states of A1 and A2, and its tables hold, entry by entry, the slowest of the three.
+The others have one state each.
+
+.. list-table:: Other figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - rise_capacitance, fall_capacitance
+     - charge drawn from the input source over the whole run, over the supply, as the median of the runs of that edge
+   * - rise_power, fall_power
+     - energy from VPWR and VPB over the run, less the power at rest times the run's length, and less C_load VDD^2 when the output rises
+   * - leakage_power
+     - power from every source at the operating point of each input state, at ngspice's default gmin; cell_leakage_power is their mean
+
+Energy is only characterised for transitions that switch Y.
+An input that toggles without moving Y (A1 of the AOI21 with A2 low, for example) costs some internal energy, and the Liberty files have no figure for it.
+
+Read between grid points
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff`` checks the tables at grid points, while a timing tool reads them between.
+``make lib`` therefore simulates every arc again at the geometric mid-points of the grid (nine slews by seven loads) and compares each delay and slew table, read there by bilinear interpolation, with ngspice.
+In the ``make lib`` run of the change that added the Liberty files, all 1512 readings at each corner were within 5% or 2 ps.
+The tightest was at tt_025C_1v80, lr_sc__inv_1's cell_fall at 1.11 ns and 1.41 fF, where the table reads 34.5 ps and ngspice 36.2 ps (-4.75%).
+At ss_100C_1v60 the tightest was that cell's rise_transition at 0.113 ns and 0.71 fF (+2.79%).
+A first run with eight slews, where 1.28 ns followed 0.64 ns, missed by up to 16% (3 ps) on the same arc, so 0.48 and 0.96 ns were added.
+Each run writes its readings to ``build/characterise/CORNER/between.csv``.
+
+Timed Verilog
+~~~~~~~~~~~~~
+
+``views/verilog/CELL.v`` is the functional model of ``cells/CELL/CELL.v`` with a specify block, written by ``lucidrows verilog`` from the tt Liberty.
+Each path delay is the cell_rise and cell_fall entry at an input slew of 80 ps and a load of 4 fF, as the second line of the file says.
+``signoff`` reads these files as the cells' Verilog views.
+The cargo test ``inverter_specify_holds_the_named_table_entries`` checks that lr_sc__inv_1's delays are those two entries, in that order.
+
+Cell tables
+~~~~~~~~~~~
+
+The tables below are written by ``lucidrows tables`` (``make tables``) from the committed Liberty files, and are held equal to a rebuild.
+``lib/reference__CORNER.lib`` holds sky130_fd_sc_hd__inv_1, characterised by the same code on its own extracted netlist, for comparison only.
+
+.. include:: cell_tables.rst
+
+Next to the kit's inverter, lr_sc__inv_1 takes 12% less area and 27% less energy for a rise and a fall, and its input is 8% lighter.
+It rises 1.8 times slower at tt (151 against 83 ps), because its pfet is one 0.55 um finger at L = 0.25 um where the kit's is a 1 um pfet_01v8_hvt at L = 0.15 um.
+For the same reason it leaks 4.5 times as much at ss_100C_1v60 (34.8 against 7.7 pW), while the two are equal at tt.
+
+The Schmitt-trigger cells are slow to rise.
+At 80 ps and 4 fF, lr_sc__stinv_1 rises in 465 ps and lr_sc__staoi21_1 in 1.1 to 1.4 ns, where its fall from B takes 111 ps.
+In both, the stacked pfets must pull node Z up against the feedback pfet, which conducts from Z to VGND for as long as Y is low, and the AOI21 has B's pfet in series as well (design review, row 16).

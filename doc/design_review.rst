@@ -91,3 +91,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - A bench that ``signoff`` runs sweeps with a transient ramp over 16000 s in steps of at most 1 s with Gear integration, so that each point is a DC solution that starts from the one before (``benches/staoi21_vtc.sp``). The ``vtc`` bench of the VTC part must do the same. Our own ngspice runs outside ``signoff`` may keep DC sweeps.
      - The cargo tests ``vtc_ramp_agrees_with_dc_sweeps_of_the_schematic`` (ramp against plain-mode DC sweeps of the schematic at sf and 0.40 V, within 0.5 mV) and ``vtc_reads_a_known_hysteresis_on_the_right_pins`` (a behavioural stand-in with a hand result of 134.4 mV).
+   * - 16
+     - The characterised Schmitt-trigger cells are slow to rise. At tt_025C_1v80, 80 ps and 4 fF, lr_sc__staoi21_1 rises in 1391 ps from A1, 1308 ps from A2 and 1144 ps from B, and lr_sc__stinv_1 in 465 ps, against 83 ps for sky130_fd_sc_hd__inv_1. The pull-up stack works against the feedback pfet until Y is high, and the AOI21 adds B's pfet in series, all at unit fingers of L = 0.25 um.
+     - minor
+     - No fix in this change. The delays are what the cells do, and the Liberty files carry them, so a timing tool sees them. Wider pull-up fingers, or a drive-2 variant, would trade area and hysteresis for speed, and belong with the next drives.
+     - ``signoff run`` arcs re-simulates the tables at both corners. The figures are in the cell tables of ``doc/datasheet.rst``.

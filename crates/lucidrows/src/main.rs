@@ -1,5 +1,5 @@
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
@@ -22,6 +22,197 @@ struct Cli {
 enum Command {
     /// Draws cells into OUT/gds/CELL.gds and OUT/lef/CELL.lef (every cell with a generator when none is named)
     Draw { cells: Vec<String> },
+    /// Characterises extracted netlists at one corner into OUT/lib/lr_sc__CORNER.lib (every logic cell when none is named)
+    Characterise {
+        /// Corner of the specification's limits file
+        #[arg(long)]
+        corner: String,
+        /// Specification with the corners
+        #[arg(long, default_value = "signoff/lucidrows.limits.toml")]
+        limits: PathBuf,
+        /// Also simulates between the grid points, and writes how far the tables read there are off
+        #[arg(long)]
+        between: bool,
+        cells: Vec<String>,
+    },
+    /// Writes OUT/verilog/CELL.v, each cell's model with specify delays from a Liberty file
+    Verilog {
+        #[arg(long, default_value = "lib/lr_sc__tt_025C_1v80.lib")]
+        lib: PathBuf,
+    },
+    /// Writes OUT/doc/cell_tables.rst, the datasheet's tables of every cell at each Liberty corner
+    Tables {
+        /// Folder of the libraries lr_sc__CORNER.lib and reference__CORNER.lib, whose committed copies are in lib/
+        #[arg(long, default_value = "lib")]
+        libs: PathBuf,
+    },
+}
+
+/// Kit cells characterised beside ours for the datasheet, with their functions.
+const REFERENCES: [(&str, &str); 1] = [("sky130_fd_sc_hd__inv_1", "!A")];
+
+/// Index grid of every table: input slew (ns) by load (pF).
+const SLEWS: [f64; 10] = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.48, 0.64, 0.96, 1.28];
+const LOADS: [f64; 8] = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064];
+
+/// Grid point of the specify delays in the timed Verilog views and the datasheet (0.08 ns, 0.004 pF).
+const VERILOG_POINT: (usize, usize) = (3, 3);
+
+/// Corners with Liberty, in the datasheet's order.
+const LIB_CORNERS: [&str; 2] = ["tt_025C_1v80", "ss_100C_1v60"];
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
+}
+
+fn read(path: &Path) -> Result<String> {
+    fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))
+}
+
+/// Our logic cells: those with a generator and an assign in their model.
+fn logic_cells() -> Vec<String> {
+    cells::GENERATORS
+        .iter()
+        .map(|(name, _)| name.to_string())
+        .filter(|name| fs::read_to_string(format!("cells/{name}/{name}.v")).is_ok_and(|text| text.contains("assign")))
+        .collect()
+}
+
+fn source(name: &str, out: &Path) -> Result<characterise::Source> {
+    let netlist = out.join("extracted").join(format!("{name}.spice"));
+    if !netlist.is_file() {
+        bail!("no extracted netlist {}; run `make extract`", netlist.display());
+    }
+    if let Some((_, function)) = REFERENCES.iter().find(|(cell, _)| *cell == name) {
+        let lef = pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        let area = characterise::cell::lef_area(&read(&lef)?, name).map_err(|error| anyhow::anyhow!("{}: {error}", lef.display()))?;
+        let function = characterise::function::Expr::parse_liberty(function).map_err(|error| anyhow::anyhow!("{name}: {error}"))?;
+        return Ok(characterise::Source { name: name.to_string(), netlist, function, area });
+    }
+    let model = PathBuf::from(format!("cells/{name}/{name}.v"));
+    let function = characterise::function::verilog_assign(&read(&model)?, "Y").map_err(|error| anyhow::anyhow!("{}: {error}", model.display()))?;
+    let lef = PathBuf::from(format!("lef/{name}.lef"));
+    let area = characterise::cell::lef_area(&read(&lef)?, name).map_err(|error| anyhow::anyhow!("{}: {error}", lef.display()))?;
+    Ok(characterise::Source { name: name.to_string(), netlist, function, area })
+}
+
+fn characterise_corner(out: &Path, limits: &Path, corner_name: &str, between: bool, names: &[String]) -> Result<()> {
+    let corner = characterise::corner::load(limits, corner_name)?;
+    let models = characterise::spice::kit_models(&pdk_root())?;
+    let grid = characterise::Grid { slews: SLEWS.to_vec(), loads: LOADS.to_vec() };
+    let names: Vec<String> = if names.is_empty() { logic_cells() } else { names.to_vec() };
+    let folder = out.join("characterise").join(&corner.name);
+    let lib_folder = out.join("lib");
+    fs::create_dir_all(&lib_folder).with_context(|| format!("creating {}", lib_folder.display()))?;
+
+    let mut ours = Vec::new();
+    let mut references = Vec::new();
+    let references_wanted: Vec<String> = REFERENCES.iter().map(|(name, _)| name.to_string()).filter(|name| !names.contains(name)).collect();
+    for name in names.iter().chain(&references_wanted) {
+        let cell = characterise::characterise(&source(name, out)?, &corner, &grid, &models, &folder.join(name)).with_context(|| format!("characterising {name} at {}", corner.name))?;
+        println!("{}: {name}, {} arcs, {} leakage states", corner.name, cell.arcs.len(), cell.leakage.len());
+        if REFERENCES.iter().any(|(reference, _)| reference == name) {
+            references.push(cell);
+        } else {
+            ours.push(cell);
+        }
+    }
+
+    let write = |name: String, cells: Vec<characterise::library::Cell>, about: &str| -> Result<()> {
+        let library = characterise::Library { name: name.clone(), corner: corner.clone(), grid: grid.clone(), cells };
+        let first = format!("Written by `lucidrows characterise --corner {}` from {about}; do not edit.", corner.name);
+        let path = lib_folder.join(format!("{name}.lib"));
+        fs::write(&path, library.to_liberty(&first)).with_context(|| format!("writing {}", path.display()))?;
+        println!("wrote {}", path.display());
+        Ok(())
+    };
+    if between {
+        between_points(out, &corner, &models, &grid, &ours)?;
+    }
+    if !ours.is_empty() {
+        write(format!("lr_sc__{}", corner.name), ours, "the netlists of `signoff extract`")?;
+    }
+    if !references.is_empty() {
+        write(format!("reference__{}", corner.name), references, "the kit's cells as `signoff extract` gives them, for comparison only")?;
+    }
+    Ok(())
+}
+
+/// Simulates every cell between its grid points and writes each table's reading there against ngspice.
+fn between_points(out: &Path, corner: &characterise::Corner, models: &Path, grid: &characterise::Grid, cells: &[characterise::library::Cell]) -> Result<()> {
+    use characterise::between;
+    let middle = between::midpoints(grid);
+    let mut readings = Vec::new();
+    for cell in cells {
+        let folder = out.join("characterise").join(&corner.name).join(&cell.name).join("between");
+        let measured = characterise::characterise(&source(&cell.name, out)?, corner, &middle, models, &folder).with_context(|| format!("characterising {} between grid points", cell.name))?;
+        readings.extend(between::compare(grid, cell, &middle, &measured).map_err(|error| anyhow::anyhow!("{}: {error}", cell.name))?);
+    }
+    let mut text = String::from("cell,arc,table,slew_ns,load_pf,table_ns,ngspice_ns,error_pct,holds\n");
+    for reading in &readings {
+        text.push_str(&format!(
+            "{},{},{},{:.6},{:.6},{:.6},{:.6},{:.2},{}\n",
+            reading.cell, reading.arc, reading.table, reading.slew, reading.load, reading.table_ns, reading.ngspice_ns, 100.0 * reading.error(), reading.holds()
+        ));
+    }
+    let path = out.join("characterise").join(&corner.name).join("between.csv");
+    fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+    let missed = readings.iter().filter(|reading| !reading.holds()).count();
+    let worst = between::worst(&readings).context("no table was read between grid points")?;
+    println!(
+        "{}: between grid points, {missed} of {} readings miss 5% or 2 ps; worst {} {} {} at {:.4} ns, {:.5} pF: table {:.4} ns, ngspice {:.4} ns ({:+.2}%); {}",
+        corner.name,
+        readings.len(),
+        worst.cell,
+        worst.arc,
+        worst.table,
+        worst.slew,
+        worst.load,
+        worst.table_ns,
+        worst.ngspice_ns,
+        100.0 * worst.error(),
+        path.display()
+    );
+    Ok(())
+}
+
+fn datasheet_tables(out: &Path, libs: &Path) -> Result<()> {
+    let load = |name: String| -> Result<(String, characterise::Library)> {
+        let path = libs.join(&name);
+        let library = characterise::Library::from_liberty(&read(&path)?).map_err(|error| anyhow::anyhow!("{}: {error}", path.display()))?;
+        Ok((format!("lib/{name}"), library))
+    };
+    let ours = LIB_CORNERS.iter().map(|corner| load(format!("lr_sc__{corner}.lib"))).collect::<Result<Vec<_>>>()?;
+    let theirs = LIB_CORNERS.iter().map(|corner| load(format!("reference__{corner}.lib"))).collect::<Result<Vec<_>>>()?;
+    fn sources(list: &[(String, characterise::Library)]) -> Vec<characterise::datasheet::Source<'_>> {
+        list.iter().map(|(path, library)| characterise::datasheet::Source { path, library }).collect()
+    }
+    let grid = &ours[0].1.grid;
+    let first = "Written by `lucidrows tables` from the Liberty files named at the end; do not edit.";
+    let pairs: Vec<(&str, &str)> = vec![("lr_sc__inv_1", REFERENCES[0].0)];
+    let text = characterise::datasheet::tables(&sources(&ours), &sources(&theirs), &pairs, grid.slews[VERILOG_POINT.0], grid.loads[VERILOG_POINT.1], first).map_err(|error| anyhow::anyhow!(error))?;
+    let folder = out.join("doc");
+    fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let path = folder.join("cell_tables.rst");
+    fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+fn timed_verilog(out: &Path, lib: &Path) -> Result<()> {
+    let library = characterise::Library::from_liberty(&read(lib)?).map_err(|error| anyhow::anyhow!("{}: {error}", lib.display()))?;
+    let folder = out.join("verilog");
+    fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    for cell in &library.cells {
+        let model_path = PathBuf::from(format!("cells/{0}/{0}.v", cell.name));
+        let lib_name = lib.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+        let first = format!("Written by `lucidrows verilog` from the Liberty file {lib_name} and {}; do not edit.", model_path.display());
+        let text = characterise::verilog::timed(&read(&model_path)?, cell, &library.grid, VERILOG_POINT.0, VERILOG_POINT.1, &first).map_err(|error| anyhow::anyhow!("{}: {error}", model_path.display()))?;
+        let path = folder.join(format!("{}.v", cell.name));
+        fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
 }
 
 fn draw(template: &Template, out: &PathBuf, names: &[String]) -> Result<()> {
@@ -59,5 +250,8 @@ fn main() -> Result<()> {
     let template = Template::load(&cli.template)?;
     match cli.command {
         Command::Draw { cells } => draw(&template, &cli.out, &cells),
+        Command::Characterise { corner, limits, between, cells } => characterise_corner(&cli.out, &limits, &corner, between, &cells),
+        Command::Tables { libs } => datasheet_tables(&cli.out, &libs),
+        Command::Verilog { lib } => timed_verilog(&cli.out, &lib),
     }
 }
