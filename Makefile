@@ -32,7 +32,7 @@ lib: extract
 	$(MAKE) -j2 $(addprefix lib-,$(LIB_CORNERS))
 
 lib-%: $(LUCIDROWS)
-	$(LUCIDROWS) characterise --between --corner $*
+	$(LUCIDROWS) characterise --between --corner $* $(LOGIC_CELLS)
 
 verilog: lib
 	$(LUCIDROWS) verilog --lib build/lib/lr_sc__tt_025C_1v80.lib

@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::library::{number, Cell, Library};
+use crate::library::{number, Arc, Cell, Library};
 
 /// A library and the path that the tables name as its source.
 pub struct Source<'a> {
@@ -33,6 +33,10 @@ fn figure(value: f64) -> String {
     }
 }
 
+fn find<'a>(cell: &'a Cell, input: &str) -> Result<&'a Arc, String> {
+    cell.arc(input).ok_or(format!("{} has no arc from {input}", cell.name))
+}
+
 /// Figure rows of one cell, one column for each library, at one grid point.
 fn rows(cells: &[&Cell], point: (usize, usize)) -> Result<Vec<Vec<String>>, String> {
     let first = cells[0];
@@ -55,16 +59,13 @@ fn rows(cells: &[&Cell], point: (usize, usize)) -> Result<Vec<Vec<String>>, Stri
     }
     row("Leakage, mean of input states (pW)".to_string(), &|cell| Ok(cell.mean_leakage() * 1e3))?;
     for arc in &first.arcs {
-        let input = arc.input.clone();
-        let find = move |cell: &Cell| cell.arc(&input).cloned().ok_or(format!("{} has no arc from {}", cell.name, input));
-        let find_rise = find.clone();
-        let find_fall = find.clone();
-        let find_energy = find.clone();
-        row(format!("{} to {} delay, {} rising (ps)", arc.input, arc.output, arc.output), &move |cell| Ok(find_rise(cell)?.cell_rise.at(point.0, point.1) * 1e3))?;
-        row(format!("{} to {} delay, {} falling (ps)", arc.input, arc.output, arc.output), &move |cell| Ok(find_fall(cell)?.cell_fall.at(point.0, point.1) * 1e3))?;
-        row(format!("{} rise plus fall energy from {} (fJ)", arc.output, arc.input), &move |cell| {
-            let arc = find_energy(cell)?;
-            Ok((arc.rise_power.at(point.0, point.1) + arc.fall_power.at(point.0, point.1)) * 1e3)
+        let input = arc.input.as_str();
+        let (slew, load) = point;
+        row(format!("{input} to {0} delay, {0} rising (ps)", arc.output), &|cell| Ok(find(cell, input)?.cell_rise.at(slew, load) * 1e3))?;
+        row(format!("{input} to {0} delay, {0} falling (ps)", arc.output), &|cell| Ok(find(cell, input)?.cell_fall.at(slew, load) * 1e3))?;
+        row(format!("{} rise plus fall energy from {input} (fJ)", arc.output), &|cell| {
+            let found = find(cell, input)?;
+            Ok((found.rise_power.at(slew, load) + found.fall_power.at(slew, load)) * 1e3)
         })?;
     }
     Ok(rows)
@@ -131,7 +132,7 @@ pub fn tables(libraries: &[Source], references: &[Source], pairs: &[(&str, &str)
 mod tests {
     use super::*;
     use crate::corner::Corner;
-    use crate::library::{Arc, Grid, Input, Table};
+    use crate::library::{Grid, Input, Table};
 
     fn library(corner: &str, cell: &str, rise: f64) -> Library {
         let table = |value: f64| Table(vec![vec![value, value], vec![value, value]]);

@@ -27,7 +27,9 @@ fn kit_models(corner: &str) -> String {
     let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let library = Path::new(&pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(library.exists(), "no kit models at {}", library.display());
-    format!(".lib \"{}\" {corner}\n.temp 25", library.display())
+    // the section's files one by one, which ngspice loads in a fraction of the time that .lib takes
+    let section = characterise::spice::section(&library, corner).unwrap();
+    format!("{section}.temp 25")
 }
 
 /// Title line of the deck, then the supply, models and cells, then the rest of the deck.
