@@ -421,3 +421,40 @@ For the same reason it leaks 4.5 times as much at ss_100C_1v60 (34.8 against 7.7
 The Schmitt-trigger cells are slow to rise.
 At 80 ps and 4 fF, lr_sc__stinv_1 rises in 465 ps and lr_sc__staoi21_1 in 1.1 to 1.4 ns, where its fall from B takes 111 ps.
 In both, the stacked pfets must pull node Z up against the feedback pfet, which conducts from Z to VGND for as long as Y is low, and the AOI21 has B's pfet in series as well (design review, row 16).
+
+Fill cells
+----------
+
+lr_sc__fill_1, lr_sc__fill_2, lr_sc__fill_4 and lr_sc__fill_8 close the gaps of a placed row.
+Each is the frame of a logic cell and nothing more: the boundary and areaid.sc, the met1 rails with their li1 straps and one mcon for each site, nwell, nsdm and psdm split as in the logic cells, and the VPWR, VGND, VPB and VNB labels.
+They hold no devices and no well ties, and their wells are tied by the taps of the row.
+The LEF gives them CLASS CORE SPACER, and their schematics hold the four ports only.
+One generator draws all four (``crates/cells/src/fill.rs``).
+
+.. list-table:: Size, from ``signoff run signoff/lucidrows.toml --only drc,abutment,lvs,pex,lef,original,goals,logic,liberty,arcs,rebuilt`` of the change that drew the fill cells
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - lr_sc__fill_1
+     - 1
+     - 0.46 x 2.38
+     - 1.0948
+   * - lr_sc__fill_2
+     - 2
+     - 0.92 x 2.38
+     - 2.1896
+   * - lr_sc__fill_4
+     - 4
+     - 1.84 x 2.38
+     - 4.3792
+   * - lr_sc__fill_8
+     - 8
+     - 3.68 x 2.38
+     - 8.7584
+
+In that run all four pass drc, lvs (no devices, four ports), pex, lef, abutment and their area goals.
+Sign-off finds no output in them and only notes them under logic, liberty and arcs, as it does lr_sc__tap_1.
+The originality check does not compare cells with no device.

@@ -1,5 +1,6 @@
 //! Layout generators of the lr_sc cells, drawn on the row template.
 
+pub mod fill;
 pub mod inv;
 pub mod row;
 pub mod rules;
@@ -17,6 +18,10 @@ pub type Generator = fn(&Template) -> Drawn;
 pub const GENERATORS: &[(&str, Generator)] = &[
     ("lr_sc__inv_1", inv::inv_1),
     ("lr_sc__tap_1", tap::tap_1),
+    ("lr_sc__fill_1", fill::fill_1),
+    ("lr_sc__fill_2", fill::fill_2),
+    ("lr_sc__fill_4", fill::fill_4),
+    ("lr_sc__fill_8", fill::fill_8),
     ("lr_sc__stinv_1", st::stinv_1),
     ("lr_sc__stinvhg_1", st::stinvhg_1),
     ("lr_sc__staoi21_1", staoi21::staoi21_1),
@@ -82,6 +87,19 @@ mod tests {
         let drawn = inv::inv_1(&template());
         assert_eq!(drawn.cell.width(), 1380);
         assert!(drawn.cell.area_um2() <= 3.2845);
+    }
+
+    #[test]
+    fn fills_are_their_sites_wide_with_no_devices() {
+        let template = template();
+        for (generate, sites) in [(fill::fill_1 as Generator, 1), (fill::fill_2, 2), (fill::fill_4, 4), (fill::fill_8, 8)] {
+            let drawn = generate(&template);
+            assert_eq!(drawn.cell.width(), sites * template.site_width, "{}", drawn.cell.name);
+            assert_eq!(drawn.class, "CORE SPACER");
+            for layer in [layer::DIFF, layer::TAP, layer::POLY, layer::LICON1] {
+                assert!(drawn.cell.rects_on(layer).is_empty(), "{}: {layer:?}", drawn.cell.name);
+            }
+        }
     }
 
     #[test]
