@@ -5,7 +5,9 @@ pub mod datasheet;
 pub mod function;
 pub mod liberty;
 pub mod library;
+pub mod netlist;
 pub mod spice;
+pub mod truth;
 pub mod verilog;
 pub mod wave;
 

@@ -46,6 +46,23 @@ enum Command {
         #[arg(long, default_value = "lib")]
         libs: PathBuf,
     },
+    /// Simulates a gate-level netlist through every input vector against the truth table of a reStructuredText document
+    Truth {
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Module to simulate
+        #[arg(long)]
+        top: String,
+        /// Document with the truth table as a simple table
+        #[arg(long)]
+        table: PathBuf,
+        /// Title of the section that holds the table
+        #[arg(long, default_value = "Truth table")]
+        section: String,
+        /// Folder of the cell models, MODELS/CELL/CELL.v
+        #[arg(long, default_value = "cells")]
+        models: PathBuf,
+    },
 }
 
 /// Kit cells characterised beside ours for the datasheet, with their functions.
@@ -215,6 +232,28 @@ fn timed_verilog(out: &Path, lib: &Path) -> Result<()> {
     Ok(())
 }
 
+fn truth(netlist: &Path, top: &str, table: &Path, section: &str, models: &Path) -> Result<()> {
+    let netlist = characterise::netlist::Netlist::read(netlist, top, models)?;
+    let table = characterise::truth::read(table, section)?;
+    let comparison = characterise::truth::compare(&netlist, &table)?;
+    for mismatch in &comparison.mismatches {
+        println!("{}: {mismatch}", table.file);
+    }
+    println!(
+        "{}: {} instances ({} without function skipped), {} vectors checked against {}, {} mismatching",
+        netlist.module,
+        netlist.instances() + netlist.skipped.len(),
+        netlist.skipped.len(),
+        comparison.checked,
+        table.file,
+        comparison.mismatches.len()
+    );
+    if !comparison.mismatches.is_empty() {
+        bail!("{} does not match its truth table", netlist.module);
+    }
+    Ok(())
+}
+
 fn draw(template: &Template, out: &PathBuf, names: &[String]) -> Result<()> {
     let names: Vec<String> = if names.is_empty() {
         cells::GENERATORS.iter().map(|(name, _)| name.to_string()).collect()
@@ -247,11 +286,11 @@ fn draw(template: &Template, out: &PathBuf, names: &[String]) -> Result<()> {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    let template = Template::load(&cli.template)?;
     match cli.command {
-        Command::Draw { cells } => draw(&template, &cli.out, &cells),
+        Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
         Command::Characterise { corner, limits, between, cells } => characterise_corner(&cli.out, &limits, &corner, between, &cells),
         Command::Tables { libs } => datasheet_tables(&cli.out, &libs),
         Command::Verilog { lib } => timed_verilog(&cli.out, &lib),
+        Command::Truth { netlist, top, table, section, models } => truth(&netlist, &top, &table, &section, &models),
     }
 }
