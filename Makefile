@@ -4,13 +4,15 @@ LUCIDROWS := target/release/lucidrows
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
 
 # Cells with logic, characterised into Liberty, and the kit's inverter beside them for the datasheet
 LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells extract lib verilog tables pictures check test signoff clean
+.PHONY: all cells extract lib verilog tables pictures truth block block-picture check test signoff clean
 
 all: cells
 	@echo "GDS:      build/gds/"
@@ -48,11 +50,35 @@ pictures: cells
 	  $(KLAYOUT) -zz -r tools/cell_picture.py -rd gds=$$gds -rd png=build/doc/$$(basename $$gds .gds).png || exit 1; \
 	done
 
+# The hand-written decoder netlist against the truth table of doc/block.rst
+truth: $(LUCIDROWS)
+	$(LUCIDROWS) truth --netlist block/decoder.v --top decoder --table doc/block.rst
+
+# The decoder block, placed and routed by OpenROAD-flow-scripts on the platform in block/platform/lr_sc.
+# The core count is fixed so that the routed result and its figures do not depend on the machine.
+BLOCK_CORES := 2
+BLOCK_RESULTS := build/block/orfs/results/lr_sc/decoder/base
+block: cells truth
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/orfs NUM_CORES=$(BLOCK_CORES) > build/block/flow.log 2>&1 \
+	  || { tail -40 build/block/flow.log; exit 1; }
+	for view in odb gds def v; do cp $(BLOCK_RESULTS)/6_final.$$view build/block/decoder.$$view || exit 1; done
+	$(LUCIDROWS) truth --netlist build/block/decoder.v --top decoder --table doc/block.rst
+	BLOCK=$(BLOCK_RESULTS) LIB=lib/lr_sc__tt_025C_1v80.lib SDC=block/decoder.sdc \
+	  $(OPENROAD) -exit -no_splash block/report.tcl > build/block/report.txt
+	grep -E '^(die|core|cells|logic|tap|utilisation|signal|wire)' build/block/report.txt
+
+# PNG of the routed block for doc/block.rst
+block-picture: block
+	mkdir -p build/doc
+	$(KLAYOUT) -zz -r tools/cell_picture.py -rd gds=build/block/decoder.gds -rd png=build/doc/block.png -rd pixels_per_micron=24
+
 test:
 	$(CARGO) test --locked --workspace
 
 # The rebuild goes first so that sign-off judges views drawn and characterised from this source.
-signoff: cells lib verilog tables
+signoff: cells lib verilog tables block
 	$(SIGNOFF) run signoff/lucidrows.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,5 +1,5 @@
-# KLayout batch script: draws one cell of build/gds as a PNG with the kit's layer colours.
-# klayout -zz -r tools/cell_picture.py -rd gds=build/gds/CELL.gds -rd png=build/doc/CELL.png
+# KLayout batch script: draws the top cell of a GDS as a PNG with the kit's layer colours.
+# klayout -zz -r tools/cell_picture.py -rd gds=build/gds/CELL.gds -rd png=build/doc/CELL.png [-rd pixels_per_micron=N]
 import os
 
 import pya
@@ -14,7 +14,7 @@ view.max_hier()
 view.zoom_fit()
 layout = view.cellview(0).layout()
 box = layout.top_cell().bbox()
-pixels_per_micron = 160
+pixels_per_micron = int(globals().get("pixels_per_micron", 160))
 width = int(box.width() * layout.dbu * pixels_per_micron) + 40
 height = int(box.height() * layout.dbu * pixels_per_micron) + 40
 view.save_image(png, width, height)
