@@ -6,18 +6,20 @@ KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
+NGSPICE ?= ngspice
 
 # Cells with logic, characterised into Liberty, and the kit's inverter beside them for the datasheet
 LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells extract lib verilog tables pictures truth block block-picture check test signoff clean
+.PHONY: all cells extract lib verilog tables pictures truth block block-path block-picture check test signoff clean
 
-all: cells
+all: cells block
 	@echo "GDS:      build/gds/"
 	@echo "LEF:      build/lef/ (committed copies in lef/)"
 	@echo "Template: template/lr_sc.toml"
+	@echo "Block:    build/block/decoder.{odb,gds,def,v}, figures in build/block/report.txt"
 
 $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	$(CARGO) build --release --locked -p lucidrows
@@ -67,7 +69,27 @@ block: cells truth
 	$(LUCIDROWS) truth --netlist build/block/decoder.v --top decoder --table doc/block.rst
 	BLOCK=$(BLOCK_RESULTS) LIB=lib/lr_sc__tt_025C_1v80.lib SDC=block/decoder.sdc \
 	  $(OPENROAD) -exit -no_splash block/report.tcl > build/block/report.txt
-	grep -E '^(die|core|cells|logic|tap|utilisation|signal|wire)' build/block/report.txt
+	grep -E '^(die|core|cells|logic|tap|utilisation|signal|wire|max)' build/block/report.txt
+
+# ngspice on the extracted cells of the worst path at tt, beside the OpenSTA figures of build/block/report.txt.
+# ngspice prints "failed" for a measurement it cannot take and still exits with 0, so the log is checked.
+PATH_CELLS := lr_sc__stinv_1 lr_sc__inv_1 lr_sc__staoi21_1
+PATH_FIGURES := delay_u_an_1 delay_u_ap_1 delay_u_bn_1 delay_u_p_lo_3 delay_u_q_lo_3 delay_u_y_3 delay_path slew_y_3 delay_l_u_bn_1 delay_l_u_p_lo_3 delay_l_u_q_lo_3 delay_l_u_y_3 delay_l_path slew_l_y_3
+block-path: extract
+	for cell in $(PATH_CELLS); do \
+	  test -f build/extracted/$$cell.spice || { echo "build/extracted/$$cell.spice is missing"; exit 1; }; \
+	done
+	rm -rf build/block/path
+	mkdir -p build/block/path
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/block/path/.spiceinit
+	cd build/block/path && { env -u SPICE_SCRIPTS OMP_NUM_THREADS=1 $(NGSPICE) -b $(CURDIR)/block/worst_path.sp > worst_path.log 2>&1 \
+	  || { tail -20 worst_path.log; exit 1; }; }
+	if grep -Ei 'failed|^error|fatal|timestep too small' build/block/path/worst_path.log; then exit 1; fi
+	for name in $(PATH_FIGURES); do \
+	  awk -v name=$$name '$$1 == name && $$2 == "=" { count++; value = $$3 } \
+	    END { if (count != 1) exit 1; printf "%-16s %.3f ns\n", name, value * 1e9 }' build/block/path/worst_path.log \
+	  || { echo "no single $$name in build/block/path/worst_path.log"; exit 1; }; \
+	done
 
 # PNG of the routed block for doc/block.rst
 block-picture: block

@@ -66,5 +66,10 @@ close $file
 puts [format "signal_nets_routed %d" $nets]
 puts [format "wire_length_um %.1f" $length]
 
+# Slew and load against the Liberty's limits
+puts [format "max_slew_violations %d" [sta::max_slew_violation_count]]
+puts [format "max_capacitance_violations %d" [sta::max_capacitance_violation_count]]
+report_check_types -max_slew -max_capacitance
+
 # Worst path at tt
-report_checks -path_delay max -fields {slew cap fanout} -digits 3
+report_checks -path_delay max -fields {slew cap fanout} -digits 5

@@ -9,11 +9,15 @@ Output Y[k] is asserted when EN is high and A equals k.
 The decoder serves six used lines, and VALID is asserted when it is enabled with a used address, that is VALID = EN & !(A[2] & A[1]).
 
 The slow enable goes through the gain-oriented Schmitt trigger lr_sc__stinvhg_1 to en_n.
-Each address bit A[i] goes through lr_sc__stinv_1 to an[i], and then through lr_sc__inv_1 to its true phase ap[i].
-The predecode and the outputs use lr_sc__staoi21_1 as a NOR2, with A1 and A2 tied to the first operand and B on the second.
+Each address bit A[i] goes through lr_sc__stinv_1 to an[i], and then through lr_sc__inv_1 to its true phase ap[i] and through a second lr_sc__inv_1 to its complement bn[i].
+A Schmitt-trigger output rises slowly, so each one drives a single inverter and the inverters carry the fanout.
+The predecode and the outputs use lr_sc__staoi21_1 as a NOR2, with A1 and A2 tied to one operand and B on the other.
+A1 and A2 tied load a net five times as much as B (10.5 against 2.2 fF), so the net with the larger fanout goes on B, that is en_n in the upper predecode and q_hi in the outputs, and each address phase is used once on A1 and A2 and once on B.
 The upper predecode gives EN & !A[2] and EN & A[2], the lower predecode gives the four states of A[1:0], and each predecode line is inverted by lr_sc__inv_1.
 Each output is then the NOR of one inverted upper and one inverted lower line.
 VALID is the one AOI21 used whole, with ap[2] and ap[1] on A1 and A2 and en_n on B.
+
+A first netlist without these two rules broke the Liberty's slew limit when routed (design review, row 17).
 
 Ports
 -----
@@ -45,7 +49,7 @@ Ports
 Cells
 -----
 
-The block contains 28 cells.
+The block contains 31 cells.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +64,8 @@ The block contains 28 cells.
      - 3
      - address inputs
    * - lr_sc__inv_1
-     - 9
-     - true address phases and predecode inverters
+     - 12
+     - address phases and predecode inverters
    * - lr_sc__staoi21_1
      - 15
      - predecode and output NOR2s, and VALID
@@ -93,3 +97,203 @@ EN  A2  A1  A0  Y7  Y6  Y5  Y4  Y3  Y2  Y1  Y0  VALID
 1   1   1   0   0   1   0   0   0   0   0   0   0
 1   1   1   1   1   0   0   0   0   0   0   0   0
 ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  =====
+
+Flow
+----
+
+The block is placed and routed by OpenROAD-flow-scripts as installed under ``$FLOW_HOME``, on a platform of our own in ``block/platform/lr_sc``.
+``make block`` draws the cells, checks ``block/decoder.v`` against the truth table, runs the flow into ``build/block/orfs`` and copies the final views to ``build/block/decoder.odb``, ``.gds``, ``.def`` and ``.v``.
+It then simulates the routed netlist against the truth table once more and writes the figures below to ``build/block/report.txt`` (``block/report.tcl``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Setting
+   * - Views
+     - the kit's ``sky130_fd_sc_hd__nom.tlef``, our ``build/lef`` (lr_site and every lr_sc cell), ``build/gds`` and ``lib/lr_sc__tt_025C_1v80.lib``
+   * - Floorplan
+     - die 39.10 x 33.32 um, core 29.90 x 23.80 um from (4.60, 4.76), which is 10 rows of 65 lr_site sites
+   * - Taps
+     - lr_sc__tap_1 at sites 0, 32 and 64 of every row (``tapcell.tcl``)
+   * - Supply grid
+     - met1 rails 0.48 um wide on every row edge, met4 straps 1.60 um wide every 14.72 um from x = 3.68 um, via stacks from met4 to the rails, supply pins on met4
+   * - Pins
+     - met2 on the top and bottom edges, met3 on the sides
+   * - Placement
+     - global placement at a target density of 0.60 (not timing-driven), then detailed placement
+   * - Routing
+     - met1 to met4, with detailed routing stopped after at most 20 iterations (``DETAILED_ROUTE_END_ITERATION``)
+   * - Fill
+     - lr_sc__fill_8, _4, _2 and _1 in every gap left after routing
+   * - Stream-out
+     - KLayout, with the layer map of the flow's sky130hd platform, merging our cells' GDS
+
+The wire and via resistances and the OpenRCX rules are the sky130hd platform's, read where they lie.
+
+Some steps of the flow are skipped, because the library has no buffer, no tie cell and one drive of each function, and the decoder has no clock.
+The netlist is ours, so there is no synthesis.
+Ports are not buffered, and ``no_buffers.tcl`` replaces the flow's ``repair_design`` step with a message, since it would stop with RSZ-0022 for want of a buffer.
+``no_clock.tcl`` does the same for ``clock_tree_synthesis`` (RSZ-0110), because a virtual clock has no tree.
+These steps come back once lr_sc__buf_2 is drawn.
+
+Taps
+----
+
+The row template puts a tap in every 32 sites of every row.
+OpenROAD's ``tapcell -distance 14.72`` does not give that, because it lays taps in a checkerboard and leaves an odd row 29.44 um without one (design review, row 14).
+``tapcell.tcl`` places lr_sc__tap_1 itself instead, at the first site of every row and every 32 sites after it, in the row's orientation, and locks it before placement.
+The core is 65 sites wide, so the third tap of each row is its last site.
+Every cell then lies between two taps of its own row that are 31 sites (14.26 um) apart, and no point of a cell is more than 7.13 um from a tap, against the reach of 15 um.
+
+Magic's full rules, which ``signoff`` runs on the routed GDS, hold the latch-up reach (LU.2, LU.3).
+The kit's own tap check of placed rows comes with the check engine.
+
+Results
+-------
+
+The figures are from ``make block`` of the change that added the block (``build/block/report.txt``), OpenROAD 26Q2 with 2 threads and seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 39.10 x 33.32 um, 1302.81 um2
+   * - Core
+     - 29.90 x 23.80 um, 711.62 um2
+   * - Logic cells
+     - 31, 339.39 um2
+   * - Taps
+     - 30, 32.84 um2
+   * - Utilisation (logic and taps over the core)
+     - 52.3%
+   * - Fill cells
+     - 80, 339.39 um2
+   * - Signal nets
+     - 35
+   * - Routed wire length
+     - 369.5 um
+   * - Nets over the Liberty's slew or load limit
+     - none (the largest slew is 1.10 ns at u_y_5/Y, against 1.28 ns)
+   * - Worst path at tt_025C_1v80
+     - 3.965 ns, from A[1] rising to Y[3] rising
+
+Logic, taps and fill add up to 711.62 um2, which is the core area, so every site of the core is taken.
+The detailed router's own total in the same run is 372 um, against 369.5 um summed over the nets by ``report_wire_length``.
+
+.. list-table:: Cells by type
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Area (um2)
+   * - lr_sc__staoi21_1
+     - 15
+     - 246.33
+   * - lr_sc__stinvhg_1
+     - 1
+     - 30.65
+   * - lr_sc__stinv_1
+     - 3
+     - 22.99
+   * - lr_sc__inv_1
+     - 12
+     - 39.41
+   * - lr_sc__tap_1
+     - 30
+     - 32.84
+   * - lr_sc__fill_8
+     - 25
+     - 218.96
+   * - lr_sc__fill_4
+     - 10
+     - 43.79
+   * - lr_sc__fill_2
+     - 25
+     - 54.74
+   * - lr_sc__fill_1
+     - 20
+     - 21.90
+
+The worst path is timed by OpenSTA inside OpenROAD, on our tt Liberty with the SPEF that the flow extracts, against a virtual clock of 10 ns with no port delays, 0.08 ns input slew and 4 fF on every output.
+Its two rising AOI21 stages take 1.19 and 1.45 ns of the 3.97 ns, because the Schmitt-trigger pull-up is slow (design review, row 16).
+
+Sign-off
+--------
+
+``signoff run`` judges ``build/block/decoder.odb`` and ``decoder.gds`` under ``[routed]``.
+In ``signoff run signoff/lucidrows.toml --only routed`` of this change, the block uses every cell drawn so far as it is now drawn, Magic's full rules and the kit's KLayout deck find no violation, and LVS matches 228 devices.
+The ST NAND2, the buffer and the tie cell are not drawn yet, so their items fail and stand on ``signoff/pending``.
+
+.. figure:: block.png
+
+   The routed decoder, drawn by ``make block-picture`` (``tools/cell_picture.py`` at 24 pixels a micron) and copied from ``build/doc/block.png``.
+
+Worst path
+----------
+
+The path delay from OpenSTA is checked against a second simulation of the same path.
+``block/worst_path.sp`` chains the six cells of the path in ngspice as subcircuits from ``build/extracted``, at tt, 1.8 V and 25 C, with the tt section of the kit's combined models under ``$PDK_ROOT``.
+A[1] rises with a slew of 0.08 ns, and DC sources hold the side inputs bn[0] and q_hi[0] low, as EN = 1, A[2] = 0 and A[0] = 1 set them, so the address goes from 1 to 3.
+Each net carries a lumped capacitor that brings its load up to the Cap figure of the STA report, and the wire resistance is left out.
+``make block-path`` runs the deck in ``build/block/path`` and prints its figures, and the OpenSTA figures come from ``build/block/report.txt`` of ``make block``.
+
+The deck runs the path twice.
+The first chain is wired as in the block, with A1 and A2 of each AOI21 tied.
+The second is wired as the Liberty times the arcs that STA takes here, the A1 arc of u_p_lo_3 and the A2 arc of u_y_3, each with the other A input held high.
+The difference is that of ngspice against OpenSTA.
+
+.. list-table:: Worst path at tt_025C_1v80, A[1] rising to Y[3] rising
+   :header-rows: 1
+
+   * - Stage
+     - Edges
+     - OpenSTA (ns)
+     - ngspice, as the Liberty times it (ns)
+     - ngspice, as wired (ns)
+   * - u_an_1, lr_sc__stinv_1
+     - A[1] rise, an[1] fall
+     - 0.137
+     - 0.133 (-2.8 %)
+     - 0.133
+   * - u_ap_1, lr_sc__inv_1
+     - an[1] fall, ap[1] rise
+     - 0.517
+     - 0.527 (+2.0 %)
+     - 0.527
+   * - u_bn_1, lr_sc__inv_1
+     - ap[1] rise, bn[1] fall
+     - 0.282
+     - 0.270 (-4.3 %)
+     - 0.248
+   * - u_p_lo_3, lr_sc__staoi21_1
+     - bn[1] fall, p_lo[3] rise
+     - 1.192
+     - 1.179 (-1.1 %)
+     - 0.998
+   * - u_q_lo_3, lr_sc__inv_1
+     - p_lo[3] rise, q_lo[3] fall
+     - 0.384
+     - 0.361 (-6.0 %)
+     - 0.304
+   * - u_y_3, lr_sc__staoi21_1
+     - q_lo[3] fall, Y[3] rise
+     - 1.453
+     - 1.490 (+2.5 %)
+     - 1.180
+   * - Path
+     - A[1] rise, Y[3] rise
+     - 3.965
+     - 3.959 (-0.2 %)
+     - 3.390 (-14.5 %)
+   * - Slew of Y[3], 20 to 80 %
+     - Y[3] rise
+     - 1.028
+     - 1.022
+     - 0.658
+
+Wired as the Liberty times it, the path agrees with OpenSTA within 0.2 %, and every stage within 6 %. The first three stages of that chain see the same loads as in the block, with A2's pin on bn[1] held as a lumped capacitor.
+Wired as in the block, it is 14.5 % faster, because with A1 and A2 tied both pfets of each parallel pair in the AOI21 pull-up conduct, where the Liberty arcs have one.
+STA is therefore pessimistic by about 0.6 ns on this path, which is the safe side.

@@ -4,7 +4,7 @@ Design review
 Before any design work, the plan went to reviewers who had no part in it and who got only the requirements and the plan.
 Each row is a fault they could show with a failing case, the fix taken into the plan, and what now covers it.
 Rows 10 to 13 come from a second reading of the plan and the specification, and row 14 from a review of the row template as first drawn.
-Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs.
+Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, and row 17 while routing the decoder block.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -25,7 +25,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - pfet diffusion up to 2.245 put its gate end (poly.8, 0.13) at 2.375, 0.01 um from the poly of the mirrored row above, against poly.2 (0.21).
      - major
      - pfet diffusion ends at or below 2.145, and gate poly ends at least 0.105 from the top and bottom edges (budget keys ``pfet_diffusion_top_max_um`` and ``poly_end_margin_um``).
-     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip): no violation on 55 side-by-side junctions in 11 rows of lr_sc__inv_1, lr_sc__tap_1, lr_sc__stinv_1, lr_sc__stinvhg_1 and lr_sc__staoi21_1. The routed block comes with the block part.
+     - ``signoff run`` abutment, item rows_2.38um (rows that share rails, cells in every flip): no violation on 55 side-by-side junctions in 11 rows of lr_sc__inv_1, lr_sc__tap_1, lr_sc__stinv_1, lr_sc__stinvhg_1 and lr_sc__staoi21_1. ``signoff run`` routed: no violation in Magic's full rules or the KLayout deck on the decoder block, whose ten rows are flipped in turn and share their rails (``doc/block.rst``).
    * - 3
      - With pfet fingers matched to nfet strength at 0.40 V, the gain-oriented ST would need about 92 pfet fingers, about 105 sites, fitting between no two taps.
      - critical
@@ -85,7 +85,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - The tap policy (lr_sc__tap_1 every 32 sites in every row) is not what OpenROAD's ``tapcell -distance 14.72`` places. It lays a checkerboard, so in a row of 164 sites starting at x = 2.30 the odd rows get their first tap at x = 31.74. The inverter's diffusion at the start of such a row is then 14.73 um from the nearest tap contact (rows above and below), 0.185 um inside Magic's latch-up reach, against the 7.4 um that the plan states. With ``-distance 7.36`` the inner rows get the policy but the first and last rows get a tap every 16 sites, where lr_sc__stinvhg_1 (about 21 sites) cannot fit.
      - minor
      - The block places a tap within every 32 sites of each row, and tap reach counts the taps of the rows that share the well. The row notes (``doc/row_template.rst``) now say so.
-     - Not covered yet. The rule stands on the pending row of the block part, whose routed DRC runs Magic's full rules. A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed it: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3.
+     - ``block/platform/lr_sc/tapcell.tcl`` places a tap at site 0 of every row and every 32 sites after it, and ``signoff run`` routed finds no violation of Magic's full rules (LU.2 and LU.3 among them) on the decoder block (``doc/block.rst``). A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed the fault: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3. The kit's own tap check of placed rows comes with the check engine.
    * - 15
      - The VTC step as planned sweeps each input up and down in DC. Run by ``signoff sim``, whose ngspice works in its HSPICE compatibility mode, every DC point of lr_sc__staoi21_1 starts from gmin stepping and loses the latch's state. A1 at sf, 0.40 V, 25 C then reads 86.3 mV both ways, where plain ngspice gives 144.7 mV up and 86.3 mV down. Holding each level for 10 s instead, with large time steps, switched Y at random levels at 1.8 V.
      - major
@@ -96,3 +96,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - No fix in this change. The delays are what the cells do, and the Liberty files carry them, so a timing tool sees them. Wider pull-up fingers, or a drive-2 variant, would trade area and hysteresis for speed, and belong with the next drives.
      - ``signoff run`` arcs re-simulates the tables at both corners. The figures are in the cell tables of ``doc/datasheet.rst``.
+   * - 17
+     - A first decoder netlist let each lr_sc__stinv_1 drive its address phase straight into the predecode (five pins, 26 fF) and put the four-way q_hi lines on the tied A1 and A2 pins of the output AOI21s (10.5 fF each). Routed, OpenSTA at tt found three nets over the Liberty's 1.28 ns slew limit (1.68 ns on an[1], 1.37 and 1.35 ns on q_hi[1] and q_hi[0]), and u_ap_1 was timed by extrapolation past the tables. The library has no buffer, so the flow could not repair it.
+     - minor
+     - Each Schmitt-trigger output drives one lr_sc__inv_1, and a second inverter gives the complement. Where an AOI21 is used as a NOR2, the net with the larger fanout goes on B (2.2 fF). Until lr_sc__buf_2 is drawn, a block over these cells must be written with the fanout in mind.
+     - ``make block``: ``build/block/report.txt`` counts no net over the slew or load limit (the largest slew is 1.10 ns, ``doc/block.rst``). It is reported, not gated.

@@ -33,7 +33,6 @@ export TIELO_CELL_AND_PORT = lr_sc__tie_1 LO
 export MIN_BUF_CELL_AND_PORTS = lr_sc__buf_2 A X
 export GPL_TIMING_DRIVEN = 0
 export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffers.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(PLATFORM_DIR)/no_buffers.tcl
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_clock.tcl
 
 # Pins and supply grid

@@ -64,7 +64,7 @@ fn decoder_matches_its_table() {
     let (stdout, stderr) = text(&output);
     assert!(output.status.success(), "{stdout}{stderr}");
     assert_eq!(stdout.lines().count(), 1, "{stdout}");
-    assert!(stdout.contains("decoder: 28 instances (0 without function skipped), 16 vectors checked"), "{stdout}");
+    assert!(stdout.contains("decoder: 31 instances (0 without function skipped), 16 vectors checked"), "{stdout}");
     assert!(stdout.trim_end().ends_with("0 mismatching"), "{stdout}");
 }
 
@@ -81,7 +81,7 @@ fn removed_instance_leaves_its_net_undriven() {
     let netlist = edited(&read("block/decoder.v"), "  lr_sc__inv_1 u_q_lo_2 (.A(p_lo[2]), .Y(q_lo[2]));\n", "");
     let (output, _, stderr) = decoder_copy(&netlist);
     assert!(!output.status.success());
-    assert!(stderr.contains("net `q_lo[2]` is read by instance `u_y_2` (pin B) but never driven"), "{stderr}");
+    assert!(stderr.contains("net `q_lo[2]` is read by instance `u_y_2` (pin A1) but never driven"), "{stderr}");
 }
 
 #[test]
@@ -136,7 +136,7 @@ fn combinational_loop_fails() {
     let netlist = edited(&read("block/decoder.v"), "u_an_0 (.A(A[0])", "u_an_0 (.A(ap[0])");
     let (output, _, stderr) = decoder_copy(&netlist);
     assert!(!output.status.success());
-    assert!(stderr.contains("line 22: combinational loop through `u_ap_0` -> `u_an_0` -> `u_ap_0`"), "{stderr}");
+    assert!(stderr.contains("line 25: combinational loop through `u_ap_0` -> `u_an_0` -> `u_ap_0`"), "{stderr}");
 }
 
 #[test]
@@ -167,7 +167,7 @@ fn taps_and_fill_without_connections_are_skipped() {
     let output = truth(&netlist, Path::new("doc/block.rst"), &models);
     let (stdout, stderr) = text(&output);
     assert!(output.status.success(), "{stdout}{stderr}");
-    assert!(stdout.contains("31 instances (3 without function skipped), 16 vectors checked"), "{stdout}");
+    assert!(stdout.contains("34 instances (3 without function skipped), 16 vectors checked"), "{stdout}");
 
     // a pin that the model does not have is refused on a tap as on any cell
     let netlist = written(folder.path(), "tapped.v", &edited(&read("block/decoder.v"), "\nendmodule\n", "\n lr_sc__tap_1 TAP_0 (.VPWR(EN));\n lr_sc__tap_1 TAP_1 (.Y(EN));\nendmodule\n"));

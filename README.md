@@ -2,7 +2,7 @@
 
 lucidrows is a quality kit for standard-cell libraries, written in Rust, together with lr_sc, a small SKY130 library of Schmitt-trigger cells that proves it. The cells sit in a dense 2.38 um row (seven met1 pitches) on a site of their own, `lr_site`, and every layout is drawn by the kit's own geometry core from the numbers in `template/lr_sc.toml`.
 
-The library has its five central cells, all clean through sign-off in DRC, LVS, extraction, LEF, originality and abutment. The four with logic have Liberty at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs on their extracted netlists, and timed Verilog views:
+The library has its five central cells, all clean through sign-off in DRC, LVS, extraction, LEF, originality and abutment, and four fill cells. The four with logic have Liberty at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs on their extracted netlists, and timed Verilog views:
 
 | Cell | Function | Sites | Area (um2) |
 |---|---|---|---|
@@ -11,21 +11,26 @@ The library has its five central cells, all clean through sign-off in DRC, LVS, 
 | lr_sc__stinvhg_1 | Y = !A, Schmitt trigger, gain-oriented | 28 | 30.654 |
 | lr_sc__inv_1 | Y = !A | 3 | 3.2844 |
 | lr_sc__tap_1 | well ties (VPWR to nwell, VGND to substrate) | 1 | 1.0948 |
+| lr_sc__fill_1, _2, _4, _8 | rails, wells and implants only | 1, 2, 4, 8 | 1.0948, 2.1896, 4.3792, 8.7584 |
 
-The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. What is not built yet is listed, row by row, in `signoff/pending`.
+The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. Every one of these cells is placed and routed in a small decoder block (`doc/block.rst`), whose DRC and LVS sign-off also judges. What is not built yet is listed, row by row, in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, KLayout, ngspice and the `signoff` command.
+The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, KLayout, ngspice, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and the `signoff` command.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: draws every cell and prints where its views are |
+| `make` | the main job: draws every cell, places and routes the decoder block, and prints where the views are |
+| `make block` | the decoder block alone, in `build/block`, with its figures in `build/block/report.txt` |
+| `make block-picture` | a PNG of the routed block in `build/doc/block.png`, for `doc/block.rst` |
+| `make block-path` | ngspice on the extracted cells of the block's worst path at tt, beside the OpenSTA figures (`doc/block.rst`) |
+| `make truth` | simulates `block/decoder.v` through every input vector against the truth table of `doc/block.rst` |
 | `make lib` | extracts the logic cells with `signoff extract` and characterises them into `build/lib/lr_sc__CORNER.lib`, one worker for each corner |
 | `make verilog` | timed Verilog views in `build/verilog` from the tt Liberty |
 | `make tables` | the cell tables of `doc/datasheet.rst` in `build/doc/cell_tables.rst` |
 | `make pictures` | a PNG of each drawn cell in `build/doc`, for `doc/datasheet.rst` |
-| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models), a rebuild of every cell, its Liberty and its views from source, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending` at the end |
+| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models), a rebuild of every cell, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending` at the end |
 
 `.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 7 min 35 s at the change that added the Liberty files, Rust builds from an empty cache included.
 
@@ -39,18 +44,19 @@ The project needs the machine's `signoff` command, which judges what we build. I
 |---|---|
 | crates/geometry | kit layers, shapes in integer nanometres, the row template reader, GDS (through gds21) and LEF writers |
 | crates/cells | one layout generator for each cell |
-| crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables |
-| crates/lucidrows | the `lucidrows` binary (`draw`, `characterise --corner NAME [CELL...]`, `verilog`, `tables`) |
+| crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, and the gate-level netlist simulator with its truth-table reader |
+| crates/lucidrows | the `lucidrows` binary (`draw`, `characterise --corner NAME [CELL...]`, `verilog`, `tables`, `truth`) |
 | cells/NAME/ | schematic (`NAME.cdl`) and functional Verilog, written by hand |
 | template/lr_sc.toml | every number of the row |
 | lef/ | committed LEF, generated by `lucidrows draw` and held equal to a rebuild |
 | lib/ | committed Liberty, generated by `lucidrows characterise` and held equal to a rebuild; `reference__CORNER.lib` holds the kit's inverter for comparison |
 | views/verilog/ | committed timed Verilog, generated by `lucidrows verilog` and held equal to a rebuild |
+| block/ | the decoder netlist, its SDC, the OpenROAD-flow-scripts design and platform (`block/platform/lr_sc`) and the report script |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | row template notes, the datasheet and the design review table |
+| doc/ | row template notes, the datasheet, the decoder block and the design review table |
 | benches/ | ngspice decks that `signoff` runs: the AOI21's static current (two spec rows of our own) and its switching thresholds (a design aid) |
-| tools/ | KLayout batch script for the cell pictures |
+| tools/ | KLayout batch script for the cell and block pictures |
 | tests/cases/ | test inputs we wrote: stand-in cells and decks for the bench tests |
 | tests/faults/ | patches that plant the faults of `signoff/lucidrows.toml` |
 
-`lucidrows draw` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/lr_site.lef`. After a change to a generator, copy the new LEF into `lef/` and commit it with the change. After a change that moves the cells' timing, do the same with `build/lib/*.lib` into `lib/`, `build/verilog/*.v` into `views/verilog/` and `build/doc/cell_tables.rst` into `doc/`.
+`lucidrows draw` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/lr_site.lef`. After a change to a generator, copy the new LEF into `lef/` and commit it with the change. After a change that moves the cells' timing, do the same with `build/lib/*.lib` into `lib/`, `build/verilog/*.v` into `views/verilog/` and `build/doc/cell_tables.rst` into `doc/`. After a change to the block, copy `build/doc/block.png` into `doc/` and the figures of `build/block/report.txt` into `doc/block.rst`.
