@@ -28,9 +28,6 @@ export SKIP_GATE_CLONING = 1
 export MATCH_CELL_FOOTPRINT = 1
 # Nothing is sized or inserted, so no cell is kept from the resizer.
 export DONT_USE_CELLS =
-export TIEHI_CELL_AND_PORT = lr_sc__tie_1 HI
-export TIELO_CELL_AND_PORT = lr_sc__tie_1 LO
-export MIN_BUF_CELL_AND_PORTS = lr_sc__buf_2 A X
 export GPL_TIMING_DRIVEN = 0
 export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffers.tcl
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_clock.tcl
