@@ -13,7 +13,7 @@ LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells extract lib verilog tables pictures truth block block-path block-picture check test signoff clean
+.PHONY: all cells extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
 
 all: cells block
 	@echo "GDS:      build/gds/"
@@ -37,6 +37,22 @@ lib: extract
 
 lib-%: $(LUCIDROWS)
 	$(LUCIDROWS) characterise --between --corner $* $(LOGIC_CELLS)
+
+# Delays after an opposite edge of the same input against the tables' settled figures, at the settle time
+# of the characterisation runs and at longer spacings (ns), into build/characterise/CORNER/history_SPACING.csv.
+# A study for doc/datasheet.rst, not part of `make check`.
+HISTORY_SPACINGS := settle 8 12 16 32 64 72 96
+HISTORY_JOBS ?= 2
+history: extract
+	$(MAKE) -j$(HISTORY_JOBS) $(foreach corner,$(LIB_CORNERS),$(foreach spacing,$(HISTORY_SPACINGS),history-$(corner)-$(spacing)))
+
+history-%: $(LUCIDROWS)
+	mkdir -p build/characterise/$(word 1,$(subst -, ,$*))
+	$(LUCIDROWS) history --corner $(word 1,$(subst -, ,$*)) \
+	  $(if $(filter settle,$(word 2,$(subst -, ,$*))),,--spacing $(word 2,$(subst -, ,$*))) \
+	  --csv build/characterise/$(word 1,$(subst -, ,$*))/history_$(word 2,$(subst -, ,$*)).csv $(LOGIC_CELLS) \
+	  > build/characterise/history_$*.txt
+	tail -n 1 build/characterise/history_$*.txt
 
 verilog: lib
 	$(LUCIDROWS) verilog --lib build/lib/lr_sc__tt_025C_1v80.lib
@@ -98,6 +114,10 @@ block-picture: block
 
 test:
 	$(CARGO) test --locked --workspace
+
+# Every patch of tests/mutations planted in its own copy under build/mutants, where the tests must fail
+mutants:
+	CARGO=$(CARGO) bash tools/mutants.sh
 
 # The rebuild goes first so that sign-off judges views drawn and characterised from this source.
 signoff: cells lib verilog tables block

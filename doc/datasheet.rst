@@ -398,6 +398,100 @@ At ss_100C_1v60 the tightest was that cell's rise_transition at 0.113 ns and 0.7
 A first run with eight slews, where 1.28 ns followed 0.64 ns, missed by up to 16% (3 ps) on the same arc, so 0.48 and 0.96 ns were added.
 Each run writes its readings to ``build/characterise/CORNER/between.csv``.
 
+Delay after an earlier edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every characterisation run starts from the operating point, with every node of the cell settled.
+In a design, the input of an arc has usually switched the other way some time before, and in the Schmitt-trigger cells that earlier edge leaves a feedback node behind.
+Take A1 of lr_sc__staoi21_1 with A2 high and B low.
+When A1 rises and Y falls, node Z is left near VPWR, and only the feedback pfet, with its source on Z and its gate on Y, pulls it down.
+Its current falls off steeply as Z nears its threshold, so Z is still drifting down a hundred nanoseconds later.
+While Z is still high, the feedback pfet conducts harder against the pull-up when A1 falls again, and Y rises later than from rest.
+
+``lucidrows history`` (``make history``) measures this for every arc, side state and grid point.
+Each point is simulated from the operating point, as the tables are made, and again after the opposite edge of the same input.
+The spacing runs from the end of that edge's ramp to the start of the measured one.
+The shortest is the settle time of the characterisation runs, 4 ns plus 400 ns/pF of load (4.2 ns at 0.5 fF, 29.6 ns at 64 fF), and a longer spacing is raised to it at the loads that need more.
+A delay is counted as beyond its table when it is longer than the settled one by more than 5% or 2 ps, the agreement that ``signoff run`` holds the tables to.
+Each run writes ``build/characterise/CORNER/history_SPACING.csv``.
+
+.. list-table:: Largest lengthening of the delay at the settle time, over every grid point and side state, from ``make history`` of the change that added it
+   :header-rows: 1
+
+   * - Arc
+     - Y
+     - tt_025C_1v80 (%)
+     - ss_100C_1v60 (%)
+   * - lr_sc__stinv_1, A
+     - rise, fall
+     - 1.96, 1.54
+     - 1.70, 1.95
+   * - lr_sc__stinvhg_1, A
+     - rise, fall
+     - 2.47, 2.95
+     - 2.65, 3.37
+   * - lr_sc__staoi21_1, A1
+     - rise, fall
+     - 13.79, 4.40
+     - 9.60, 6.11
+   * - lr_sc__staoi21_1, A2
+     - rise, fall
+     - 4.33, 3.31
+     - 4.41, 4.86
+   * - lr_sc__staoi21_1, B
+     - rise, fall
+     - -0.04, 0.77
+     - -0.10, 1.15
+   * - lr_sc__inv_1, A
+     - rise, fall
+     - 0.15, 0.71
+     - 0.16, 0.15
+
+Only A1 of the AOI21 goes beyond its table, and every delay beyond it in the next table is one of A1's.
+Its worst points are at the smallest loads, where the settle time is shortest, and at tt they are at fast slews (13.8% at 20 ps and 0.5 fF, 1.289 against 1.132 ns).
+The next table follows it out to longer spacings.
+
+.. list-table:: Delays beyond their table, of 1280 in the four logic cells, and the largest lengthening of any, by spacing, from the same run
+   :header-rows: 1
+
+   * - Spacing (ns)
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - settle time
+     - 28, 13.79%
+     - 38, 9.60%
+   * - 8
+     - 20, 10.78%
+     - 13, 6.87%
+   * - 12
+     - 11, 9.28%
+     - 4, 5.54%
+   * - 16
+     - 10, 8.38%
+     - 0, 4.82%
+   * - 32
+     - 7, 6.56%
+     - 0, 3.47%
+   * - 64
+     - 1, 5.11%
+     - 0, 2.63%
+   * - 72
+     - 0, 4.89%
+     - 0, 2.52%
+   * - 96
+     - 0, 4.41%
+     - 0, 2.29%
+
+We keep the tables from the operating point and state the spacing instead of characterising both ways and keeping the slower.
+``signoff run`` simulates every arc from the operating point and holds the tables within 5% or 2 ps of that, and the slower figures would miss it by up to 13.8%.
+The header of each Liberty file says so: below 72 ns at tt_025C_1v80 and 16 ns at ss_100C_1v60 between two edges of one input, a delay can exceed its table by more than 5% or 2 ps.
+The slow corner needs the shorter spacing because the feedback pfet carries more subthreshold current at 100 C, so Z settles sooner.
+A timing run of a design whose inputs toggle faster than that should add margin to the A1 arcs of lr_sc__staoi21_1.
+Every other arc stays within 5% of its table at every spacing that the settle time allows.
+
+The cargo test ``a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench`` runs the same two simulations on the AOI21's schematic at 20 ps and 0.5 fF, and compares them with a plain ngspice testbench, ``tests/cases/staoi21_history.sp``.
+There the earlier edge lengthens the delay by 6.3% (0.603 against 0.641 ns), and the two agree within 0.3%.
+
 Timed Verilog
 ~~~~~~~~~~~~~
 

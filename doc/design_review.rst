@@ -5,6 +5,7 @@ Before any design work, the plan went to reviewers who had no part in it and who
 Each row is a fault they could show with a failing case, the fix taken into the plan, and what now covers it.
 Rows 10 to 13 come from a second reading of the plan and the specification, and row 14 from a review of the row template as first drawn.
 Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, and row 17 while routing the decoder block.
+Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -101,3 +102,13 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - Each Schmitt-trigger output drives one lr_sc__inv_1, and a second inverter gives the complement. Where an AOI21 is used as a NOR2, the net with the larger fanout goes on B (2.2 fF). Until lr_sc__buf_2 is drawn, a block over these cells must be written with the fanout in mind.
      - ``make block``: ``build/block/report.txt`` counts no net over the slew or load limit (the largest slew is 1.10 ns, ``doc/block.rst``). It is reported, not gated.
+   * - 18
+     - A draw of 30 single-line mutations of ``crates/characterise/src`` at 4008256, each built and tested alone with ``cargo test -p characterise -p lucidrows``, was caught by the tests in 15 cases. Nine survivors changed behaviour: ``input_threshold_pct_rise``, ``slew_upper_threshold_pct_rise`` and ``slew_upper_threshold_pct_fall`` each written as the other edge in the Liberty header, the driver waveform's ``slew / share`` as ``slew * share``, the load in the energy and the ramp time in the deck scaled the wrong way (``/ 1e-12``, ``/ 1e-9``), the datasheet's slew scaled by 2000 instead of 1000, and the tokeniser's handling of a Verilog constant ahead of other terms, of ``^~`` without spaces, of the first character of the source and of the column of a syntax error. No test ran ``characterise()`` through ngspice.
+     - major
+     - Tests that catch each of them: ``header_states_every_threshold_once``, ``driver_ramp_spans_the_full_swing``, ``point_is_stated_in_ps_and_ff``, ``constant_ahead_of_other_terms``, ``xnor_without_spaces``, ``first_character_is_read``, ``syntax_errors_point_at_the_symbol`` and ``syntax_error_in_module_points_at_the_source``, and ``crates/characterise/tests/inverter_live.rs``. The live test characterises lr_sc__inv_1's schematic at tt, 80 ps, 2 and 8 fF, and compares every delay, slew, energy and capacitance with the plain testbench ``tests/cases/inv_1_live.sp`` (within 2%, energies within 5%), and the energy difference between the loads with a hand calculation (6 fF x 1.8 V squared = 19.4 fJ).
+     - ``make mutants`` plants each behaviour-changing survivor again, as one patch of ``tests/mutations/`` each, with a twelfth that removes the earlier edge from the runs of row 19. In the run of the change that added it, all 12 were caught. The draw of 30 was not repeated, so 15 of 30 stays the last score.
+   * - 19
+     - The Liberty tables are characterised from a settled operating point. A second simulation at tt, 80 ps and 4 fF gave lr_sc__staoi21_1 a Y rise from A1 of 1464 ps when the previous edge of A1 was 3.8 ns earlier, against 1391 ps from rest (+5.2%). ``make history`` finds it on the whole grid: at the settle time of the characterisation runs (4 ns plus 400 ns/pF), that arc is up to 13.8% slower at tt (20 ps, 0.5 fF) and 9.6% at ss_100C_1v60, and 28 and 38 of the AOI21's 800 delays exceed their tables by more than 5% or 2 ps. The same review gave B falling with A1 = A2 = 0 as 101 ps against 111 ps. We measure 111.0 against 110.7 ps in that state, and 100.0 to 100.7 ps in the two states with one A input high, so the 101 ps looks like a figure of another state.
+     - major
+     - No change to the tables. ``signoff run`` re-simulates every arc from the operating point and holds the tables to 5% or 2 ps of it, which tables of the slower case would miss by up to 13.8%. The header comment of each Liberty file and ``doc/datasheet.rst`` state instead that below 72 ns (tt) or 16 ns (ss) between two edges of one input a delay can exceed its table by more than 5% or 2 ps, with the worst arc and figure. The two inverters and the other arcs of the AOI21 stay within 4.9% at every spacing the settle time allows. A feedback node that settles faster, in a redrawn AOI21, is left for a later change.
+     - ``make history`` (a study, not gated) at both corners, with its figures in ``doc/datasheet.rst``. The cargo test ``a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench`` compares the runs after an edge with a plain ngspice testbench, and ``[[rebuilt]]`` holds the Liberty headers equal to a rebuild.

@@ -1,4 +1,9 @@
 /* Written by `lucidrows characterise --corner ss_100C_1v60` from the netlists of `signoff extract`; do not edit. */
+/* Every table is taken from a settled operating point. When the same input had its opposite edge less
+   than 16 ns earlier, a delay can exceed its table by more than 5% or 2 ps. The worst cases are
+   lr_sc__staoi21_1 from A1, 9.6% slower with Y rising (40 ps, 0.5 fF) and 6.1% with Y falling (480 ps,
+   0.5 fF), 4.2 ns after that edge. Every other arc stays within 4.9% once the edges are 4 ns plus 400
+   ns/pF of load apart. See doc/datasheet.rst. */
 library (lr_sc__ss_100C_1v60) {
   delay_model : table_lookup;
   technology (cmos);

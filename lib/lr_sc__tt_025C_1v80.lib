@@ -1,4 +1,9 @@
 /* Written by `lucidrows characterise --corner tt_025C_1v80` from the netlists of `signoff extract`; do not edit. */
+/* Every table is taken from a settled operating point. When the same input had its opposite edge less
+   than 72 ns earlier, a delay can exceed its table by more than 5% or 2 ps. The worst case is
+   lr_sc__staoi21_1 from A1 with Y rising, 13.8% slower 4.2 ns after that edge (20 ps, 0.5 fF). Every
+   other arc stays within 4.4% once the edges are 4 ns plus 400 ns/pF of load apart. See
+   doc/datasheet.rst. */
 library (lr_sc__tt_025C_1v80) {
   delay_model : table_lookup;
   technology (cmos);

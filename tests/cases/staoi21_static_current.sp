@@ -1,7 +1,7 @@
 lr_sc__staoi21_1 static supply current, B pull-up placement
 * plan leaks VPWR to VGND when B=1 and A1 or A2 is low; fix does not
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 25
 
 * B pfet next to Y

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use crate::corner::Corner;
 use crate::function::{self, Expr};
+use crate::history::History;
 use crate::library::{self, Arc, Cell, Grid, Input, Table, SLEW_LOWER, SLEW_UPPER};
 use crate::spice;
 use crate::wave::{Edge, Waveform};
@@ -32,7 +33,8 @@ pub enum CellError {
     Wave { cell: String, run: String, source: crate::wave::WaveError },
 }
 
-/// One transient of an arc: a side state, a grid point and the input's edge.
+/// One transient of an arc: a side state, a grid point and the input's edge, from the operating point
+/// or after the opposite edge of the same input.
 #[derive(Debug, Clone)]
 struct Run {
     arc: usize,
@@ -40,6 +42,24 @@ struct Run {
     slew: usize,
     load: usize,
     edge: Edge,
+    spacing: Option<f64>,
+}
+
+/// Time (ns) from the end of the opposite edge's ramp to the start of the measured one, never shorter than
+/// the settle time of the characterisation runs at the point's load.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Spacing {
+    Settle,
+    AtLeast(f64),
+}
+
+impl Spacing {
+    pub fn at(self, load_pf: f64) -> f64 {
+        match self {
+            Spacing::Settle => settle_ns(load_pf),
+            Spacing::AtLeast(spacing) => spacing.max(settle_ns(load_pf)),
+        }
+    }
 }
 
 /// Figures of one transient.
@@ -57,7 +77,7 @@ pub fn ramp_time(slew: f64) -> f64 {
 }
 
 /// Simulation time after the ramp, long enough for the largest load at the slow corner.
-fn settle_ns(load_pf: f64) -> f64 {
+pub fn settle_ns(load_pf: f64) -> f64 {
     4.0 + 400.0 * load_pf
 }
 
@@ -69,7 +89,21 @@ fn pwl(levels: (f64, f64), start: f64, ramp: f64) -> String {
     format!("[ 0 {0} {1:.6e} {0} {2:.6e} {3} 1000 {3} ]", levels.0, start, start + ramp, levels.1)
 }
 
-pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path, folder: &Path) -> Result<Cell, CellError> {
+/// The opposite edge at `first`, then the measured one at `second`, both ramps `ramp` long.
+fn pwl_after(levels: (f64, f64), first: f64, second: f64, ramp: f64) -> String {
+    let (from, to) = levels;
+    format!("[ 0 {to} {first:.6e} {to} {:.6e} {from} {second:.6e} {from} {:.6e} {to} 1000 {to} ]", first + ramp, second + ramp)
+}
+
+/// Ports of a cell split by role, and the arcs of its function.
+struct Pins {
+    ports: Vec<String>,
+    inputs: Vec<String>,
+    output: String,
+    arcs: Vec<function::Arc>,
+}
+
+fn pins(source: &Source) -> Result<Pins, CellError> {
     let cell_error = |reason: String| CellError::Cell { cell: source.name.clone(), reason };
     let ports = spice::subckt_ports(&source.netlist, &source.name)?;
     for pin in POWER {
@@ -87,30 +121,40 @@ pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path
         return Err(cell_error(format!("one output is characterised, and the netlist has {}", outputs.join(" "))));
     };
     let arcs = function::arcs(&source.function, &inputs, output).map_err(|error| cell_error(error.to_string()))?;
+    Ok(Pins { ports, inputs, output: output.clone(), arcs })
+}
 
-    let vdd = corner.vdd;
+/// Every run of one arc grid, from the operating point or after an opposite edge at each spacing.
+fn grid_runs(pins: &Pins, grid: &Grid, spacings: &[Option<Spacing>]) -> Vec<Run> {
     let mut runs = Vec::new();
-    for (arc_index, arc) in arcs.iter().enumerate() {
+    for (arc_index, arc) in pins.arcs.iter().enumerate() {
         for state in 0..arc.states.len() {
             for slew in 0..grid.slews.len() {
                 for load in 0..grid.loads.len() {
                     for edge in [Edge::Rise, Edge::Fall] {
-                        runs.push(Run { arc: arc_index, state, slew, load, edge });
+                        for spacing in spacings {
+                            runs.push(Run { arc: arc_index, state, slew, load, edge, spacing: spacing.map(|spacing| spacing.at(grid.loads[load])) });
+                        }
                     }
                 }
             }
         }
     }
+    runs
+}
 
-    // transients, all in one ngspice session
-    let models = spice::section(models, &corner.process)?;
-    let mut deck = spice::head(&format!("{} arcs at {}", source.name, corner.name), corner, &models, &source.netlist);
+/// Simulates the runs in one ngspice session and measures each.
+fn simulate(source: &Source, corner: &Corner, grid: &Grid, models: &str, folder: &Path, pins: &Pins, runs: &[Run]) -> Result<Vec<Figures>, CellError> {
+    let cell_error = |reason: String| CellError::Cell { cell: source.name.clone(), reason };
+    let Pins { ports, inputs, output, arcs } = pins;
+    let vdd = corner.vdd;
+    let mut deck = spice::head(&format!("{} arcs at {}", source.name, corner.name), corner, models, &source.netlist);
     let _ = writeln!(deck, "xdut {} {}", ports.iter().map(|port| net(port)).collect::<Vec<_>>().join(" "), source.name);
     for pin in POWER {
         let level = if pin == "VPWR" || pin == "VPB" { vdd } else { 0.0 };
         let _ = writeln!(deck, "v{0} {0} 0 {level}", net(pin));
     }
-    for input in &inputs {
+    for input in inputs {
         let _ = writeln!(deck, "v{0} {0} 0 pwl(0 0 1000 0)", net(input));
     }
     let _ = writeln!(deck, "cload {} 0 1f", net(output));
@@ -119,40 +163,60 @@ pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path
     let mut saved: Vec<String> = inputs.iter().map(|input| format!("v({0}) i(v{0})", net(input))).collect();
     saved.push(format!("v({}) i(vvpwr) i(vvpb)", net(output)));
     let _ = writeln!(deck, "save {}", saved.join(" "));
+    let mut starts = Vec::with_capacity(runs.len());
     for (index, run) in runs.iter().enumerate() {
         let arc = &arcs[run.arc];
         let state = &arc.states[run.state];
-        let ramp = ramp_time(grid.slews[run.slew]) * 1e-9;
-        let start = START_NS * 1e-9;
-        for input in &inputs {
-            let levels = if *input == arc.input {
-                if run.edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) }
+        let ramp = ramp_time(grid.slews[run.slew]);
+        let load = grid.loads[run.load];
+        let start = START_NS + run.spacing.map_or(0.0, |spacing| ramp + spacing);
+        for input in inputs {
+            let text = if *input == arc.input {
+                let levels = if run.edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+                match run.spacing {
+                    None => pwl(levels, start * 1e-9, ramp * 1e-9),
+                    Some(_) => pwl_after(levels, START_NS * 1e-9, start * 1e-9, ramp * 1e-9),
+                }
             } else {
                 let level = if state[input] { vdd } else { 0.0 };
-                (level, level)
+                pwl((level, level), START_NS * 1e-9, ramp * 1e-9)
             };
-            let _ = writeln!(deck, "alter @v{}[pwl] = {}", net(input), pwl(levels, start, ramp));
+            let _ = writeln!(deck, "alter @v{}[pwl] = {text}", net(input));
         }
-        let load = grid.loads[run.load];
-        let stop = (START_NS + ramp_time(grid.slews[run.slew]) + settle_ns(load)) * 1e-9;
+
+        // an earlier edge lengthens the run, not the time step, so both kinds of run see the same accuracy
+        let window = (START_NS + ramp + settle_ns(load)) * 1e-9;
+        let stop = (start + ramp + settle_ns(load)) * 1e-9;
         let _ = writeln!(deck, "alter cload = {:.6e}", load * 1e-12);
-        let _ = writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", stop / 200.0, stop, stop / 20.0);
+        let _ = writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", window / 200.0, stop, window / 20.0);
         let _ = writeln!(deck, "wrdata run_{index}.txt v({}) v({}) i(v{}) i(vvpwr) i(vvpb)", net(&arc.input), net(output), net(&arc.input));
         let _ = writeln!(deck, "destroy all");
+        starts.push(start);
     }
     let _ = writeln!(deck, "quit\n.endc\n.end");
     spice::run(folder, "arcs", &deck)?;
 
     let names = ["input", "output", "input_current", "vpwr_current", "vpb_current"];
     let mut figures = Vec::with_capacity(runs.len());
-    for (index, run) in runs.iter().enumerate() {
+    for (index, (run, start)) in runs.iter().zip(starts).enumerate() {
         let path = folder.join(format!("run_{index}.txt"));
-        let label = format!("run_{index} ({} {} slew {} ns, load {} pF)", arcs[run.arc].input, run.edge, grid.slews[run.slew], grid.loads[run.load]);
+        let after = run.spacing.map_or(String::new(), |spacing| format!(", {spacing} ns after the opposite edge"));
+        let label = format!("run_{index} ({} {} slew {} ns, load {} pF{after})", arcs[run.arc].input, run.edge, grid.slews[run.slew], grid.loads[run.load]);
         let wave = Waveform::read(&path, &names).map_err(|source_error| CellError::Wave { cell: source.name.clone(), run: label.clone(), source: source_error })?;
-        let positive = arcs[run.arc].positive;
-        let out_edge = if positive { run.edge } else { run.edge.other() };
-        figures.push(measure(&wave, vdd, grid.loads[run.load] * 1e-12, run.edge, out_edge).map_err(|reason| cell_error(format!("{label}: {reason}")))?);
+        let out_edge = if arcs[run.arc].positive { run.edge } else { run.edge.other() };
+        figures.push(measure(&wave, vdd, grid.loads[run.load] * 1e-12, start * 1e-9, run.edge, out_edge).map_err(|reason| cell_error(format!("{label}: {reason}")))?);
     }
+    Ok(figures)
+}
+
+pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path, folder: &Path) -> Result<Cell, CellError> {
+    let cell_error = |reason: String| CellError::Cell { cell: source.name.clone(), reason };
+    let pins = pins(source)?;
+    let runs = grid_runs(&pins, grid, &[None]);
+    let models = spice::section(models, &corner.process)?;
+    let figures = simulate(source, corner, grid, &models, folder, &pins, &runs)?;
+    let Pins { ports, inputs, output, arcs } = &pins;
+    let output = output.clone();
 
     // tables, the slowest side state of each arc
     let mut cell_arcs = Vec::new();
@@ -197,7 +261,7 @@ pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path
         values[values.len() / 2]
     };
     let mut pins = Vec::new();
-    for input in &inputs {
+    for input in inputs {
         let mut rising = capacitances.remove(&(input.clone(), true)).unwrap_or_default();
         let mut falling = capacitances.remove(&(input.clone(), false)).unwrap_or_default();
         if rising.is_empty() || falling.is_empty() {
@@ -206,15 +270,53 @@ pub fn characterise(source: &Source, corner: &Corner, grid: &Grid, models: &Path
         pins.push(Input { name: input.clone(), rise_capacitance: median(&mut rising), fall_capacitance: median(&mut falling) });
     }
 
-    let leakage = leakage(source, corner, &models, folder, &ports, &inputs, output)?;
+    let leakage = leakage(source, corner, &models, folder, ports, inputs, &output)?;
     Ok(Cell { name: source.name.clone(), area: source.area, inputs: pins, output: output.clone(), function: source.function.to_liberty(), leakage, arcs: cell_arcs })
 }
 
-/// Delay, output slew, internal energy and input charge of one transient, in ns, pJ and pF.
-fn measure(wave: &Waveform, vdd: f64, load: f64, in_edge: Edge, out_edge: Edge) -> Result<Figures, String> {
-    let start = START_NS * 1e-9;
+/// Every arc and side state of a cell at every grid point, from the operating point and after the
+/// opposite edge at each spacing.
+pub fn after_opposite_edges(source: &Source, corner: &Corner, grid: &Grid, models: &Path, folder: &Path, spacings: &[Spacing]) -> Result<Vec<History>, CellError> {
+    let cell_error = |reason: String| CellError::Cell { cell: source.name.clone(), reason };
+    let pins = pins(source)?;
+    let mut kinds = vec![None];
+    kinds.extend(spacings.iter().map(|spacing| Some(*spacing)));
+    let runs = grid_runs(&pins, grid, &kinds);
+    let models = spice::section(models, &corner.process)?;
+    let figures = simulate(source, corner, grid, &models, folder, &pins, &runs)?;
+
+    let mut rows = Vec::new();
+    let mut settled: Option<Figures> = None;
+    for (run, figure) in runs.iter().zip(&figures) {
+        let Some(spacing) = run.spacing else {
+            settled = Some(*figure);
+            continue;
+        };
+        let from_rest = settled.expect("the settled run of a point comes before its spaced runs");
+        let arc = &pins.arcs[run.arc];
+        let side: Vec<String> = pins.inputs.iter().filter(|input| **input != arc.input).cloned().collect();
+        let when = if side.is_empty() { String::new() } else { function::when(&arc.states[run.state..=run.state], &side).map_err(|error| cell_error(error.to_string()))? };
+        rows.push(History {
+            input: arc.input.clone(),
+            when,
+            output_edge: if arc.positive { run.edge } else { run.edge.other() },
+            slew: grid.slews[run.slew],
+            load: grid.loads[run.load],
+            spacing,
+            settled_delay: from_rest.delay,
+            after_delay: figure.delay,
+            settled_transition: from_rest.transition,
+            after_transition: figure.transition,
+        });
+    }
+    Ok(rows)
+}
+
+/// Delay, output slew, internal energy and input charge of one transient whose measured ramp starts at
+/// `start` (s), in ns, pJ and pF.
+fn measure(wave: &Waveform, vdd: f64, load: f64, start: f64, in_edge: Edge, out_edge: Edge) -> Result<Figures, String> {
     let (low, high) = (SLEW_LOWER / 100.0 * vdd, SLEW_UPPER / 100.0 * vdd);
-    let initial = wave.signal("output")[0];
+    let initial = wave.value_at("output", start);
     let expected_initial = if out_edge == Edge::Rise { 0.0 } else { vdd };
     if (initial - expected_initial).abs() > 0.1 * vdd {
         return Err(format!("the output starts at {initial:.3} V instead of {expected_initial} V"));
@@ -282,6 +384,14 @@ mod tests {
     use std::path::Path;
 
     #[test]
+    fn spacing_is_never_below_the_settle_time() {
+        // 4 ns plus 400 ns/pF: 5.6 ns at 4 fF and 29.6 ns at 64 fF
+        assert!((Spacing::Settle.at(0.004) - 5.6).abs() < 1e-9);
+        assert!((Spacing::AtLeast(10.0).at(0.004) - 10.0).abs() < 1e-9);
+        assert!((Spacing::AtLeast(10.0).at(0.064) - 29.6).abs() < 1e-9);
+    }
+
+    #[test]
     fn ramp_spans_the_slew_over_the_thresholds() {
         // 20 to 80 % of the swing in 0.06 ns is the whole swing in 0.1 ns
         assert!((ramp_time(0.06) - 0.1).abs() < 1e-12);
@@ -301,25 +411,25 @@ mod tests {
     #[test]
     fn falling_output_gives_delay_and_slew() {
         // input crosses 0.9 V at 0.075 ns, output at 0.175 ns; 1.44 V at 0.13 ns and 0.36 V at 0.22 ns
-        let figures = measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.0, 0.0]), 1.8, 1e-15, Edge::Rise, Edge::Fall).unwrap();
+        let figures = measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.0, 0.0]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).unwrap();
         assert!((figures.delay - 0.1).abs() < 1e-9, "{figures:?}");
         assert!((figures.transition - 0.09).abs() < 1e-9, "{figures:?}");
     }
 
     #[test]
     fn output_at_the_wrong_rail_fails() {
-        let error = measure(&wave(&[0.0, 0.0, 0.0, 0.0, 0.0, 0.0]), 1.8, 1e-15, Edge::Rise, Edge::Fall).unwrap_err();
+        let error = measure(&wave(&[0.0, 0.0, 0.0, 0.0, 0.0, 0.0]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).unwrap_err();
         assert!(error.contains("starts at"), "{error}");
-        let error = measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.3, 0.3]), 1.8, 1e-15, Edge::Rise, Edge::Fall).unwrap_err();
+        let error = measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.3, 0.3]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).unwrap_err();
         assert!(error.contains("ends at"), "{error}");
     }
 
     #[test]
     fn rail_bounds_just_inside_and_just_past() {
         // the output may start 10% and end 2% of the supply off its rails
-        assert!(measure(&wave(&[1.63, 1.8, 1.2, 0.6, 0.035, 0.035]), 1.8, 1e-15, Edge::Rise, Edge::Fall).is_ok());
-        assert!(measure(&wave(&[1.61, 1.8, 1.2, 0.6, 0.0, 0.0]), 1.8, 1e-15, Edge::Rise, Edge::Fall).unwrap_err().contains("starts at"));
-        assert!(measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.037, 0.037]), 1.8, 1e-15, Edge::Rise, Edge::Fall).unwrap_err().contains("ends at"));
+        assert!(measure(&wave(&[1.63, 1.8, 1.2, 0.6, 0.035, 0.035]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).is_ok());
+        assert!(measure(&wave(&[1.61, 1.8, 1.2, 0.6, 0.0, 0.0]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).unwrap_err().contains("starts at"));
+        assert!(measure(&wave(&[1.8, 1.8, 1.2, 0.6, 0.037, 0.037]), 1.8, 1e-15, START_NS * 1e-9, Edge::Rise, Edge::Fall).unwrap_err().contains("ends at"));
     }
 }
 

@@ -168,6 +168,13 @@ mod tests {
     }
 
     #[test]
+    fn point_is_stated_in_ps_and_ff() {
+        let ours = library("tt_025C_1v80", "lr_sc__inv_1", 0.151);
+        let text = tables(&[Source { path: "lib/a.lib", library: &ours }], &[], &[], 0.08, 0.004, "Written by a test").unwrap();
+        assert!(text.contains("at an input slew of 80 ps and a load of 4 fF,"), "{text}");
+    }
+
+    #[test]
     fn point_off_the_grid_and_a_missing_reference_fail() {
         let ours = library("tt_025C_1v80", "lr_sc__inv_1", 0.151);
         let sources = [Source { path: "lib/a.lib", library: &ours }];

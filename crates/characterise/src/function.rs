@@ -817,6 +817,69 @@ mod tests {
         assert!(when(&[], &names(&["A"])).is_err());
     }
 
+    fn var(name: &str) -> Box<Expr> {
+        Box::new(Expr::Var(name.to_string()))
+    }
+
+    fn syntax_at(error: FunctionError) -> (usize, usize) {
+        match error {
+            FunctionError::Syntax { line, column, .. } => (line, column),
+            other => panic!("not a syntax error: {other}"),
+        }
+    }
+
+    #[test]
+    fn constant_ahead_of_other_terms() {
+        assert_eq!(
+            Expr::parse_verilog("1'b0 | A").unwrap(),
+            Expr::Or(Box::new(Expr::Const(false)), var("A"))
+        );
+        assert_eq!(
+            Expr::parse_verilog("A | 1'b1 & B").unwrap(),
+            Expr::Or(
+                var("A"),
+                Box::new(Expr::And(Box::new(Expr::Const(true)), var("B")))
+            )
+        );
+    }
+
+    #[test]
+    fn xnor_without_spaces() {
+        let xnor = Expr::Not(Box::new(Expr::Xor(var("A"), var("B"))));
+        assert_eq!(Expr::parse_verilog("A^~B").unwrap(), xnor);
+        assert_eq!(Expr::parse_verilog("A~^B").unwrap(), xnor);
+    }
+
+    #[test]
+    fn first_character_is_read() {
+        assert_eq!(Expr::parse_verilog("A").unwrap(), Expr::Var("A".into()));
+        assert_eq!(Expr::parse_liberty("!A").unwrap(), Expr::Not(var("A")));
+        assert_eq!(
+            verilog_assign("assign Y = !A;\n", "Y").unwrap(),
+            Expr::Not(var("A"))
+        );
+    }
+
+    #[test]
+    fn syntax_errors_point_at_the_symbol() {
+        let at = |text: &str| syntax_at(Expr::parse_verilog(text).unwrap_err());
+        assert_eq!(at("A # B"), (1, 3));
+        assert_eq!(at("A | 2'b01"), (1, 5));
+        assert_eq!(at("(A | B"), (1, 7));
+        assert_eq!(at("A &\n  | B"), (2, 3));
+    }
+
+    #[test]
+    fn syntax_error_in_module_points_at_the_source() {
+        // `)` comes after "  assign Y = A & ", which is 17 characters
+        let source = "module m (input A, B, output Y);\n  assign Y = A & );\nendmodule\n";
+        assert_eq!(syntax_at(verilog_assign(source, "Y").unwrap_err()), (2, 18));
+
+        // The expression ends at the `;`, after 14 blanks and `B`, with its `(` still open
+        let source = "module m (input A, B, output Y);\n  /* Y */\n  assign Y = (A &\n              B;\nendmodule\n";
+        assert_eq!(syntax_at(verilog_assign(source, "Y").unwrap_err()), (4, 16));
+    }
+
     #[test]
     fn assign_in_module_source() {
         let source = "module lr_sc__aoi21_1 (input A1, A2, B, output Y);\n\

@@ -110,6 +110,21 @@ pub fn number(value: f64) -> String {
     if text == "-0" || text.is_empty() { "0".to_string() } else { text.to_string() }
 }
 
+/// Words of `text` in lines of at most `width` characters, or one word where a word is longer.
+fn wrap(text: &str, width: usize) -> Vec<String> {
+    let mut lines: Vec<String> = Vec::new();
+    for word in text.split_whitespace() {
+        match lines.last_mut() {
+            Some(line) if line.len() + 1 + word.len() <= width => {
+                line.push(' ');
+                line.push_str(word);
+            }
+            _ => lines.push(word.to_string()),
+        }
+    }
+    lines
+}
+
 fn list(values: &[f64]) -> String {
     values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
 }
@@ -125,9 +140,17 @@ fn process_factor(process: &str) -> f64 {
 impl Library {
     /// Liberty text, with `first_line` as its opening comment.
     pub fn to_liberty(&self, first_line: &str) -> String {
+        self.to_liberty_noted(first_line, &[])
+    }
+
+    /// Liberty text, with `first_line` as its opening comment and each note as a comment below it.
+    pub fn to_liberty_noted(&self, first_line: &str, notes: &[&str]) -> String {
         let corner = &self.corner;
         let mut out = String::new();
         let _ = writeln!(out, "/* {first_line} */");
+        for note in notes {
+            let _ = writeln!(out, "/* {} */", wrap(note, 100).join("\n   "));
+        }
         let _ = writeln!(out, "library ({}) {{", self.name);
         for line in [
             "delay_model : table_lookup;".to_string(),
@@ -431,6 +454,43 @@ mod tests {
         let text = sample().to_liberty("Written by a test").replacen("\"0.041, 0.051\", \\\n            \"0.061, 0.071\"", "\"0.041, 0.051\"", 1);
         let error = Library::from_liberty(&text).unwrap_err();
         assert!(error.contains("cell_rise") && error.contains("not 2 by 2"), "{error}");
+    }
+
+    #[test]
+    fn header_states_every_threshold_once() {
+        let text = sample().to_liberty("Written by a test");
+        for (attribute, value) in [("input_threshold_pct", 50), ("output_threshold_pct", 50), ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)] {
+            for edge in ["rise", "fall"] {
+                let name = format!("{attribute}_{edge}");
+                let lines: Vec<&str> = text.lines().filter(|line| line.trim_start().starts_with(&format!("{name} "))).collect();
+                assert_eq!(lines, [format!("  {name} : {value};")], "{name}");
+            }
+        }
+    }
+
+    #[test]
+    fn driver_ramp_spans_the_full_swing() {
+        let mut library = sample();
+        library.grid.slews = vec![0.01, 0.08];
+        let text = library.to_liberty("Written by a test");
+        // 20-80% is 0.6 of the swing: 0.01 / 0.6 = 0.0166667 ns and 0.08 / 0.6 = 0.133333 ns
+        assert!(text.contains("    values (\"0, 0.0166667\", \\\n      \"0, 0.133333\");\n"), "{text}");
+    }
+
+    #[test]
+    fn notes_follow_the_first_line_and_read_back() {
+        let library = sample();
+        let text = library.to_liberty_noted("Written by a test", &["First note.", "Second note."]);
+        assert!(text.starts_with("/* Written by a test */\n/* First note. */\n/* Second note. */\nlibrary ("), "{text}");
+        assert_eq!(Library::from_liberty(&text).unwrap(), library);
+
+        // a long note breaks between words, inside one comment
+        let long = "word ".repeat(30);
+        let text = library.to_liberty_noted("Written by a test", &[long.trim()]);
+        let comment: Vec<&str> = text.lines().skip(1).take_while(|line| !line.starts_with("library")).collect();
+        assert_eq!(comment.len(), 2, "{text}");
+        assert!(comment[0].starts_with("/* word") && comment[1].starts_with("   word") && comment[1].ends_with("word */"), "{text}");
+        assert!(comment.iter().all(|line| line.len() <= 106), "{text}");
     }
 
     #[test]

@@ -104,6 +104,11 @@ impl Waveform {
         integral(&self.time, self.signal(name), from, to)
     }
 
+    /// The signal at a time, interpolated between samples and held past either end.
+    pub fn value_at(&self, name: &str, at: f64) -> f64 {
+        value_at(&self.time, self.signal(name), at)
+    }
+
     pub fn last(&self, name: &str) -> f64 {
         *self.signal(name).last().expect("a waveform has samples")
     }
@@ -138,22 +143,23 @@ pub fn crossing(time: &[f64], values: &[f64], level: f64, edge: Edge, after: f64
     Err(no_crossing())
 }
 
+pub fn value_at(time: &[f64], values: &[f64], at: f64) -> f64 {
+    match time.iter().position(|&sample| sample >= at) {
+        None => *values.last().unwrap_or(&0.0),
+        Some(0) => values[0],
+        Some(index) => {
+            let span = time[index] - time[index - 1];
+            let share = if span == 0.0 { 1.0 } else { (at - time[index - 1]) / span };
+            values[index - 1] + share * (values[index] - values[index - 1])
+        }
+    }
+}
+
 /// Trapezoidal integral of the samples between two times, with the ends interpolated.
 pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
-    let value_at = |at: f64| -> f64 {
-        match time.iter().position(|&sample| sample >= at) {
-            None => *values.last().unwrap_or(&0.0),
-            Some(0) => values[0],
-            Some(index) => {
-                let span = time[index] - time[index - 1];
-                let share = if span == 0.0 { 1.0 } else { (at - time[index - 1]) / span };
-                values[index - 1] + share * (values[index] - values[index - 1])
-            }
-        }
-    };
-    let mut points: Vec<(f64, f64)> = vec![(from, value_at(from))];
+    let mut points: Vec<(f64, f64)> = vec![(from, value_at(time, values, from))];
     points.extend(time.iter().zip(values).filter(|(&at, _)| at > from && at < to).map(|(&at, &value)| (at, value)));
-    points.push((to, value_at(to)));
+    points.push((to, value_at(time, values, to)));
     points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum()
 }
 

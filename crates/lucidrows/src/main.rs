@@ -35,6 +35,25 @@ enum Command {
         between: bool,
         cells: Vec<String>,
     },
+    /// Delays after an opposite edge of the same input against those from the operating point, for every
+    /// arc, side state and grid point, into a CSV file
+    History {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "signoff/lucidrows.limits.toml")]
+        limits: PathBuf,
+        /// Spacings (ns) from the end of the opposite edge's ramp to the start of the measured one, raised to the
+        /// settle time of the characterisation runs at a load that needs longer; that settle time when none is given
+        #[arg(long = "spacing", value_delimiter = ',')]
+        spacings: Vec<f64>,
+        /// One grid point (ns, pF) instead of the whole grid
+        #[arg(long, num_args = 2, value_names = ["SLEW", "LOAD"])]
+        point: Option<Vec<f64>>,
+        /// Output file; OUT/characterise/CORNER/history.csv by default
+        #[arg(long)]
+        csv: Option<PathBuf>,
+        cells: Vec<String>,
+    },
     /// Writes OUT/verilog/CELL.v, each cell's model with specify delays from a Liberty file
     Verilog {
         #[arg(long, default_value = "lib/lr_sc__tt_025C_1v80.lib")]
@@ -74,6 +93,25 @@ const LOADS: [f64; 8] = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064
 
 /// Grid point of the specify delays in the timed Verilog views and the datasheet (0.08 ns, 0.004 pF).
 const VERILOG_POINT: (usize, usize) = (3, 3);
+
+/// What `make history` found at each corner, stated in the header of our Liberty files. Spacings run from
+/// the end of the opposite edge's ramp to the start of the measured one.
+const HISTORY_NOTES: [(&str, &str); 2] = [
+    (
+        "tt_025C_1v80",
+        "Every table is taken from a settled operating point. When the same input had its opposite edge less than 72 ns earlier, \
+         a delay can exceed its table by more than 5% or 2 ps. The worst case is lr_sc__staoi21_1 from A1 with Y rising, 13.8% slower \
+         4.2 ns after that edge (20 ps, 0.5 fF). Every other arc stays within 4.4% once the edges are 4 ns plus 400 ns/pF of load \
+         apart. See doc/datasheet.rst.",
+    ),
+    (
+        "ss_100C_1v60",
+        "Every table is taken from a settled operating point. When the same input had its opposite edge less than 16 ns earlier, \
+         a delay can exceed its table by more than 5% or 2 ps. The worst cases are lr_sc__staoi21_1 from A1, 9.6% slower with Y rising \
+         (40 ps, 0.5 fF) and 6.1% with Y falling (480 ps, 0.5 fF), 4.2 ns after that edge. Every other arc stays within 4.9% once \
+         the edges are 4 ns plus 400 ns/pF of load apart. See doc/datasheet.rst.",
+    ),
+];
 
 /// Corners with Liberty, in the datasheet's order.
 const LIB_CORNERS: [&str; 2] = ["tt_025C_1v80", "ss_100C_1v60"];
@@ -135,11 +173,11 @@ fn characterise_corner(out: &Path, limits: &Path, corner_name: &str, between: bo
         }
     }
 
-    let write = |name: String, cells: Vec<characterise::library::Cell>, about: &str| -> Result<()> {
+    let write = |name: String, cells: Vec<characterise::library::Cell>, about: &str, notes: &[&str]| -> Result<()> {
         let library = characterise::Library { name: name.clone(), corner: corner.clone(), grid: grid.clone(), cells };
         let first = format!("Written by `lucidrows characterise --corner {}` from {about}; do not edit.", corner.name);
         let path = lib_folder.join(format!("{name}.lib"));
-        fs::write(&path, library.to_liberty(&first)).with_context(|| format!("writing {}", path.display()))?;
+        fs::write(&path, library.to_liberty_noted(&first, notes)).with_context(|| format!("writing {}", path.display()))?;
         println!("wrote {}", path.display());
         Ok(())
     };
@@ -147,10 +185,14 @@ fn characterise_corner(out: &Path, limits: &Path, corner_name: &str, between: bo
         between_points(out, &corner, &models, &grid, &ours)?;
     }
     if !ours.is_empty() {
-        write(format!("lr_sc__{}", corner.name), ours, "the netlists of `signoff extract`")?;
+        let notes: Vec<&str> = HISTORY_NOTES.iter().filter(|(name, _)| *name == corner.name).map(|(_, note)| *note).collect();
+        if notes.is_empty() {
+            bail!("no history note for corner {}; run `make history` there and state its figures in HISTORY_NOTES", corner.name);
+        }
+        write(format!("lr_sc__{}", corner.name), ours, "the netlists of `signoff extract`", &notes)?;
     }
     if !references.is_empty() {
-        write(format!("reference__{}", corner.name), references, "the kit's cells as `signoff extract` gives them, for comparison only")?;
+        write(format!("reference__{}", corner.name), references, "the kit's cells as `signoff extract` gives them, for comparison only", &[])?;
     }
     Ok(())
 }
@@ -189,6 +231,74 @@ fn between_points(out: &Path, corner: &characterise::Corner, models: &Path, grid
         worst.ngspice_ns,
         100.0 * worst.error(),
         path.display()
+    );
+    Ok(())
+}
+
+fn history_study(out: &Path, limits: &Path, corner_name: &str, spacings: &[f64], point: Option<&[f64]>, csv: Option<PathBuf>, names: &[String]) -> Result<()> {
+    use characterise::{history, Spacing};
+    let corner = characterise::corner::load(limits, corner_name)?;
+    let models = characterise::spice::kit_models(&pdk_root())?;
+    let grid = match point {
+        None => characterise::Grid { slews: SLEWS.to_vec(), loads: LOADS.to_vec() },
+        Some(&[slew, load]) if slew > 0.0 && load > 0.0 => characterise::Grid { slews: vec![slew], loads: vec![load] },
+        Some(other) => bail!("--point takes a slew and a load above zero, not {other:?}"),
+    };
+    let spacings: Vec<Spacing> = if spacings.is_empty() { vec![Spacing::Settle] } else { spacings.iter().map(|spacing| Spacing::AtLeast(*spacing)).collect() };
+    if let Some(spacing) = spacings.iter().find_map(|spacing| match spacing {
+        Spacing::AtLeast(value) if !(*value > 0.0) => Some(*value),
+        _ => None,
+    }) {
+        bail!("a spacing of {spacing} ns is not above zero");
+    }
+    let names: Vec<String> = if names.is_empty() { logic_cells() } else { names.to_vec() };
+    let csv = csv.unwrap_or_else(|| out.join("characterise").join(&corner.name).join("history.csv"));
+    let run_name = csv.file_stem().and_then(|stem| stem.to_str()).unwrap_or("history").to_string();
+
+    let mut text = format!("{}\n", history::CSV_HEADER);
+    let mut all = Vec::new();
+    for name in &names {
+        let folder = out.join("characterise").join(&corner.name).join(name).join(&run_name);
+        let rows = characterise::after_opposite_edges(&source(name, out)?, &corner, &grid, &models, &folder, &spacings).with_context(|| format!("{name} after opposite edges at {}", corner.name))?;
+        for row in &rows {
+            text.push_str(&history::csv_line(name, row));
+            text.push('\n');
+        }
+        for input in rows.iter().map(|row| row.input.clone()).collect::<std::collections::BTreeSet<_>>() {
+            for edge in [characterise::wave::Edge::Rise, characterise::wave::Edge::Fall] {
+                let worst = history::worst(rows.iter().filter(|row| row.input == input && row.output_edge == edge)).context("an arc with no rows")?;
+                let beyond = rows.iter().filter(|row| row.input == input && row.output_edge == edge && row.beyond()).count();
+                println!(
+                    "{name} {input} output {edge}: worst {:+.2}% ({} at {} ns, {} pF, {:.2} ns after: {:.4} against {:.4} ns); {beyond} points beyond 5% or 2 ps",
+                    100.0 * worst.excess(),
+                    if worst.when.is_empty() { "-" } else { &worst.when },
+                    worst.slew,
+                    worst.load,
+                    worst.spacing,
+                    worst.after_delay,
+                    worst.settled_delay
+                );
+            }
+        }
+        all.extend(rows.into_iter().map(|row| (name.clone(), row)));
+    }
+    if let Some(parent) = csv.parent() {
+        fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    fs::write(&csv, text).with_context(|| format!("writing {}", csv.display()))?;
+    let beyond = all.iter().filter(|(_, row)| row.beyond()).count();
+    let (cell, worst) = all.iter().fold(None, |known: Option<&(String, characterise::History)>, entry| match known {
+        Some(known) if known.1.excess() >= entry.1.excess() => Some(known),
+        _ => Some(entry),
+    }).context("no arc was simulated")?;
+    println!(
+        "{}: {beyond} of {} delays after an opposite edge exceed their settled figure by more than 5% or 2 ps; worst {cell} {} output {} {:+.2}%; {}",
+        corner.name,
+        all.len(),
+        worst.input,
+        worst.output_edge,
+        100.0 * worst.excess(),
+        csv.display()
     );
     Ok(())
 }
@@ -289,6 +399,7 @@ fn main() -> Result<()> {
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
         Command::Characterise { corner, limits, between, cells } => characterise_corner(&cli.out, &limits, &corner, between, &cells),
+        Command::History { corner, limits, spacings, point, csv, cells } => history_study(&cli.out, &limits, &corner, &spacings, point.as_deref(), csv, &cells),
         Command::Tables { libs } => datasheet_tables(&cli.out, &libs),
         Command::Verilog { lib } => timed_verilog(&cli.out, &lib),
         Command::Truth { netlist, top, table, section, models } => truth(&netlist, &top, &table, &section, &models),

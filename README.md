@@ -30,9 +30,17 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make verilog` | timed Verilog views in `build/verilog` from the tt Liberty |
 | `make tables` | the cell tables of `doc/datasheet.rst` in `build/doc/cell_tables.rst` |
 | `make pictures` | a PNG of each drawn cell in `build/doc`, for `doc/datasheet.rst` |
+| `make history` | the delay of every arc after an opposite edge of the same input against the tables, at both Liberty corners and several spacings, in `build/characterise/CORNER/history_SPACING.csv` (a study for `doc/datasheet.rst`, not part of `make check`) |
+| `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
 | `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models), a rebuild of every cell, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending` at the end |
 
 `.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 7 min 17 s at the change that added the routed block (fffa992), Rust builds from an empty cache and the place and route of the block included.
+
+## Mutation tests
+
+`make mutants` checks that the tests of `characterise` and `lucidrows` notice small bugs in the product code. Each patch in `tests/mutations/` plants one bug, a single changed line. For each patch, `tools/mutants.sh` copies the working tree (tracked files and new ones) into `build/mutants/NAME/`, applies the patch there with `patch -p1` and runs `cargo test --locked -p characterise -p lucidrows`. A patch is caught when the tests fail. The target fails if any patch survives, does not apply or does not build, and also if the unpatched tree fails its own tests first.
+
+The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. A caught mutant takes about 20 s on two cores and a surviving one about 40 s, because cargo stops at the first test binary that fails. The log of each is left in `build/mutants/NAME.log`.
 
 ## Sign-off
 
@@ -55,8 +63,9 @@ The project needs the machine's `signoff` command, which judges what we build. I
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | row template notes, the datasheet, the decoder block and the design review table |
 | benches/ | ngspice decks that `signoff` runs: the AOI21's static current (two spec rows of our own) and its switching thresholds (a design aid) |
-| tools/ | KLayout batch script for the cell and block pictures |
+| tools/ | KLayout batch script for the cell and block pictures, and the mutation runner `mutants.sh` |
 | tests/cases/ | test inputs we wrote: stand-in cells and decks for the bench tests |
 | tests/faults/ | patches that plant the faults of `signoff/lucidrows.toml` |
+| tests/mutations/ | patches that plant the bugs of `make mutants` |
 
 `lucidrows draw` writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/lr_site.lef`. After a change to a generator, copy the new LEF into `lef/` and commit it with the change. After a change that moves the cells' timing, do the same with `build/lib/*.lib` into `lib/`, `build/verilog/*.v` into `views/verilog/` and `build/doc/cell_tables.rst` into `doc/`. After a change to the block, copy `build/doc/block.png` into `doc/` and the figures of `build/block/report.txt` into `doc/block.rst`.
