@@ -297,6 +297,7 @@ pub fn after_opposite_edges(source: &Source, corner: &Corner, grid: &Grid, model
         let side: Vec<String> = pins.inputs.iter().filter(|input| **input != arc.input).cloned().collect();
         let when = if side.is_empty() { String::new() } else { function::when(&arc.states[run.state..=run.state], &side).map_err(|error| cell_error(error.to_string()))? };
         rows.push(History {
+            cell: source.name.clone(),
             input: arc.input.clone(),
             when,
             output_edge: if arc.positive { run.edge } else { run.edge.other() },

@@ -7,6 +7,7 @@ use crate::wave::Edge;
 /// opposite edge of the same input.
 #[derive(Debug, Clone, PartialEq)]
 pub struct History {
+    pub cell: String,
     pub input: String,
     pub when: String,
     pub output_edge: Edge,
@@ -41,11 +42,12 @@ pub fn worst<'a>(rows: impl IntoIterator<Item = &'a History>) -> Option<&'a Hist
 
 pub const CSV_HEADER: &str = "cell,input,when,output_edge,slew_ns,load_pf,spacing_ns,settled_delay_ns,after_delay_ns,excess_pct,settled_transition_ns,after_transition_ns,beyond";
 
-pub fn csv_line(cell: &str, row: &History) -> String {
+pub fn csv_line(row: &History) -> String {
     let mut line = String::new();
     let _ = write!(
         line,
-        "{cell},{},{},{},{:.6},{:.6},{:.4},{:.6},{:.6},{:.3},{:.6},{:.6},{}",
+        "{},{},{},{},{:.6},{:.6},{:.4},{:.6},{:.6},{:.3},{:.6},{:.6},{}",
+        row.cell,
         row.input,
         row.when,
         row.output_edge,
@@ -68,6 +70,7 @@ mod tests {
 
     fn row(settled: f64, after: f64) -> History {
         History {
+            cell: "lr_sc__staoi21_1".into(),
             input: "A1".into(),
             when: "A2&!B".into(),
             output_edge: Edge::Rise,
@@ -107,8 +110,8 @@ mod tests {
 
     #[test]
     fn csv_line_has_a_field_for_each_heading() {
-        let line = csv_line("lr_sc__staoi21_1", &row(1.391, 1.464));
+        let line = csv_line(&row(1.391, 1.464));
         assert_eq!(line.split(',').count(), CSV_HEADER.split(',').count());
-        assert!(line.contains(",5.248,"), "{line}");
+        assert!(line.starts_with("lr_sc__staoi21_1,A1,") && line.contains(",5.248,"), "{line}");
     }
 }

@@ -10,21 +10,15 @@ use characterise::function::Expr;
 use characterise::library::Cell;
 use characterise::{spice, Corner, Grid, Source};
 
+mod common;
+use common::{kit_models, root};
+
 const CELL: &str = "lr_sc__inv_1";
 const SLEW_NS: f64 = 0.08;
 const LOADS_PF: [f64; 2] = [0.002, 0.008];
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
-
 fn corner() -> Corner {
     Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), vdd: 1.8, temp: 25.0 }
-}
-
-fn kit_models() -> PathBuf {
-    let pdk_root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set; it must name the folder that holds sky130A");
-    spice::kit_models(Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"))
 }
 
 fn check_ngspice() {
@@ -35,23 +29,8 @@ fn check_ngspice() {
     }
 }
 
-/// The schematic with the kit's devices called as subcircuits, as ngspice needs them.
-fn schematic() -> tempfile::NamedTempFile {
-    let path = root().join(format!("cells/{CELL}/{CELL}.cdl"));
-    let text = fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-    let netlist: String = text.lines().map(|line| if line.starts_with('M') { format!("X{line}\n") } else { format!("{line}\n") }).collect();
-    let file = tempfile::Builder::new().prefix(CELL).suffix(".cir").tempfile().expect("a temporary file for the schematic");
-    fs::write(file.path(), netlist).expect("the schematic is written");
-    file
-}
-
 fn fresh_folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("inverter_live").join(name);
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap_or_else(|error| panic!("{}: {error}", folder.display()));
-    }
-    fs::create_dir_all(&folder).unwrap_or_else(|error| panic!("{}: {error}", folder.display()));
-    folder
+    common::fresh_folder("inverter_live", name)
 }
 
 fn characterised(netlist: &Path, models: &Path) -> Cell {
@@ -110,12 +89,12 @@ fn reference(netlist: &Path) -> BTreeMap<String, f64> {
 fn inverter_tables_match_a_plain_testbench() {
     check_ngspice();
     let models = kit_models();
-    let netlist = schematic();
+    let netlist = common::schematic(CELL, &fresh_folder("netlist"));
 
     // both simulations at once, one core each
     let (cell, found) = std::thread::scope(|scope| {
-        let bench = scope.spawn(|| reference(netlist.path()));
-        let cell = characterised(netlist.path(), &models);
+        let bench = scope.spawn(|| reference(&netlist));
+        let cell = characterised(&netlist, &models);
         (cell, bench.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic)))
     });
     let arc = cell.arc("A").expect("the cell has an arc from A");

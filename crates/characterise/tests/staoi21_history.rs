@@ -8,23 +8,17 @@ use characterise::function::verilog_assign;
 use characterise::wave::Edge;
 use characterise::{spice, Corner, Grid, Source, Spacing};
 
-const CELL: &str = "lr_sc__staoi21_1";
+mod common;
+use common::root;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+const CELL: &str = "lr_sc__staoi21_1";
 
 fn read(path: &Path) -> String {
     fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
 }
 
 fn fresh_folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("staoi21_history").join(name);
-    if folder.exists() {
-        fs::remove_dir_all(&folder).unwrap_or_else(|error| panic!("{}: {error}", folder.display()));
-    }
-    fs::create_dir_all(&folder).unwrap_or_else(|error| panic!("{}: {error}", folder.display()));
-    folder
+    common::fresh_folder("staoi21_history", name)
 }
 
 /// Delays (s) printed by the testbench as `name = value`; a missing or failed one stops the test.
@@ -39,13 +33,8 @@ fn measured(output: &str, name: &str) -> f64 {
 
 #[test]
 fn a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench() {
-    let pdk_root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set; it must name the folder that holds sky130A");
-    let models = spice::kit_models(Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"));
-
-    // schematic with the kit's devices called as subcircuits
-    let schematic: String = read(&root().join(format!("cells/{CELL}/{CELL}.cdl"))).lines().map(|line| if line.starts_with('M') { format!("X{line}\n") } else { format!("{line}\n") }).collect();
-    let netlist = fresh_folder("netlist").join(format!("{CELL}.cir"));
-    fs::write(&netlist, schematic).unwrap();
+    let models = common::kit_models();
+    let netlist = common::schematic(CELL, &fresh_folder("netlist"));
 
     // our runs at 20 ps and 0.5 fF
     let function = verilog_assign(&read(&root().join(format!("cells/{CELL}/{CELL}.v"))), "Y").unwrap();

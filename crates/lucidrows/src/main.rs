@@ -261,7 +261,7 @@ fn history_study(out: &Path, limits: &Path, corner_name: &str, spacings: &[f64],
         let folder = out.join("characterise").join(&corner.name).join(name).join(&run_name);
         let rows = characterise::after_opposite_edges(&source(name, out)?, &corner, &grid, &models, &folder, &spacings).with_context(|| format!("{name} after opposite edges at {}", corner.name))?;
         for row in &rows {
-            text.push_str(&history::csv_line(name, row));
+            text.push_str(&history::csv_line(row));
             text.push('\n');
         }
         for input in rows.iter().map(|row| row.input.clone()).collect::<std::collections::BTreeSet<_>>() {
@@ -280,21 +280,19 @@ fn history_study(out: &Path, limits: &Path, corner_name: &str, spacings: &[f64],
                 );
             }
         }
-        all.extend(rows.into_iter().map(|row| (name.clone(), row)));
+        all.extend(rows);
     }
     if let Some(parent) = csv.parent() {
         fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
     }
     fs::write(&csv, text).with_context(|| format!("writing {}", csv.display()))?;
-    let beyond = all.iter().filter(|(_, row)| row.beyond()).count();
-    let (cell, worst) = all.iter().fold(None, |known: Option<&(String, characterise::History)>, entry| match known {
-        Some(known) if known.1.excess() >= entry.1.excess() => Some(known),
-        _ => Some(entry),
-    }).context("no arc was simulated")?;
+    let beyond = all.iter().filter(|row| row.beyond()).count();
+    let worst = history::worst(&all).context("no arc was simulated")?;
     println!(
-        "{}: {beyond} of {} delays after an opposite edge exceed their settled figure by more than 5% or 2 ps; worst {cell} {} output {} {:+.2}%; {}",
+        "{}: {beyond} of {} delays after an opposite edge exceed their settled figure by more than 5% or 2 ps; worst {} {} output {} {:+.2}%; {}",
         corner.name,
         all.len(),
+        worst.cell,
         worst.input,
         worst.output_edge,
         100.0 * worst.excess(),
