@@ -13,7 +13,7 @@ LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
+.PHONY: all cells roundtrip extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
 
 all: cells block
 	@echo "GDS:      build/gds/"
@@ -26,6 +26,13 @@ $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Ca
 
 cells: $(LUCIDROWS)
 	$(LUCIDROWS) draw
+
+# Magic writes GDS from each build/mag/CELL.mag and KLayout XORs it against build/gds/CELL.gds,
+# one worker per cell in build/roundtrip/CELL
+PYTHON_EXE ?= python3
+ROUNDTRIP_JOBS ?= $(shell nproc)
+roundtrip: cells
+	$(LUCIDROWS) roundtrip --jobs $(ROUNDTRIP_JOBS) --python $(PYTHON_EXE)
 
 # Netlists with parasitics in build/extracted, the ones that sign-off simulates
 extract: cells
@@ -126,6 +133,7 @@ signoff: cells lib verilog tables block
 
 check: test
 	rm -rf build
+	$(MAKE) roundtrip
 	$(MAKE) signoff
 
 clean:

@@ -27,7 +27,7 @@ fn draws_every_cell_and_the_site() {
     let out = folder.path().join("build");
     let result = draw(&template, &out, &[]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    for name in ["gds/lr_sc__inv_1.gds", "gds/lr_sc__tap_1.gds", "lef/lr_sc__inv_1.lef", "lef/lr_sc__tap_1.lef", "lef/lr_site.lef"] {
+    for name in ["gds/lr_sc__inv_1.gds", "gds/lr_sc__tap_1.gds", "lef/lr_sc__inv_1.lef", "lef/lr_sc__tap_1.lef", "lef/lr_site.lef", "mag/lr_sc__inv_1.mag", "mag/lr_sc__tap_1.mag"] {
         assert!(out.join(name).is_file(), "{name}");
     }
 }
