@@ -3,6 +3,7 @@ use std::path::Path;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use crate::cell::{Cell, Label};
+use crate::gds_read;
 use crate::layer;
 use crate::shape::{Nm, Point, Polygon, Rect, Shape};
 use crate::template::{Grid, OffGridError};
@@ -19,7 +20,7 @@ pub enum GdsWriteError {
 
 #[derive(Debug, thiserror::Error)]
 pub enum GdsReadError {
-    #[error("gds21 refused the stream: {0}")]
+    #[error("{0}")]
     Parse(String),
     #[error("database unit is {0} m, not 1 nm")]
     Units(f64),
@@ -88,8 +89,8 @@ pub fn write(path: impl AsRef<Path>, cells: &[Cell], grid: &Grid) -> Result<(), 
     library.save(path).map_err(|error| GdsWriteError::Io { path: path.display().to_string(), message: error.to_string() })
 }
 
-fn shape_of(xy: &[GdsPoint]) -> Result<Shape, String> {
-    let mut corners: Vec<Point> = xy.iter().map(|point| Point::new(point.x as Nm, point.y as Nm)).collect();
+fn shape_of(xy: &[Point]) -> Result<Shape, String> {
+    let mut corners = xy.to_vec();
     if corners.len() > 1 && corners.first() == corners.last() {
         corners.pop();
     }
@@ -102,35 +103,43 @@ fn shape_of(xy: &[GdsPoint]) -> Result<Shape, String> {
     Polygon::new(corners).map(Shape::Polygon).map_err(|error| error.to_string())
 }
 
-/// Reads cells back from a stream written in nanometre units; only boundaries and texts are taken.
+/// Reads cells back from a stream written in nanometre units; only boundaries and texts on kit layers are taken.
 pub fn read(bytes: &[u8]) -> Result<Vec<Cell>, GdsReadError> {
-    let library = GdsLibrary::from_bytes(bytes).map_err(|error| GdsReadError::Parse(error.to_string()))?;
-    if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
-        return Err(GdsReadError::Units(library.units.db_unit()));
+    let library = gds_read::read_bytes(bytes, "stream").map_err(|error| GdsReadError::Parse(error.to_string()))?;
+    cells(&library)
+}
+
+pub fn read_file(path: impl AsRef<Path>) -> Result<Vec<Cell>, GdsReadError> {
+    let library = gds_read::read_file(path.as_ref()).map_err(|error| GdsReadError::Parse(error.to_string()))?;
+    cells(&library)
+}
+
+/// The kit cells of a raw library.
+pub fn cells(library: &gds_read::Library) -> Result<Vec<Cell>, GdsReadError> {
+    if (library.units.metres - 1e-9).abs() > 1e-15 {
+        return Err(GdsReadError::Units(library.units.metres));
     }
     let mut cells = Vec::new();
-    for structure in &library.structs {
-        let mut cell = Cell::new(structure.name.clone(), 0, 0);
-        let known = |number: i16, datatype: i16| {
-            layer::by_number(number, datatype).ok_or(GdsReadError::UnknownLayer { cell: structure.name.clone(), layer: number, datatype })
-        };
-        for element in &structure.elems {
-            match element {
-                GdsElement::GdsBoundary(boundary) => {
-                    let shape = shape_of(&boundary.xy).map_err(|message| GdsReadError::Shape { cell: structure.name.clone(), message })?;
-                    cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
-                }
-                GdsElement::GdsTextElem(text) => cell.labels.push(Label {
-                    text: text.string.clone(),
-                    layer: known(text.layer, text.texttype)?,
-                    at: Point::new(text.xy.x as Nm, text.xy.y as Nm),
-                }),
-                GdsElement::GdsPath(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "PATH" }),
-                GdsElement::GdsStructRef(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "SREF" }),
-                GdsElement::GdsArrayRef(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "AREF" }),
-                GdsElement::GdsNode(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "NODE" }),
-                GdsElement::GdsBox(_) => return Err(GdsReadError::Element { cell: structure.name.clone(), kind: "BOX" }),
-            }
+    for structure in &library.structures {
+        let name = &structure.name;
+        let foreign = [
+            ("PATH", structure.paths.is_empty()),
+            ("SREF or AREF", structure.references.is_empty()),
+            ("NODE", structure.nodes.is_empty()),
+            ("BOX", structure.boxes.is_empty()),
+        ];
+        if let Some((kind, _)) = foreign.iter().find(|(_, empty)| !empty) {
+            return Err(GdsReadError::Element { cell: name.clone(), kind });
+        }
+        let known = |number: i16, datatype: i16| layer::by_number(number, datatype).ok_or(GdsReadError::UnknownLayer { cell: name.clone(), layer: number, datatype });
+
+        let mut cell = Cell::new(name.clone(), 0, 0);
+        for boundary in &structure.boundaries {
+            let shape = shape_of(&boundary.points).map_err(|message| GdsReadError::Shape { cell: name.clone(), message })?;
+            cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
+        }
+        for text in &structure.texts {
+            cell.labels.push(Label { text: text.string.clone(), layer: known(text.layer, text.texttype)?, at: text.position });
         }
         if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first() {
             cell.boundary = *outline;

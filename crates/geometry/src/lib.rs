@@ -1,7 +1,8 @@
-//! Layout geometry of the lucidrows kit: kit layers, integer-nanometre shapes, cells, and the GDS and LEF writers.
+//! Layout geometry of the lucidrows kit: kit layers, integer-nanometre shapes, cells, and the GDS and LEF writers and readers.
 
 pub mod cell;
 pub mod gds;
+pub mod gds_read;
 pub mod layer;
 pub mod lef;
 pub mod shape;

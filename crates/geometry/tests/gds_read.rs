@@ -1,0 +1,110 @@
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use geometry::gds_read::{self, Reader};
+use geometry::template::{Grid, OffGrid};
+use geometry::{gds, layer, Cell, Point, Rect};
+
+fn kit_gds() -> PathBuf {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let path = Path::new(&pdk).join("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds");
+    assert!(path.is_file(), "no kit file {}", path.display());
+    path
+}
+
+fn sample() -> Cell {
+    let mut cell = Cell::new("read_sample", 1380, 2720);
+    cell.rect(layer::PR_BOUNDARY, Rect::new(0, 0, 1380, 2720))
+        .rect(layer::LI1, Rect::new(145, 700, 325, 1275))
+        .rect(layer::MET1, Rect::new(0, -240, 1380, 240))
+        .label(layer::LI1_LABEL, "A", Point::new(230, 850));
+    cell
+}
+
+/// Our own writer's stream of the sample cell, in a temporary folder.
+fn written() -> (tempfile::TempDir, PathBuf, Vec<u8>) {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("read_sample.gds");
+    gds::write(&path, &[sample()], &Grid { step: 5, off_grid: OffGrid::Refuse }).unwrap();
+    let bytes = std::fs::read(&path).unwrap();
+    (folder, path, bytes)
+}
+
+/// Offsets and lengths of the records of a stream, up to ENDLIB.
+fn records(bytes: &[u8]) -> Vec<(usize, usize, u8)> {
+    let mut found = Vec::new();
+    let mut offset = 0;
+    while offset < bytes.len() {
+        let length = u16::from_be_bytes([bytes[offset], bytes[offset + 1]]) as usize;
+        found.push((offset, length, bytes[offset + 2]));
+        offset += length;
+    }
+    found
+}
+
+#[test]
+fn kit_stream_reads_every_structure() {
+    let path = kit_gds();
+    let start = Instant::now();
+    let library = gds_read::read_file(&path).unwrap_or_else(|error| panic!("{error}"));
+    eprintln!("{}: {:.3} s, {}", path.display(), start.elapsed().as_secs_f64(), library.reader);
+    assert_eq!(library.structures.len(), 446);
+    assert_eq!(library.units.metres, 1e-9);
+
+    let inverter = library.structures.iter().find(|structure| structure.name == "sky130_fd_sc_hd__inv_1").unwrap();
+    let labels: Vec<&str> = inverter.texts.iter().map(|text| text.string.as_str()).collect();
+    for pin in ["A", "Y", "VGND", "VPWR"] {
+        assert!(labels.contains(&pin), "{labels:?}");
+    }
+    assert!(inverter.boundaries.iter().any(|boundary| (boundary.layer, boundary.datatype) == (67, 20)));
+    assert!(inverter.boundaries.iter().any(|boundary| (boundary.layer, boundary.datatype) == (236, 0)));
+}
+
+#[test]
+fn our_writer_reads_back_through_both_parsers() {
+    let (_folder, path, bytes) = written();
+    let library = gds_read::read_file(&path).unwrap();
+    assert_eq!(library.reader, Reader::Gds21);
+    let mut ours = gds_read::with_own_reader(&bytes).unwrap();
+    ours.reader = Reader::Gds21;
+    assert_eq!(ours, library);
+
+    let structure = &library.structures[0];
+    assert_eq!((structure.name.as_str(), structure.boundaries.len(), structure.texts.len()), ("read_sample", 3, 1));
+    assert_eq!(structure.texts[0].position, Point::new(230, 850));
+    assert_eq!(gds::cells(&library).unwrap(), [sample()]);
+}
+
+#[test]
+fn truncated_record_names_the_file_and_its_offset() {
+    let (folder, _path, bytes) = written();
+    let (offset, length, _) = *records(&bytes).iter().rev().find(|(_, _, kind)| *kind == 0x10).unwrap();
+    let path = folder.path().join("read_truncated.gds");
+    std::fs::write(&path, &bytes[..offset + 10]).unwrap();
+
+    let message = gds_read::read_file(&path).unwrap_err().to_string();
+    let expected = format!("file {}: byte {offset}: XY record declares {length} bytes, only 10 are left", path.display());
+    assert!(message.starts_with(&expected), "{message}");
+    assert!(message.contains("gds21 refused it too"), "{message}");
+}
+
+#[test]
+fn unknown_record_type_names_its_offset() {
+    let (folder, _path, mut bytes) = written();
+    let (offset, _, kind) = records(&bytes)[2];
+    assert_eq!(kind, 0x02, "the third record of our writer's stream is LIBNAME");
+    bytes[offset + 2] = 0x60;
+    let path = folder.path().join("read_unknown.gds");
+    std::fs::write(&path, &bytes).unwrap();
+
+    let message = gds_read::read_file(&path).unwrap_err().to_string();
+    assert!(message.starts_with(&format!("file {}: byte {offset}: unknown record type 0x60", path.display())), "{message}");
+}
+
+#[test]
+fn missing_file_is_named() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("nokit.gds");
+    let message = gds_read::read_file(&path).unwrap_err().to_string();
+    assert!(message.starts_with(&format!("file {}: cannot read", path.display())), "{message}");
+}
