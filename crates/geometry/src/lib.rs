@@ -5,6 +5,7 @@ pub mod gds;
 pub mod gds_read;
 pub mod layer;
 pub mod lef;
+pub mod lef_read;
 pub mod shape;
 pub mod template;
 

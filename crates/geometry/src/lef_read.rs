@@ -1,0 +1,971 @@
+//! Technology and cell LEF read into one model in nanometres, through lef21 or our own parser.
+
+use std::fmt;
+use std::panic::{catch_unwind, AssertUnwindSafe};
+use std::path::Path;
+
+use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacroClass, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefSiteClass, LefSymmetry};
+
+use crate::shape::{nm, Nm, Point, Rect};
+
+/// Which parser produced a library.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Reader {
+    Lef21,
+    Own { refusal: String },
+}
+
+impl fmt::Display for Reader {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Reader::Lef21 => write!(formatter, "lef21"),
+            Reader::Own { refusal } => write!(formatter, "own reader (lef21 refused: {refusal})"),
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Library {
+    pub database_microns: Option<u32>,
+    pub manufacturing_grid: Option<Nm>,
+    pub layers: Vec<TechLayer>,
+    pub sites: Vec<Site>,
+    pub macros: Vec<Macro>,
+    pub reader: Reader,
+}
+
+impl Library {
+    pub fn layer(&self, name: &str) -> Option<&TechLayer> {
+        self.layers.iter().find(|layer| layer.name == name)
+    }
+
+    pub fn site(&self, name: &str) -> Option<&Site> {
+        self.sites.iter().find(|site| site.name == name)
+    }
+
+    pub fn find_macro(&self, name: &str) -> Option<&Macro> {
+        self.macros.iter().find(|found| found.name == name)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum LayerType {
+    Routing,
+    Cut,
+    Masterslice,
+    Overlap,
+    Implant,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum RoutingDirection {
+    Horizontal,
+    Vertical,
+    Diagonal45,
+    Diagonal135,
+}
+
+/// A LAYER of the technology. A single PITCH or OFFSET value stands for both x and y.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct TechLayer {
+    pub name: String,
+    pub layer_type: Option<LayerType>,
+    pub direction: Option<RoutingDirection>,
+    pub pitch: Option<(Nm, Nm)>,
+    pub offset: Option<(Nm, Nm)>,
+    pub width: Option<Nm>,
+    pub spacing: Option<Nm>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Symmetry {
+    X,
+    Y,
+    R90,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum SiteClass {
+    Core,
+    Pad,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Site {
+    pub name: String,
+    pub class: SiteClass,
+    pub symmetry: Vec<Symmetry>,
+    pub size: (Nm, Nm),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Foreign {
+    pub name: String,
+    pub origin: Option<Point>,
+}
+
+/// A MACRO. `class` holds its CLASS words as written, upper case, such as "CORE WELLTAP".
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Macro {
+    pub name: String,
+    pub class: Option<String>,
+    pub foreign: Option<Foreign>,
+    pub origin: Option<Point>,
+    pub size: Option<(Nm, Nm)>,
+    pub symmetry: Vec<Symmetry>,
+    pub site: Option<String>,
+    pub pins: Vec<Pin>,
+    pub obstructions: Vec<LayerShapes>,
+}
+
+impl Macro {
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PinDirection {
+    Input,
+    Output,
+    OutputTristate,
+    Inout,
+    Feedthru,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PinUse {
+    Signal,
+    Analog,
+    Power,
+    Ground,
+    Clock,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PinShape {
+    Abutment,
+    Ring,
+    Feedthru,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Option<PinDirection>,
+    pub usage: Option<PinUse>,
+    pub shape: Option<PinShape>,
+    pub ports: Vec<Port>,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Port {
+    pub layers: Vec<LayerShapes>,
+}
+
+/// The shapes and vias under one LAYER statement of a PORT or OBS.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct LayerShapes {
+    pub layer: String,
+    pub width: Option<Nm>,
+    pub shapes: Vec<LefShape>,
+    pub vias: Vec<Via>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum LefShape {
+    Rect(Rect),
+    Polygon(Vec<Point>),
+    Path(Vec<Point>),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Via {
+    pub name: String,
+    pub at: Point,
+}
+
+#[derive(Debug, thiserror::Error)]
+pub enum LefFileError {
+    #[error("file {file}: {message}")]
+    Io { file: String, message: String },
+    #[error("file {file}: line {line}: {cause} (lef21 refused it too: {refusal})")]
+    Parse { file: String, line: usize, cause: String, refusal: String },
+}
+
+/// Where and why our own parser stopped.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Fault {
+    pub line: usize,
+    pub cause: String,
+}
+
+/// Reads a LEF file with lef21 and, where lef21 refuses it, with our own parser.
+pub fn read_file(path: &Path) -> Result<Library, LefFileError> {
+    let file = path.display().to_string();
+    let bytes = std::fs::read(path).map_err(|error| LefFileError::Io { file: file.clone(), message: format!("cannot read: {error}") })?;
+    let text = String::from_utf8(bytes).map_err(|error| {
+        let line = 1 + error.as_bytes()[..error.utf8_error().valid_up_to()].iter().filter(|byte| **byte == b'\n').count();
+        LefFileError::Io { file: file.clone(), message: format!("line {line}: not UTF-8 text") }
+    })?;
+    let refusal = match with_lef21(path) {
+        Ok(library) => return Ok(library),
+        Err(refusal) => refusal,
+    };
+    match with_own_reader(&text) {
+        Ok(mut library) => {
+            library.reader = Reader::Own { refusal };
+            Ok(library)
+        }
+        Err(fault) => Err(LefFileError::Parse { file, line: fault.line, cause: fault.cause, refusal }),
+    }
+}
+
+// lef21 conversion
+
+// Through the decimal's text, so that both parsers round the same f64 to nanometres.
+fn decimal_nm(value: &LefDecimal) -> Nm {
+    nm(value.to_string().parse::<f64>().expect("a decimal prints as a number"))
+}
+
+fn lef_point(point: &LefPoint) -> Point {
+    Point::new(decimal_nm(&point.x), decimal_nm(&point.y))
+}
+
+fn symmetry(list: &Option<Vec<LefSymmetry>>) -> Vec<Symmetry> {
+    list.iter()
+        .flatten()
+        .map(|symmetry| match symmetry {
+            LefSymmetry::X => Symmetry::X,
+            LefSymmetry::Y => Symmetry::Y,
+            LefSymmetry::R90 => Symmetry::R90,
+        })
+        .collect()
+}
+
+fn macro_class(class: &LefMacroClass) -> String {
+    let with = |word: &str, kind: Option<String>| match kind {
+        Some(kind) => format!("{word} {kind}"),
+        None => word.to_string(),
+    };
+    match class {
+        LefMacroClass::Cover { bump: true } => "COVER BUMP".into(),
+        LefMacroClass::Cover { bump: false } => "COVER".into(),
+        LefMacroClass::Ring => "RING".into(),
+        LefMacroClass::Block { tp } => with("BLOCK", tp.as_ref().map(ToString::to_string)),
+        LefMacroClass::Pad { tp } => with("PAD", tp.as_ref().map(ToString::to_string)),
+        LefMacroClass::Core { tp } => with("CORE", tp.as_ref().map(ToString::to_string)),
+        LefMacroClass::EndCap { tp } => with("ENDCAP", Some(tp.to_string())),
+    }
+}
+
+fn layer_shapes(layer: &LefLayerGeometries) -> LayerShapes {
+    let shapes = layer
+        .geometries
+        .iter()
+        .map(|geometry| {
+            let shape = match geometry {
+                LefGeometry::Shape(shape) | LefGeometry::Iterate { shape, .. } => shape,
+            };
+            match shape {
+                lef21::LefShape::Rect(first, second) => {
+                    let (first, second) = (lef_point(first), lef_point(second));
+                    LefShape::Rect(Rect::new(first.x, first.y, second.x, second.y))
+                }
+                lef21::LefShape::Polygon(points) => LefShape::Polygon(points.iter().map(lef_point).collect()),
+                lef21::LefShape::Path(points) => LefShape::Path(points.iter().map(lef_point).collect()),
+            }
+        })
+        .collect();
+    LayerShapes {
+        layer: layer.layer_name.clone(),
+        width: layer.width.as_ref().map(decimal_nm),
+        shapes,
+        vias: layer.vias.iter().map(|via| Via { name: via.via_name.clone(), at: lef_point(&via.pt) }).collect(),
+    }
+}
+
+/// Reads with lef21 alone; the error is its refusal.
+pub fn with_lef21(path: &Path) -> Result<Library, String> {
+    let library = match catch_unwind(AssertUnwindSafe(|| LefLibrary::open(path).map_err(|error| error.to_string()))) {
+        Ok(Ok(library)) => library,
+        Ok(Err(refusal)) => return Err(refusal),
+        Err(_) => return Err("panicked".into()),
+    };
+    let sites = library
+        .sites
+        .iter()
+        .map(|site| Site {
+            name: site.name.clone(),
+            class: match site.class {
+                LefSiteClass::Core => SiteClass::Core,
+                LefSiteClass::Pad => SiteClass::Pad,
+            },
+            symmetry: symmetry(&site.symmetry),
+            size: (decimal_nm(&site.size.0), decimal_nm(&site.size.1)),
+        })
+        .collect();
+    let macros = library
+        .macros
+        .iter()
+        .map(|source| Macro {
+            name: source.name.clone(),
+            class: source.class.as_ref().map(macro_class),
+            foreign: source.foreign.as_ref().map(|foreign| Foreign { name: foreign.cell_name.clone(), origin: foreign.pt.as_ref().map(lef_point) }),
+            origin: source.origin.as_ref().map(lef_point),
+            size: source.size.as_ref().map(|(width, height)| (decimal_nm(width), decimal_nm(height))),
+            symmetry: symmetry(&source.symmetry),
+            site: source.site.clone(),
+            pins: source
+                .pins
+                .iter()
+                .map(|pin| Pin {
+                    name: pin.name.clone(),
+                    direction: pin.direction.as_ref().map(|direction| match direction {
+                        LefPinDirection::Input => PinDirection::Input,
+                        LefPinDirection::Output { tristate: false } => PinDirection::Output,
+                        LefPinDirection::Output { tristate: true } => PinDirection::OutputTristate,
+                        LefPinDirection::Inout => PinDirection::Inout,
+                        LefPinDirection::FeedThru => PinDirection::Feedthru,
+                    }),
+                    usage: pin.use_.as_ref().map(|usage| match usage {
+                        LefPinUse::Signal => PinUse::Signal,
+                        LefPinUse::Analog => PinUse::Analog,
+                        LefPinUse::Power => PinUse::Power,
+                        LefPinUse::Ground => PinUse::Ground,
+                        LefPinUse::Clock => PinUse::Clock,
+                    }),
+                    shape: pin.shape.as_ref().map(|shape| match shape {
+                        LefPinShape::Abutment => PinShape::Abutment,
+                        LefPinShape::Ring => PinShape::Ring,
+                        LefPinShape::FeedThru => PinShape::Feedthru,
+                    }),
+                    ports: pin.ports.iter().map(|port| Port { layers: port.layers.iter().map(layer_shapes).collect() }).collect(),
+                })
+                .collect(),
+            obstructions: source.obs.iter().map(layer_shapes).collect(),
+        })
+        .collect();
+    Ok(Library {
+        database_microns: library.units.as_ref().and_then(|units| units.database_microns.as_ref()).map(|dbu| dbu.value()),
+        manufacturing_grid: None,
+        layers: Vec::new(),
+        sites,
+        macros,
+        reader: Reader::Lef21,
+    })
+}
+
+// Statements we read past without keeping anything, by the block they sit in.
+// A keyword that starts with ANTENNA is passed over in the library, a LAYER and a PIN.
+
+const LIBRARY_STATEMENTS: &[&str] = &[
+    "VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE", "NOWIREEXTENSIONATPIN", "USEMINSPACING", "CLEARANCEMEASURE",
+    "MAXVIASTACK", "FIXEDMASK", "MINFEATURE", "DIELECTRIC", "INPUTPINANTENNASIZE", "OUTPUTPINANTENNASIZE", "INOUTPINANTENNASIZE",
+];
+
+/// Library blocks closed by END and their own name.
+const LIBRARY_NAMED_BLOCKS: &[&str] = &["VIA", "VIARULE", "NONDEFAULTRULE", "ARRAY"];
+
+/// Library blocks closed by END and their keyword.
+const LIBRARY_KEYWORD_BLOCKS: &[&str] = &["PROPERTYDEFINITIONS", "SPACING", "IRDROP", "NOISETABLE", "CORRECTIONTABLE"];
+
+const UNITS_STATEMENTS: &[&str] = &["TIME", "CAPACITANCE", "RESISTANCE", "POWER", "CURRENT", "VOLTAGE", "FREQUENCY"];
+
+const LAYER_STATEMENTS: &[&str] = &[
+    "SPACINGTABLE", "AREA", "THICKNESS", "HEIGHT", "SHRINKAGE", "CAPMULTIPLIER", "EDGECAPACITANCE", "CAPACITANCE", "RESISTANCE",
+    "ENCLOSURE", "PREFERENCLOSURE", "MAXIMUMDENSITY", "MINIMUMDENSITY", "DENSITYCHECKWINDOW", "DENSITYCHECKSTEP", "FILLACTIVESPACING",
+    "MINENCLOSEDAREA", "MINWIDTH", "MAXWIDTH", "MINSTEP", "MINIMUMCUT", "PROTRUSIONWIDTH", "MINSIZE", "WIREEXTENSION", "SLOTWIREWIDTH",
+    "SLOTWIRELENGTH", "SLOTWIDTH", "SLOTLENGTH", "MAXADJACENTSLOTSPACING", "MAXCOAXIALSLOTSPACING", "MAXEDGESLOTSPACING",
+    "SPLITWIREWIDTH", "DIAGPITCH", "DIAGWIDTH", "DIAGSPACING", "DIAGMINEDGELENGTH", "MASK", "PROPERTY", "ARRAYSPACING",
+];
+
+const SITE_STATEMENTS: &[&str] = &["ROWPATTERN"];
+
+const MACRO_STATEMENTS: &[&str] = &["SOURCE", "EEQ", "LEQ", "FIXEDMASK", "PROPERTY", "POWER"];
+
+const PIN_STATEMENTS: &[&str] = &[
+    "TAPERRULE", "NETEXPR", "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY", "MUSTJOIN", "PROPERTY", "CAPACITANCE", "RESISTANCE", "LEAKAGE",
+    "RISETHRESH", "FALLTHRESH", "RISESATCUR", "FALLSATCUR", "VLO", "VHI", "TIEOFFR", "RISEVOLTAGETHRESHOLD", "FALLVOLTAGETHRESHOLD",
+    "RISESLEWLIMIT", "FALLSLEWLIMIT", "MAXDELAY", "MAXLOAD", "POWER", "CURRENTSOURCE",
+];
+
+const PORT_STATEMENTS: &[&str] = &["CLASS"];
+
+#[derive(Clone, Copy)]
+struct Token<'a> {
+    text: &'a str,
+    line: usize,
+}
+
+fn tokens(text: &str) -> Result<Vec<Token<'_>>, Fault> {
+    let bytes = text.as_bytes();
+    let mut found = Vec::with_capacity(text.len() / 5);
+    let mut line = 1;
+    let mut index = 0;
+    while index < bytes.len() {
+        let byte = bytes[index];
+        if byte == b'\n' {
+            line += 1;
+            index += 1;
+        } else if byte.is_ascii_whitespace() {
+            index += 1;
+        } else if byte == b'#' {
+            while index < bytes.len() && bytes[index] != b'\n' {
+                index += 1;
+            }
+        } else if byte == b';' {
+            found.push(Token { text: ";", line });
+            index += 1;
+        } else if byte == b'"' {
+            let start = index;
+            let first_line = line;
+            index += 1;
+            while index < bytes.len() && bytes[index] != b'"' {
+                line += usize::from(bytes[index] == b'\n');
+                index += 1;
+            }
+            if index == bytes.len() {
+                return Err(Fault { line: first_line, cause: "a quoted string is never closed".into() });
+            }
+            index += 1;
+            found.push(Token { text: &text[start..index], line: first_line });
+        } else {
+            let start = index;
+            while index < bytes.len() && !bytes[index].is_ascii_whitespace() && bytes[index] != b';' {
+                index += 1;
+            }
+            found.push(Token { text: &text[start..index], line });
+        }
+    }
+    Ok(found)
+}
+
+fn is(token: &str, keyword: &str) -> bool {
+    token.eq_ignore_ascii_case(keyword)
+}
+
+fn passed_over(keyword: &str, list: &[&str], antenna: bool) -> bool {
+    (antenna && keyword.starts_with("ANTENNA")) || list.contains(&keyword)
+}
+
+fn number_of(text: &str) -> Option<f64> {
+    let plain = !text.is_empty() && text.bytes().all(|byte| byte.is_ascii_digit() || matches!(byte, b'.' | b'-' | b'+' | b'e' | b'E'));
+    let value = text.parse::<f64>().ok().filter(|value| value.is_finite());
+    value.filter(|_| plain)
+}
+
+struct Parser<'a> {
+    tokens: Vec<Token<'a>>,
+    next: usize,
+}
+
+impl<'a> Parser<'a> {
+    fn peek(&self) -> Option<Token<'a>> {
+        self.tokens.get(self.next).copied()
+    }
+
+    fn line(&self) -> usize {
+        self.tokens.get(self.next).or(self.tokens.last()).map_or(1, |token| token.line)
+    }
+
+    fn fault(&self, cause: impl Into<String>) -> Fault {
+        Fault { line: self.line(), cause: cause.into() }
+    }
+
+    fn take(&mut self, inside: &str) -> Result<Token<'a>, Fault> {
+        let token = self.peek().ok_or_else(|| self.fault(format!("the file ends inside {inside}")))?;
+        self.next += 1;
+        Ok(token)
+    }
+
+    /// A name or keyword: any token but a semicolon.
+    fn word(&mut self, inside: &str) -> Result<&'a str, Fault> {
+        let token = self.take(inside)?;
+        if token.text == ";" {
+            self.next -= 1;
+            return Err(self.fault(format!("{inside} is missing a word before ;")));
+        }
+        Ok(token.text)
+    }
+
+    fn keyword(&mut self, inside: &str) -> Result<String, Fault> {
+        Ok(self.word(inside)?.to_ascii_uppercase())
+    }
+
+    fn end_of(&mut self, statement: &str) -> Result<(), Fault> {
+        let token = self.take(statement)?;
+        if token.text != ";" {
+            self.next -= 1;
+            return Err(self.fault(format!("expected ; to close {statement}, found `{}`", token.text)));
+        }
+        Ok(())
+    }
+
+    fn at_semicolon(&self) -> bool {
+        self.peek().is_some_and(|token| token.text == ";")
+    }
+
+    fn number(&mut self, statement: &str) -> Result<f64, Fault> {
+        let token = self.take(statement)?;
+        number_of(token.text).ok_or_else(|| {
+            self.next -= 1;
+            self.fault(format!("{statement} takes a number, found `{}`", token.text))
+        })
+    }
+
+    fn length(&mut self, statement: &str) -> Result<Nm, Fault> {
+        self.number(statement).map(nm)
+    }
+
+    fn point(&mut self, statement: &str) -> Result<Point, Fault> {
+        Ok(Point::new(self.length(statement)?, self.length(statement)?))
+    }
+
+    /// One value, or two, then the semicolon.
+    fn pair(&mut self, statement: &str) -> Result<(Nm, Nm), Fault> {
+        let first = self.length(statement)?;
+        let second = if self.at_semicolon() { first } else { self.length(statement)? };
+        self.end_of(statement)?;
+        Ok((first, second))
+    }
+
+    fn skip_statement(&mut self, keyword: &str) -> Result<(), Fault> {
+        while self.take(keyword)?.text != ";" {}
+        Ok(())
+    }
+
+    /// Skips to END and the given closing word, which is a name or, when `keyword` is set, a keyword.
+    fn skip_block(&mut self, opening: &str, closing: &str, keyword: bool) -> Result<(), Fault> {
+        let inside = format!("{opening} {closing}");
+        loop {
+            let token = self.take(&inside)?;
+            if is(token.text, "END") {
+                if let Some(after) = self.peek() {
+                    if after.text == closing || (keyword && is(after.text, closing)) {
+                        self.next += 1;
+                        return Ok(());
+                    }
+                }
+            }
+        }
+    }
+
+    fn close(&mut self, kind: &str, name: &str) -> Result<(), Fault> {
+        let inside = format!("{kind} {name}");
+        let closing = self.word(&inside)?;
+        if closing != name {
+            self.next -= 1;
+            return Err(self.fault(format!("END {closing} closes {inside}")));
+        }
+        Ok(())
+    }
+
+    fn unknown(&mut self, keyword: &str, inside: &str) -> Fault {
+        self.next -= 1;
+        self.fault(format!("unknown keyword {keyword} in {inside}"))
+    }
+
+    fn choice<T: Copy>(&mut self, statement: &str, options: &[(&str, T)]) -> Result<T, Fault> {
+        let word = self.word(statement)?;
+        match options.iter().find(|(name, _)| is(word, name)) {
+            Some((_, value)) => Ok(*value),
+            None => {
+                self.next -= 1;
+                let names: Vec<&str> = options.iter().map(|(name, _)| *name).collect();
+                Err(self.fault(format!("{statement} takes {}, not `{word}`", names.join(", "))))
+            }
+        }
+    }
+
+    fn symmetry(&mut self) -> Result<Vec<Symmetry>, Fault> {
+        let mut found = Vec::new();
+        while !self.at_semicolon() {
+            found.push(self.choice("SYMMETRY", &[("X", Symmetry::X), ("Y", Symmetry::Y), ("R90", Symmetry::R90)])?);
+        }
+        self.end_of("SYMMETRY")?;
+        Ok(found)
+    }
+
+    fn size(&mut self) -> Result<(Nm, Nm), Fault> {
+        let width = self.length("SIZE")?;
+        let by = self.word("SIZE")?;
+        if !is(by, "BY") {
+            self.next -= 1;
+            return Err(self.fault(format!("SIZE takes WIDTH BY HEIGHT, found `{by}`")));
+        }
+        let height = self.length("SIZE")?;
+        self.end_of("SIZE")?;
+        Ok((width, height))
+    }
+
+    fn library(&mut self) -> Result<Library, Fault> {
+        let mut library = Library {
+            database_microns: None,
+            manufacturing_grid: None,
+            layers: Vec::new(),
+            sites: Vec::new(),
+            macros: Vec::new(),
+            reader: Reader::Own { refusal: String::new() },
+        };
+        while self.peek().is_some() {
+            let keyword = self.keyword("the library")?;
+            match keyword.as_str() {
+                "UNITS" => library.database_microns = self.units()?.or(library.database_microns),
+                "MANUFACTURINGGRID" => {
+                    library.manufacturing_grid = Some(self.length("MANUFACTURINGGRID")?);
+                    self.end_of("MANUFACTURINGGRID")?;
+                }
+                "LAYER" => library.layers.push(self.layer()?),
+                "SITE" => library.sites.push(self.site()?),
+                "MACRO" => library.macros.push(self.cell()?),
+                "END" => {
+                    let closing = self.keyword("END")?;
+                    if closing != "LIBRARY" {
+                        self.next -= 1;
+                        return Err(self.fault(format!("END {closing} at library level")));
+                    }
+                    break;
+                }
+                "BEGINEXT" => self.skip_block_to("BEGINEXT", "ENDEXT")?,
+                named if LIBRARY_NAMED_BLOCKS.contains(&named) => {
+                    let name = self.word(named)?;
+                    self.skip_block(named, name, false)?;
+                }
+                block if LIBRARY_KEYWORD_BLOCKS.contains(&block) => self.skip_block(block, block, true)?,
+                other if passed_over(other, LIBRARY_STATEMENTS, true) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, "the library")),
+            }
+        }
+        Ok(library)
+    }
+
+    fn skip_block_to(&mut self, opening: &str, closing: &str) -> Result<(), Fault> {
+        while !is(self.take(opening)?.text, closing) {}
+        Ok(())
+    }
+
+    fn units(&mut self) -> Result<Option<u32>, Fault> {
+        let mut database = None;
+        loop {
+            let keyword = self.keyword("UNITS")?;
+            match keyword.as_str() {
+                "DATABASE" => {
+                    let microns = self.keyword("DATABASE")?;
+                    if microns != "MICRONS" {
+                        self.next -= 1;
+                        return Err(self.fault(format!("DATABASE takes MICRONS, found `{microns}`")));
+                    }
+                    let token = self.take("DATABASE MICRONS")?;
+                    let value = token.text.parse::<u32>().ok().filter(|value| *value > 0).ok_or_else(|| {
+                        self.next -= 1;
+                        self.fault(format!("DATABASE MICRONS takes a whole number, found `{}`", token.text))
+                    })?;
+                    database = Some(value);
+                    self.end_of("DATABASE MICRONS")?;
+                }
+                "END" => {
+                    let closing = self.keyword("END")?;
+                    if closing != "UNITS" {
+                        self.next -= 1;
+                        return Err(self.fault(format!("END {closing} closes UNITS")));
+                    }
+                    return Ok(database);
+                }
+                other if passed_over(other, UNITS_STATEMENTS, false) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, "UNITS")),
+            }
+        }
+    }
+
+    /// AC and DC current densities come as one value or as a table that ends with TABLEENTRIES.
+    fn skip_current_density(&mut self, keyword: &str) -> Result<(), Fault> {
+        self.word(keyword)?;
+        let simple = self.peek().is_some_and(|token| number_of(token.text).is_some());
+        self.skip_statement(keyword)?;
+        if !simple {
+            loop {
+                let statement = self.keyword(keyword)?;
+                self.skip_statement(keyword)?;
+                if statement == "TABLEENTRIES" {
+                    break;
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn layer(&mut self) -> Result<TechLayer, Fault> {
+        let name = self.word("LAYER")?.to_string();
+        let inside = format!("LAYER {name}");
+        let mut layer = TechLayer { name, layer_type: None, direction: None, pitch: None, offset: None, width: None, spacing: None };
+        loop {
+            let keyword = self.keyword(&inside)?;
+            match keyword.as_str() {
+                "TYPE" => {
+                    let options = [
+                        ("ROUTING", LayerType::Routing),
+                        ("CUT", LayerType::Cut),
+                        ("MASTERSLICE", LayerType::Masterslice),
+                        ("OVERLAP", LayerType::Overlap),
+                        ("IMPLANT", LayerType::Implant),
+                    ];
+                    layer.layer_type = Some(self.choice("TYPE", &options)?);
+                    self.end_of("TYPE")?;
+                }
+                "DIRECTION" => {
+                    let options = [
+                        ("HORIZONTAL", RoutingDirection::Horizontal),
+                        ("VERTICAL", RoutingDirection::Vertical),
+                        ("DIAG45", RoutingDirection::Diagonal45),
+                        ("DIAG135", RoutingDirection::Diagonal135),
+                    ];
+                    layer.direction = Some(self.choice("DIRECTION", &options)?);
+                    self.end_of("DIRECTION")?;
+                }
+                "PITCH" => layer.pitch = Some(self.pair("PITCH")?),
+                "OFFSET" => layer.offset = Some(self.pair("OFFSET")?),
+                "WIDTH" => {
+                    layer.width = Some(self.length("WIDTH")?);
+                    self.end_of("WIDTH")?;
+                }
+                "SPACING" => {
+                    let spacing = self.length("SPACING")?;
+                    layer.spacing = layer.spacing.or(Some(spacing));
+                    self.skip_statement("SPACING")?;
+                }
+                "ACCURRENTDENSITY" | "DCCURRENTDENSITY" => self.skip_current_density(&keyword)?,
+                "END" => {
+                    self.close("LAYER", &layer.name)?;
+                    return Ok(layer);
+                }
+                other if passed_over(other, LAYER_STATEMENTS, true) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, &inside)),
+            }
+        }
+    }
+
+    fn site(&mut self) -> Result<Site, Fault> {
+        let name = self.word("SITE")?.to_string();
+        let inside = format!("SITE {name}");
+        let start = self.line();
+        let (mut class, mut symmetry, mut size) = (None, Vec::new(), None);
+        loop {
+            let keyword = self.keyword(&inside)?;
+            match keyword.as_str() {
+                "CLASS" => {
+                    class = Some(self.choice("CLASS", &[("CORE", SiteClass::Core), ("PAD", SiteClass::Pad)])?);
+                    self.end_of("CLASS")?;
+                }
+                "SYMMETRY" => symmetry = self.symmetry()?,
+                "SIZE" => size = Some(self.size()?),
+                "END" => {
+                    self.close("SITE", &name)?;
+                    let missing = |what: &str| Fault { line: start, cause: format!("{inside} has no {what}") };
+                    let class = class.ok_or_else(|| missing("CLASS"))?;
+                    let size = size.ok_or_else(|| missing("SIZE"))?;
+                    return Ok(Site { name, class, symmetry, size });
+                }
+                other if passed_over(other, SITE_STATEMENTS, false) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, &inside)),
+            }
+        }
+    }
+
+    fn cell(&mut self) -> Result<Macro, Fault> {
+        let name = self.word("MACRO")?.to_string();
+        let inside = format!("MACRO {name}");
+        let mut cell = Macro { name, class: None, foreign: None, origin: None, size: None, symmetry: Vec::new(), site: None, pins: Vec::new(), obstructions: Vec::new() };
+        loop {
+            let keyword = self.keyword(&inside)?;
+            match keyword.as_str() {
+                "CLASS" => {
+                    let mut words = Vec::new();
+                    while !self.at_semicolon() {
+                        words.push(self.keyword("CLASS")?);
+                    }
+                    if !["COVER", "RING", "BLOCK", "PAD", "CORE", "ENDCAP"].contains(&words.first().map_or("", String::as_str)) {
+                        return Err(self.fault(format!("CLASS {} is not a macro class", words.join(" "))));
+                    }
+                    self.end_of("CLASS")?;
+                    cell.class = Some(words.join(" "));
+                }
+                "FOREIGN" => {
+                    let name = self.word("FOREIGN")?.to_string();
+                    let origin = if self.at_semicolon() { None } else { Some(self.point("FOREIGN")?) };
+                    if !self.at_semicolon() {
+                        self.choice("FOREIGN", &[("N", ()), ("S", ()), ("E", ()), ("W", ()), ("FN", ()), ("FS", ()), ("FE", ()), ("FW", ())])?;
+                    }
+                    self.end_of("FOREIGN")?;
+                    cell.foreign = Some(Foreign { name, origin });
+                }
+                "ORIGIN" => {
+                    cell.origin = Some(self.point("ORIGIN")?);
+                    self.end_of("ORIGIN")?;
+                }
+                "SIZE" => cell.size = Some(self.size()?),
+                "SYMMETRY" => cell.symmetry = self.symmetry()?,
+                "SITE" => {
+                    cell.site = Some(self.word("SITE")?.to_string());
+                    self.skip_statement("SITE")?;
+                }
+                "PIN" => {
+                    let pin = self.pin(&cell.name)?;
+                    cell.pins.push(pin);
+                }
+                "OBS" => {
+                    let found = self.geometries(&format!("OBS of {inside}"))?;
+                    cell.obstructions.extend(found);
+                }
+                "DENSITY" => {
+                    while !self.peek().is_some_and(|token| is(token.text, "END")) {
+                        self.skip_statement("DENSITY")?;
+                    }
+                    self.next += 1;
+                }
+                "END" => {
+                    self.close("MACRO", &cell.name)?;
+                    return Ok(cell);
+                }
+                other if passed_over(other, MACRO_STATEMENTS, false) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, &inside)),
+            }
+        }
+    }
+
+    fn pin(&mut self, cell: &str) -> Result<Pin, Fault> {
+        let name = self.word("PIN")?.to_string();
+        let inside = format!("PIN {name} of MACRO {cell}");
+        let mut pin = Pin { name, direction: None, usage: None, shape: None, ports: Vec::new() };
+        loop {
+            let keyword = self.keyword(&inside)?;
+            match keyword.as_str() {
+                "DIRECTION" => {
+                    let options = [
+                        ("INPUT", PinDirection::Input),
+                        ("OUTPUT", PinDirection::Output),
+                        ("INOUT", PinDirection::Inout),
+                        ("FEEDTHRU", PinDirection::Feedthru),
+                    ];
+                    let mut direction = self.choice("DIRECTION", &options)?;
+                    if direction == PinDirection::Output && !self.at_semicolon() {
+                        direction = self.choice("DIRECTION OUTPUT", &[("TRISTATE", PinDirection::OutputTristate)])?;
+                    }
+                    pin.direction = Some(direction);
+                    self.end_of("DIRECTION")?;
+                }
+                "USE" => {
+                    let options = [
+                        ("SIGNAL", PinUse::Signal),
+                        ("ANALOG", PinUse::Analog),
+                        ("POWER", PinUse::Power),
+                        ("GROUND", PinUse::Ground),
+                        ("CLOCK", PinUse::Clock),
+                    ];
+                    pin.usage = Some(self.choice("USE", &options)?);
+                    self.end_of("USE")?;
+                }
+                "SHAPE" => {
+                    pin.shape = Some(self.choice("SHAPE", &[("ABUTMENT", PinShape::Abutment), ("RING", PinShape::Ring), ("FEEDTHRU", PinShape::Feedthru)])?);
+                    self.end_of("SHAPE")?;
+                }
+                "PORT" => {
+                    let layers = self.geometries(&format!("PORT of {inside}"))?;
+                    pin.ports.push(Port { layers });
+                }
+                "END" => {
+                    self.close("PIN", &pin.name)?;
+                    return Ok(pin);
+                }
+                other if passed_over(other, PIN_STATEMENTS, true) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, &inside)),
+            }
+        }
+    }
+
+    /// The body of a PORT or OBS, up to and including its END.
+    fn geometries(&mut self, inside: &str) -> Result<Vec<LayerShapes>, Fault> {
+        let mut layers: Vec<LayerShapes> = Vec::new();
+        loop {
+            let keyword = self.keyword(inside)?;
+            match keyword.as_str() {
+                "LAYER" => {
+                    let layer = self.word("LAYER")?.to_string();
+                    while !self.at_semicolon() {
+                        let option = self.keyword("LAYER")?;
+                        match option.as_str() {
+                            "EXCEPTPGNET" => {}
+                            "SPACING" | "DESIGNRULEWIDTH" | "MASK" => {
+                                self.number(&option)?;
+                            }
+                            other => return Err(self.unknown(other, &format!("LAYER {layer} of {inside}"))),
+                        }
+                    }
+                    self.end_of("LAYER")?;
+                    layers.push(LayerShapes { layer, width: None, shapes: Vec::new(), vias: Vec::new() });
+                }
+                "END" => return Ok(layers),
+                "RECT" | "POLYGON" | "PATH" | "VIA" | "WIDTH" => {
+                    let Some(current) = layers.last_mut() else {
+                        self.next -= 1;
+                        return Err(self.fault(format!("{keyword} before any LAYER in {inside}")));
+                    };
+                    match keyword.as_str() {
+                        "WIDTH" => {
+                            current.width = Some(self.length("WIDTH")?);
+                            self.end_of("WIDTH")?;
+                        }
+                        "VIA" => {
+                            self.mask_and_iterate("VIA")?;
+                            let at = self.point("VIA")?;
+                            let name = self.word("VIA")?.to_string();
+                            self.end_of("VIA")?;
+                            current.vias.push(Via { name, at });
+                        }
+                        shape => {
+                            self.mask_and_iterate(shape)?;
+                            let mut points = Vec::new();
+                            while !self.at_semicolon() {
+                                points.push(self.point(shape)?);
+                            }
+                            let enough = match shape {
+                                "RECT" => points.len() == 2,
+                                "POLYGON" => points.len() >= 3,
+                                _ => points.len() >= 2,
+                            };
+                            if !enough {
+                                return Err(self.fault(format!("{shape} with {} points", points.len())));
+                            }
+                            self.end_of(shape)?;
+                            current.shapes.push(match shape {
+                                "RECT" => LefShape::Rect(Rect::new(points[0].x, points[0].y, points[1].x, points[1].y)),
+                                "POLYGON" => LefShape::Polygon(points),
+                                _ => LefShape::Path(points),
+                            });
+                        }
+                    }
+                }
+                other if passed_over(other, PORT_STATEMENTS, false) => self.skip_statement(other)?,
+                other => return Err(self.unknown(other, inside)),
+            }
+        }
+    }
+
+    /// Passes over a MASK number and refuses ITERATE, which we do not expand.
+    fn mask_and_iterate(&mut self, statement: &str) -> Result<(), Fault> {
+        if self.peek().is_some_and(|token| is(token.text, "MASK")) {
+            self.next += 1;
+            self.number("MASK")?;
+        }
+        if self.peek().is_some_and(|token| is(token.text, "ITERATE")) {
+            return Err(self.fault(format!("{statement} ITERATE is not read")));
+        }
+        Ok(())
+    }
+}
+
+/// Reads LEF text with our own parser alone.
+pub fn with_own_reader(text: &str) -> Result<Library, Fault> {
+    let mut parser = Parser { tokens: tokens(text)?, next: 0 };
+    parser.library()
+}

@@ -1,0 +1,164 @@
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use geometry::lef_read::{self, LayerShapes, LayerType, LefShape, PinDirection, PinShape, PinUse, Reader, RoutingDirection, SiteClass, Symmetry};
+use geometry::{Point, Rect};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+fn kit(file: &str) -> PathBuf {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let path = Path::new(&pdk).join("sky130A/libs.ref/sky130_fd_sc_hd").join(file);
+    assert!(path.is_file(), "no kit file {}", path.display());
+    path
+}
+
+fn timed_read(path: &Path) -> lef_read::Library {
+    let start = Instant::now();
+    let library = lef_read::read_file(path).unwrap_or_else(|error| panic!("{error}"));
+    eprintln!("{}: {:.3} s, {}", path.display(), start.elapsed().as_secs_f64(), library.reader);
+    library
+}
+
+fn own_refusal(library: &lef_read::Library) -> &str {
+    match &library.reader {
+        Reader::Own { refusal } => refusal,
+        Reader::Lef21 => panic!("lef21 read a file that it was expected to refuse"),
+    }
+}
+
+#[test]
+fn kit_technology_lef_reads_through_our_parser() {
+    let library = timed_read(&kit("techlef/sky130_fd_sc_hd__nom.tlef"));
+    assert!(own_refusal(&library).contains("MANUFACTURINGGRID"), "{}", library.reader);
+    assert_eq!(library.database_microns, Some(1000));
+    assert_eq!(library.manufacturing_grid, Some(5));
+
+    let names: Vec<&str> = library.layers.iter().map(|layer| layer.name.as_str()).collect();
+    assert_eq!(names, ["nwell", "pwell", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]);
+    let li1 = library.layer("li1").unwrap();
+    assert_eq!(li1.layer_type, Some(LayerType::Routing));
+    assert_eq!(li1.direction, Some(RoutingDirection::Vertical));
+    assert_eq!((li1.pitch, li1.offset, li1.width, li1.spacing), (Some((460, 340)), Some((230, 170)), Some(170), None));
+    let met1 = library.layer("met1").unwrap();
+    assert_eq!(met1.direction, Some(RoutingDirection::Horizontal));
+    assert_eq!((met1.pitch, met1.offset, met1.width), (Some((340, 340)), Some((170, 170)), Some(140)));
+    assert_eq!(library.layer("mcon").unwrap().spacing, Some(190));
+    assert_eq!(library.layer("met5").unwrap().pitch, Some((3400, 3400)));
+
+    let site = library.site("unithd").unwrap();
+    assert_eq!((site.class, site.size, site.symmetry.as_slice()), (SiteClass::Core, (460, 2720), &[Symmetry::Y][..]));
+    assert_eq!(library.site("unithddbl").unwrap().size, (460, 5440));
+    assert!(library.macros.is_empty());
+}
+
+#[test]
+fn kit_cell_lef_reads_every_macro() {
+    let library = timed_read(&kit("lef/sky130_fd_sc_hd.lef"));
+    assert_eq!(library.macros.len(), 437);
+    assert_eq!(library.macros.iter().filter(|cell| cell.class.as_deref() == Some("CORE WELLTAP")).count(), 11);
+
+    let inverter = library.find_macro("sky130_fd_sc_hd__inv_1").unwrap();
+    assert_eq!((inverter.size, inverter.site.as_deref()), (Some((1380, 2720)), Some("unithd")));
+    assert_eq!(inverter.symmetry, [Symmetry::X, Symmetry::Y, Symmetry::R90]);
+    let names: Vec<&str> = inverter.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    let ground = inverter.pin("VGND").unwrap();
+    assert_eq!((ground.direction, ground.usage, ground.shape), (Some(PinDirection::Inout), Some(PinUse::Ground), Some(PinShape::Abutment)));
+    assert_eq!(ground.ports[0].layers[0].shapes, [LefShape::Rect(Rect::new(0, -240, 1380, 240))]);
+    assert!(!inverter.obstructions.is_empty());
+}
+
+#[test]
+fn committed_views_read_the_same_through_both_parsers() {
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(root().join("lef")).unwrap().map(|entry| entry.unwrap().path()).collect();
+    paths.push(case("read_macro.lef"));
+    paths.sort();
+    assert!(paths.len() >= 10, "{paths:?}");
+    for path in paths {
+        let theirs = lef_read::with_lef21(&path).unwrap_or_else(|refusal| panic!("{}: lef21 refused: {refusal}", path.display()));
+        let mut ours = lef_read::with_own_reader(&std::fs::read_to_string(&path).unwrap()).unwrap_or_else(|fault| panic!("{}: {fault:?}", path.display()));
+        ours.reader = Reader::Lef21;
+        assert_eq!(ours, theirs, "{}", path.display());
+        assert_eq!(lef_read::read_file(&path).unwrap().reader, Reader::Lef21);
+    }
+}
+
+#[test]
+fn every_kept_shape_of_a_cell_lef() {
+    let library = lef_read::read_file(&case("read_macro.lef")).unwrap();
+    let cell = &library.macros[0];
+    assert_eq!(cell.class.as_deref(), Some("CORE WELLTAP"));
+    assert_eq!(cell.foreign.as_ref().map(|foreign| foreign.origin), Some(Some(Point::new(0, 0))));
+    let clock = cell.pin("A").unwrap();
+    assert_eq!(clock.usage, Some(PinUse::Clock));
+    assert_eq!(clock.ports.len(), 2);
+    let li1 = &clock.ports[0].layers[0];
+    assert_eq!(li1.shapes[1], LefShape::Polygon(vec![Point::new(500, 500), Point::new(900, 500), Point::new(900, 800), Point::new(700, 800), Point::new(700, 1200), Point::new(500, 1200)]));
+    let met1 = &clock.ports[0].layers[1];
+    assert_eq!((met1.width, met1.shapes.len(), met1.vias[0].at), (Some(140), 1, Point::new(200, 300)));
+    assert_eq!(clock.ports[1].layers[0].shapes, [LefShape::Rect(Rect::new(1, 0, 200, 200))]);
+    assert_eq!(cell.pin("Z").unwrap().direction, Some(PinDirection::OutputTristate));
+    assert_eq!(
+        cell.obstructions[0],
+        LayerShapes { layer: "li1".into(), width: None, shapes: vec![LefShape::Rect(Rect::new(400, 0, 1000, 170))], vias: Vec::new() }
+    );
+}
+
+#[test]
+fn technology_blocks_we_do_not_use_are_passed_over() {
+    let library = lef_read::read_file(&case("read_tech.lef")).unwrap();
+    assert!(own_refusal(&library).contains("MANUFACTURINGGRID"), "{}", library.reader);
+    assert_eq!((library.database_microns, library.manufacturing_grid), (Some(2000), Some(5)));
+    let names: Vec<&str> = library.layers.iter().map(|layer| layer.name.as_str()).collect();
+    assert_eq!(names, ["poly", "m1", "v1"]);
+    let m1 = library.layer("m1").unwrap();
+    assert_eq!((m1.pitch, m1.offset, m1.width, m1.spacing), (Some((200, 400)), Some((100, 100)), Some(91), Some(100)));
+    assert_eq!(library.layer("v1").unwrap().layer_type, Some(LayerType::Cut));
+    assert_eq!(library.site("core_small").unwrap().symmetry, [Symmetry::X, Symmetry::Y]);
+}
+
+fn failure(path: &Path) -> String {
+    lef_read::read_file(path).map(|library| format!("read with {}", library.reader)).unwrap_err().to_string()
+}
+
+#[test]
+fn garbled_number_names_the_file_and_line() {
+    let path = case("read_garbled_number.lef");
+    let message = failure(&path);
+    assert!(message.starts_with(&format!("file {}: line 13: RECT takes a number, found `0.7x5`", path.display())), "{message}");
+}
+
+#[test]
+fn unknown_keyword_names_the_file_and_line() {
+    let path = case("read_unknown_keyword.lef");
+    let message = failure(&path);
+    assert!(message.starts_with(&format!("file {}: line 10: unknown keyword FROBNICATE in LAYER met1", path.display())), "{message}");
+    assert!(message.contains("lef21 refused it too"), "{message}");
+}
+
+#[test]
+fn missing_file_is_named() {
+    let path = case("read_nokit.lef");
+    let message = failure(&path);
+    assert!(message.starts_with(&format!("file {}: cannot read", path.display())), "{message}");
+}
+
+#[test]
+fn broken_blocks_fail_with_their_line() {
+    let fault = |text: &str| lef_read::with_own_reader(text).unwrap_err();
+    assert_eq!(fault("MACRO a\n  SIZE 1 BY 2 ;\nEND b\n").line, 3);
+    assert_eq!(fault("MACRO a\n  SIZE 1 BY 2 ;\nEND b\n").cause, "END b closes MACRO a");
+    assert_eq!(fault("SITE s\n  CLASS CORE ;\n  SIZE 1 2 ;\nEND s\n").cause, "SIZE takes WIDTH BY HEIGHT, found `2`");
+    assert_eq!(fault("VIA v DEFAULT\n  LAYER m1 ;\n").cause, "the file ends inside VIA v");
+    assert_eq!(fault("LAYER m1\n  TYPE ROUTING\nEND m1\n").line, 3);
+    assert_eq!(fault("PROPERTY \"open ;\n").cause, "a quoted string is never closed");
+    assert_eq!(fault("SITE s\n  SIZE 1 BY 2 ;\nEND s\n").cause, "SITE s has no CLASS");
+    assert_eq!(fault("UNITS\n  DATABASE MICRONS 1e3 ;\nEND UNITS\n").cause, "DATABASE MICRONS takes a whole number, found `1e3`");
+}
