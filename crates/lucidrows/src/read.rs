@@ -1,0 +1,146 @@
+//! Our GDS and LEF readers on any file, and their speed against KLayout on the same GDS.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+use geometry::{gds_read, lef_read};
+
+/// Reads of each file per figure, for both our readers and KLayout.
+const REPEATS: usize = 5;
+
+const BENCH_SCRIPT: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tools/bench_read.py");
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Gds,
+    Lef,
+}
+
+pub fn kind_of(path: &Path) -> Result<Kind> {
+    let extension = path.extension().and_then(|extension| extension.to_str()).unwrap_or("").to_ascii_lowercase();
+    match extension.as_str() {
+        "gds" | "gds2" | "gdsii" => Ok(Kind::Gds),
+        "lef" | "tlef" => Ok(Kind::Lef),
+        _ => bail!("{}: not a GDS (.gds, .gds2, .gdsii) or LEF (.lef, .tlef) file", path.display()),
+    }
+}
+
+/// The line that `read` prints for one file.
+pub fn describe(path: &Path) -> Result<String> {
+    Ok(match kind_of(path)? {
+        Kind::Gds => {
+            let library = gds_read::read_file(path)?;
+            format!("{}: GDS, {}, {} structures", path.display(), library.reader, library.structures.len())
+        }
+        Kind::Lef => {
+            let library = lef_read::read_file(path)?;
+            format!(
+                "{}: LEF, {}, {} layers, {} sites, {} macros",
+                path.display(),
+                library.reader,
+                library.layers.len(),
+                library.sites.len(),
+                library.macros.len()
+            )
+        }
+    })
+}
+
+/// Prints one line for each file that reads, and fails when any does not.
+pub fn read_files(paths: &[PathBuf]) -> Result<()> {
+    if paths.is_empty() {
+        bail!("no file to read");
+    }
+    let mut failed = 0;
+    for path in paths {
+        match describe(path) {
+            Ok(line) => println!("{line}"),
+            Err(error) => {
+                eprintln!("{error}");
+                failed += 1;
+            }
+        }
+    }
+    if failed > 0 {
+        bail!("{failed} of {} files could not be read", paths.len());
+    }
+    Ok(())
+}
+
+/// What one reader did with one file: its count, the mean time of a read and the reader used.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Timing {
+    pub count: usize,
+    pub seconds: f64,
+    pub reader: String,
+}
+
+fn timed<T>(read: impl Fn() -> Result<T>) -> Result<(T, f64)> {
+    let start = Instant::now();
+    let mut last = None;
+    for _ in 0..REPEATS {
+        last = Some(read()?);
+    }
+    let seconds = start.elapsed().as_secs_f64() / REPEATS as f64;
+    Ok((last.expect("REPEATS is at least one"), seconds))
+}
+
+pub fn our_gds(gds: &Path) -> Result<Timing> {
+    let (library, seconds) = timed(|| Ok(gds_read::read_file(gds)?))?;
+    Ok(Timing { count: library.structures.len(), seconds, reader: library.reader.to_string() })
+}
+
+pub fn our_lef(lef: &Path) -> Result<Timing> {
+    let (library, seconds) = timed(|| Ok(lef_read::read_file(lef)?))?;
+    Ok(Timing { count: library.macros.len(), seconds, reader: library.reader.to_string() })
+}
+
+/// Runs tools/bench_read.py with the given Python, which must have the klayout module.
+pub fn klayout_gds(gds: &Path, klayout_python: &str) -> Result<Timing> {
+    let output = Command::new(klayout_python)
+        .arg(BENCH_SCRIPT)
+        .arg(gds)
+        .arg(REPEATS.to_string())
+        .output()
+        .with_context(|| format!("running {klayout_python} {BENCH_SCRIPT}"))?;
+    if !output.status.success() {
+        bail!("KLayout read of {} failed ({}): {}", gds.display(), output.status, String::from_utf8_lossy(&output.stderr).trim());
+    }
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let words: Vec<&str> = stdout.split_whitespace().collect();
+    let parsed = match words.as_slice() {
+        ["structures", count, "seconds", seconds] => count.parse::<usize>().ok().zip(seconds.parse::<f64>().ok()),
+        _ => None,
+    };
+    let Some((count, seconds)) = parsed else {
+        bail!("{BENCH_SCRIPT} printed `{}`, not `structures N seconds S`", stdout.trim());
+    };
+    Ok(Timing { count, seconds, reader: "KLayout".into() })
+}
+
+/// Times our readers on a GDS and a LEF file and KLayout on the same GDS, in this one run.
+pub fn bench_read(gds: &Path, lef: &Path, klayout_python: &str) -> Result<()> {
+    let build = if cfg!(debug_assertions) { "debug" } else { "release" };
+    let ours = our_gds(gds)?;
+    let lef_timing = our_lef(lef)?;
+    let klayout = klayout_gds(gds, klayout_python)?;
+
+    println!("{build} build, mean of {REPEATS} reads each");
+    println!("ours    {}: {} structures, {:.4} s, {}", gds.display(), ours.count, ours.seconds, ours.reader);
+    println!("ours    {}: {} macros, {:.4} s, {}", lef.display(), lef_timing.count, lef_timing.seconds, lef_timing.reader);
+    println!("KLayout {}: {} structures, {:.4} s", gds.display(), klayout.count, klayout.seconds);
+
+    if ours.count == 0 {
+        bail!("{}: no structure was read", gds.display());
+    }
+    if ours.count != klayout.count {
+        bail!("{}: we read {} structures, KLayout {}", gds.display(), ours.count, klayout.count);
+    }
+    if klayout.seconds <= 0.0 {
+        bail!("KLayout read {} in no measurable time, so there is no ratio", gds.display());
+    }
+    println!("GDS read time ours/KLayout: {:.2}", ours.seconds / klayout.seconds);
+    Ok(())
+}

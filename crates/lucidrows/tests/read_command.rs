@@ -1,0 +1,83 @@
+//! src/read.rs is compiled into this test crate by path, so that its functions run without the binary.
+
+#[path = "../src/read.rs"]
+mod read;
+
+use std::path::{Path, PathBuf};
+
+use geometry::template::{Grid, OffGrid};
+use geometry::{gds, layer, Cell, Rect};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(name)
+}
+
+fn python() -> String {
+    std::env::var("PYTHON_EXE").expect("PYTHON_EXE is not set; it must name a Python that has the klayout module")
+}
+
+/// A stream of two small cells from our own writer.
+fn small_gds(folder: &Path) -> PathBuf {
+    let cells: Vec<Cell> = ["read_a", "read_b"]
+        .iter()
+        .map(|name| {
+            let mut cell = Cell::new(*name, 460, 2720);
+            cell.rect(layer::LI1, Rect::new(85, 300, 375, 900));
+            cell
+        })
+        .collect();
+    let path = folder.join("read_small.gds");
+    gds::write(&path, &cells, &Grid { step: 5, off_grid: OffGrid::Refuse }).unwrap();
+    path
+}
+
+#[test]
+fn each_file_gets_its_kind_reader_and_counts() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = small_gds(folder.path());
+    assert_eq!(read::describe(&gds).unwrap(), format!("{}: GDS, gds21, 2 structures", gds.display()));
+
+    let tech = case("read_tech.lef");
+    let line = read::describe(&tech).unwrap();
+    assert!(line.starts_with(&format!("{}: LEF, own reader (lef21 refused: ", tech.display())), "{line}");
+    assert!(line.ends_with(", 3 layers, 1 sites, 0 macros"), "{line}");
+
+    let cell = case("read_macro.lef");
+    assert_eq!(read::describe(&cell).unwrap(), format!("{}: LEF, lef21, 0 layers, 1 sites, 1 macros", cell.display()));
+    read::read_files(&[gds, tech, cell]).unwrap();
+}
+
+#[test]
+fn unknown_kind_and_unreadable_files_fail() {
+    let error = read::describe(Path::new("template/lr_sc.toml")).unwrap_err().to_string();
+    assert!(error.contains("not a GDS"), "{error}");
+    let error = read::describe(&case("read_garbled_number.lef")).unwrap_err().to_string();
+    assert!(error.contains("line 13"), "{error}");
+
+    let error = read::read_files(&[case("read_macro.lef"), case("read_nokit.lef")]).unwrap_err().to_string();
+    assert_eq!(error, "1 of 2 files could not be read");
+    assert!(read::read_files(&[]).is_err());
+}
+
+#[test]
+fn bench_counts_agree_with_klayout() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = small_gds(folder.path());
+    let klayout = read::klayout_gds(&gds, &python()).unwrap();
+    assert_eq!(klayout.count, 2);
+    assert!(klayout.seconds > 0.0);
+    read::bench_read(&gds, &case("read_macro.lef"), &python()).unwrap();
+}
+
+#[test]
+fn failing_klayout_run_is_an_error() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = small_gds(folder.path());
+    let error = read::bench_read(&gds, &case("read_macro.lef"), "false").unwrap_err().to_string();
+    assert!(error.starts_with(&format!("KLayout read of {} failed", gds.display())), "{error}");
+
+    let garbage = folder.path().join("read_garbage.gds");
+    std::fs::write(&garbage, b"not a stream").unwrap();
+    let error = read::klayout_gds(&garbage, &python()).unwrap_err().to_string();
+    assert!(error.contains("unknown format"), "{error}");
+}
