@@ -105,7 +105,7 @@ fn shape_of(xy: &[Point]) -> Result<Shape, String> {
 
 /// Reads cells back from a stream written in nanometre units; only boundaries and texts on kit layers are taken.
 pub fn read(bytes: &[u8]) -> Result<Vec<Cell>, GdsReadError> {
-    let library = gds_read::read_bytes(bytes, "stream").map_err(|error| GdsReadError::Parse(error.to_string()))?;
+    let library = gds_read::read_bytes(bytes, "(in memory)").map_err(|error| GdsReadError::Parse(error.to_string()))?;
     cells(&library)
 }
 

@@ -162,3 +162,13 @@ fn broken_blocks_fail_with_their_line() {
     assert_eq!(fault("SITE s\n  SIZE 1 BY 2 ;\nEND s\n").cause, "SITE s has no CLASS");
     assert_eq!(fault("UNITS\n  DATABASE MICRONS 1e3 ;\nEND UNITS\n").cause, "DATABASE MICRONS takes a whole number, found `1e3`");
 }
+
+#[test]
+fn first_spacing_statement_is_kept_in_either_order() {
+    let spacing = |first: &str, second: &str| {
+        let text = format!("LAYER m1\n  TYPE ROUTING ;\n  SPACING {first} ;\n  SPACING {second} RANGE 3.0 100 ;\nEND m1\n");
+        lef_read::with_own_reader(&text).unwrap().layers[0].spacing
+    };
+    assert_eq!(spacing("0.14", "0.28"), Some(140));
+    assert_eq!(spacing("0.28", "0.14"), Some(280));
+}
