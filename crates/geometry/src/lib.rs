@@ -1,9 +1,11 @@
-//! Layout geometry of the lucidrows kit: kit layers, integer-nanometre shapes and regions, cells, and the GDS, LEF and Magic writers.
+//! Layout geometry of the lucidrows kit: kit layers, integer-nanometre shapes and regions, cells, the GDS and LEF readers, and the GDS, LEF and Magic writers.
 
 pub mod cell;
 pub mod gds;
+pub mod gds_read;
 pub mod layer;
 pub mod lef;
+pub mod lef_read;
 pub mod mag;
 pub mod region;
 pub mod shape;
