@@ -13,7 +13,7 @@ LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells roundtrip extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
+.PHONY: all cells roundtrip read bench-read extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
 
 all: cells block
 	@echo "GDS:      build/gds/"
@@ -33,6 +33,16 @@ PYTHON_EXE ?= python3
 ROUNDTRIP_JOBS ?= $(shell nproc)
 roundtrip: cells
 	$(LUCIDROWS) roundtrip --jobs $(ROUNDTRIP_JOBS) --python $(PYTHON_EXE)
+
+# Every view of ours and the kit's cell library through our readers, each with the reader that took it
+KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_VIEWS := $(KIT_LIBRARY)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_LIBRARY)/lef/sky130_fd_sc_hd.lef $(KIT_LIBRARY)/gds/sky130_fd_sc_hd.gds
+read: cells
+	$(LUCIDROWS) read $(KIT_VIEWS) lef/*.lef build/gds/*.gds
+
+# Read times of the kit's GDS and LEF against KLayout reading the same GDS, for doc/geometry.rst
+bench-read: read
+	$(LUCIDROWS) bench-read --gds $(KIT_LIBRARY)/gds/sky130_fd_sc_hd.gds --lef $(KIT_LIBRARY)/lef/sky130_fd_sc_hd.lef --python $(PYTHON_EXE)
 
 # Netlists with parasitics in build/extracted, the ones that sign-off simulates
 extract: cells

@@ -5,6 +5,7 @@ use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use geometry::{gds, lef, mag, Template};
 
+mod read;
 mod roundtrip;
 
 #[derive(Parser)]
@@ -40,6 +41,18 @@ enum Command {
         #[arg(long, default_value = "tools/roundtrip_xor.py")]
         xor_script: PathBuf,
         cells: Vec<String>,
+    },
+    /// Reads GDS and LEF files and prints the reader used and what each holds
+    Read { files: Vec<PathBuf> },
+    /// Times our readers on a GDS and a LEF file, and KLayout on the same GDS
+    BenchRead {
+        #[arg(long)]
+        gds: PathBuf,
+        #[arg(long)]
+        lef: PathBuf,
+        /// Python with the klayout module
+        #[arg(long, env = "PYTHON_EXE", default_value = "python3")]
+        python: String,
     },
     /// Characterises extracted netlists at one corner into OUT/lib/lr_sc__CORNER.lib (every logic cell when none is named)
     Characterise {
@@ -419,6 +432,8 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
+        Command::Read { files } => read::read_files(&files),
+        Command::BenchRead { gds, lef, python } => read::bench_read(&gds, &lef, &python),
         Command::Roundtrip { jobs, magic, magicrc, python, xor_script, cells } => {
             let cells = if cells.is_empty() { cells::GENERATORS.iter().map(|(name, _)| name.to_string()).collect() } else { cells };
             let magicrc = match magicrc {

@@ -97,6 +97,29 @@ pub fn our_lef(lef: &Path) -> Result<Timing> {
     Ok(Timing { count: library.macros.len(), seconds, reader: library.reader.to_string() })
 }
 
+/// Our own parsers alone on the same files, which must give the very libraries that gds21 and lef21 give.
+pub fn own_parsers_agree(gds: &Path, lef: &Path) -> Result<(Timing, Timing)> {
+    let bytes = std::fs::read(gds).with_context(|| format!("reading {}", gds.display()))?;
+    let text = std::fs::read_to_string(lef).with_context(|| format!("reading {}", lef.display()))?;
+    let crate_gds = gds_read::with_gds21(&bytes).map_err(|refusal| anyhow::anyhow!("{}: gds21 refused it: {refusal}", gds.display()))?;
+    let crate_lef = lef_read::with_lef21(lef).map_err(|refusal| anyhow::anyhow!("{}: lef21 refused it: {refusal}", lef.display()))?;
+    let (mut own_gds, gds_seconds) = timed(|| gds_read::with_own_reader(&bytes).map_err(|fault| anyhow::anyhow!("{}: {fault:?}", gds.display())))?;
+    let (mut own_lef, lef_seconds) = timed(|| lef_read::with_own_reader(&text).map_err(|fault| anyhow::anyhow!("{}: {fault:?}", lef.display())))?;
+    let own = own_gds.reader.to_string();
+    own_gds.reader = crate_gds.reader.clone();
+    own_lef.reader = crate_lef.reader.clone();
+    if own_gds != crate_gds {
+        bail!("{}: our own GDS parser and gds21 read different libraries", gds.display());
+    }
+    if own_lef != crate_lef {
+        bail!("{}: our own LEF parser and lef21 read different libraries", lef.display());
+    }
+    Ok((
+        Timing { count: own_gds.structures.len(), seconds: gds_seconds, reader: own.clone() },
+        Timing { count: own_lef.macros.len(), seconds: lef_seconds, reader: own },
+    ))
+}
+
 /// Runs tools/bench_read.py with the given Python, which must have the klayout module.
 pub fn klayout_gds(gds: &Path, klayout_python: &str) -> Result<Timing> {
     let output = Command::new(klayout_python)
@@ -125,11 +148,14 @@ pub fn bench_read(gds: &Path, lef: &Path, klayout_python: &str) -> Result<()> {
     let build = if cfg!(debug_assertions) { "debug" } else { "release" };
     let ours = our_gds(gds)?;
     let lef_timing = our_lef(lef)?;
+    let (own_gds, own_lef) = own_parsers_agree(gds, lef)?;
     let klayout = klayout_gds(gds, klayout_python)?;
 
     println!("{build} build, mean of {REPEATS} reads each");
     println!("ours    {}: {} structures, {:.4} s, {}", gds.display(), ours.count, ours.seconds, ours.reader);
+    println!("ours    {}: {} structures, {:.4} s, our own parser alone, same library", gds.display(), own_gds.count, own_gds.seconds);
     println!("ours    {}: {} macros, {:.4} s, {}", lef.display(), lef_timing.count, lef_timing.seconds, lef_timing.reader);
+    println!("ours    {}: {} macros, {:.4} s, our own parser alone, same library", lef.display(), own_lef.count, own_lef.seconds);
     println!("KLayout {}: {} structures, {:.4} s", gds.display(), klayout.count, klayout.seconds);
 
     if ours.count == 0 {
