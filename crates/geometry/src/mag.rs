@@ -312,6 +312,16 @@ mod tests {
         assert!(!section(&text, "locali").iter().any(|line| line.contains("rect 52 56 118 122")), "{text}");
     }
 
+    // Magic stacks the two contacts where both are painted
+    #[test]
+    fn contact_under_mcon_keeps_both() {
+        let mut drawn = cell();
+        drawn.rect(layer::MCON, Rect::new(605, 845, 775, 1015)).rect(layer::MET1, Rect::new(545, 785, 835, 1075));
+        let text = mag_text(&drawn, &pins()).unwrap();
+        assert_eq!(section(&text, "polycont"), ["rect 121 169 155 203"]);
+        assert!(section(&text, "viali").contains(&"rect 121 169 155 203"), "{text}");
+    }
+
     #[test]
     fn hints_bounding_box_and_ports_are_written() {
         let text = mag_text(&cell(), &pins()).unwrap();
@@ -343,7 +353,7 @@ mod tests {
         let mut drawn = cell();
         drawn.rect(layer::MCON, Rect::new(605, 845, 775, 1015));
         let error = mag_text(&drawn, &pins()).unwrap_err().to_string();
-        assert!(error.contains("licon1 is stacked under mcon"), "{error}");
+        assert!(error.contains("mcon is not covered by met1 at (0.605, 0.845) to (0.775, 1.015) um"), "{error}");
 
         let mut drawn = cell();
         drawn.rect(layer::LI1, Rect::new(1000, 1000, 1005, 1003));

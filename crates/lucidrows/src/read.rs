@@ -8,7 +8,7 @@ use anyhow::{bail, Context, Result};
 use geometry::{gds_read, lef_read};
 
 /// Reads of each file per figure, for both our readers and KLayout.
-const REPEATS: usize = 5;
+const REPEATS: usize = 20;
 
 const BENCH_SCRIPT: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tools/bench_read.py");
 
@@ -168,5 +168,6 @@ pub fn bench_read(gds: &Path, lef: &Path, klayout_python: &str) -> Result<()> {
         bail!("KLayout read {} in no measurable time, so there is no ratio", gds.display());
     }
     println!("GDS read time ours/KLayout: {:.2}", ours.seconds / klayout.seconds);
+    println!("GDS read time of our own parser/KLayout: {:.2}", own_gds.seconds / klayout.seconds);
     Ok(())
 }
