@@ -36,7 +36,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - Magic regrows npc from poly contacts and writes areaid.sc only around standard-cell devices, so a Magic round trip never gives an empty XOR, and tap and fill lose 81/4.
      - major
      - The .mag writer adds FIXED_BBOX and the MASKHINTS properties, and tap and fill are in the round-trip set.
-     - Not covered yet. The .mag writer and the round-trip test come with the readers part of the geometry core.
+     - ``make roundtrip`` at 7b97aa2, part of ``make check``: Magic's GDS of every .mag XORs empty against our own GDS on every layer, for all nine cells with tap and fill (``doc/geometry.rst``). The [[fault]] ``mag_npc_hint`` drops the npc hint and must be reported by the round trip, and ``signoff run --only faults`` at dfb0494 caught it. Without the hint, Magic gives npc only as a 0.37 um square around each poly contact.
    * - 5
      - With taps every 26 sites, removing one leaves the farthest cell 11.73 um from a tap, inside the 15 um reach, so the tap fault catches nothing.
      - major
