@@ -37,7 +37,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
 | `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending` at the end |
 
-`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 8 min 20 s at the change that added the live characterisation tests (b60a500), Rust builds from an empty cache and the place and route of the block included.
+`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 24 s at the change that added the readers and the Magic round trip (ea7cc95), Rust builds from an empty cache and the place and route of the block included.
 
 ## Mutation tests
 
