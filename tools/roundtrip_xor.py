@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 
-def region(layout, cell, layer_index):
+def region(cell, layer_index):
     shapes = db.Region(cell.begin_shapes_rec(layer_index))
     shapes.merge()
     return shapes
@@ -25,7 +25,7 @@ def main(cell_name, ours_path, magic_path):
             return 1
         for layer_index in layout.layer_indexes():
             info = layout.get_info(layer_index)
-            shapes = region(layout, cell, layer_index)
+            shapes = region(cell, layer_index)
             if shapes.is_empty():
                 continue
             found.setdefault((info.layer, info.datatype), {})[label] = shapes

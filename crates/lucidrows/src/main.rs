@@ -53,6 +53,8 @@ enum Command {
         /// Python with the klayout module
         #[arg(long, env = "PYTHON_EXE", default_value = "python3")]
         python: String,
+        #[arg(long, default_value = "tools/bench_read.py")]
+        script: PathBuf,
     },
     /// Characterises extracted netlists at one corner into OUT/lib/lr_sc__CORNER.lib (every logic cell when none is named)
     Characterise {
@@ -433,7 +435,7 @@ fn main() -> Result<()> {
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
         Command::Read { files } => read::read_files(&files),
-        Command::BenchRead { gds, lef, python } => read::bench_read(&gds, &lef, &python),
+        Command::BenchRead { gds, lef, python, script } => read::bench_read(&gds, &lef, &python, &script),
         Command::Roundtrip { jobs, magic, magicrc, python, xor_script, cells } => {
             let cells = if cells.is_empty() { cells::GENERATORS.iter().map(|(name, _)| name.to_string()).collect() } else { cells };
             let magicrc = match magicrc {

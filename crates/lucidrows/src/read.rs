@@ -10,8 +10,6 @@ use geometry::{gds_read, lef_read};
 /// Reads of each file per figure, for both our readers and KLayout.
 const REPEATS: usize = 20;
 
-const BENCH_SCRIPT: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tools/bench_read.py");
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Gds,
@@ -120,14 +118,17 @@ pub fn own_parsers_agree(gds: &Path, lef: &Path) -> Result<(Timing, Timing)> {
     ))
 }
 
-/// Runs tools/bench_read.py with the given Python, which must have the klayout module.
-pub fn klayout_gds(gds: &Path, klayout_python: &str) -> Result<Timing> {
+/// Runs the timing script (tools/bench_read.py) with the given Python, which must have the klayout module.
+pub fn klayout_gds(gds: &Path, klayout_python: &str, script: &Path) -> Result<Timing> {
+    if !script.is_file() {
+        bail!("timing script {} is missing", script.display());
+    }
     let output = Command::new(klayout_python)
-        .arg(BENCH_SCRIPT)
+        .arg(script)
         .arg(gds)
         .arg(REPEATS.to_string())
         .output()
-        .with_context(|| format!("running {klayout_python} {BENCH_SCRIPT}"))?;
+        .with_context(|| format!("running {klayout_python} {}", script.display()))?;
     if !output.status.success() {
         bail!("KLayout read of {} failed ({}): {}", gds.display(), output.status, String::from_utf8_lossy(&output.stderr).trim());
     }
@@ -138,18 +139,18 @@ pub fn klayout_gds(gds: &Path, klayout_python: &str) -> Result<Timing> {
         _ => None,
     };
     let Some((count, seconds)) = parsed else {
-        bail!("{BENCH_SCRIPT} printed `{}`, not `structures N seconds S`", stdout.trim());
+        bail!("{} printed `{}`, not `structures N seconds S`", script.display(), stdout.trim());
     };
     Ok(Timing { count, seconds, reader: "KLayout".into() })
 }
 
 /// Times our readers on a GDS and a LEF file and KLayout on the same GDS, in this one run.
-pub fn bench_read(gds: &Path, lef: &Path, klayout_python: &str) -> Result<()> {
+pub fn bench_read(gds: &Path, lef: &Path, klayout_python: &str, script: &Path) -> Result<()> {
     let build = if cfg!(debug_assertions) { "debug" } else { "release" };
     let ours = our_gds(gds)?;
     let lef_timing = our_lef(lef)?;
     let (own_gds, own_lef) = own_parsers_agree(gds, lef)?;
-    let klayout = klayout_gds(gds, klayout_python)?;
+    let klayout = klayout_gds(gds, klayout_python, script)?;
 
     println!("{build} build, mean of {REPEATS} reads each");
     println!("ours    {}: {} structures, {:.4} s, {}", gds.display(), ours.count, ours.seconds, ours.reader);

@@ -12,6 +12,10 @@ fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(name)
 }
 
+fn script() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tools/bench_read.py")
+}
+
 fn python() -> String {
     std::env::var("PYTHON_EXE").expect("PYTHON_EXE is not set; it must name a Python that has the klayout module")
 }
@@ -63,21 +67,24 @@ fn unknown_kind_and_unreadable_files_fail() {
 fn bench_counts_agree_with_klayout() {
     let folder = tempfile::tempdir().unwrap();
     let gds = small_gds(folder.path());
-    let klayout = read::klayout_gds(&gds, &python()).unwrap();
+    let klayout = read::klayout_gds(&gds, &python(), &script()).unwrap();
     assert_eq!(klayout.count, 2);
     assert!(klayout.seconds > 0.0);
-    read::bench_read(&gds, &case("read_macro.lef"), &python()).unwrap();
+    read::bench_read(&gds, &case("read_macro.lef"), &python(), &script()).unwrap();
 }
 
 #[test]
 fn failing_klayout_run_is_an_error() {
     let folder = tempfile::tempdir().unwrap();
     let gds = small_gds(folder.path());
-    let error = read::bench_read(&gds, &case("read_macro.lef"), "false").unwrap_err().to_string();
+    let error = read::bench_read(&gds, &case("read_macro.lef"), "false", &script()).unwrap_err().to_string();
     assert!(error.starts_with(&format!("KLayout read of {} failed", gds.display())), "{error}");
 
     let garbage = folder.path().join("read_garbage.gds");
     std::fs::write(&garbage, b"not a stream").unwrap();
-    let error = read::klayout_gds(&garbage, &python()).unwrap_err().to_string();
+    let error = read::klayout_gds(&garbage, &python(), &script()).unwrap_err().to_string();
     assert!(error.contains("unknown format"), "{error}");
+
+    let error = read::klayout_gds(&gds, &python(), &folder.path().join("nokit_bench.py")).unwrap_err().to_string();
+    assert!(error.starts_with("timing script") && error.ends_with("nokit_bench.py is missing"), "{error}");
 }
