@@ -59,14 +59,14 @@ Inputs A1, A2, B, output Y = !(A1&A2|B).
 Figure                                   tt_025C_1v80  ss_100C_1v60
 =======================================  ============  ============
 Area (um2)                               16.4          16.4
-A1 capacitance, rise and fall mean (fF)  5.52          5.49
-A2 capacitance, rise and fall mean (fF)  4.99          4.97
+A1 capacitance, rise and fall mean (fF)  5.54          5.52
+A2 capacitance, rise and fall mean (fF)  5.00          4.97
 B capacitance, rise and fall mean (fF)   2.22          2.20
 Leakage, mean of input states (pW)       47.0          146
-A1 to Y delay, Y rising (ps)             1391          1781
-A1 to Y delay, Y falling (ps)            555           998
-Y rise plus fall energy from A1 (fJ)     86.6          70.5
-A2 to Y delay, Y rising (ps)             1308          1704
+A1 to Y delay, Y rising (ps)             1395          1785
+A1 to Y delay, Y falling (ps)            556           1000
+Y rise plus fall energy from A1 (fJ)     86.9          70.8
+A2 to Y delay, Y rising (ps)             1307          1703
 A2 to Y delay, Y falling (ps)            492           875
 Y rise plus fall energy from A2 (fJ)     75.2          60.9
 B to Y delay, Y rising (ps)              1144          1522

@@ -407,24 +407,24 @@ library (lr_sc__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00549209;
-      rise_capacitance : 0.00552249;
-      fall_capacitance : 0.00546168;
+      capacitance : 0.00551541;
+      rise_capacitance : 0.00554594;
+      fall_capacitance : 0.00548488;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00497197;
-      rise_capacitance : 0.00498004;
-      fall_capacitance : 0.00496391;
+      capacitance : 0.00497215;
+      rise_capacitance : 0.0049802;
+      fall_capacitance : 0.0049641;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00220177;
-      rise_capacitance : 0.00219785;
+      capacitance : 0.00220178;
+      rise_capacitance : 0.00219787;
       fall_capacitance : 0.00220569;
     }
     pin (Y) {
@@ -437,84 +437,84 @@ library (lr_sc__ss_100C_1v60) {
         related_pin : "A1";
         when : "A2&!B";
         rise_power (energy_template) {
-          values ("0.0316214, 0.0317492, 0.0320944, 0.0330216, 0.0353073, 0.0404227, 0.0511496, 0.0729066", \
-            "0.0317303, 0.0318821, 0.0322752, 0.0332416, 0.0355444, 0.0406653, 0.051368, 0.0731371", \
-            "0.0315891, 0.0318271, 0.0323128, 0.0333865, 0.0357687, 0.0409182, 0.0516601, 0.0734745", \
-            "0.0307904, 0.0311626, 0.0318611, 0.033179, 0.035773, 0.0410812, 0.051871, 0.073747", \
-            "0.0290435, 0.029577, 0.0305291, 0.0322347, 0.0352377, 0.040865, 0.0518909, 0.0739069", \
-            "0.0267519, 0.0273459, 0.0284616, 0.0304758, 0.0339773, 0.0401326, 0.0515541, 0.0738294", \
-            "0.0255216, 0.0261196, 0.0272324, 0.0293086, 0.0330077, 0.039468, 0.05119, 0.0737171", \
-            "0.0250175, 0.0255845, 0.0266814, 0.0287605, 0.0325149, 0.0391523, 0.051138, 0.0738383", \
-            "0.0252904, 0.0258239, 0.0268902, 0.0289173, 0.0326873, 0.0394936, 0.0517587, 0.0747898", \
-            "0.0263337, 0.0268787, 0.0279294, 0.0299254, 0.0336509, 0.0404877, 0.0529207, 0.0761607");
+          values ("0.0317488, 0.0318673, 0.0322047, 0.0331272, 0.0353972, 0.0405034, 0.0512268, 0.0729482", \
+            "0.0318577, 0.0320137, 0.0323927, 0.0333539, 0.0356379, 0.0407391, 0.0514963, 0.073214", \
+            "0.031715, 0.031945, 0.0324279, 0.0334902, 0.0358591, 0.0410038, 0.0517423, 0.0735802", \
+            "0.0308976, 0.0312726, 0.0319616, 0.0332769, 0.0358648, 0.0411601, 0.0519499, 0.0738254", \
+            "0.0291408, 0.0296721, 0.0306243, 0.0323281, 0.0353279, 0.0409489, 0.0519654, 0.073979", \
+            "0.0268264, 0.0274192, 0.0285388, 0.030549, 0.0340575, 0.0401938, 0.0516262, 0.0739108", \
+            "0.0255897, 0.0261812, 0.0272987, 0.0293778, 0.0330781, 0.0395484, 0.0512727, 0.0737854", \
+            "0.0250738, 0.0256485, 0.0267461, 0.0288162, 0.0325818, 0.0392303, 0.0512051, 0.073909", \
+            "0.0253431, 0.0258766, 0.0269464, 0.0289828, 0.0327551, 0.0395569, 0.0518277, 0.0748604", \
+            "0.0263844, 0.0269355, 0.0279871, 0.0299808, 0.0337087, 0.0405435, 0.0529866, 0.0762681");
         }
         fall_power (energy_template) {
-          values ("0.0360379, 0.0356795, 0.0355206, 0.0364108, 0.040145, 0.0497925, 0.070866, 0.114311", \
-            "0.0361737, 0.035845, 0.0357114, 0.0366193, 0.0403578, 0.0499776, 0.0710535, 0.114513", \
-            "0.0363328, 0.0360626, 0.0359847, 0.0369466, 0.0406914, 0.050279, 0.0713893, 0.114792", \
-            "0.0363292, 0.0361787, 0.0362681, 0.0373515, 0.0411617, 0.0507871, 0.0718009, 0.115203", \
-            "0.0356932, 0.035773, 0.0361644, 0.0375567, 0.0415896, 0.0513, 0.0723349, 0.115858", \
-            "0.0337735, 0.0342043, 0.0350961, 0.0371082, 0.0417342, 0.0518535, 0.0732108, 0.116788", \
-            "0.0329629, 0.0336765, 0.0350219, 0.037678, 0.0429865, 0.0536882, 0.0753126, 0.119161", \
-            "0.0339808, 0.0347958, 0.0363757, 0.0394163, 0.045127, 0.0562069, 0.0781247, 0.121962", \
-            "0.0379411, 0.0388598, 0.0406401, 0.0439628, 0.05018, 0.0617845, 0.0840504, 0.128236", \
-            "0.042633, 0.0436259, 0.0454627, 0.048982, 0.0554877, 0.0674449, 0.0900554, 0.134483");
+          values ("0.0362621, 0.0358859, 0.0356803, 0.0365511, 0.0402546, 0.0498667, 0.0709911, 0.114281", \
+            "0.0363958, 0.0360451, 0.035884, 0.0367599, 0.040467, 0.0500706, 0.0711281, 0.114576", \
+            "0.0365393, 0.0362645, 0.0361562, 0.0370849, 0.0408038, 0.0503787, 0.0714615, 0.114866", \
+            "0.0365233, 0.0363747, 0.0364224, 0.0374833, 0.0412609, 0.0508631, 0.071877, 0.115274", \
+            "0.035875, 0.0359561, 0.0363115, 0.0376907, 0.0416913, 0.0513924, 0.0724068, 0.115922", \
+            "0.0339478, 0.0343515, 0.0352379, 0.0372396, 0.0418372, 0.051945, 0.0732548, 0.116856", \
+            "0.0330827, 0.033782, 0.0351216, 0.0377838, 0.0430709, 0.0537684, 0.0753836, 0.119214", \
+            "0.0340947, 0.0349191, 0.0364809, 0.039513, 0.0452156, 0.0562863, 0.078193, 0.122072", \
+            "0.0380161, 0.0389479, 0.0407368, 0.0440505, 0.0502612, 0.0618573, 0.0841036, 0.128285", \
+            "0.0427252, 0.043699, 0.0455893, 0.0490718, 0.0555923, 0.067525, 0.0901211, 0.134476");
         }
       }
       internal_power () {
         related_pin : "A2";
         when : "A1&!B";
         rise_power (energy_template) {
-          values ("0.0291863, 0.0295165, 0.0301874, 0.0315452, 0.0342631, 0.0397299, 0.0507045, 0.072582", \
-            "0.0291003, 0.0294443, 0.0301254, 0.0314834, 0.0342152, 0.039686, 0.050668, 0.0725622", \
-            "0.028992, 0.0293467, 0.0300453, 0.031435, 0.0341943, 0.0396919, 0.0506614, 0.0726583", \
-            "0.0287002, 0.0290789, 0.0298314, 0.0312772, 0.0341148, 0.0396668, 0.050693, 0.0727476", \
-            "0.028055, 0.0284725, 0.0292884, 0.0308515, 0.0338177, 0.0395066, 0.0506303, 0.0727193", \
-            "0.0270659, 0.0275188, 0.0283947, 0.030066, 0.0332124, 0.0391191, 0.0504135, 0.0726319", \
-            "0.0264702, 0.0269229, 0.0278164, 0.0295254, 0.0327617, 0.0387951, 0.0502589, 0.0725945", \
-            "0.02626, 0.0267055, 0.0276026, 0.0293319, 0.0326106, 0.0387384, 0.0502765, 0.0727016", \
-            "0.0267829, 0.0272445, 0.0281422, 0.029882, 0.0332104, 0.0394499, 0.0511929, 0.0737925", \
-            "0.0279561, 0.0284305, 0.0293332, 0.0310887, 0.0344378, 0.0407272, 0.0525921, 0.075297");
+          values ("0.0291608, 0.0294941, 0.0301646, 0.0315258, 0.0342449, 0.0397062, 0.0506867, 0.0725644", \
+            "0.0290817, 0.0294227, 0.0301019, 0.0314623, 0.0341967, 0.0396619, 0.05065, 0.0725445", \
+            "0.0289714, 0.0293279, 0.0300256, 0.0314141, 0.0341751, 0.0396648, 0.0506404, 0.0726404", \
+            "0.028676, 0.0290642, 0.0298077, 0.0312576, 0.0340959, 0.0396483, 0.050667, 0.0727298", \
+            "0.0280403, 0.028456, 0.0292722, 0.0308324, 0.0338012, 0.0394861, 0.0506139, 0.0727004", \
+            "0.0270532, 0.0275067, 0.0283824, 0.0300533, 0.0331971, 0.0391095, 0.0503931, 0.0726455", \
+            "0.0264623, 0.0269185, 0.0278058, 0.0295135, 0.0327487, 0.0387753, 0.0502431, 0.0725718", \
+            "0.0262507, 0.0266972, 0.0275929, 0.0293162, 0.0325984, 0.0387217, 0.0502617, 0.0726855", \
+            "0.026778, 0.0272359, 0.0281329, 0.0298741, 0.0331987, 0.0394338, 0.051175, 0.0737518", \
+            "0.0279497, 0.0284213, 0.0293255, 0.0310871, 0.0344302, 0.0407282, 0.0525866, 0.0753006");
         }
         fall_power (energy_template) {
-          values ("0.0247286, 0.0252024, 0.0262495, 0.0285695, 0.0336306, 0.044263, 0.065961, 0.109719", \
-            "0.0249419, 0.0254299, 0.0264727, 0.0287896, 0.0338453, 0.0444548, 0.0661661, 0.109797", \
-            "0.0252763, 0.0257711, 0.0268373, 0.0291564, 0.0342067, 0.0448106, 0.0665031, 0.110171", \
-            "0.0256454, 0.0261728, 0.0272756, 0.029639, 0.034713, 0.0453256, 0.0670362, 0.110705", \
-            "0.0260768, 0.0266854, 0.0279145, 0.0304109, 0.0355803, 0.0462342, 0.0679244, 0.111788", \
-            "0.0285615, 0.0293165, 0.0307677, 0.0335684, 0.0390187, 0.0498666, 0.0716198, 0.115416", \
-            "0.0315163, 0.0323624, 0.03398, 0.037006, 0.0427274, 0.0537737, 0.0756714, 0.119554", \
-            "0.0345984, 0.035509, 0.0372354, 0.0404278, 0.0463597, 0.0576098, 0.0796187, 0.123628", \
-            "0.0408571, 0.041837, 0.043708, 0.0471331, 0.0533863, 0.0649903, 0.0872357, 0.131484", \
-            "0.0471684, 0.0482219, 0.0501693, 0.0537706, 0.0602712, 0.0721577, 0.094764, 0.138913");
+          values ("0.0246766, 0.025154, 0.0262108, 0.0285252, 0.0335909, 0.0442364, 0.0659309, 0.109696", \
+            "0.0248907, 0.0253804, 0.0264364, 0.0287541, 0.0338106, 0.0444301, 0.0661821, 0.109786", \
+            "0.025226, 0.0257242, 0.0267882, 0.0291191, 0.0341745, 0.0447735, 0.0664846, 0.110232", \
+            "0.0255935, 0.0261283, 0.0272323, 0.029604, 0.03467, 0.0452992, 0.0669845, 0.110656", \
+            "0.0260273, 0.0266396, 0.0278716, 0.0303733, 0.0355493, 0.0462093, 0.0679261, 0.111765", \
+            "0.028517, 0.0292735, 0.0307266, 0.0335302, 0.0389866, 0.0498389, 0.0715964, 0.115394", \
+            "0.0314748, 0.0323281, 0.0339473, 0.0369705, 0.0426958, 0.0537499, 0.0756465, 0.11953", \
+            "0.0345585, 0.0354721, 0.0371983, 0.0403932, 0.0463283, 0.0575847, 0.0795989, 0.123605", \
+            "0.0408185, 0.041805, 0.0436751, 0.0471, 0.0533556, 0.0649638, 0.0872121, 0.131461", \
+            "0.0471355, 0.0481828, 0.0501348, 0.0537394, 0.0602409, 0.0721305, 0.0947369, 0.138892");
         }
       }
       internal_power () {
         related_pin : "B";
         when : "!A1&!A2 | !A1&A2 | A1&!A2";
         rise_power (energy_template) {
-          values ("0.0233932, 0.0237464, 0.0244534, 0.0258604, 0.0286455, 0.0341826, 0.0451518, 0.0670531", \
-            "0.0232571, 0.0236194, 0.0243366, 0.0257583, 0.0285743, 0.0341341, 0.0451383, 0.0670396", \
-            "0.0230325, 0.0234008, 0.0241342, 0.0255837, 0.0284371, 0.0340512, 0.045099, 0.0670064", \
-            "0.0227049, 0.0230792, 0.0238254, 0.0252968, 0.0282009, 0.0338751, 0.0449554, 0.0669376", \
-            "0.0223114, 0.0226766, 0.0234216, 0.024902, 0.027837, 0.033583, 0.0447858, 0.0668255", \
-            "0.0219502, 0.0223084, 0.0230304, 0.0244846, 0.0274023, 0.0331738, 0.0444778, 0.0666587", \
-            "0.0217998, 0.0221477, 0.0228511, 0.0242803, 0.027156, 0.0329129, 0.0442339, 0.066472", \
-            "0.0217169, 0.0220623, 0.022756, 0.024161, 0.0270099, 0.032742, 0.0440239, 0.066351", \
-            "0.0216134, 0.0219509, 0.0226369, 0.0240217, 0.0268488, 0.0325334, 0.0437884, 0.0661611", \
-            "0.0215225, 0.0218535, 0.0225338, 0.0239155, 0.0267391, 0.0324085, 0.0436379, 0.0660223");
+          values ("0.0234029, 0.0237559, 0.0244631, 0.0258701, 0.0286552, 0.0341923, 0.0451612, 0.0670629", \
+            "0.0232668, 0.023629, 0.0243463, 0.0257679, 0.028584, 0.0341437, 0.0451482, 0.0670491", \
+            "0.0230423, 0.0234106, 0.024144, 0.0255934, 0.0284467, 0.0340608, 0.0451084, 0.067016", \
+            "0.0227146, 0.023089, 0.0238351, 0.0253066, 0.0282106, 0.0338967, 0.0449655, 0.0669467", \
+            "0.0223211, 0.0226898, 0.0234314, 0.0249119, 0.0278468, 0.0335899, 0.0447857, 0.0668558", \
+            "0.02196, 0.0223182, 0.0230392, 0.024494, 0.0274121, 0.0331835, 0.0444784, 0.0666666", \
+            "0.0218095, 0.0221576, 0.022861, 0.0242902, 0.027166, 0.0329228, 0.0442435, 0.0664816", \
+            "0.0217266, 0.0220721, 0.0227636, 0.0241709, 0.0270197, 0.0327517, 0.0440336, 0.0663532", \
+            "0.0216208, 0.021961, 0.0226463, 0.0240315, 0.0268591, 0.0325431, 0.0437979, 0.0661711", \
+            "0.0215322, 0.0218632, 0.0225435, 0.0239252, 0.0267432, 0.0324298, 0.0436474, 0.0660852");
         }
         fall_power (energy_template) {
-          values ("0.0100008, 0.0100259, 0.0100695, 0.010142, 0.0102541, 0.0104141, 0.0106137, 0.0108383", \
-            "0.00997373, 0.00999982, 0.0100434, 0.010116, 0.0102292, 0.01039, 0.0105903, 0.0108159", \
-            "0.00993551, 0.00996184, 0.0100068, 0.0100795, 0.010194, 0.0103547, 0.0105578, 0.0107815", \
-            "0.00988431, 0.00990992, 0.00995587, 0.0100308, 0.010147, 0.0103118, 0.0105159, 0.0107431", \
-            "0.00982126, 0.00984643, 0.00989344, 0.00996906, 0.0100876, 0.0102562, 0.0104675, 0.0106993", \
-            "0.00974307, 0.00977055, 0.00981991, 0.00990187, 0.0100239, 0.010198, 0.0104113, 0.0106514", \
-            "0.00969788, 0.00972755, 0.00977634, 0.00985741, 0.00998492, 0.0101652, 0.0103859, 0.0106263", \
+          values ("0.0100008, 0.0100259, 0.0100695, 0.010142, 0.010254, 0.010414, 0.0106137, 0.0108383", \
+            "0.00997332, 0.0099998, 0.0100434, 0.010116, 0.0102292, 0.01039, 0.0105903, 0.0108159", \
+            "0.00993551, 0.00996184, 0.0100068, 0.0100795, 0.010194, 0.0103547, 0.0105577, 0.0107815", \
+            "0.00988429, 0.0099099, 0.00995586, 0.0100308, 0.010147, 0.0103118, 0.0105159, 0.0107431", \
+            "0.00982106, 0.00984642, 0.009894, 0.00996901, 0.0100876, 0.0102561, 0.0104675, 0.0106993", \
+            "0.00974306, 0.00977054, 0.00981994, 0.00990211, 0.0100239, 0.010198, 0.0104113, 0.0106514", \
+            "0.0096979, 0.00972753, 0.00977633, 0.00985743, 0.00998487, 0.0101651, 0.0103859, 0.0106263", \
             "0.00966197, 0.00969039, 0.0097404, 0.00982607, 0.00995771, 0.0101407, 0.0103662, 0.0106114", \
-            "0.00962463, 0.00965306, 0.00970273, 0.00978817, 0.00992392, 0.010114, 0.0103412, 0.0105894", \
-            "0.00961937, 0.00964838, 0.00969594, 0.00977657, 0.00991046, 0.0101, 0.0103314, 0.0105823");
+            "0.00962464, 0.00965308, 0.00970273, 0.00978818, 0.00992393, 0.010114, 0.0103412, 0.0105894", \
+            "0.00961938, 0.00964839, 0.00969594, 0.00977656, 0.00991046, 0.0101, 0.0103314, 0.0105823");
         }
       }
       timing () {
@@ -524,52 +524,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.35902, 1.40632, 1.50524, 1.71483, 2.15474, 3.06309, 4.90866, 8.61665", \
-            "1.37323, 1.42229, 1.52435, 1.73638, 2.17765, 3.08695, 4.93179, 8.63835", \
-            "1.3835, 1.43677, 1.54407, 1.76207, 2.20854, 3.12031, 4.96635, 8.67758", \
-            "1.3721, 1.43247, 1.54991, 1.78062, 2.23869, 3.15885, 5.0089, 8.72541", \
-            "1.33322, 1.40096, 1.53068, 1.77938, 2.25796, 3.19484, 5.05633, 8.77913", \
-            "1.30252, 1.3725, 1.50917, 1.77201, 2.27337, 3.23508, 5.11648, 8.85252", \
-            "1.31835, 1.38811, 1.52422, 1.78925, 2.29886, 3.27515, 5.17121, 8.91799", \
-            "1.36686, 1.43521, 1.56979, 1.83403, 2.34563, 3.32992, 5.23783, 8.99352", \
-            "1.52212, 1.5885, 1.72121, 1.98232, 2.49272, 3.48312, 5.40409, 9.17585", \
-            "1.71273, 1.77916, 1.91075, 2.16933, 2.67687, 3.66726, 5.59519, 9.37706");
+          values ("1.3646, 1.41166, 1.51014, 1.71924, 2.15868, 3.06667, 4.91196, 8.61765", \
+            "1.37886, 1.42794, 1.5293, 1.74092, 2.18167, 3.09023, 4.93718, 8.64369", \
+            "1.38896, 1.44199, 1.54892, 1.76656, 2.21256, 3.12399, 4.97019, 8.68273", \
+            "1.37662, 1.43727, 1.55447, 1.78493, 2.24267, 3.16254, 5.01207, 8.72891", \
+            "1.33735, 1.40495, 1.53474, 1.78347, 2.26172, 3.19849, 5.05967, 8.78238", \
+            "1.30557, 1.37555, 1.51238, 1.77532, 2.27688, 3.23827, 5.11993, 8.85587", \
+            "1.32096, 1.39063, 1.52695, 1.79219, 2.30182, 3.27854, 5.17426, 8.9212", \
+            "1.36924, 1.43762, 1.57238, 1.83665, 2.34846, 3.33296, 5.24031, 8.99662", \
+            "1.52413, 1.59072, 1.72356, 1.98468, 2.49518, 3.48607, 5.40677, 9.17893", \
+            "1.71463, 1.78128, 1.91286, 2.17154, 2.67921, 3.66959, 5.59802, 9.38173");
         }
         rise_transition (delay_template) {
-          values ("0.700527, 0.757917, 0.871748, 1.10119, 1.55771, 2.47401, 4.30523, 7.97126", \
-            "0.701115, 0.758826, 0.873046, 1.1022, 1.55848, 2.47342, 4.30892, 7.99113", \
-            "0.703116, 0.76046, 0.875086, 1.10377, 1.5603, 2.47414, 4.30828, 7.99376", \
-            "0.704889, 0.762274, 0.87745, 1.10548, 1.56239, 2.47648, 4.30806, 7.97232", \
-            "0.708103, 0.764925, 0.880054, 1.10794, 1.56422, 2.47881, 4.3061, 7.99028", \
-            "0.710854, 0.767733, 0.88261, 1.11089, 1.56713, 2.48069, 4.31256, 7.9957", \
-            "0.712147, 0.76876, 0.882895, 1.11209, 1.56781, 2.48181, 4.31069, 7.99184", \
-            "0.713013, 0.769849, 0.884303, 1.1131, 1.56867, 2.48197, 4.31724, 7.99559", \
-            "0.714263, 0.771223, 0.885975, 1.11346, 1.5687, 2.48347, 4.30948, 7.99547", \
-            "0.714976, 0.771851, 0.885864, 1.11405, 1.56937, 2.48494, 4.31725, 7.99051");
+          values ("0.700817, 0.758176, 0.872094, 1.10098, 1.55802, 2.47454, 4.30389, 7.97247", \
+            "0.70139, 0.758614, 0.872971, 1.10192, 1.55913, 2.47226, 4.31226, 7.97865", \
+            "0.703467, 0.760708, 0.874366, 1.10407, 1.56095, 2.47388, 4.30669, 7.99291", \
+            "0.705269, 0.762738, 0.877154, 1.10586, 1.56271, 2.47636, 4.30793, 7.97537", \
+            "0.708348, 0.765252, 0.88043, 1.10829, 1.56526, 2.47946, 4.30792, 7.98907", \
+            "0.710513, 0.767349, 0.882765, 1.11102, 1.56809, 2.48174, 4.3135, 7.99835", \
+            "0.711603, 0.769123, 0.88335, 1.11225, 1.56856, 2.48301, 4.31165, 7.99092", \
+            "0.71328, 0.770567, 0.884578, 1.1131, 1.56877, 2.4811, 4.31476, 7.99587", \
+            "0.714495, 0.771237, 0.886105, 1.11411, 1.56999, 2.48486, 4.31368, 7.99623", \
+            "0.715465, 0.77207, 0.886779, 1.11504, 1.5701, 2.48527, 4.31771, 8.00277");
         }
         cell_fall (delay_template) {
-          values ("0.824526, 0.83658, 0.869201, 0.952623, 1.14911, 1.57602, 2.4585, 4.24859", \
-            "0.830522, 0.843095, 0.876229, 0.960043, 1.15687, 1.58338, 2.46621, 4.25614", \
-            "0.841188, 0.854794, 0.88891, 0.973917, 1.17105, 1.59736, 2.4811, 4.27005", \
-            "0.85772, 0.87334, 0.910357, 0.997585, 1.19628, 1.62366, 2.50578, 4.29515", \
-            "0.880099, 0.899306, 0.941183, 1.03372, 1.23636, 1.66557, 2.54847, 4.34043", \
-            "0.910936, 0.935548, 0.985066, 1.08722, 1.29947, 1.73541, 2.62435, 4.41713", \
-            "0.957963, 0.98686, 1.04348, 1.15566, 1.37885, 1.82461, 2.7173, 4.51596", \
-            "1.03366, 1.06409, 1.12428, 1.24248, 1.47206, 1.92405, 2.82261, 4.62006", \
-            "1.21533, 1.24728, 1.31038, 1.43284, 1.67035, 2.13097, 3.03523, 4.83916", \
-            "1.40841, 1.44141, 1.5052, 1.63054, 1.87243, 2.33857, 3.24863, 5.05684");
+          values ("0.82848, 0.840264, 0.872141, 0.955291, 1.15137, 1.57766, 2.46104, 4.24801", \
+            "0.834408, 0.846684, 0.879367, 0.962746, 1.15909, 1.58537, 2.46791, 4.25768", \
+            "0.844847, 0.858385, 0.892046, 0.976535, 1.17335, 1.5994, 2.48279, 4.27174", \
+            "0.86116, 0.876853, 0.913184, 1.00009, 1.19831, 1.62529, 2.50758, 4.29676", \
+            "0.88334, 0.902616, 0.943909, 1.03627, 1.23843, 1.66757, 2.55013, 4.34197", \
+            "0.914133, 0.93833, 0.987762, 1.08979, 1.30162, 1.73742, 2.62533, 4.41875", \
+            "0.960287, 0.989019, 1.04547, 1.15782, 1.38065, 1.82639, 2.7194, 4.51729", \
+            "1.03589, 1.0665, 1.1264, 1.24448, 1.47392, 1.92583, 2.82421, 4.62251", \
+            "1.21694, 1.24915, 1.31234, 1.43467, 1.67213, 2.13257, 3.03615, 4.84039", \
+            "1.4103, 1.44308, 1.5077, 1.63241, 1.87461, 2.34044, 3.25015, 5.05706");
         }
         fall_transition (delay_template) {
-          values ("0.346051, 0.371232, 0.422135, 0.524445, 0.730096, 1.14267, 1.96769, 3.64455", \
-            "0.345923, 0.371702, 0.422321, 0.524929, 0.729649, 1.14361, 1.9719, 3.62977", \
-            "0.346473, 0.372185, 0.422859, 0.525439, 0.730844, 1.14394, 1.97297, 3.64073", \
-            "0.347205, 0.37259, 0.424027, 0.525995, 0.732239, 1.14567, 1.9755, 3.63833", \
-            "0.348491, 0.374141, 0.425438, 0.527362, 0.733343, 1.14618, 1.97169, 3.64476", \
-            "0.350092, 0.375645, 0.426658, 0.529056, 0.735368, 1.1494, 1.97971, 3.63615", \
-            "0.351145, 0.376511, 0.427625, 0.53022, 0.735923, 1.14794, 1.98247, 3.64735", \
-            "0.351691, 0.377114, 0.428179, 0.530523, 0.736722, 1.14833, 1.97978, 3.64652", \
-            "0.35244, 0.378201, 0.429282, 0.531477, 0.736642, 1.15112, 1.98145, 3.64058", \
-            "0.35337, 0.378915, 0.429655, 0.532252, 0.737086, 1.14953, 1.98298, 3.65161");
+          values ("0.346216, 0.371725, 0.422278, 0.524879, 0.730023, 1.14288, 1.9699, 3.64145", \
+            "0.346333, 0.371889, 0.42249, 0.524996, 0.729886, 1.14397, 1.97159, 3.63106", \
+            "0.346869, 0.372077, 0.423195, 0.525614, 0.731059, 1.14288, 1.97293, 3.63806", \
+            "0.347691, 0.373059, 0.424208, 0.526423, 0.732428, 1.14521, 1.96991, 3.63766", \
+            "0.348872, 0.374081, 0.425547, 0.527378, 0.733832, 1.14671, 1.9709, 3.64554", \
+            "0.350354, 0.375785, 0.42672, 0.529451, 0.735067, 1.1484, 1.97794, 3.6357", \
+            "0.351374, 0.376499, 0.427875, 0.530346, 0.735624, 1.14798, 1.98017, 3.64922", \
+            "0.35148, 0.377176, 0.428312, 0.530712, 0.736831, 1.14791, 1.98136, 3.64573", \
+            "0.352814, 0.378378, 0.42949, 0.531885, 0.736612, 1.15117, 1.98388, 3.6372", \
+            "0.353501, 0.378806, 0.42956, 0.532139, 0.737679, 1.14898, 1.98312, 3.64455");
         }
       }
       timing () {
@@ -579,52 +579,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.26257, 1.31918, 1.43279, 1.66086, 2.12001, 3.04399, 4.89947, 8.6138", \
-            "1.26844, 1.32557, 1.43959, 1.66845, 2.12821, 3.05249, 4.90835, 8.62469", \
-            "1.2798, 1.33776, 1.45316, 1.6838, 2.14547, 3.07102, 4.92774, 8.64889", \
-            "1.2919, 1.35137, 1.46938, 1.70371, 2.16977, 3.09903, 4.95753, 8.68305", \
-            "1.30276, 1.36428, 1.48585, 1.72578, 2.19907, 3.13574, 5, 8.72649", \
-            "1.32999, 1.39296, 1.51744, 1.7625, 2.24434, 3.19179, 5.06391, 8.79632", \
-            "1.37328, 1.43623, 1.56125, 1.80784, 2.29364, 3.24691, 5.12754, 8.86653", \
-            "1.43415, 1.49672, 1.62152, 1.86878, 2.35618, 3.31389, 5.19846, 8.93914", \
-            "1.59987, 1.66263, 1.78738, 2.03471, 2.52345, 3.48584, 5.37893, 9.12978", \
-            "1.79608, 1.85891, 1.98381, 2.23129, 2.72043, 3.6839, 5.58197, 9.33549");
+          values ("1.26133, 1.31813, 1.43163, 1.65987, 2.11901, 3.04288, 4.89859, 8.61292", \
+            "1.26732, 1.32441, 1.43858, 1.6674, 2.12719, 3.05138, 4.90744, 8.6238", \
+            "1.27882, 1.33673, 1.45221, 1.68279, 2.14458, 3.07013, 4.92668, 8.64799", \
+            "1.29095, 1.35042, 1.46836, 1.70275, 2.16882, 3.09811, 4.95691, 8.68216", \
+            "1.30199, 1.36351, 1.4851, 1.72489, 2.19822, 3.13452, 4.99914, 8.72552", \
+            "1.32944, 1.39236, 1.51683, 1.76193, 2.24359, 3.19098, 5.06279, 8.79823", \
+            "1.37278, 1.43576, 1.56053, 1.80724, 2.29297, 3.24593, 5.12675, 8.86475", \
+            "1.43366, 1.49631, 1.6211, 1.86833, 2.35558, 3.31315, 5.19749, 8.93832", \
+            "1.59956, 1.66221, 1.78697, 2.03427, 2.52296, 3.48489, 5.37808, 9.1263", \
+            "1.79569, 1.85851, 1.98339, 2.23089, 2.71993, 3.68361, 5.58168, 9.33632");
         }
         rise_transition (delay_template) {
-          values ("0.794921, 0.851615, 0.967156, 1.19646, 1.65397, 2.56914, 4.39769, 8.08435", \
-            "0.79648, 0.853085, 0.968649, 1.19745, 1.655, 2.56984, 4.39974, 8.07754", \
-            "0.797817, 0.85566, 0.970341, 1.19937, 1.65746, 2.57135, 4.40361, 8.07914", \
-            "0.800423, 0.858538, 0.973208, 1.20259, 1.66088, 2.57418, 4.40676, 8.09255", \
-            "0.802804, 0.860912, 0.976013, 1.2051, 1.66137, 2.57905, 4.41302, 8.09021", \
-            "0.80452, 0.862649, 0.978332, 1.20682, 1.66488, 2.58065, 4.40348, 8.09573", \
-            "0.807039, 0.863574, 0.979037, 1.20735, 1.66456, 2.58094, 4.41486, 8.09559", \
-            "0.807277, 0.864042, 0.978343, 1.20816, 1.66601, 2.58324, 4.41211, 8.08259", \
-            "0.807842, 0.864962, 0.979586, 1.20929, 1.66823, 2.58273, 4.41387, 8.08653", \
-            "0.808789, 0.865914, 0.98057, 1.20894, 1.66535, 2.58037, 4.41522, 8.08796");
+          values ("0.794839, 0.852495, 0.966805, 1.19676, 1.65417, 2.56885, 4.39834, 8.08456", \
+            "0.796223, 0.854267, 0.968986, 1.19743, 1.65531, 2.56973, 4.40005, 8.07767", \
+            "0.798226, 0.856233, 0.970883, 1.19961, 1.65745, 2.57084, 4.40148, 8.07931", \
+            "0.801065, 0.859034, 0.973581, 1.20304, 1.66117, 2.57448, 4.4079, 8.09298", \
+            "0.80294, 0.860984, 0.97675, 1.20481, 1.66171, 2.57815, 4.4133, 8.08988", \
+            "0.804834, 0.862975, 0.978661, 1.20693, 1.66519, 2.58203, 4.40591, 8.09475", \
+            "0.806716, 0.864244, 0.978873, 1.20675, 1.66503, 2.57844, 4.4151, 8.09604", \
+            "0.807425, 0.865131, 0.978849, 1.2079, 1.66637, 2.58354, 4.40902, 8.08277", \
+            "0.808034, 0.865273, 0.979509, 1.20947, 1.66857, 2.58183, 4.41657, 8.07922", \
+            "0.808193, 0.866042, 0.980443, 1.20971, 1.66677, 2.58398, 4.4156, 8.09642");
         }
         cell_fall (delay_template) {
-          values ("0.646853, 0.671291, 0.721872, 0.826691, 1.04307, 1.48469, 2.3768, 4.17128", \
-            "0.655171, 0.67994, 0.730514, 0.835399, 1.05184, 1.49328, 2.3856, 4.17769", \
-            "0.669889, 0.694804, 0.745932, 0.851039, 1.06756, 1.50906, 2.40122, 4.1938", \
-            "0.691655, 0.717218, 0.769118, 0.875261, 1.09261, 1.53465, 2.42711, 4.21999", \
-            "0.726058, 0.753062, 0.807243, 0.915933, 1.13533, 1.57849, 2.47127, 4.26809", \
-            "0.816539, 0.845961, 0.903884, 1.01789, 1.24256, 1.68979, 2.5843, 4.3803", \
-            "0.912405, 0.943247, 1.00378, 1.12147, 1.35073, 1.80159, 2.69843, 4.49688", \
-            "1.00957, 1.04134, 1.10344, 1.2236, 1.45627, 1.91075, 2.80976, 4.61091", \
-            "1.20452, 1.23717, 1.30116, 1.42467, 1.66218, 2.1224, 3.02566, 4.83166", \
-            "1.39999, 1.43354, 1.4985, 1.62417, 1.86528, 2.32983, 3.24015, 5.04327");
+          values ("0.645964, 0.670476, 0.721218, 0.825912, 1.04234, 1.4842, 2.37629, 4.17091", \
+            "0.654316, 0.679104, 0.729927, 0.834762, 1.05119, 1.49283, 2.38561, 4.17733", \
+            "0.669018, 0.694042, 0.745113, 0.850391, 1.067, 1.50836, 2.40106, 4.19535", \
+            "0.690786, 0.716491, 0.768385, 0.874656, 1.09182, 1.53413, 2.42641, 4.21925", \
+            "0.72525, 0.752287, 0.806521, 0.91529, 1.13479, 1.57804, 2.47118, 4.26765", \
+            "0.815809, 0.84525, 0.903208, 1.01727, 1.242, 1.68929, 2.58389, 4.37988", \
+            "0.911754, 0.942689, 1.00322, 1.12088, 1.35019, 1.80116, 2.69797, 4.49644", \
+            "1.00895, 1.04069, 1.10283, 1.22303, 1.45573, 1.91031, 2.80966, 4.61049", \
+            "1.20391, 1.23665, 1.30064, 1.42413, 1.66166, 2.12184, 3.02524, 4.83124", \
+            "1.39947, 1.43296, 1.49795, 1.62365, 1.8647, 2.32938, 3.23966, 5.04287");
         }
         fall_transition (delay_template) {
-          values ("0.344687, 0.370015, 0.421011, 0.522771, 0.728205, 1.14189, 1.96938, 3.62714", \
-            "0.344686, 0.370282, 0.421056, 0.523301, 0.728932, 1.14185, 1.97053, 3.63677", \
-            "0.345472, 0.370901, 0.421748, 0.523781, 0.729726, 1.14177, 1.96912, 3.63119", \
-            "0.346539, 0.372017, 0.422431, 0.525398, 0.730528, 1.14403, 1.96783, 3.62896", \
-            "0.347848, 0.373351, 0.424278, 0.526879, 0.732171, 1.14617, 1.97714, 3.62765", \
-            "0.34951, 0.375142, 0.426131, 0.528802, 0.734283, 1.14781, 1.97894, 3.64349", \
-            "0.350573, 0.376158, 0.426933, 0.529689, 0.735539, 1.14918, 1.98008, 3.64785", \
-            "0.351359, 0.376786, 0.427967, 0.530294, 0.73558, 1.14952, 1.98172, 3.63574", \
-            "0.352258, 0.377724, 0.428686, 0.53124, 0.736631, 1.14721, 1.97684, 3.64461", \
-            "0.352603, 0.378377, 0.429219, 0.531486, 0.736823, 1.15161, 1.98164, 3.64407");
+          values ("0.344869, 0.370174, 0.421102, 0.523051, 0.728502, 1.14207, 1.97069, 3.63163", \
+            "0.344912, 0.370431, 0.421486, 0.523758, 0.728883, 1.1423, 1.96863, 3.63881", \
+            "0.345302, 0.37107, 0.421942, 0.523941, 0.729417, 1.14244, 1.97025, 3.64146", \
+            "0.346747, 0.372011, 0.422602, 0.5255, 0.730337, 1.14426, 1.97508, 3.63979", \
+            "0.348199, 0.373604, 0.424436, 0.52701, 0.732297, 1.14624, 1.97345, 3.62807", \
+            "0.34963, 0.375298, 0.42619, 0.528892, 0.734455, 1.14794, 1.97869, 3.64358", \
+            "0.350722, 0.376321, 0.427237, 0.529814, 0.735686, 1.14928, 1.97992, 3.648", \
+            "0.351557, 0.376862, 0.427892, 0.530442, 0.735783, 1.14964, 1.98032, 3.63601", \
+            "0.352358, 0.377913, 0.42872, 0.531377, 0.736806, 1.15011, 1.97699, 3.64472", \
+            "0.35282, 0.3786, 0.429376, 0.531648, 0.737087, 1.15184, 1.98188, 3.64404");
         }
       }
       timing () {
@@ -634,52 +634,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.11066, 1.16858, 1.2845, 1.51614, 1.97998, 2.90884, 4.76455, 8.47999", \
-            "1.10853, 1.16684, 1.28332, 1.51588, 1.98131, 2.91089, 4.76911, 8.48399", \
-            "1.10675, 1.16547, 1.28262, 1.5166, 1.98357, 2.91648, 4.77703, 8.49125", \
-            "1.10952, 1.16844, 1.28627, 1.52164, 1.99139, 2.92714, 4.78836, 8.50718", \
-            "1.12761, 1.18626, 1.30394, 1.53977, 2.01091, 2.95021, 4.81764, 8.53939", \
-            "1.17846, 1.23652, 1.35322, 1.5875, 2.05798, 2.99809, 4.87055, 8.59995", \
-            "1.23395, 1.29164, 1.40734, 1.64009, 2.10827, 3.04757, 4.91986, 8.65211", \
-            "1.29021, 1.34762, 1.46268, 1.69439, 2.16099, 3.09835, 4.96943, 8.7048", \
-            "1.40051, 1.45766, 1.57225, 1.80285, 2.26792, 3.20264, 5.07134, 8.8063", \
-            "1.5068, 1.5638, 1.67831, 1.90871, 2.37353, 3.30702, 5.17393, 8.90775");
+          values ("1.11097, 1.16888, 1.28481, 1.51645, 1.98029, 2.90916, 4.76485, 8.4803", \
+            "1.10884, 1.16715, 1.28363, 1.51619, 1.98162, 2.9112, 4.76944, 8.48429", \
+            "1.10707, 1.16579, 1.28293, 1.51691, 1.98388, 2.91679, 4.77733, 8.49156", \
+            "1.10983, 1.16875, 1.28659, 1.52195, 1.9917, 2.92806, 4.78868, 8.50749", \
+            "1.12792, 1.18661, 1.30426, 1.54009, 2.01123, 2.95037, 4.81798, 8.53977", \
+            "1.17877, 1.23683, 1.35351, 1.5878, 2.0583, 2.99839, 4.87091, 8.60018", \
+            "1.23426, 1.29194, 1.40764, 1.64041, 2.10865, 3.04789, 4.92016, 8.65242", \
+            "1.29052, 1.34793, 1.463, 1.69469, 2.1613, 3.09866, 4.96974, 8.70493", \
+            "1.40083, 1.45798, 1.57254, 1.80316, 2.26821, 3.20295, 5.07164, 8.80659", \
+            "1.50711, 1.56411, 1.67861, 1.90902, 2.37342, 3.30797, 5.17419, 8.91156");
         }
         rise_transition (delay_template) {
-          values ("0.816545, 0.873625, 0.988272, 1.21623, 1.67575, 2.59329, 4.4246, 8.09197", \
-            "0.814866, 0.873475, 0.98819, 1.21593, 1.67449, 2.5882, 4.42097, 8.09194", \
-            "0.815863, 0.873431, 0.988199, 1.21716, 1.67538, 2.58966, 4.42296, 8.09033", \
-            "0.816132, 0.873592, 0.987132, 1.2178, 1.67606, 2.59089, 4.4245, 8.09299", \
-            "0.815874, 0.87339, 0.987765, 1.21674, 1.67575, 2.59308, 4.42085, 8.09288", \
-            "0.815135, 0.873226, 0.987251, 1.21692, 1.6751, 2.59096, 4.42127, 8.09213", \
-            "0.815161, 0.873571, 0.987188, 1.21729, 1.67529, 2.58714, 4.42112, 8.09608", \
-            "0.8159, 0.87289, 0.986306, 1.21717, 1.67529, 2.58842, 4.42206, 8.0951", \
-            "0.815007, 0.87261, 0.986941, 1.21673, 1.67538, 2.59297, 4.42322, 8.09006", \
-            "0.815721, 0.872107, 0.987068, 1.21504, 1.67585, 2.59244, 4.4223, 8.08417");
+          values ("0.816845, 0.873938, 0.988576, 1.21656, 1.67606, 2.5936, 4.42491, 8.09227", \
+            "0.815158, 0.873781, 0.988465, 1.21623, 1.67499, 2.58859, 4.42136, 8.09223", \
+            "0.816152, 0.873744, 0.9885, 1.21745, 1.67567, 2.58997, 4.42325, 8.09063", \
+            "0.816436, 0.873845, 0.987434, 1.2181, 1.67632, 2.59375, 4.42477, 8.09341", \
+            "0.816148, 0.873815, 0.988062, 1.21702, 1.67604, 2.59283, 4.42124, 8.0878", \
+            "0.815471, 0.873578, 0.988047, 1.21738, 1.67552, 2.59116, 4.42174, 8.0927", \
+            "0.815481, 0.873863, 0.987379, 1.21755, 1.67581, 2.58749, 4.4214, 8.09638", \
+            "0.816189, 0.873175, 0.988307, 1.2176, 1.67559, 2.5887, 4.42238, 8.09648", \
+            "0.815279, 0.873021, 0.987224, 1.21708, 1.675, 2.59327, 4.42342, 8.09012", \
+            "0.816015, 0.872516, 0.987364, 1.21536, 1.67534, 2.59158, 4.42227, 8.09301");
         }
         cell_fall (delay_template) {
-          values ("0.0994082, 0.105122, 0.116385, 0.138389, 0.180844, 0.262346, 0.419545, 0.726632", \
-            "0.103504, 0.109214, 0.120465, 0.14245, 0.184876, 0.266364, 0.423535, 0.730625", \
-            "0.111827, 0.117521, 0.128744, 0.15065, 0.193039, 0.274492, 0.431655, 0.738725", \
-            "0.128759, 0.134384, 0.145508, 0.167299, 0.209549, 0.290909, 0.448047, 0.755127", \
-            "0.163751, 0.169148, 0.179931, 0.201174, 0.242968, 0.324024, 0.481105, 0.788188", \
-            "0.232812, 0.238792, 0.250184, 0.27117, 0.31135, 0.391183, 0.547568, 0.854579", \
-            "0.287578, 0.294924, 0.308928, 0.334848, 0.380137, 0.459252, 0.614866, 0.92134", \
-            "0.33258, 0.341155, 0.357456, 0.387567, 0.440343, 0.527598, 0.682151, 0.988392", \
-            "0.404886, 0.415499, 0.435778, 0.473202, 0.538854, 0.647536, 0.817421, 1.12221", \
-            "0.462061, 0.474497, 0.498134, 0.541785, 0.618913, 0.745756, 0.944737, 1.25675");
+          values ("0.0994381, 0.105152, 0.116414, 0.138418, 0.180871, 0.262372, 0.41957, 0.726657", \
+            "0.103528, 0.109243, 0.120494, 0.142478, 0.184903, 0.26639, 0.42356, 0.73065", \
+            "0.111856, 0.11755, 0.128773, 0.150678, 0.193066, 0.274518, 0.431681, 0.73875", \
+            "0.128788, 0.134413, 0.145536, 0.167327, 0.209576, 0.290935, 0.448072, 0.755152", \
+            "0.163778, 0.169176, 0.179959, 0.201201, 0.242995, 0.32405, 0.48113, 0.788213", \
+            "0.232843, 0.238823, 0.250212, 0.271196, 0.311376, 0.391209, 0.547593, 0.854604", \
+            "0.287617, 0.294961, 0.308963, 0.33488, 0.380164, 0.459277, 0.614891, 0.921365", \
+            "0.332625, 0.341199, 0.357497, 0.387604, 0.440375, 0.527624, 0.682176, 0.988417", \
+            "0.404943, 0.415554, 0.435829, 0.473249, 0.538893, 0.647568, 0.817446, 1.12223", \
+            "0.462127, 0.474561, 0.498194, 0.541839, 0.618959, 0.745793, 0.944765, 1.25678");
         }
         fall_transition (delay_template) {
-          values ("0.116726, 0.123719, 0.137563, 0.164804, 0.218206, 0.323036, 0.530667, 0.94446", \
-            "0.116453, 0.123441, 0.137258, 0.164519, 0.217913, 0.322834, 0.530265, 0.944399", \
-            "0.11592, 0.122912, 0.136768, 0.164006, 0.217539, 0.322555, 0.529959, 0.943456", \
-            "0.114822, 0.12185, 0.135725, 0.16309, 0.216722, 0.321855, 0.529821, 0.943449", \
-            "0.12013, 0.126123, 0.138272, 0.163271, 0.215193, 0.320873, 0.529434, 0.943165", \
-            "0.149743, 0.154364, 0.163758, 0.183851, 0.22722, 0.322615, 0.527958, 0.943607", \
-            "0.184687, 0.189614, 0.199248, 0.21705, 0.254335, 0.33923, 0.529665, 0.943062", \
-            "0.215514, 0.221156, 0.232109, 0.252311, 0.288725, 0.365359, 0.542424, 0.942877", \
-            "0.269955, 0.276742, 0.289983, 0.314411, 0.358339, 0.432987, 0.588282, 0.954706", \
-            "0.318487, 0.326462, 0.341523, 0.369753, 0.419946, 0.505132, 0.651756, 0.987916");
+          values ("0.116762, 0.123757, 0.137598, 0.16484, 0.218242, 0.32307, 0.530712, 0.944495", \
+            "0.11649, 0.123476, 0.137295, 0.164555, 0.217949, 0.322811, 0.530299, 0.944434", \
+            "0.115953, 0.122957, 0.136807, 0.16406, 0.217575, 0.322588, 0.529996, 0.943562", \
+            "0.11486, 0.121888, 0.135781, 0.16314, 0.216751, 0.321968, 0.529862, 0.943501", \
+            "0.120159, 0.126159, 0.138303, 0.163287, 0.215233, 0.32096, 0.529257, 0.943183", \
+            "0.149865, 0.154375, 0.16378, 0.18386, 0.227289, 0.322628, 0.528383, 0.94364", \
+            "0.184734, 0.189673, 0.199276, 0.217037, 0.254368, 0.339287, 0.529936, 0.943088", \
+            "0.215591, 0.221239, 0.231974, 0.25231, 0.288841, 0.365346, 0.542833, 0.942913", \
+            "0.269939, 0.276836, 0.290015, 0.314323, 0.358307, 0.432846, 0.588355, 0.955085", \
+            "0.318538, 0.326496, 0.341556, 0.369529, 0.419989, 0.505155, 0.651786, 0.988091");
         }
       }
     }

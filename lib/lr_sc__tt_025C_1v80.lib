@@ -407,17 +407,17 @@ library (lr_sc__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00552068;
-      rise_capacitance : 0.0055395;
-      fall_capacitance : 0.00550186;
+      capacitance : 0.0055439;
+      rise_capacitance : 0.00556271;
+      fall_capacitance : 0.0055251;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00499482;
-      rise_capacitance : 0.00499452;
-      fall_capacitance : 0.00499511;
+      capacitance : 0.00499506;
+      rise_capacitance : 0.00499468;
+      fall_capacitance : 0.00499544;
     }
     pin (B) {
       direction : input;
@@ -437,83 +437,83 @@ library (lr_sc__tt_025C_1v80) {
         related_pin : "A1";
         when : "A2&!B";
         rise_power (energy_template) {
-          values ("0.042298, 0.0421903, 0.0422015, 0.0427733, 0.0448864, 0.0503146, 0.062305, 0.0870413", \
-            "0.0422046, 0.04223, 0.0424, 0.043106, 0.0453026, 0.050749, 0.062712, 0.0874292", \
-            "0.0409424, 0.0412356, 0.0417898, 0.0429086, 0.0454168, 0.0510455, 0.0630845, 0.0878778", \
-            "0.0380101, 0.038634, 0.0396975, 0.0415145, 0.0447179, 0.0508377, 0.0631577, 0.0880108", \
-            "0.0342176, 0.0349863, 0.036389, 0.0388064, 0.042859, 0.0498095, 0.0626809, 0.0879219", \
-            "0.0308886, 0.0316029, 0.0329821, 0.0355495, 0.0400844, 0.0478479, 0.0615433, 0.0873152", \
-            "0.0298083, 0.0304675, 0.0317487, 0.0342027, 0.0387204, 0.0467334, 0.0609005, 0.0870953", \
-            "0.029858, 0.0304882, 0.0317186, 0.0340813, 0.0385095, 0.0465638, 0.0609821, 0.0875372", \
-            "0.0313867, 0.0320101, 0.0332109, 0.0354736, 0.0397542, 0.0476932, 0.0622893, 0.0892462", \
-            "0.0336188, 0.0342624, 0.0354688, 0.0377062, 0.0418735, 0.0496704, 0.0642104, 0.0913592");
+          values ("0.042514, 0.0423979, 0.0423795, 0.0429225, 0.0450137, 0.0504299, 0.062399, 0.0871311", \
+            "0.0424091, 0.0424228, 0.0425761, 0.0432591, 0.0454339, 0.0508625, 0.0628148, 0.0875357", \
+            "0.0411249, 0.0414161, 0.0419569, 0.0430602, 0.0455472, 0.0511587, 0.0631876, 0.0879796", \
+            "0.0381591, 0.0387764, 0.0398384, 0.0416489, 0.0448407, 0.0509475, 0.0632599, 0.0881057", \
+            "0.0343246, 0.0350966, 0.0364961, 0.0389145, 0.0429688, 0.0499147, 0.0627813, 0.0879964", \
+            "0.0309685, 0.0316864, 0.0330665, 0.0356365, 0.0401784, 0.0479421, 0.0616376, 0.0874444", \
+            "0.0298749, 0.0305343, 0.0318183, 0.0342772, 0.0388023, 0.0468182, 0.0609905, 0.0871861", \
+            "0.0299211, 0.0305534, 0.0317841, 0.0341533, 0.038585, 0.0466465, 0.0610678, 0.0876316", \
+            "0.0314453, 0.0320667, 0.0332688, 0.0355462, 0.0398251, 0.0477631, 0.0623704, 0.0893404", \
+            "0.0336736, 0.0343206, 0.0355319, 0.0377712, 0.0419388, 0.0497386, 0.0642789, 0.0914549");
         }
         fall_power (energy_template) {
-          values ("0.0419546, 0.0417996, 0.0420423, 0.0437241, 0.0490646, 0.0619994, 0.0896685, 0.146379", \
-            "0.0422036, 0.0420631, 0.042335, 0.0440458, 0.0493844, 0.0622844, 0.0899762, 0.146566", \
-            "0.0424754, 0.0424145, 0.0427596, 0.0445113, 0.0498706, 0.0627485, 0.0903836, 0.147009", \
-            "0.0426003, 0.0426616, 0.0431953, 0.0450968, 0.0505321, 0.063417, 0.0910058, 0.147605", \
-            "0.0420789, 0.0424116, 0.0432903, 0.0456355, 0.0514328, 0.0645742, 0.0922836, 0.148923", \
-            "0.0441437, 0.0449711, 0.0466424, 0.0500021, 0.0568096, 0.0706683, 0.0988053, 0.155546", \
-            "0.049572, 0.0505841, 0.0525365, 0.0563051, 0.0636045, 0.0778924, 0.106305, 0.163314", \
-            "0.055597, 0.0566831, 0.0587747, 0.0627918, 0.0704178, 0.0850833, 0.11375, 0.170806", \
-            "0.0680908, 0.0692463, 0.0715067, 0.0758763, 0.0840139, 0.0992519, 0.128504, 0.185808", \
-            "0.0807174, 0.0819369, 0.0843044, 0.088924, 0.097513, 0.113334, 0.14304, 0.200948");
+          values ("0.0421956, 0.0420192, 0.0422297, 0.0438739, 0.0491895, 0.0621004, 0.0897593, 0.146459", \
+            "0.0424349, 0.0422885, 0.0425226, 0.0441999, 0.049505, 0.0623947, 0.0900333, 0.14662", \
+            "0.0427119, 0.0426329, 0.0429356, 0.0446672, 0.0499964, 0.0628538, 0.0904967, 0.147099", \
+            "0.0428296, 0.0428723, 0.0433733, 0.0452496, 0.0506536, 0.0635201, 0.0910925, 0.147687", \
+            "0.0422907, 0.0426093, 0.043472, 0.0457761, 0.0515521, 0.0646774, 0.0923726, 0.148948", \
+            "0.0443065, 0.0451265, 0.04678, 0.0501243, 0.0569192, 0.0707613, 0.0988766, 0.155646", \
+            "0.0497119, 0.0507158, 0.0526629, 0.0564191, 0.0637008, 0.07799, 0.106394, 0.163244", \
+            "0.055728, 0.056808, 0.0588957, 0.0629008, 0.0705517, 0.0851752, 0.11384, 0.170867", \
+            "0.0682287, 0.0693699, 0.0716236, 0.0759824, 0.0841292, 0.0993499, 0.128562, 0.18606", \
+            "0.0808526, 0.0820598, 0.0844349, 0.0890327, 0.0976127, 0.113423, 0.143123, 0.200829");
         }
       }
       internal_power () {
         related_pin : "A2";
         when : "A1&!B";
         rise_power (energy_template) {
-          values ("0.0367316, 0.0370913, 0.0378225, 0.0393091, 0.0423557, 0.048505, 0.0609284, 0.0857694", \
-            "0.0366024, 0.0369846, 0.0377388, 0.0392642, 0.0423361, 0.0485125, 0.0609565, 0.0858108", \
-            "0.0362103, 0.0366296, 0.0374568, 0.0390678, 0.0422349, 0.0484919, 0.0609466, 0.0859312", \
-            "0.0352868, 0.0357749, 0.036709, 0.0384878, 0.0418493, 0.0482855, 0.0608642, 0.0859271", \
-            "0.0338337, 0.0343755, 0.0354083, 0.0373725, 0.0410034, 0.04774, 0.0605746, 0.0857511", \
-            "0.0322427, 0.0327859, 0.0338446, 0.0358761, 0.0397007, 0.0467706, 0.0599559, 0.0854242", \
-            "0.0316962, 0.0322149, 0.0332512, 0.0352636, 0.0391007, 0.0462868, 0.05969, 0.0854212", \
-            "0.0319536, 0.0324724, 0.033492, 0.0354889, 0.039323, 0.0465586, 0.060093, 0.0859484", \
-            "0.0336557, 0.0341845, 0.0352242, 0.0372158, 0.041035, 0.048287, 0.0619746, 0.0880876", \
-            "0.0359592, 0.0365247, 0.037587, 0.0395978, 0.0434199, 0.0506451, 0.0643759, 0.0905428");
+          values ("0.0366994, 0.0370634, 0.037794, 0.0392841, 0.042329, 0.0484851, 0.0609054, 0.0857509", \
+            "0.0365692, 0.0369531, 0.0377092, 0.0392357, 0.0423097, 0.0484883, 0.060918, 0.0857937", \
+            "0.0361767, 0.0366019, 0.0374283, 0.0390426, 0.0422094, 0.0484693, 0.0609232, 0.0859085", \
+            "0.035261, 0.035749, 0.0366863, 0.0384609, 0.0418302, 0.0482618, 0.0608513, 0.0859061", \
+            "0.0338178, 0.0343579, 0.0353937, 0.0373513, 0.0409823, 0.0477202, 0.060553, 0.085729", \
+            "0.0322252, 0.032774, 0.0338286, 0.0358616, 0.0396869, 0.0467527, 0.0599205, 0.0854047", \
+            "0.031685, 0.0322046, 0.0332388, 0.0352525, 0.039084, 0.0462758, 0.0596709, 0.085393", \
+            "0.0319442, 0.0324552, 0.0334828, 0.0354774, 0.0393114, 0.0465469, 0.0600754, 0.085932", \
+            "0.0336492, 0.0341766, 0.0352173, 0.0372056, 0.0410261, 0.0482855, 0.0619612, 0.0881688", \
+            "0.0359529, 0.036517, 0.0375866, 0.0395912, 0.0434108, 0.0506338, 0.0643631, 0.0905544");
         }
         fall_power (energy_template) {
-          values ("0.0295009, 0.0301874, 0.0316422, 0.0347855, 0.0414835, 0.0554477, 0.0838273, 0.140727", \
-            "0.0298251, 0.0305168, 0.0319793, 0.0351221, 0.0418154, 0.0557685, 0.084112, 0.141035", \
-            "0.0302863, 0.0309957, 0.0324764, 0.0356284, 0.0423242, 0.056264, 0.0845825, 0.14158", \
-            "0.0312158, 0.0319723, 0.0335211, 0.0367469, 0.0434766, 0.057411, 0.0856934, 0.142702", \
-            "0.0350508, 0.0359206, 0.0376355, 0.0410515, 0.0479446, 0.0619454, 0.0902422, 0.147167", \
-            "0.0434199, 0.0444544, 0.0464239, 0.0502008, 0.0574497, 0.0716985, 0.100089, 0.157011", \
-            "0.051528, 0.0526587, 0.054808, 0.0588368, 0.0663871, 0.0808796, 0.109445, 0.166412", \
-            "0.05946, 0.0606697, 0.0629597, 0.0672028, 0.0750247, 0.0897914, 0.118536, 0.175641", \
-            "0.0750402, 0.0763919, 0.0789258, 0.0835553, 0.0918935, 0.107192, 0.136359, 0.193678", \
-            "0.0902921, 0.0917708, 0.0945117, 0.0995238, 0.108405, 0.124265, 0.153912, 0.211531");
+          values ("0.0294457, 0.0301385, 0.0316014, 0.0347441, 0.0414518, 0.055419, 0.0838026, 0.140799", \
+            "0.0297701, 0.0304657, 0.0319307, 0.0350808, 0.0417836, 0.0557282, 0.0840907, 0.141019", \
+            "0.0302318, 0.0309431, 0.0324236, 0.0355868, 0.0422887, 0.0562332, 0.0845624, 0.141489", \
+            "0.03116, 0.0319155, 0.0334726, 0.036704, 0.0434405, 0.0573806, 0.0856699, 0.142675", \
+            "0.0349965, 0.035869, 0.0375861, 0.0410102, 0.0479068, 0.0619151, 0.0902165, 0.147144", \
+            "0.0433695, 0.0444057, 0.0463752, 0.0501531, 0.0574117, 0.0716656, 0.100062, 0.156982", \
+            "0.0514779, 0.052607, 0.0547605, 0.0587899, 0.0663486, 0.080847, 0.109399, 0.166386", \
+            "0.0594096, 0.0606192, 0.0629137, 0.0671594, 0.0749892, 0.0897578, 0.118495, 0.175612", \
+            "0.0749879, 0.0763415, 0.0788814, 0.0835061, 0.0918467, 0.10716, 0.136326, 0.193652", \
+            "0.0902349, 0.0917087, 0.0944668, 0.0994797, 0.108365, 0.124231, 0.153883, 0.211504");
         }
       }
       internal_power () {
         related_pin : "B";
         when : "!A1&!A2 | !A1&A2 | A1&!A2";
         rise_power (energy_template) {
-          values ("0.0289512, 0.0293645, 0.0301871, 0.0318166, 0.0350127, 0.0413353, 0.0538745, 0.0787878", \
-            "0.0286429, 0.0290684, 0.0299125, 0.0315755, 0.0348318, 0.0412132, 0.0538251, 0.0787101", \
-            "0.0281865, 0.0286222, 0.0294848, 0.0311872, 0.0345117, 0.0409754, 0.0536474, 0.0785923", \
-            "0.0276267, 0.0280573, 0.0289199, 0.0306353, 0.0340095, 0.0405835, 0.0533714, 0.0784529", \
-            "0.0271125, 0.0275251, 0.0283564, 0.0300372, 0.033389, 0.0400043, 0.0529624, 0.0782006", \
-            "0.0267592, 0.0271493, 0.0279379, 0.029545, 0.0328037, 0.0393483, 0.0523335, 0.0777491", \
-            "0.0266237, 0.027003, 0.0277689, 0.0293395, 0.0325325, 0.0389973, 0.0519108, 0.0773367", \
-            "0.0265361, 0.0269085, 0.0276668, 0.0292167, 0.0323779, 0.0387885, 0.0516498, 0.0770478", \
-            "0.0263789, 0.0267414, 0.0274911, 0.0290276, 0.0321724, 0.0385361, 0.0513258, 0.076618", \
-            "0.0262786, 0.0266256, 0.0273404, 0.0288423, 0.0319824, 0.038347, 0.0510834, 0.076354");
+          values ("0.0289632, 0.0293774, 0.0301997, 0.0318296, 0.0350343, 0.0413482, 0.0538871, 0.078805", \
+            "0.0286546, 0.0290812, 0.0299252, 0.0315881, 0.0348444, 0.0412266, 0.0538379, 0.0787227", \
+            "0.0281993, 0.0286349, 0.0294975, 0.0311997, 0.0345243, 0.0409881, 0.053659, 0.0786049", \
+            "0.0276394, 0.02807, 0.0289323, 0.0306518, 0.0340221, 0.0405961, 0.053384, 0.0784657", \
+            "0.0271268, 0.0275377, 0.028369, 0.0300498, 0.0333967, 0.040017, 0.0529751, 0.0782139", \
+            "0.0267717, 0.0271619, 0.0279504, 0.0295575, 0.0328163, 0.0393611, 0.0523461, 0.077762", \
+            "0.026636, 0.0270151, 0.0277822, 0.0293524, 0.0325451, 0.03901, 0.0519234, 0.0773494", \
+            "0.0265486, 0.0269224, 0.0276792, 0.0292293, 0.0323905, 0.0388016, 0.0516733, 0.0770703", \
+            "0.0263912, 0.0267538, 0.0275035, 0.0290401, 0.0321851, 0.0385484, 0.0513359, 0.0766283", \
+            "0.0262908, 0.0266378, 0.0273527, 0.028851, 0.031995, 0.0383641, 0.0510959, 0.0763666");
         }
         fall_power (energy_template) {
-          values ("0.0117762, 0.0117996, 0.0118389, 0.0119047, 0.0120037, 0.012146, 0.012322, 0.0125247", \
-            "0.0117372, 0.0117617, 0.0118007, 0.011866, 0.0119672, 0.0121092, 0.0122871, 0.0124895", \
-            "0.0116866, 0.011709, 0.0117509, 0.0118168, 0.011918, 0.012061, 0.0122403, 0.0124441", \
-            "0.0116198, 0.0116446, 0.0116844, 0.0117535, 0.0118566, 0.0120021, 0.0121842, 0.0123918", \
-            "0.011537, 0.0115626, 0.0116058, 0.0116763, 0.0117844, 0.0119304, 0.0121219, 0.0123325", \
-            "0.0114485, 0.0114754, 0.0115234, 0.0115949, 0.0117054, 0.0118671, 0.0120635, 0.0122793", \
-            "0.0113963, 0.0114226, 0.0114691, 0.0115453, 0.0116682, 0.0118284, 0.0120314, 0.0122542", \
-            "0.0113658, 0.0113945, 0.01144, 0.0115159, 0.0116384, 0.0118112, 0.0120134, 0.012237", \
-            "0.0113626, 0.0113895, 0.0114303, 0.0115064, 0.0116261, 0.0117935, 0.0120016, 0.0122263", \
+          values ("0.0117762, 0.0117996, 0.0118389, 0.0119047, 0.0120037, 0.012146, 0.0123219, 0.0125246", \
+            "0.0117372, 0.0117617, 0.0118006, 0.0118659, 0.0119671, 0.0121092, 0.0122871, 0.0124895", \
+            "0.0116865, 0.011709, 0.0117509, 0.0118168, 0.0119185, 0.012061, 0.0122403, 0.0124441", \
+            "0.0116198, 0.0116446, 0.011683, 0.0117535, 0.0118566, 0.0120021, 0.0121842, 0.0123918", \
+            "0.011537, 0.0115626, 0.0116044, 0.0116763, 0.0117844, 0.0119304, 0.0121218, 0.0123325", \
+            "0.0114485, 0.0114754, 0.0115235, 0.0115949, 0.0117055, 0.0118671, 0.0120635, 0.0122793", \
+            "0.0113964, 0.0114226, 0.0114691, 0.0115453, 0.0116682, 0.0118292, 0.0120314, 0.0122542", \
+            "0.0113658, 0.0113945, 0.01144, 0.0115159, 0.0116383, 0.0118112, 0.0120134, 0.012237", \
+            "0.0113626, 0.0113895, 0.0114302, 0.0115064, 0.0116261, 0.0117935, 0.0120016, 0.0122251", \
             "0.0114106, 0.0114342, 0.0114734, 0.0115429, 0.0116505, 0.0118093, 0.0120131, 0.0122282");
         }
       }
@@ -524,52 +524,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.12374, 1.15411, 1.22064, 1.36929, 1.69488, 2.3822, 3.79177, 6.63733", \
-            "1.13242, 1.16688, 1.2389, 1.3926, 1.72166, 2.41038, 3.82001, 6.66387", \
-            "1.11266, 1.15542, 1.23913, 1.40582, 1.74534, 2.44055, 3.85316, 6.69872", \
-            "1.05253, 1.10478, 1.2035, 1.391, 1.75163, 2.46243, 3.88455, 6.73433", \
-            "0.984491, 1.04054, 1.14864, 1.35323, 1.7387, 2.47431, 3.9131, 6.77304", \
-            "0.965326, 1.01927, 1.12585, 1.33378, 1.73249, 2.49183, 3.95564, 6.83387", \
-            "1.00894, 1.06105, 1.16438, 1.36826, 1.76566, 2.5319, 4.00936, 6.90037", \
-            "1.08457, 1.1358, 1.23729, 1.43802, 1.83203, 2.59893, 4.0835, 6.9848", \
-            "1.27696, 1.32762, 1.42791, 1.62507, 2.01355, 2.77562, 4.26506, 7.1788", \
-            "1.48943, 1.54048, 1.6405, 1.83621, 2.22051, 2.97733, 4.46482, 7.38336");
+          values ("1.12969, 1.15969, 1.22545, 1.37337, 1.69838, 2.38529, 3.7943, 6.63964", \
+            "1.13803, 1.17219, 1.24371, 1.39674, 1.72519, 2.41344, 3.82281, 6.66785", \
+            "1.1176, 1.16027, 1.24367, 1.40992, 1.74884, 2.44361, 3.85573, 6.70138", \
+            "1.0565, 1.10855, 1.20731, 1.39461, 1.75494, 2.46539, 3.88733, 6.73686", \
+            "0.987278, 1.04343, 1.15145, 1.35622, 1.74162, 2.47708, 3.9158, 6.77492", \
+            "0.967322, 1.02139, 1.12798, 1.33601, 1.73489, 2.49432, 3.95817, 6.83429", \
+            "1.01056, 1.06268, 1.16611, 1.37017, 1.76776, 2.53409, 4.01175, 6.90277", \
+            "1.0862, 1.13739, 1.23895, 1.43985, 1.83397, 2.60102, 4.08573, 6.98688", \
+            "1.27844, 1.32904, 1.42937, 1.62672, 2.01529, 2.77738, 4.26697, 7.17977", \
+            "1.49074, 1.54194, 1.64196, 1.83768, 2.22212, 2.97908, 4.46682, 7.38613");
         }
         rise_transition (delay_template) {
-          values ("0.522779, 0.567779, 0.657417, 0.835311, 1.19145, 1.90235, 3.32821, 6.19387", \
-            "0.523908, 0.568423, 0.657552, 0.835772, 1.19172, 1.90269, 3.32858, 6.18375", \
-            "0.525039, 0.569818, 0.65943, 0.837446, 1.19309, 1.90192, 3.32881, 6.17638", \
-            "0.526866, 0.571759, 0.661015, 0.83917, 1.19515, 1.90525, 3.32855, 6.18476", \
-            "0.529221, 0.573984, 0.662849, 0.841181, 1.19646, 1.90613, 3.32818, 6.17949", \
-            "0.53165, 0.575974, 0.66533, 0.842962, 1.19769, 1.90742, 3.32933, 6.18082", \
-            "0.532962, 0.577426, 0.666457, 0.844009, 1.19816, 1.90938, 3.33082, 6.1844", \
-            "0.533634, 0.578309, 0.666668, 0.844622, 1.19864, 1.90939, 3.33121, 6.1732", \
-            "0.534748, 0.578749, 0.667803, 0.845524, 1.20055, 1.90898, 3.33191, 6.18215", \
-            "0.535008, 0.579713, 0.668454, 0.845709, 1.20104, 1.91019, 3.33138, 6.18774");
+          values ("0.523297, 0.568051, 0.657361, 0.835657, 1.19159, 1.90302, 3.32875, 6.19344", \
+            "0.524224, 0.568702, 0.657738, 0.836277, 1.1922, 1.9029, 3.32884, 6.1906", \
+            "0.525388, 0.570039, 0.65965, 0.837161, 1.19342, 1.90223, 3.32831, 6.17811", \
+            "0.527065, 0.572056, 0.661268, 0.839341, 1.1954, 1.90387, 3.3287, 6.18514", \
+            "0.529604, 0.573979, 0.663059, 0.841496, 1.19672, 1.9065, 3.32838, 6.17824", \
+            "0.531918, 0.576391, 0.665251, 0.843112, 1.19861, 1.90769, 3.32953, 6.17997", \
+            "0.532993, 0.57758, 0.66652, 0.844421, 1.19851, 1.90963, 3.33103, 6.18476", \
+            "0.534047, 0.578413, 0.667322, 0.844155, 1.19893, 1.90898, 3.33138, 6.18028", \
+            "0.534754, 0.579369, 0.668082, 0.845422, 1.20076, 1.91019, 3.33245, 6.17749", \
+            "0.53537, 0.579601, 0.668388, 0.845921, 1.20132, 1.91094, 3.33075, 6.18312");
         }
         cell_fall (delay_template) {
-          values ("0.437982, 0.446639, 0.467745, 0.51805, 0.632068, 0.875567, 1.37545, 2.38652", \
-            "0.443411, 0.452208, 0.473582, 0.524196, 0.638333, 0.881715, 1.38198, 2.39204", \
-            "0.452857, 0.462277, 0.484257, 0.535312, 0.649817, 0.893247, 1.39313, 2.40358", \
-            "0.468496, 0.478811, 0.502265, 0.554527, 0.669842, 0.913661, 1.41334, 2.42391", \
-            "0.493059, 0.505285, 0.531103, 0.586598, 0.704619, 0.950486, 1.45129, 2.46219", \
-            "0.562989, 0.57863, 0.610037, 0.672721, 0.798134, 1.04947, 1.55383, 2.56554", \
-            "0.656428, 0.673352, 0.70669, 0.772267, 0.90122, 1.15581, 1.66248, 2.6765", \
-            "0.754022, 0.771432, 0.805687, 0.872949, 1.00419, 1.2616, 1.77027, 2.7845", \
-            "0.952249, 0.970086, 1.00543, 1.07505, 1.20984, 1.47136, 1.98452, 3.00093", \
-            "1.1515, 1.16973, 1.20573, 1.27693, 1.41474, 1.6804, 2.19693, 3.21819");
+          values ("0.439921, 0.44845, 0.469326, 0.519374, 0.633215, 0.876574, 1.37639, 2.38738", \
+            "0.445268, 0.454044, 0.475164, 0.525548, 0.639451, 0.882785, 1.38254, 2.3926", \
+            "0.454769, 0.464059, 0.485743, 0.536678, 0.650983, 0.894294, 1.39426, 2.40454", \
+            "0.470349, 0.480545, 0.503773, 0.555866, 0.670988, 0.914666, 1.41422, 2.42477", \
+            "0.494796, 0.506903, 0.532642, 0.587847, 0.705744, 0.95152, 1.45223, 2.46252", \
+            "0.564377, 0.579983, 0.611262, 0.673843, 0.799186, 1.05041, 1.55461, 2.56658", \
+            "0.657666, 0.674533, 0.707831, 0.77332, 0.902177, 1.15678, 1.6634, 2.67613", \
+            "0.755183, 0.77255, 0.806789, 0.873996, 1.00544, 1.26253, 1.77121, 2.78537", \
+            "0.953467, 0.971201, 1.00651, 1.07606, 1.2109, 1.47233, 1.98519, 3.00326", \
+            "1.1527, 1.17085, 1.20691, 1.27795, 1.41572, 1.68131, 2.1978, 3.21713");
         }
         fall_transition (delay_template) {
-          values ("0.198565, 0.213233, 0.242157, 0.300854, 0.418246, 0.654291, 1.1266, 2.08008", \
-            "0.198901, 0.213287, 0.24251, 0.300841, 0.41862, 0.653871, 1.12891, 2.07769", \
-            "0.199322, 0.213702, 0.242881, 0.301472, 0.419111, 0.654961, 1.12741, 2.0816", \
-            "0.199973, 0.214384, 0.243664, 0.302047, 0.419992, 0.655532, 1.13063, 2.07816", \
-            "0.200597, 0.215213, 0.244622, 0.303052, 0.421073, 0.656466, 1.13137, 2.08399", \
-            "0.201341, 0.215928, 0.245295, 0.303832, 0.421642, 0.657701, 1.12993, 2.08623", \
-            "0.2019, 0.21641, 0.245604, 0.30438, 0.421973, 0.657623, 1.13251, 2.08384", \
-            "0.202046, 0.216616, 0.24604, 0.304645, 0.42181, 0.658095, 1.13243, 2.08114", \
-            "0.20252, 0.21708, 0.246047, 0.30495, 0.422093, 0.658366, 1.13155, 2.08425", \
-            "0.203005, 0.217153, 0.246329, 0.30513, 0.422584, 0.65879, 1.13261, 2.08618");
+          values ("0.198545, 0.21337, 0.242247, 0.30081, 0.418333, 0.654327, 1.12687, 2.0802", \
+            "0.198754, 0.213512, 0.242593, 0.300847, 0.418584, 0.654752, 1.12742, 2.07878", \
+            "0.199415, 0.213905, 0.243008, 0.301395, 0.419196, 0.65478, 1.12897, 2.08251", \
+            "0.200043, 0.214499, 0.243704, 0.302262, 0.420281, 0.655843, 1.1302, 2.07971", \
+            "0.200716, 0.215328, 0.244626, 0.303129, 0.420616, 0.656796, 1.13097, 2.08658", \
+            "0.201405, 0.216136, 0.245278, 0.303904, 0.421308, 0.657885, 1.13213, 2.0849", \
+            "0.201843, 0.216366, 0.245797, 0.304285, 0.422054, 0.658262, 1.13334, 2.08635", \
+            "0.202115, 0.216814, 0.246036, 0.304663, 0.422195, 0.658105, 1.13116, 2.08208", \
+            "0.2026, 0.217123, 0.246221, 0.305025, 0.422673, 0.657867, 1.13408, 2.08547", \
+            "0.20304, 0.21723, 0.246437, 0.305108, 0.422702, 0.65882, 1.13293, 2.08349");
         }
       }
       timing () {
@@ -579,52 +579,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("0.972809, 1.01582, 1.10223, 1.27633, 1.62751, 2.33474, 3.75694, 6.60576", \
-            "0.980741, 1.0246, 1.11205, 1.28756, 1.64009, 2.34823, 3.77146, 6.62122", \
-            "0.986101, 1.03135, 1.12125, 1.29992, 1.65582, 2.36693, 3.79071, 6.64371", \
-            "0.983173, 1.03052, 1.12389, 1.30778, 1.67017, 2.38727, 3.81529, 6.67037", \
-            "0.980763, 1.02962, 1.12594, 1.31538, 1.68601, 2.41268, 3.84803, 6.7083", \
-            "1.00937, 1.05819, 1.15491, 1.34624, 1.72225, 2.45881, 3.90524, 6.77436", \
-            "1.06715, 1.11522, 1.21114, 1.40165, 1.77795, 2.51776, 3.971, 6.84831", \
-            "1.1483, 1.19605, 1.29144, 1.48125, 1.85701, 2.59818, 4.05533, 6.93542", \
-            "1.34496, 1.39304, 1.48862, 1.67787, 2.0523, 2.79303, 4.25455, 7.14196", \
-            "1.5592, 1.60804, 1.70407, 1.89334, 2.26709, 3.00635, 4.46829, 7.35789");
+          values ("0.971807, 1.01491, 1.10132, 1.2755, 1.62667, 2.33407, 3.75622, 6.60514", \
+            "0.979755, 1.02362, 1.11112, 1.28668, 1.63926, 2.34747, 3.77029, 6.62043", \
+            "0.985189, 1.0305, 1.12036, 1.29907, 1.65503, 2.36607, 3.78996, 6.64301", \
+            "0.982446, 1.02974, 1.12315, 1.30701, 1.66944, 2.38652, 3.81497, 6.6697", \
+            "0.980236, 1.02906, 1.12542, 1.31477, 1.68535, 2.4119, 3.84732, 6.70758", \
+            "1.00885, 1.05779, 1.15447, 1.34581, 1.72199, 2.45825, 3.90461, 6.77371", \
+            "1.06688, 1.11487, 1.21084, 1.40132, 1.77743, 2.51723, 3.97044, 6.84728", \
+            "1.14801, 1.19562, 1.29117, 1.48084, 1.85665, 2.59777, 4.0548, 6.93487", \
+            "1.34476, 1.39276, 1.48848, 1.67755, 2.05198, 2.79291, 4.25384, 7.1454", \
+            "1.55901, 1.6078, 1.70403, 1.89319, 2.26679, 3.006, 4.46787, 7.3581");
         }
         rise_transition (delay_template) {
-          values ("0.598339, 0.642613, 0.732312, 0.910747, 1.26622, 1.97745, 3.4016, 6.24406", \
-            "0.599844, 0.644576, 0.733426, 0.911715, 1.26705, 1.97867, 3.4029, 6.25412", \
-            "0.601797, 0.646441, 0.736037, 0.913478, 1.26935, 1.98026, 3.40263, 6.25592", \
-            "0.603851, 0.648662, 0.737881, 0.91641, 1.27166, 1.98288, 3.40355, 6.25482", \
-            "0.605937, 0.650238, 0.73998, 0.917801, 1.27335, 1.98535, 3.406, 6.25756", \
-            "0.607441, 0.652079, 0.741289, 0.91972, 1.27477, 1.98663, 3.40862, 6.25035", \
-            "0.608199, 0.652606, 0.741768, 0.920788, 1.2759, 1.98577, 3.40801, 6.26477", \
-            "0.608943, 0.653653, 0.742929, 0.920887, 1.27658, 1.98652, 3.4071, 6.25778", \
-            "0.608886, 0.654028, 0.743017, 0.921793, 1.27557, 1.98792, 3.41266, 6.26538", \
-            "0.609444, 0.654151, 0.743451, 0.921655, 1.27604, 1.98745, 3.40999, 6.25794");
+          values ("0.598565, 0.643228, 0.732538, 0.910552, 1.26643, 1.97826, 3.40173, 6.245", \
+            "0.599991, 0.644769, 0.733593, 0.911948, 1.26737, 1.97888, 3.40304, 6.24975", \
+            "0.602216, 0.646795, 0.736259, 0.914259, 1.26952, 1.97945, 3.40289, 6.25601", \
+            "0.604232, 0.648998, 0.738377, 0.91645, 1.27208, 1.98318, 3.40273, 6.25514", \
+            "0.606018, 0.650802, 0.739836, 0.91828, 1.27353, 1.98422, 3.40419, 6.25773", \
+            "0.607449, 0.65239, 0.741444, 0.920358, 1.27634, 1.98686, 3.40884, 6.25094", \
+            "0.608293, 0.652566, 0.742194, 0.920957, 1.27579, 1.98673, 3.40772, 6.26382", \
+            "0.609184, 0.653414, 0.743156, 0.920589, 1.2767, 1.98793, 3.40704, 6.25836", \
+            "0.60911, 0.653692, 0.743394, 0.922023, 1.27585, 1.98854, 3.40861, 6.26918", \
+            "0.60973, 0.654393, 0.743836, 0.922313, 1.27739, 1.98767, 3.41033, 6.25871");
         }
         cell_fall (delay_template) {
-          values ("0.350612, 0.364909, 0.39408, 0.454101, 0.577096, 0.827392, 1.33217, 2.34417", \
-            "0.357133, 0.371491, 0.400804, 0.46091, 0.583954, 0.834314, 1.33884, 2.35109", \
-            "0.367486, 0.382012, 0.411536, 0.471861, 0.595119, 0.845573, 1.34998, 2.36292", \
-            "0.386183, 0.401133, 0.431312, 0.492392, 0.616209, 0.86687, 1.37122, 2.38434", \
-            "0.435737, 0.451574, 0.483083, 0.545833, 0.671289, 0.922987, 1.4278, 2.4407", \
-            "0.537198, 0.554218, 0.587582, 0.653067, 0.781463, 1.03553, 1.54164, 2.55464", \
-            "0.63606, 0.653704, 0.688264, 0.755496, 0.88607, 1.1421, 1.64988, 2.66348", \
-            "0.733634, 0.751766, 0.787174, 0.855762, 0.988219, 1.24631, 1.75558, 2.77045", \
-            "0.926879, 0.945808, 0.982723, 1.05368, 1.1895, 1.45133, 1.96396, 2.98064", \
-            "1.11796, 1.13767, 1.17573, 1.24908, 1.38838, 1.65399, 2.17013, 3.18903");
+          values ("0.35018, 0.364517, 0.393781, 0.453773, 0.576849, 0.827151, 1.33196, 2.34481", \
+            "0.356713, 0.371105, 0.400423, 0.460587, 0.583706, 0.833966, 1.33868, 2.35089", \
+            "0.367072, 0.38161, 0.411147, 0.471534, 0.594836, 0.845322, 1.34983, 2.36205", \
+            "0.385767, 0.400706, 0.430942, 0.492059, 0.615922, 0.866619, 1.37102, 2.3841", \
+            "0.435336, 0.451183, 0.482712, 0.545519, 0.670992, 0.922761, 1.42759, 2.44048", \
+            "0.536838, 0.553874, 0.58724, 0.652718, 0.781171, 1.03527, 1.54142, 2.5544", \
+            "0.635702, 0.653342, 0.687922, 0.75514, 0.885778, 1.14185, 1.64948, 2.66326", \
+            "0.73329, 0.7514, 0.786837, 0.855445, 0.987988, 1.24605, 1.75524, 2.7702", \
+            "0.926522, 0.94546, 0.982394, 1.05332, 1.18915, 1.45109, 1.9637, 2.98043", \
+            "1.11758, 1.13722, 1.17543, 1.24879, 1.38808, 1.65373, 2.16991, 3.18881");
         }
         fall_transition (delay_template) {
-          values ("0.197775, 0.212073, 0.241178, 0.299487, 0.41692, 0.653222, 1.12557, 2.07359", \
-            "0.198058, 0.212576, 0.241717, 0.300076, 0.417375, 0.653013, 1.12732, 2.07749", \
-            "0.198608, 0.213177, 0.242088, 0.300698, 0.418092, 0.653603, 1.12753, 2.08014", \
-            "0.199205, 0.214013, 0.243038, 0.301669, 0.419118, 0.655519, 1.12769, 2.08225", \
-            "0.200298, 0.214816, 0.244193, 0.302595, 0.420219, 0.656115, 1.13044, 2.08341", \
-            "0.201117, 0.215732, 0.244936, 0.303442, 0.421317, 0.656873, 1.13176, 2.08099", \
-            "0.201692, 0.216227, 0.245239, 0.30381, 0.421637, 0.657726, 1.13143, 2.08621", \
-            "0.201838, 0.216323, 0.245563, 0.304229, 0.421916, 0.657387, 1.13169, 2.07986", \
-            "0.202267, 0.216757, 0.246055, 0.304545, 0.421772, 0.658068, 1.13135, 2.08053", \
-            "0.204339, 0.218336, 0.246701, 0.304709, 0.422124, 0.657614, 1.13196, 2.08004");
+          values ("0.197826, 0.212184, 0.2413, 0.299533, 0.41713, 0.653324, 1.12555, 2.07875", \
+            "0.198131, 0.212424, 0.241639, 0.300036, 0.417439, 0.65319, 1.12688, 2.07753", \
+            "0.198677, 0.213215, 0.242288, 0.30078, 0.418183, 0.653784, 1.12798, 2.08043", \
+            "0.199267, 0.213984, 0.243099, 0.301663, 0.419225, 0.655594, 1.12783, 2.08187", \
+            "0.200374, 0.214921, 0.24432, 0.302606, 0.420112, 0.655861, 1.13059, 2.08394", \
+            "0.201264, 0.215708, 0.245076, 0.303768, 0.421396, 0.656951, 1.13191, 2.08092", \
+            "0.201769, 0.216247, 0.245488, 0.304023, 0.421714, 0.657805, 1.13408, 2.08644", \
+            "0.20193, 0.216432, 0.24556, 0.304291, 0.422041, 0.657634, 1.1342, 2.08084", \
+            "0.202344, 0.216882, 0.245859, 0.304675, 0.42243, 0.658184, 1.13153, 2.08044", \
+            "0.204469, 0.218404, 0.246803, 0.304869, 0.422326, 0.657719, 1.13242, 2.07976");
         }
       }
       timing () {
@@ -634,52 +634,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("0.834074, 0.878877, 0.968309, 1.14705, 1.50319, 2.21575, 3.64192, 6.4913", \
-            "0.829165, 0.874353, 0.96449, 1.14428, 1.50228, 2.21691, 3.64471, 6.49467", \
-            "0.824444, 0.869933, 0.960718, 1.14183, 1.50214, 2.21929, 3.64965, 6.50009", \
-            "0.826393, 0.871783, 0.962593, 1.14414, 1.50612, 2.22684, 3.66087, 6.51509", \
-            "0.847817, 0.892565, 0.982468, 1.16287, 1.52424, 2.24644, 3.68538, 6.54585", \
-            "0.904106, 0.948189, 1.03677, 1.2149, 1.57342, 2.29346, 3.73328, 6.59957", \
-            "0.962459, 1.00619, 1.0941, 1.27098, 1.62758, 2.34487, 3.78306, 6.64856", \
-            "1.0199, 1.0634, 1.15094, 1.32737, 1.6828, 2.39838, 3.83447, 6.69941", \
-            "1.13049, 1.17388, 1.26121, 1.43742, 1.79245, 2.50667, 3.94053, 6.80255", \
-            "1.23866, 1.28175, 1.3685, 1.54396, 1.8995, 2.61432, 4.04719, 6.90829");
+          values ("0.834294, 0.879117, 0.968547, 1.1473, 1.50367, 2.216, 3.64216, 6.49163", \
+            "0.829403, 0.87459, 0.964732, 1.14452, 1.50252, 2.21713, 3.64495, 6.49491", \
+            "0.824684, 0.870177, 0.960961, 1.14207, 1.50238, 2.21953, 3.64983, 6.50033", \
+            "0.826635, 0.872029, 0.962826, 1.14447, 1.50637, 2.22708, 3.66111, 6.51533", \
+            "0.848054, 0.89281, 0.98271, 1.16312, 1.52446, 2.24668, 3.68562, 6.54611", \
+            "0.904342, 0.94843, 1.03701, 1.21514, 1.57366, 2.2937, 3.73352, 6.59982", \
+            "0.962693, 1.00642, 1.09433, 1.27122, 1.62782, 2.34511, 3.7833, 6.64881", \
+            "1.02014, 1.06369, 1.15118, 1.32761, 1.68304, 2.39864, 3.83509, 6.70018", \
+            "1.13072, 1.17411, 1.26145, 1.43765, 1.79269, 2.5069, 3.94072, 6.80275", \
+            "1.23889, 1.28198, 1.36873, 1.54419, 1.8997, 2.61454, 4.04742, 6.90853");
         }
         rise_transition (delay_template) {
-          values ("0.614155, 0.658889, 0.747974, 0.926523, 1.28167, 1.99195, 3.41698, 6.26596", \
-            "0.614474, 0.658956, 0.747906, 0.925775, 1.28062, 1.99125, 3.41936, 6.26411", \
-            "0.614306, 0.658876, 0.748307, 0.925999, 1.28168, 1.99307, 3.41701, 6.25435", \
-            "0.614274, 0.658884, 0.748171, 0.925684, 1.28092, 1.9915, 3.41751, 6.26015", \
-            "0.614162, 0.659008, 0.747641, 0.926318, 1.28209, 1.99262, 3.41853, 6.26568", \
-            "0.614233, 0.658796, 0.748339, 0.926231, 1.28217, 1.9925, 3.41771, 6.26477", \
-            "0.613974, 0.658849, 0.747554, 0.926112, 1.28121, 1.99336, 3.41783, 6.26416", \
-            "0.613968, 0.658641, 0.747534, 0.925602, 1.28222, 1.99273, 3.41442, 6.26061", \
-            "0.614245, 0.65851, 0.747162, 0.925016, 1.28138, 1.99108, 3.41971, 6.25514", \
-            "0.623069, 0.665185, 0.751044, 0.925102, 1.28021, 1.99341, 3.41766, 6.25825");
+          values ("0.614398, 0.659112, 0.748114, 0.926981, 1.28253, 1.99215, 3.41722, 6.26708", \
+            "0.614619, 0.659245, 0.748143, 0.926007, 1.28085, 1.99131, 3.41968, 6.26435", \
+            "0.614574, 0.659109, 0.748541, 0.925958, 1.28192, 1.99331, 3.41782, 6.25457", \
+            "0.614516, 0.65914, 0.748025, 0.926711, 1.28115, 1.9919, 3.41775, 6.26039", \
+            "0.614433, 0.659212, 0.747897, 0.926552, 1.28176, 1.99286, 3.41877, 6.26599", \
+            "0.614472, 0.659179, 0.748565, 0.926473, 1.2824, 1.99301, 3.41793, 6.26501", \
+            "0.614185, 0.659122, 0.747796, 0.926515, 1.28144, 1.99359, 3.41807, 6.2644", \
+            "0.614238, 0.659188, 0.747754, 0.925839, 1.28245, 1.99281, 3.419, 6.26397", \
+            "0.614479, 0.658739, 0.747306, 0.925247, 1.28163, 1.9913, 3.41924, 6.25505", \
+            "0.623296, 0.665407, 0.751312, 0.925333, 1.28103, 1.99383, 3.41788, 6.25846");
         }
         cell_fall (delay_template) {
-          values ("0.0592723, 0.0628506, 0.0699068, 0.0837168, 0.110426, 0.161704, 0.260419, 0.452825", \
-            "0.0630998, 0.0666672, 0.0737005, 0.0874728, 0.114142, 0.165388, 0.264088, 0.456488", \
-            "0.0709266, 0.0744446, 0.0814222, 0.0951121, 0.121688, 0.172849, 0.271512, 0.463913", \
-            "0.0870592, 0.0904632, 0.0972339, 0.110683, 0.136968, 0.187939, 0.286519, 0.478892", \
-            "0.119464, 0.123065, 0.129922, 0.142754, 0.168182, 0.218385, 0.316709, 0.50904", \
-            "0.165158, 0.170228, 0.17996, 0.197748, 0.228908, 0.280672, 0.377812, 0.569715", \
-            "0.196098, 0.202366, 0.21434, 0.236337, 0.274778, 0.338285, 0.439309, 0.630641", \
-            "0.218806, 0.226138, 0.240014, 0.265704, 0.31051, 0.384473, 0.500028, 0.691619", \
-            "0.249297, 0.258357, 0.275615, 0.307565, 0.363443, 0.455699, 0.599374, 0.814221", \
-            "0.267105, 0.27771, 0.29791, 0.335228, 0.400742, 0.508885, 0.677316, 0.927855");
+          values ("0.059291, 0.0628692, 0.069925, 0.0837346, 0.110443, 0.161721, 0.260435, 0.45284", \
+            "0.0631185, 0.0666856, 0.0737187, 0.0874905, 0.114159, 0.165405, 0.264103, 0.456503", \
+            "0.070945, 0.0744629, 0.0814402, 0.0951297, 0.121707, 0.172866, 0.271528, 0.463928", \
+            "0.0870769, 0.0904809, 0.0972509, 0.1107, 0.136985, 0.187955, 0.286535, 0.478908", \
+            "0.119483, 0.123083, 0.129939, 0.14277, 0.168199, 0.218402, 0.316725, 0.509055", \
+            "0.165184, 0.170254, 0.179984, 0.19777, 0.228927, 0.280688, 0.377827, 0.569731", \
+            "0.196131, 0.202399, 0.214371, 0.236364, 0.274801, 0.338303, 0.439325, 0.630657", \
+            "0.218844, 0.226176, 0.240049, 0.265735, 0.310537, 0.384495, 0.500045, 0.691634", \
+            "0.249345, 0.258403, 0.275659, 0.307605, 0.363476, 0.455726, 0.599395, 0.814238", \
+            "0.267161, 0.277764, 0.297962, 0.335274, 0.400782, 0.508917, 0.67734, 0.927872");
         }
         fall_transition (delay_template) {
-          values ("0.0678908, 0.0721542, 0.0806604, 0.09745, 0.130351, 0.194995, 0.322425, 0.575775", \
-            "0.0676503, 0.0719428, 0.0804279, 0.0971796, 0.130126, 0.194801, 0.322218, 0.575721", \
-            "0.0671922, 0.0714632, 0.0799308, 0.096708, 0.12973, 0.194486, 0.322068, 0.575646", \
-            "0.0694834, 0.0731842, 0.0808058, 0.096418, 0.128939, 0.193855, 0.32178, 0.575532", \
-            "0.0844315, 0.0873287, 0.0932877, 0.106009, 0.133626, 0.193672, 0.321181, 0.575227", \
-            "0.120474, 0.123739, 0.130075, 0.14194, 0.163995, 0.212787, 0.325465, 0.574821", \
-            "0.150388, 0.154374, 0.161935, 0.176106, 0.201663, 0.246377, 0.34572, 0.577348", \
-            "0.176958, 0.181463, 0.190128, 0.206427, 0.235369, 0.285226, 0.375892, 0.59133", \
-            "0.223694, 0.229323, 0.240066, 0.25993, 0.295303, 0.354841, 0.451815, 0.640278", \
-            "0.265051, 0.271758, 0.284396, 0.307383, 0.348255, 0.417019, 0.527017, 0.707329");
+          values ("0.0679138, 0.0721893, 0.0806833, 0.0974713, 0.130373, 0.195017, 0.322447, 0.575797", \
+            "0.0676729, 0.0719652, 0.0804493, 0.097202, 0.130148, 0.194823, 0.322239, 0.575743", \
+            "0.0672111, 0.0714842, 0.0799521, 0.0967471, 0.129751, 0.194508, 0.32209, 0.575667", \
+            "0.0695073, 0.0731904, 0.0808248, 0.0964426, 0.128962, 0.193939, 0.321801, 0.575552", \
+            "0.0844419, 0.0873284, 0.0933006, 0.106029, 0.133655, 0.19377, 0.321194, 0.575249", \
+            "0.120446, 0.123739, 0.130091, 0.141961, 0.164006, 0.212767, 0.325492, 0.57484", \
+            "0.150418, 0.154394, 0.161974, 0.176121, 0.201672, 0.246398, 0.345637, 0.57776", \
+            "0.176955, 0.181435, 0.19018, 0.206493, 0.235361, 0.285237, 0.375429, 0.591128", \
+            "0.223711, 0.229298, 0.240096, 0.259943, 0.2952, 0.354867, 0.452012, 0.64031", \
+            "0.265054, 0.271658, 0.28443, 0.307479, 0.348277, 0.417041, 0.526157, 0.707359");
         }
       }
     }

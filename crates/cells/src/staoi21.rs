@@ -182,24 +182,29 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     assert!(WZ_RUN.0 - Y_RUN.1 >= MET1_SPACE && Y_RUN.0 - A1_RUN.1 >= MET1_SPACE && A1_RUN.0 - X_RUN.1 >= MET1_SPACE);
 
     // Y: the nfet drain of B at c0, the pfet drain at c4 and the feedback gate contact at c7, on a met1 run.
-    // The li1 at c7 widens left to hold the track crossings at x 4.83.
+    // The li1 at c7 widens left to hold the track crossings at x 4.83 and is the only pin shape. The drains
+    // and the run lie off the tracks, so they stay wiring under OBS.
     let y_tracks = (template.vertical_track((c7 - template.vertical_tracks.0) / template.vertical_tracks.1), template.horizontal_track(2));
-    let y_c0 = vec![column_rect(c0, N_CONTACT.0 - LI1_ENCLOSE_LICON_END, Y_MCON.1)];
+    let y_c0 = [column_rect(c0, N_CONTACT.0 - LI1_ENCLOSE_LICON_END, Y_MCON.1)];
     let y_c4 = vec![Rect::new(c4 - WIDE, P_CONTACT.0, c4 + WIDE, P_CONTACT.1), column_rect(c4, Y_MCON.0, P_CONTACT.1)];
     let y_c7 = vec![Rect::new((c7 - HALF).min(y_tracks.0 - MCON / 2), POLY_BAR.0, c7 + HALF, Y_MCON.1)];
     for x in [c0, c4, c7] {
         cell.rect(layer::MCON, column_rect(x, Y_MCON.0, Y_MCON.1));
     }
     let y_run = Rect::new(c0 - HALF - MET1_PAST_MCON, Y_RUN.0, c7 + HALF + MET1_PAST_MCON, Y_RUN.1);
-    row::pin(&mut cell, "Y", li1, &y_c0, Point::new(c0, Y_MCON.0));
-    row::pin(&mut cell, "Y", li1, &y_c4, Point::new(c4, P_CONTACT.0));
+    for rect in y_c0.iter().chain(&y_c4) {
+        cell.rect(li1, *rect);
+    }
+    cell.rect(layer::MET1, y_run);
     row::pin(&mut cell, "Y", li1, &y_c7, Point::new(y_tracks.0, y_tracks.1));
-    row::pin(&mut cell, "Y", layer::MET1, &[y_run], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
 
-    // A1: two pads on the band, joined on met1 across the first A2 gate
+    // A1: two pads on the band, joined on met1 across the first A2 gate. Each pad reaches down so that an
+    // mcon fits on the track crossing below the band, because a pad without one gives the router a pin
+    // shape it cannot land on.
     let a1_run = Rect::new(a1_contacts[0].x0 - MET1_PAST_MCON, A1_RUN.0, a1_contacts[1].x1 + MET1_PAST_MCON, A1_RUN.1);
+    let pad_bottom = band.0.min(template.horizontal_track(2) - MCON / 2);
     for contact in a1_contacts {
-        let pad = Rect::new(contact.x0 - LI1_ENCLOSE_LICON_END, band.0, contact.x1 + LI1_ENCLOSE_LICON_END, band.1);
+        let pad = Rect::new(contact.x0 - LI1_ENCLOSE_LICON_END, pad_bottom, contact.x1 + LI1_ENCLOSE_LICON_END, band.1);
         cell.rect(layer::MCON, contact);
         let centre = Point::new((contact.x0 + contact.x1) / 2, (band.0 + band.1) / 2);
         row::pin(&mut cell, "A1", li1, &[pad], centre);
