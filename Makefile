@@ -13,19 +13,26 @@ LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all cells roundtrip read bench-read extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
+.PHONY: all qa cells roundtrip read bench-read extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
 
 all: cells block
+	$(MAKE) qa
 	@echo "GDS:      build/gds/"
 	@echo "LEF:      build/lef/ (committed copies in lef/)"
 	@echo "Template: template/lr_sc.toml"
 	@echo "Block:    build/block/decoder.{odb,gds,def,v}, figures in build/block/report.txt"
+	@echo "Checks:   build/qa/lr_sc/verdicts.json and summary.txt"
 
 $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	$(CARGO) build --release --locked -p lucidrows
 
 cells: $(LUCIDROWS)
 	$(LUCIDROWS) draw
+
+# The kit's checks of our library on the views already built, into build/qa/lr_sc; it draws nothing, so a
+# damaged copy stays damaged. LEF against GDS and the abutted arrays come from the last signoff run's report.
+qa: $(LUCIDROWS)
+	$(LUCIDROWS) check libraries/lr_sc.toml
 
 # Magic writes GDS from each build/mag/CELL.mag and KLayout XORs it against build/gds/CELL.gds,
 # one worker per cell in build/roundtrip/CELL
@@ -145,6 +152,7 @@ check: test
 	rm -rf build
 	$(MAKE) roundtrip
 	$(MAKE) signoff
+	$(MAKE) qa
 
 clean:
 	rm -rf build target

@@ -119,34 +119,35 @@ pub fn cells(library: &gds_read::Library) -> Result<Vec<Cell>, GdsReadError> {
     if (library.units.metres - 1e-9).abs() > 1e-15 {
         return Err(GdsReadError::Units(library.units.metres));
     }
-    let mut cells = Vec::new();
-    for structure in &library.structures {
-        let name = &structure.name;
-        let foreign = [
-            ("PATH", structure.paths.is_empty()),
-            ("SREF or AREF", structure.references.is_empty()),
-            ("NODE", structure.nodes.is_empty()),
-            ("BOX", structure.boxes.is_empty()),
-        ];
-        if let Some((kind, _)) = foreign.iter().find(|(_, empty)| !empty) {
-            return Err(GdsReadError::Element { cell: name.clone(), kind });
-        }
-        let known = |number: i16, datatype: i16| layer::by_number(number, datatype).ok_or(GdsReadError::UnknownLayer { cell: name.clone(), layer: number, datatype });
+    library.structures.iter().map(cell_of).collect()
+}
 
-        let mut cell = Cell::new(name.clone(), 0, 0);
-        for boundary in &structure.boundaries {
-            let shape = shape_of(&boundary.points).map_err(|message| GdsReadError::Shape { cell: name.clone(), message })?;
-            cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
-        }
-        for text in &structure.texts {
-            cell.labels.push(Label { text: text.string.clone(), layer: known(text.layer, text.texttype)?, at: text.position });
-        }
-        if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first() {
-            cell.boundary = *outline;
-        }
-        cells.push(cell);
+/// One structure of a stream in nanometre units as a flat kit cell.
+pub fn cell_of(structure: &gds_read::Structure) -> Result<Cell, GdsReadError> {
+    let name = &structure.name;
+    let foreign = [
+        ("PATH", structure.paths.is_empty()),
+        ("SREF or AREF", structure.references.is_empty()),
+        ("NODE", structure.nodes.is_empty()),
+        ("BOX", structure.boxes.is_empty()),
+    ];
+    if let Some((kind, _)) = foreign.iter().find(|(_, empty)| !empty) {
+        return Err(GdsReadError::Element { cell: name.clone(), kind });
     }
-    Ok(cells)
+    let known = |number: i16, datatype: i16| layer::by_number(number, datatype).ok_or(GdsReadError::UnknownLayer { cell: name.clone(), layer: number, datatype });
+
+    let mut cell = Cell::new(name.clone(), 0, 0);
+    for boundary in &structure.boundaries {
+        let shape = shape_of(&boundary.points).map_err(|message| GdsReadError::Shape { cell: name.clone(), message })?;
+        cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
+    }
+    for text in &structure.texts {
+        cell.labels.push(Label { text: text.string.clone(), layer: known(text.layer, text.texttype)?, at: text.position });
+    }
+    if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first() {
+        cell.boundary = *outline;
+    }
+    Ok(cell)
 }
 
 #[cfg(test)]

@@ -42,6 +42,8 @@ enum Command {
         xor_script: PathBuf,
         cells: Vec<String>,
     },
+    /// Runs the kit's checks on a library manifest into OUT/qa/LIBRARY/verdicts.json and summary.txt; fails on any failing verdict
+    Check { manifest: PathBuf },
     /// Reads GDS and LEF files and prints the reader used and what each holds
     Read { files: Vec<PathBuf> },
     /// Times our readers on a GDS and a LEF file, and KLayout on the same GDS
@@ -430,10 +432,25 @@ fn draw(template: &Template, out: &PathBuf, names: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn check_library(out: &Path, manifest: &Path) -> Result<()> {
+    let manifest = checks::Manifest::load(manifest)?;
+    let outcome = checks::run(&manifest);
+    let folder = out.join("qa").join(&manifest.name);
+    checks::write(&outcome, &folder).with_context(|| format!("writing {}", folder.display()))?;
+    print!("{}", outcome.summary);
+    println!("verdicts: {}", folder.join("verdicts.json").display());
+    let failed = outcome.failed();
+    if failed > 0 {
+        bail!("{failed} verdicts of {} fail", manifest.name);
+    }
+    Ok(())
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
+        Command::Check { manifest } => check_library(&cli.out, &manifest),
         Command::Read { files } => read::read_files(&files),
         Command::BenchRead { gds, lef, python, script } => read::bench_read(&gds, &lef, &python, &script),
         Command::Roundtrip { jobs, magic, magicrc, python, xor_script, cells } => {

@@ -1,0 +1,502 @@
+use geometry::gds_read::Structure;
+use geometry::layer;
+use geometry::lef_read::{LayerType, LefShape, PinUse};
+use geometry::shape::{microns, Nm, Point, Polygon, Rect};
+use geometry::{Region, Template};
+
+use crate::library::{CellViews, Technology};
+use crate::verdict::{um, Place, Verdict};
+use crate::Context;
+
+/// One coordinate pair off the grid, with its distance to the nearest grid line in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Offence {
+    pub view: String,
+    pub layer: String,
+    pub x_um: f64,
+    pub y_um: f64,
+    pub distance_nm: f64,
+}
+
+/// The largest offence; the first of equal ones.
+pub fn worst(offences: &[Offence]) -> Option<&Offence> {
+    offences.iter().fold(None, |best: Option<&Offence>, next| match best {
+        Some(best) if best.distance_nm >= next.distance_nm => Some(best),
+        _ => Some(next),
+    })
+}
+
+/// Distance of numerator / denominator nm from the nearest multiple of grid nm.
+fn off_grid(numerator: i128, denominator: i128, grid: i128) -> f64 {
+    let step = grid * denominator;
+    let rest = numerator.rem_euclid(step);
+    rest.min(step - rest) as f64 / denominator as f64
+}
+
+fn layer_name(number: i16, datatype: i16) -> String {
+    match layer::by_number(number, datatype) {
+        Some(found) => format!("{} ({number}/{datatype})", found.name),
+        None => format!("{number}/{datatype}"),
+    }
+}
+
+/// Every point of a structure, with the layer that holds it.
+fn gds_points(structure: &Structure) -> Vec<(String, Point)> {
+    let mut points = Vec::new();
+    let mut add = |name: String, list: &[Point]| points.extend(list.iter().map(|point| (name.clone(), *point)));
+    for element in &structure.boundaries {
+        add(layer_name(element.layer, element.datatype), &element.points);
+    }
+    for element in &structure.paths {
+        add(layer_name(element.layer, element.datatype), &element.points);
+    }
+    for element in &structure.boxes {
+        add(layer_name(element.layer, element.boxtype), &element.points);
+    }
+    for element in &structure.nodes {
+        add(layer_name(element.layer, element.nodetype), &element.points);
+    }
+    for element in &structure.texts {
+        add(format!("text {} on {}", element.string, layer_name(element.layer, element.texttype)), &[element.position]);
+    }
+    for element in &structure.references {
+        let mut corners = vec![element.origin];
+        if let Some(array) = &element.array {
+            corners.extend([array.column_corner, array.row_corner]);
+        }
+        add(format!("reference to {}", element.name), &corners);
+    }
+    points
+}
+
+fn lef_shape_points(shape: &LefShape) -> Vec<Point> {
+    match shape {
+        LefShape::Rect(rect) => vec![Point::new(rect.x0, rect.y0), Point::new(rect.x1, rect.y1)],
+        LefShape::Polygon(points) | LefShape::Path(points) => points.clone(),
+    }
+}
+
+/// grid.vertices: every point of the GDS, the .mag and the LEF on the manufacturing grid.
+pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
+    let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.vertices");
+    let template = match &context.template {
+        Ok(template) => template,
+        Err(error) => {
+            verdict.fail(error.clone());
+            return verdict;
+        }
+    };
+    let grid = template.grid.step;
+    verdict.bound("grid_um", um(grid));
+    verdict.bound("worst_off_grid_um_max", 0.0);
+    let mut offences = Vec::new();
+    let mut count = 0usize;
+
+    match &cell.gds {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(view) => {
+            verdict.readers.insert("gds".into(), view.reader.clone());
+            // A grid step that is not a whole number of database units cannot be judged point by point.
+            let units_per_grid = grid as f64 * 1e-9 / view.metres;
+            if (units_per_grid - units_per_grid.round()).abs() > 1e-6 || units_per_grid.round() < 1.0 {
+                verdict.fail(format!("GDS {}: the {} um grid is not a whole number of {} m database units", view.file, microns(grid), view.metres));
+            } else {
+                let step = units_per_grid.round() as i128;
+                let nm_per_unit = view.metres * 1e9;
+                for (name, point) in gds_points(&view.structure) {
+                    count += 1;
+                    let distance = off_grid(point.x as i128, 1, step).max(off_grid(point.y as i128, 1, step)) * nm_per_unit;
+                    if distance > 0.0 {
+                        offences.push(Offence { view: format!("GDS {}", view.file), layer: name, x_um: point.x as f64 * nm_per_unit / 1000.0, y_um: point.y as f64 * nm_per_unit / 1000.0, distance_nm: distance });
+                    }
+                }
+            }
+        }
+    }
+
+    match &cell.mag {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(file) => {
+            verdict.readers.insert("mag".into(), "own".into());
+            // One internal unit is lambda * numerator / denominator nm.
+            let (numerator, denominator) = file.view.scale;
+            let lambda = context.mag_lambda_nm as i128;
+            for vertex in &file.view.vertices {
+                count += 1;
+                let x = vertex.x as i128 * lambda * numerator as i128;
+                let y = vertex.y as i128 * lambda * numerator as i128;
+                let distance = off_grid(x, denominator as i128, grid as i128).max(off_grid(y, denominator as i128, grid as i128));
+                if distance > 0.0 {
+                    let to_um = |value: i128| value as f64 / denominator as f64 / 1000.0;
+                    offences.push(Offence { view: format!(".mag {} line {}", file.file, vertex.line), layer: vertex.layer.clone(), x_um: to_um(x), y_um: to_um(y), distance_nm: distance });
+                }
+            }
+        }
+    }
+
+    match &cell.lef {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(view) => {
+            verdict.readers.insert("lef".into(), view.reader.clone());
+            let mut points: Vec<(String, Point)> = Vec::new();
+            if let Some((width, height)) = view.cell.size {
+                points.push(("SIZE".into(), Point::new(width, height)));
+            }
+            if let Some(origin) = view.cell.origin {
+                points.push(("ORIGIN".into(), origin));
+            }
+            for pin in &view.cell.pins {
+                for port in &pin.ports {
+                    for shapes in &port.layers {
+                        let name = format!("PIN {} on {}", pin.name, shapes.layer);
+                        points.extend(shapes.shapes.iter().flat_map(lef_shape_points).map(|point| (name.clone(), point)));
+                        points.extend(shapes.vias.iter().map(|via| (format!("{name}, VIA {}", via.name), via.at)));
+                    }
+                }
+            }
+            for shapes in &view.cell.obstructions {
+                let name = format!("OBS on {}", shapes.layer);
+                points.extend(shapes.shapes.iter().flat_map(lef_shape_points).map(|point| (name.clone(), point)));
+                points.extend(shapes.vias.iter().map(|via| (format!("{name}, VIA {}", via.name), via.at)));
+            }
+            for (name, point) in points {
+                count += 1;
+                let distance = off_grid(point.x as i128, 1, grid as i128).max(off_grid(point.y as i128, 1, grid as i128));
+                if distance > 0.0 {
+                    offences.push(Offence { view: format!("LEF {}", view.file), layer: name, x_um: microns(point.x), y_um: microns(point.y), distance_nm: distance });
+                }
+            }
+        }
+    }
+
+    verdict.measure("vertices", count as f64);
+    let worst_distance = worst(&offences).map_or(0.0, |offence| offence.distance_nm);
+    verdict.measure("worst_off_grid_um", worst_distance / 1000.0);
+    if let Some(offence) = worst(&offences) {
+        verdict.fail(format!(
+            "vertex ({:.4}, {:.4}) um on {} in {} is {} um off the {} um grid, one of {} points off it",
+            offence.x_um, offence.y_um, offence.layer, offence.view, offence.distance_nm / 1000.0, microns(grid), offences.len()
+        ));
+    }
+    let mut sorted = offences.clone();
+    sorted.sort_by(|first, second| second.distance_nm.total_cmp(&first.distance_nm));
+    for offence in sorted.iter().take(5) {
+        verdict.places.push(Place::point(&offence.view, &offence.layer, offence.x_um, offence.y_um, format!("{} um off the grid", offence.distance_nm / 1000.0)));
+    }
+    verdict
+}
+
+/// Rectangles of one layer of a raw structure in nm; needs a 1 nm database unit.
+pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Result<Vec<Rect>, String> {
+    if (metres - 1e-9).abs() > 1e-15 {
+        return Err(format!("database unit is {metres} m, and the shape checks read 1 nm only"));
+    }
+    let mut rects = Vec::new();
+    for boundary in structure.boundaries.iter().filter(|boundary| (boundary.layer, boundary.datatype) == (on.layer, on.datatype)) {
+        let mut points = boundary.points.clone();
+        if points.len() > 1 && points.first() == points.last() {
+            points.pop();
+        }
+        let polygon = Polygon::new(points).map_err(|error| format!("{} boundary: {error}", on.name))?;
+        rects.extend(polygon.to_rects());
+    }
+    Ok(rects)
+}
+
+/// The cell's box: its prBoundary, or else the template's areaid layer, as exactly one rectangle.
+pub fn outline(structure: &Structure, metres: f64, template: &Template) -> Result<(Rect, &'static str), String> {
+    for on in [layer::PR_BOUNDARY, template.areaid_layer] {
+        let region = Region::from_rects(raw_rects(structure, metres, on)?);
+        match region.rects() {
+            [] => continue,
+            [single] => return Ok((*single, on.name)),
+            several => return Err(format!("{} is not one rectangle ({} pieces)", on.name, several.len())),
+        }
+    }
+    Err(format!("no {} or {} box", layer::PR_BOUNDARY.name, template.areaid_layer.name))
+}
+
+/// How far a length lies from the nearest whole number of steps, signed, with that number.
+pub fn off_multiple(length: Nm, step: Nm) -> (Nm, Nm) {
+    let count = (length + step / 2).div_euclid(step);
+    (length - count * step, count)
+}
+
+fn judge_size(verdict: &mut Verdict, view: &str, width: Nm, height: Nm, template: &Template) -> Nm {
+    let (off, count) = off_multiple(width, template.site_width);
+    let prefix = view.to_lowercase();
+    verdict.measure(&format!("{prefix}_width_um"), um(width));
+    verdict.measure(&format!("{prefix}_height_um"), um(height));
+    verdict.measure(&format!("{prefix}_sites"), width as f64 / template.site_width as f64);
+    if width <= 0 {
+        verdict.fail(format!("{view} width is {} um", um(width)));
+    } else if off != 0 {
+        let (amount, sense) = if off < 0 { (-off, "short of") } else { (off, "over") };
+        verdict.fail(format!("{view} width {} um is {} um {sense} {count} sites of {} um", um(width), um(amount), um(template.site_width)));
+    }
+    if height != template.height {
+        verdict.fail(format!("{view} height {} um is not the row height {} um", um(height), um(template.height)));
+    }
+    off.abs().max((height - template.height).abs())
+}
+
+/// grid.width: width a whole number of sites and height the row's, in the GDS box and the LEF SIZE.
+pub fn width(context: &Context, cell: &CellViews) -> Verdict {
+    let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.width");
+    let template = match &context.template {
+        Ok(template) => template,
+        Err(error) => {
+            verdict.fail(error.clone());
+            return verdict;
+        }
+    };
+    verdict.bound("site_width_um", um(template.site_width));
+    verdict.bound("height_um", um(template.height));
+    verdict.bound("worst_off_um_max", 0.0);
+    let mut worst: Nm = 0;
+
+    match &context.technology {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(technology) => {
+            verdict.readers.insert("technology_lef".into(), technology.readers());
+            match technology.sites.iter().find(|site| site.name == template.site) {
+                None => verdict.fail(format!("the technology LEF has no SITE {}", template.site)),
+                Some(site) if site.size != (template.site_width, template.height) => verdict.fail(format!(
+                    "SITE {} is {} by {} um in the technology LEF, the template's is {} by {} um",
+                    site.name, um(site.size.0), um(site.size.1), um(template.site_width), um(template.height)
+                )),
+                Some(_) => {}
+            }
+        }
+    }
+
+    match &cell.gds {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(view) => {
+            verdict.readers.insert("gds".into(), view.reader.clone());
+            match outline(&view.structure, view.metres, template) {
+                Err(error) => verdict.fail(format!("GDS {}: {error}", view.file)),
+                Ok((rect, on)) => {
+                    worst = worst.max(judge_size(&mut verdict, "GDS", rect.width(), rect.height(), template));
+                    if worst != 0 {
+                        verdict.places.push(Place::new(&format!("GDS {}", view.file), on, rect, "cell box"));
+                    }
+                }
+            }
+        }
+    }
+
+    match &cell.lef {
+        Err(error) => verdict.fail(error.clone()),
+        Ok(view) => {
+            verdict.readers.insert("lef".into(), view.reader.clone());
+            match (view.cell.size, &view.cell.site) {
+                (None, _) => verdict.fail(format!("LEF {}: MACRO {} has no SIZE", view.file, view.cell.name)),
+                (_, None) => verdict.fail(format!("LEF {}: MACRO {} has no SITE", view.file, view.cell.name)),
+                (Some((width, height)), Some(site)) => {
+                    if *site != template.site {
+                        verdict.fail(format!("LEF {}: SITE {site}, the template's is {}", view.file, template.site));
+                    }
+                    let off = judge_size(&mut verdict, "LEF", width, height, template);
+                    if off != 0 {
+                        verdict.places.push(Place::new(&format!("LEF {}", view.file), "SIZE", Rect::new(0, 0, width, height), "macro size"));
+                    }
+                    worst = worst.max(off);
+                }
+            }
+        }
+    }
+    verdict.measure("worst_off_um", um(worst));
+    verdict
+}
+
+/// The disjoint pieces of a set of rectangles, each as a region.
+pub fn pieces(rects: &[Rect]) -> Vec<Region> {
+    let mut owner: Vec<usize> = (0..rects.len()).collect();
+    fn root(owner: &mut [usize], mut index: usize) -> usize {
+        while owner[index] != index {
+            owner[index] = owner[owner[index]];
+            index = owner[index];
+        }
+        index
+    }
+    for first in 0..rects.len() {
+        for second in first + 1..rects.len() {
+            if rects[first].connects(&rects[second]) {
+                let (a, b) = (root(&mut owner, first), root(&mut owner, second));
+                owner[a] = b;
+            }
+        }
+    }
+    let mut groups: Vec<(usize, Vec<Rect>)> = Vec::new();
+    for (index, rect) in rects.iter().enumerate() {
+        let key = root(&mut owner, index);
+        match groups.iter_mut().find(|(group, _)| *group == key) {
+            Some((_, members)) => members.push(*rect),
+            None => groups.push((key, vec![*rect])),
+        }
+    }
+    groups.into_iter().map(|(_, members)| Region::from_rects(members)).collect()
+}
+
+fn bbox(region: &Region) -> Rect {
+    region.rects().iter().skip(1).fold(region.rects()[0], |all, rect| all.union(rect))
+}
+
+/// Track crossings inside a piece where a square cut of this width fits wholly.
+pub fn crossings(piece: &Region, template: &Template, cut: Nm) -> usize {
+    let outer = bbox(piece);
+    let (x_offset, x_pitch) = template.vertical_tracks;
+    let (y_offset, y_pitch) = template.horizontal_tracks;
+    let first = |low: Nm, offset: Nm, pitch: Nm| (low - offset + pitch - 1).div_euclid(pitch);
+    let last = |high: Nm, offset: Nm, pitch: Nm| (high - offset).div_euclid(pitch);
+    let mut count = 0;
+    for column in first(outer.x0, x_offset, x_pitch)..=last(outer.x1, x_offset, x_pitch) {
+        for row in first(outer.y0, y_offset, y_pitch)..=last(outer.y1, y_offset, y_pitch) {
+            let square = Rect::centred(x_offset + column * x_pitch, y_offset + row * y_pitch, cut, cut);
+            if piece.covers(&Region::from_rects([square])) {
+                count += 1;
+            }
+        }
+    }
+    count
+}
+
+fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {
+    match shape {
+        LefShape::Rect(rect) => Ok(vec![Rect::new(rect.x0.min(rect.x1), rect.y0.min(rect.y1), rect.x0.max(rect.x1), rect.y0.max(rect.y1))]),
+        LefShape::Polygon(points) => Polygon::new(points.clone()).map(|polygon| polygon.to_rects()).map_err(|error| error.to_string()),
+        LefShape::Path(points) => {
+            let width = width.ok_or("PATH without a WIDTH")?;
+            let half = width / 2;
+            Ok(points
+                .windows(2)
+                .map(|pair| {
+                    let (a, b) = (pair[0], pair[1]);
+                    Rect::new(a.x.min(b.x) - half, a.y.min(b.y) - half, a.x.max(b.x) + half, a.y.max(b.y) + half)
+                })
+                .collect())
+        }
+    }
+}
+
+/// grid.pins: every merged shape of every signal pin holds a track crossing where the cut above its layer fits.
+pub fn pins(context: &Context, cell: &CellViews) -> Verdict {
+    let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.pins");
+    let (template, technology): (&Template, &Technology) = match (&context.template, &context.technology) {
+        (Ok(template), Ok(technology)) => (template, technology),
+        (Err(error), _) | (_, Err(error)) => {
+            verdict.fail(error.clone());
+            return verdict;
+        }
+    };
+    verdict.readers.insert("technology_lef".into(), technology.readers());
+    verdict.bound("least_crossings_min", 1.0);
+    let view = match &cell.lef {
+        Ok(view) => view,
+        Err(error) => {
+            verdict.fail(error.clone());
+            return verdict;
+        }
+    };
+    verdict.readers.insert("lef".into(), view.reader.clone());
+
+    let mut least: Option<usize> = None;
+    let mut shapes = 0usize;
+    let mut signals = 0usize;
+    for pin in view.cell.pins.iter().filter(|pin| !matches!(pin.usage, Some(PinUse::Power | PinUse::Ground))) {
+        signals += 1;
+        let mut by_layer: Vec<(String, Option<Nm>, Vec<Rect>)> = Vec::new();
+        for shapes_on in pin.ports.iter().flat_map(|port| &port.layers) {
+            let mut rects = Vec::new();
+            for shape in &shapes_on.shapes {
+                match pin_rects(shape, shapes_on.width) {
+                    Ok(found) => rects.extend(found),
+                    Err(error) => verdict.fail(format!("LEF {}: pin {} on {}: {error}", view.file, pin.name, shapes_on.layer)),
+                }
+            }
+            match by_layer.iter_mut().find(|(name, _, _)| *name == shapes_on.layer) {
+                Some((_, _, all)) => all.extend(rects),
+                None => by_layer.push((shapes_on.layer.clone(), shapes_on.width, rects)),
+            }
+        }
+        for (name, _, rects) in by_layer {
+            let Some(tech) = technology.layer(&name) else {
+                verdict.fail(format!("LEF {}: pin {} is on {name}, which the technology LEF does not define", view.file, pin.name));
+                continue;
+            };
+            if tech.layer_type != Some(LayerType::Routing) {
+                continue;
+            }
+            let Some(cut) = technology.cut_above(&name) else {
+                verdict.fail(format!("pin {} is on {name}, and the technology LEF has no cut layer above it", pin.name));
+                continue;
+            };
+            let Some(size) = cut.width else {
+                verdict.fail(format!("cut layer {} has no WIDTH in the technology LEF", cut.name));
+                continue;
+            };
+            for piece in pieces(&rects) {
+                shapes += 1;
+                let count = crossings(&piece, template, size);
+                least = Some(least.map_or(count, |value| value.min(count)));
+                if count == 0 {
+                    let outer = bbox(&piece);
+                    verdict.fail(format!(
+                        "pin {}: shape ({}, {}) to ({}, {}) um on {name} holds no track crossing where a {} um {} fits",
+                        pin.name, um(outer.x0), um(outer.y0), um(outer.x1), um(outer.y1), um(size), cut.name
+                    ));
+                    verdict.places.push(Place::new(&format!("LEF {}", view.file), &name, outer, format!("pin {} without a track crossing", pin.name)));
+                }
+            }
+        }
+    }
+    verdict.measure("signal_pins", signals as f64);
+    verdict.measure("pin_shapes", shapes as f64);
+    if let Some(least) = least {
+        verdict.measure("least_crossings", least as f64);
+    }
+    verdict
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn offence(distance_nm: f64, x_um: f64) -> Offence {
+        Offence { view: "GDS".into(), layer: "li1".into(), x_um, y_um: 0.0, distance_nm }
+    }
+
+    #[test]
+    fn worst_is_the_largest_in_either_order() {
+        let small = offence(1.0, 0.1);
+        let large = offence(2.0, 0.2);
+        assert_eq!(worst(&[small.clone(), large.clone()]).unwrap().x_um, 0.2);
+        assert_eq!(worst(&[large, small]).unwrap().x_um, 0.2);
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn distance_to_the_grid() {
+        assert_eq!(off_grid(236, 1, 5), 1.0);
+        assert_eq!(off_grid(238, 1, 5), 2.0);
+        assert_eq!(off_grid(-236, 1, 5), 1.0);
+        assert_eq!(off_grid(240, 1, 5), 0.0);
+        // 471 units of 2.5 nm lie 2.5 nm off a 5 nm grid
+        assert_eq!(off_grid(471 * 5, 2, 5), 2.5);
+    }
+
+    #[test]
+    fn multiples_of_a_site() {
+        assert_eq!(off_multiple(1380, 460), (0, 3));
+        assert_eq!(off_multiple(1375, 460), (-5, 3));
+        assert_eq!(off_multiple(1385, 460), (5, 3));
+    }
+
+    #[test]
+    fn pieces_merge_touching_rectangles_only() {
+        let found = pieces(&[Rect::new(0, 0, 10, 10), Rect::new(10, 0, 20, 10), Rect::new(30, 0, 40, 10)]);
+        assert_eq!(found.len(), 2);
+        assert_eq!(found[0].area(), 200);
+    }
+}

@@ -1,0 +1,217 @@
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::rc::Rc;
+
+use geometry::gds_read::{self, Structure};
+use geometry::lef_read::{self, LayerType, Macro, Site, TechLayer};
+use geometry::{gds, Cell};
+
+use crate::mag_read::{self, MagView};
+use crate::manifest::{view_file, CellEntry, Manifest};
+
+/// The technology LEF files merged in the order given.
+#[derive(Clone, Debug)]
+pub struct Technology {
+    pub files: Vec<(String, String)>,
+    pub layers: Vec<TechLayer>,
+    pub sites: Vec<Site>,
+}
+
+impl Technology {
+    pub fn load(files: &[PathBuf]) -> Result<Technology, String> {
+        let mut technology = Technology { files: Vec::new(), layers: Vec::new(), sites: Vec::new() };
+        for file in files {
+            let library = lef_read::read_file(file).map_err(|error| format!("technology LEF: {error}"))?;
+            technology.files.push((file.display().to_string(), library.reader.to_string()));
+            technology.layers.extend(library.layers);
+            technology.sites.extend(library.sites);
+        }
+        Ok(technology)
+    }
+
+    pub fn layer(&self, name: &str) -> Option<&TechLayer> {
+        self.layers.iter().find(|layer| layer.name == name)
+    }
+
+    /// The first cut layer above a routing layer, the one a router lands on it with.
+    pub fn cut_above(&self, name: &str) -> Option<&TechLayer> {
+        let start = self.layers.iter().position(|layer| layer.name == name)?;
+        self.layers[start + 1..].iter().find(|layer| layer.layer_type == Some(LayerType::Cut))
+    }
+
+    pub fn readers(&self) -> String {
+        self.files.iter().map(|(file, reader)| format!("{file}: {reader}")).collect::<Vec<_>>().join("; ")
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct GdsView {
+    pub file: String,
+    pub reader: String,
+    /// The database unit in metres
+    pub metres: f64,
+    pub structure: Structure,
+}
+
+impl GdsView {
+    /// The structure as a kit cell in nanometres; other units or unknown layers are refused.
+    pub fn cell(&self) -> Result<Cell, String> {
+        if (self.metres - 1e-9).abs() > 1e-15 {
+            return Err(format!("GDS {}: database unit is {} m, and the shape checks read 1 nm only", self.file, self.metres));
+        }
+        gds::cell_of(&self.structure).map_err(|error| format!("GDS {}: {error}", self.file))
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct LefView {
+    pub file: String,
+    pub reader: String,
+    pub cell: Macro,
+}
+
+#[derive(Clone, Debug)]
+pub struct MagFile {
+    pub file: String,
+    pub view: MagView,
+}
+
+/// Every view of one cell, or why it could not be had.
+#[derive(Clone, Debug)]
+pub struct CellViews {
+    pub entry: CellEntry,
+    pub gds: Result<GdsView, String>,
+    pub lef: Result<LefView, String>,
+    pub mag: Result<MagFile, String>,
+    pub cdl: Result<String, String>,
+    pub liberty: Vec<(String, Result<String, String>)>,
+}
+
+/// True when a Liberty text holds `cell (NAME)`, with or without quotes.
+pub fn liberty_has_cell(text: &str, name: &str) -> bool {
+    let mut rest = text;
+    while let Some(start) = rest.find("cell") {
+        let before = rest[..start].chars().next_back();
+        let after = rest[start + 4..].trim_start();
+        rest = &rest[start + 4..];
+        if before.is_some_and(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        let Some(inside) = after.strip_prefix('(') else { continue };
+        let Some(end) = inside.find(')') else { continue };
+        if inside[..end].trim().trim_matches('"') == name {
+            return true;
+        }
+    }
+    false
+}
+
+/// True when a CDL or SPICE text holds `.subckt NAME`.
+pub fn cdl_has_subckt(text: &str, name: &str) -> bool {
+    text.lines().any(|line| {
+        let mut words = line.split_whitespace();
+        words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next() == Some(name)
+    })
+}
+
+#[derive(Default)]
+struct Files {
+    gds: HashMap<PathBuf, Result<Rc<gds_read::Library>, String>>,
+    lef: HashMap<PathBuf, Result<Rc<lef_read::Library>, String>>,
+    text: HashMap<PathBuf, Result<Rc<String>, String>>,
+}
+
+impl Files {
+    fn gds(&mut self, path: &Path) -> Result<Rc<gds_read::Library>, String> {
+        self.gds.entry(path.to_path_buf()).or_insert_with(|| gds_read::read_file(path).map(Rc::new).map_err(|error| format!("GDS {error}"))).clone()
+    }
+
+    fn lef(&mut self, path: &Path) -> Result<Rc<lef_read::Library>, String> {
+        self.lef.entry(path.to_path_buf()).or_insert_with(|| lef_read::read_file(path).map(Rc::new).map_err(|error| format!("LEF {error}"))).clone()
+    }
+
+    fn text(&mut self, path: &Path) -> Result<Rc<String>, String> {
+        self.text
+            .entry(path.to_path_buf())
+            .or_insert_with(|| std::fs::read_to_string(path).map(Rc::new).map_err(|error| format!("file {}: cannot read: {error}", path.display())))
+            .clone()
+    }
+}
+
+/// Reads every view of every cell that the manifest lists.
+pub fn load(manifest: &Manifest) -> Vec<CellViews> {
+    let mut files = Files::default();
+    let mut cells = Vec::new();
+    for entry in &manifest.cells {
+        let name = entry.name.as_str();
+
+        let path = view_file(&manifest.views.gds, name);
+        let gds = files.gds(&path).and_then(|library| {
+            let structure = library.structures.iter().find(|structure| structure.name == name).ok_or_else(|| format!("GDS file {}: no structure named {name}", path.display()))?;
+            Ok(GdsView { file: path.display().to_string(), reader: library.reader.to_string(), metres: library.units.metres, structure: structure.clone() })
+        });
+
+        let path = view_file(&manifest.views.lef, name);
+        let lef = files.lef(&path).and_then(|library| {
+            let cell = library.find_macro(name).ok_or_else(|| format!("LEF file {}: no MACRO {name}", path.display()))?;
+            Ok(LefView { file: path.display().to_string(), reader: library.reader.to_string(), cell: cell.clone() })
+        });
+
+        let path = view_file(&manifest.views.mag, name);
+        let mag = files.text(&path).and_then(|text| {
+            let view = mag_read::parse(&text).map_err(|error| format!(".mag file {}: {error}", path.display()))?;
+            Ok(MagFile { file: path.display().to_string(), view })
+        });
+
+        let path = view_file(&manifest.views.cdl, name);
+        let cdl = files.text(&path).and_then(|text| {
+            if cdl_has_subckt(&text, name) {
+                Ok(path.display().to_string())
+            } else {
+                Err(format!("CDL file {}: no .subckt {name}", path.display()))
+            }
+        });
+
+        let mut liberty = Vec::new();
+        if entry.liberty {
+            if manifest.views.liberty.is_empty() {
+                liberty.push(("(none)".to_string(), Err(format!("{name} needs Liberty, and the manifest names no corner")))); 
+            }
+            for (corner, pattern) in &manifest.views.liberty {
+                let path = view_file(pattern, name);
+                let found = files.text(&path).and_then(|text| {
+                    if liberty_has_cell(&text, name) {
+                        Ok(path.display().to_string())
+                    } else {
+                        Err(format!("Liberty file {} ({corner}): no cell ({name})", path.display()))
+                    }
+                });
+                liberty.push((corner.clone(), found));
+            }
+        }
+
+        cells.push(CellViews { entry: entry.clone(), gds, lef, mag, cdl, liberty });
+    }
+    cells
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn liberty_cell_is_found_with_or_without_quotes() {
+        assert!(liberty_has_cell("library (x) {\n  cell (lr_sc__inv_1) {", "lr_sc__inv_1"));
+        assert!(liberty_has_cell("cell(\"lr_sc__inv_1\"){", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("cell (lr_sc__inv_12) {", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("subcell (lr_sc__inv_1) {", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("cell (lr_sc__inv_1", "lr_sc__inv_1"));
+    }
+
+    #[test]
+    fn subckt_is_found_by_name() {
+        assert!(cdl_has_subckt("* inverter\n.SUBCKT lr_sc__inv_1 A VGND VNB VPB VPWR Y\n", "lr_sc__inv_1"));
+        assert!(!cdl_has_subckt(".subckt lr_sc__inv_12 A Y\n", "lr_sc__inv_1"));
+        assert!(!cdl_has_subckt("* .subckt lr_sc__inv_1 A Y\n", "lr_sc__inv_1"));
+    }
+}

@@ -1,0 +1,133 @@
+use std::path::Path;
+
+use serde_json::Value;
+
+use crate::verdict::Verdict;
+use crate::Context;
+
+/// What `signoff run` left for this library.
+#[derive(Clone, Debug)]
+pub enum Report {
+    /// The manifest names no report: sign-off cannot judge the library
+    None,
+    Missing(String),
+    Unreadable(String),
+    Read { path: String, verdict: String, checks: serde_json::Map<String, Value> },
+}
+
+impl Report {
+    pub fn load(path: Option<&Path>) -> Report {
+        let Some(path) = path else { return Report::None };
+        let shown = path.display().to_string();
+        if !path.exists() {
+            return Report::Missing(shown);
+        }
+        let text = match std::fs::read_to_string(path) {
+            Ok(text) => text,
+            Err(error) => return Report::Unreadable(format!("cannot read {shown}: {error}")),
+        };
+        let value: Value = match serde_json::from_str(&text) {
+            Ok(value) => value,
+            Err(error) => return Report::Unreadable(format!("{shown} is not JSON: {error}")),
+        };
+        let verdict = value.get("verdict").and_then(Value::as_str);
+        let checks = value.get("checks").and_then(Value::as_object);
+        match (verdict, checks) {
+            (Some(verdict), Some(checks)) => Report::Read { path: shown, verdict: verdict.into(), checks: checks.clone() },
+            _ => Report::Unreadable(format!("{shown} has no verdict or no checks")),
+        }
+    }
+
+    pub fn describe(&self) -> String {
+        match self {
+            Report::None => "no sign-off report for this library".into(),
+            Report::Missing(path) => format!("{path} does not exist"),
+            Report::Unreadable(error) => error.clone(),
+            Report::Read { path, verdict, .. } => format!("{path}, verdict {verdict}"),
+        }
+    }
+}
+
+/// A check of `signoff run` as a verdict for one cell: its items named for the cell and those of the whole
+/// library (names without the library's cell prefix, such as the abutment rows).
+pub fn taken(context: &Context, report: &Report, cell: &str, signoff_check: &str, name: &str) -> Verdict {
+    let mut verdict = Verdict::new(&context.library, cell, name);
+    verdict.source = "signoff".into();
+    let (path, checks) = match report {
+        Report::None => return verdict.not_run("signoff run cannot judge this library, and the kit's own version is not built yet"),
+        Report::Missing(path) => return verdict.not_run(format!("taken from signoff run, and {path} does not exist")),
+        Report::Unreadable(error) => {
+            verdict.fail(error.clone());
+            return verdict;
+        }
+        Report::Read { path, checks, .. } => (path, checks),
+    };
+    verdict.readers.insert("report".into(), path.clone());
+    let Some(items) = checks.get(signoff_check).and_then(|check| check.get("items")).and_then(Value::as_array) else {
+        verdict.fail(format!("{path} has no items of check {signoff_check}"));
+        return verdict;
+    };
+
+    let prefix = format!("{}__", context.library);
+    let own = format!("{cell}/");
+    let mut counted = 0;
+    for item in items {
+        let item_name = item.get("name").and_then(Value::as_str).unwrap_or("");
+        let first = item_name.split('/').next().unwrap_or("");
+        if !(item_name == cell || item_name.starts_with(&own) || !first.contains(&prefix)) {
+            continue;
+        }
+        counted += 1;
+        let status = item.get("status").and_then(Value::as_str).unwrap_or("(no status)");
+        if status != "pass" {
+            let text = item.get("text").and_then(Value::as_str).unwrap_or("");
+            verdict.fail(format!("signoff {signoff_check} {item_name}: {status}: {text}"));
+        }
+    }
+    verdict.measure("items", counted as f64);
+    if counted == 0 {
+        verdict.fail(format!("{path} holds no {signoff_check} item for {cell}"));
+    }
+    verdict
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn context() -> Context {
+        Context { library: "lr_sc".into(), template: Err("unused".into()), technology: Err("unused".into()), mag_lambda_nm: 10 }
+    }
+
+    fn report(items: &str) -> Report {
+        let text = format!("{{\"verdict\": \"OPEN\", \"checks\": {{\"lef\": {{\"status\": \"open\", \"items\": {items}}}}}}}");
+        let Value::Object(root) = serde_json::from_str::<Value>(&text).unwrap() else { unreachable!() };
+        Report::Read { path: "report.json".into(), verdict: "OPEN".into(), checks: root["checks"].as_object().unwrap().clone() }
+    }
+
+    #[test]
+    fn items_of_the_cell_and_of_the_library_count() {
+        let found = report(r#"[{"name": "lr_sc__inv_1/size", "status": "pass"}, {"name": "lr_sc__buf_2", "status": "error"}, {"name": "rows_2.38um", "status": "pass"}, {"name": "lr_sc__inv_12/size", "status": "fail"}]"#);
+        let verdict = taken(&context(), &found, "lr_sc__inv_1", "lef", "lef.gds");
+        assert_eq!(verdict.status, crate::Status::Pass, "{:?}", verdict.reason);
+        assert_eq!(verdict.measured["items"], 2.0);
+        let failing = report(r#"[{"name": "lr_sc__inv_1/pins", "status": "fail", "text": "pin A outside its shape"}]"#);
+        let verdict = taken(&context(), &failing, "lr_sc__inv_1", "lef", "lef.gds");
+        assert_eq!(verdict.reason.unwrap(), "signoff lef lr_sc__inv_1/pins: fail: pin A outside its shape");
+    }
+
+    #[test]
+    fn missing_report_section_or_item_fails_and_no_report_is_not_run() {
+        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", "lef", "lef.gds");
+        assert!(verdict.reason.unwrap().contains("holds no lef item"));
+        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", "abutment", "abutment.drc");
+        assert!(verdict.reason.unwrap().contains("has no items of check abutment"));
+        let verdict = taken(&context(), &Report::Missing("r.json".into()), "lr_sc__inv_1", "lef", "lef.gds");
+        assert_eq!(verdict.status, crate::Status::NotRun);
+        let folder = tempfile::tempdir().unwrap();
+        let garbled = folder.path().join("report.json");
+        std::fs::write(&garbled, "{\"verdict\": ").unwrap();
+        assert!(matches!(Report::load(Some(&garbled)), Report::Unreadable(_)));
+        assert!(matches!(Report::load(Some(&folder.path().join("none.json"))), Report::Missing(_)));
+    }
+}

@@ -1,0 +1,420 @@
+// The checks on drawn cells written to a scratch library, clean, just past each limit and just inside it.
+
+use std::path::{Path, PathBuf};
+
+use checks::{Manifest, Status, Verdict};
+use gds21::{GdsElement, GdsLibrary, GdsPoint};
+use geometry::shape::Rect;
+use geometry::{gds, layer, lef, mag, Cell, Region, Template};
+
+fn repository() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn template() -> Template {
+    Template::load(repository().join("template/lr_sc.toml")).unwrap()
+}
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
+}
+
+/// A scratch library of inv_1 and tap_1 as `lucidrows draw` writes them.
+struct Scratch {
+    folder: tempfile::TempDir,
+    template_file: PathBuf,
+}
+
+impl Scratch {
+    fn new() -> Scratch {
+        let folder = tempfile::tempdir().unwrap();
+        let template = template();
+        for name in ["lr_sc__inv_1", "lr_sc__tap_1"] {
+            let drawn = cells::generator(name).unwrap()(&template);
+            let view = lef::Abstract { cell: &drawn.cell, class: drawn.class, site: &template.site, symmetry: drawn.symmetry, pins: drawn.pins.clone() };
+            std::fs::write(folder.path().join(format!("{name}.lef")), lef::macro_text(&view, "scratch", &template.grid).unwrap()).unwrap();
+            std::fs::write(folder.path().join(format!("{name}.mag")), mag::mag_text(&drawn.cell, &drawn.pins).unwrap()).unwrap();
+            gds::write(folder.path().join(format!("{name}.gds")), &[drawn.cell], &template.grid).unwrap();
+        }
+        std::fs::write(folder.path().join("lr_site.lef"), lef::site_text(&template.site, template.site_width, template.height, "scratch")).unwrap();
+        let template_file = repository().join("template/lr_sc.toml");
+        Scratch { folder, template_file }
+    }
+
+    fn path(&self, file: &str) -> PathBuf {
+        self.folder.path().join(file)
+    }
+
+    fn manifest(&self) -> Manifest {
+        let root = repository();
+        let folder = self.folder.path().display();
+        let text = format!(
+            r#"name = "lr_sc"
+template = "{template}"
+technology_lef = ["{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "{folder}/lr_site.lef"]
+
+[views]
+gds = "{folder}/{{cell}}.gds"
+mag = "{folder}/{{cell}}.mag"
+mag_lambda_um = 0.01
+lef = "{folder}/{{cell}}.lef"
+cdl = "{root}/cells/{{cell}}/{{cell}}.cdl"
+
+[views.liberty]
+tt_025C_1v80 = "{root}/lib/lr_sc__tt_025C_1v80.lib"
+
+[[cell]]
+name = "lr_sc__inv_1"
+
+[[cell]]
+name = "lr_sc__tap_1"
+wells = "tap"
+liberty = false
+"#,
+            template = self.template_file.display(),
+            pdk = pdk_root(),
+            root = root.display(),
+        );
+        Manifest::parse(&text, "scratch.toml", &|_| None).unwrap()
+    }
+
+    fn run(&self) -> Vec<Verdict> {
+        checks::run(&self.manifest()).verdicts
+    }
+
+    /// Redraws a cell's GDS after a change to the drawn cell.
+    fn redraw(&self, name: &str, change: impl FnOnce(&mut Cell)) -> Cell {
+        let template = template();
+        let mut drawn = cells::generator(name).unwrap()(&template);
+        change(&mut drawn.cell);
+        gds::write(self.path(&format!("{name}.gds")), &[drawn.cell.clone()], &template.grid).unwrap();
+        drawn.cell
+    }
+
+    /// Rewrites a cell's GDS through gds21, where a change can go off the grid that our writer holds to.
+    fn edit_stream(&self, name: &str, change: impl FnOnce(&mut GdsLibrary)) {
+        let template = template();
+        let drawn = cells::generator(name).unwrap()(&template);
+        let mut library = gds::library(name, &[drawn.cell], &template.grid).unwrap();
+        change(&mut library);
+        library.save(self.path(&format!("{name}.gds"))).unwrap();
+    }
+
+    fn edit_text(&self, file: &str, from: &str, to: &str) {
+        let text = std::fs::read_to_string(self.path(file)).unwrap();
+        assert!(text.contains(from), "{from} not in {file}");
+        std::fs::write(self.path(file), text.replacen(from, to, 1)).unwrap();
+    }
+}
+
+fn verdict<'a>(verdicts: &'a [Verdict], cell: &str, check: &str) -> &'a Verdict {
+    verdicts.iter().find(|verdict| verdict.cell == cell && verdict.check == check).unwrap_or_else(|| panic!("no {check} verdict for {cell}"))
+}
+
+fn reason(verdict: &Verdict) -> &str {
+    verdict.reason.as_deref().unwrap_or("")
+}
+
+const INV: &str = "lr_sc__inv_1";
+const TAP: &str = "lr_sc__tap_1";
+const BUILT: [&str; 5] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges"];
+
+/// Moves one point of the first boundary on a layer by dx nm.
+fn move_vertex(library: &mut GdsLibrary, on: geometry::Layer, index: usize, dx: i32) {
+    for element in &mut library.structs[0].elems {
+        if let GdsElement::GdsBoundary(boundary) = element {
+            if (boundary.layer, boundary.datatype) == (on.layer, on.datatype) {
+                let point = &boundary.xy[index];
+                boundary.xy[index] = GdsPoint::new(point.x + dx, point.y);
+                return;
+            }
+        }
+    }
+    panic!("no boundary on {}", on.name);
+}
+
+#[test]
+fn drawn_cells_pass_every_built_check() {
+    let scratch = Scratch::new();
+    let verdicts = scratch.run();
+    for cell in [INV, TAP] {
+        for check in BUILT {
+            let found = verdict(&verdicts, cell, check);
+            assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
+        }
+        for check in ["pins.access", "wells.taps", "abutment.continuity", "lef.gds", "abutment.drc"] {
+            assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
+        }
+    }
+    assert_eq!(verdict(&verdicts, INV, "views").measured["views_found"], 5.0);
+    assert_eq!(verdict(&verdicts, TAP, "views").measured["views_found"], 4.0);
+    assert_eq!(verdict(&verdicts, INV, "grid.vertices").readers["gds"], "gds21");
+}
+
+#[test]
+fn inverter_is_three_sites_wide_by_hand() {
+    // 1.38 um over the 0.46 um site is 3 sites; the row is 2.38 um
+    let verdicts = Scratch::new().run();
+    let width = verdict(&verdicts, INV, "grid.width");
+    assert_eq!(width.measured["gds_sites"], 3.0);
+    assert_eq!(width.measured["lef_sites"], 3.0);
+    assert_eq!(width.measured["gds_height_um"], 2.38);
+    assert_eq!(width.measured["worst_off_um"], 0.0);
+    // pin A (0.145 to 0.325 by 0.765 to 1.275) holds the crossings (0.23, 0.85) and (0.23, 1.19)
+    assert_eq!(verdict(&verdicts, INV, "grid.pins").measured["pin_shapes"], 2.0);
+}
+
+#[test]
+fn vertex_one_nanometre_off_fails_and_five_passes() {
+    let scratch = Scratch::new();
+    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 0, 1));
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, INV, "grid.vertices");
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_off_grid_um"], 0.001);
+    assert!(reason(found).contains("is 0.001 um off the 0.005 um grid") && reason(found).contains("li1 (67/20)"), "{}", reason(found));
+
+    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 0, 5));
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, INV, "grid.vertices");
+    assert_eq!(found.status, Status::Pass, "{}", reason(found));
+}
+
+#[test]
+fn worst_vertex_is_picked_in_either_order() {
+    for (first, second) in [(1, 2), (2, 1)] {
+        let scratch = Scratch::new();
+        scratch.edit_stream(INV, |library| {
+            move_vertex(library, layer::LI1, 0, first);
+            move_vertex(library, layer::MET1, 0, second);
+        });
+        let verdicts = scratch.run();
+        let found = verdict(&verdicts, INV, "grid.vertices");
+        assert_eq!(found.measured["worst_off_grid_um"], 0.002, "offences {first} and {second}");
+        assert_eq!(found.places.len(), 2);
+        assert_eq!(found.places[0].what, "0.002 um off the grid");
+    }
+}
+
+#[test]
+fn mag_coordinate_off_the_grid_fails() {
+    // Under magscale 1 4 a unit is 2.5 nm, so the pwell label's x of 29 units is 72.5 nm, 2.5 nm off the grid
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.mag"), "magscale 1 2\n", "magscale 1 4\n");
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_off_grid_um"], 0.0025);
+    assert!(reason(&found).contains(".mag") && reason(&found).contains("(0.0725, -0.0425) um on pwell"), "{}", reason(&found));
+}
+
+#[test]
+fn lef_vertex_off_the_grid_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275", "RECT 0.146 0.765 0.325 1.275");
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.measured["worst_off_grid_um"], 0.001);
+    assert!(reason(&found).contains("PIN A on li1"), "{}", reason(&found));
+}
+
+fn set_width(cell: &mut Cell, width: i64) {
+    cell.boundary.x1 = width;
+    for (on, shape) in &mut cell.shapes {
+        if *on == layer::PR_BOUNDARY || *on == layer::AREAID_SC {
+            *shape = geometry::Shape::Rect(Rect::new(0, 0, width, 2380));
+        }
+    }
+}
+
+fn write_lef(scratch: &Scratch, cell: &Cell) {
+    let template = template();
+    let drawn = cells::generator(&cell.name).unwrap()(&template);
+    let view = lef::Abstract { cell, class: drawn.class, site: &template.site, symmetry: drawn.symmetry, pins: drawn.pins };
+    std::fs::write(scratch.path(&format!("{}.lef", cell.name)), lef::macro_text(&view, "scratch", &template.grid).unwrap()).unwrap();
+}
+
+#[test]
+fn width_five_nanometres_short_fails_and_a_site_wider_passes() {
+    let scratch = Scratch::new();
+    let cell = scratch.redraw(INV, |cell| set_width(cell, 1375));
+    write_lef(&scratch, &cell);
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, INV, "grid.width");
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_off_um"], 0.005);
+    assert_eq!(reason(found), "GDS width 1.375 um is 0.005 um short of 3 sites of 0.46 um");
+    assert_eq!(found.places.len(), 2);
+
+    let cell = scratch.redraw(INV, |cell| set_width(cell, 1840));
+    write_lef(&scratch, &cell);
+    let found = verdict(&scratch.run(), INV, "grid.width").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    assert_eq!(found.measured["lef_sites"], 4.0);
+}
+
+#[test]
+fn width_over_and_height_off_fail_in_the_lef_alone() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.380 BY 2.380", "SIZE 1.385 BY 2.380");
+    let found = verdict(&scratch.run(), INV, "grid.width").clone();
+    assert_eq!(reason(&found), "LEF width 1.385 um is 0.005 um over 3 sites of 0.46 um");
+    scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.385 BY 2.380", "SIZE 1.380 BY 2.385");
+    let found = verdict(&scratch.run(), INV, "grid.width").clone();
+    assert_eq!(reason(&found), "LEF height 2.385 um is not the row height 2.38 um");
+}
+
+fn replace_layer(cell: &mut Cell, on: geometry::Layer, rects: Vec<Rect>) {
+    cell.shapes.retain(|(layer, _)| *layer != on);
+    for rect in rects {
+        cell.rect(on, rect);
+    }
+}
+
+#[test]
+fn nwell_notch_fails_and_two_abutting_halves_pass() {
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| {
+        let band = Region::from_rects([Rect::new(-190, 1030, 1570, 2570)]);
+        let notched = band.not(&Region::from_rects([Rect::new(500, 1030, 700, 1200)]));
+        replace_layer(cell, layer::NWELL, notched.rects().to_vec());
+    });
+    let found = verdict(&scratch.run(), INV, "wells.edges").clone();
+    assert_eq!(found.status, Status::Fail);
+    // 0.2 by 0.17 um cut out
+    assert_eq!(found.measured["nwell_mismatch_um2"], 0.034);
+    assert!(reason(&found).starts_with("nwell differs from the template's logic band by 0.034 um2, first missing from the band at (0.5, 1.03) to (0.7, 1.2) um"), "{}", reason(&found));
+
+    scratch.redraw(INV, |cell| replace_layer(cell, layer::NWELL, vec![Rect::new(-190, 1030, 600, 2570), Rect::new(600, 1030, 1570, 2570)]));
+    let found = verdict(&scratch.run(), INV, "wells.edges").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+}
+
+#[test]
+fn nwell_edge_five_nanometres_high_fails_by_its_area() {
+    // (1.38 + 2 x 0.19) um by 0.005 um = 0.0088 um2
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| replace_layer(cell, layer::NWELL, vec![Rect::new(-190, 1035, 1570, 2570)]));
+    let found = verdict(&scratch.run(), INV, "wells.edges").clone();
+    assert!((found.measured["nwell_mismatch_um2"] - 0.0088).abs() < 1e-12, "{:?}", found.measured);
+    assert_eq!(found.places[0].area, [-0.19, 1.03, 1.57, 1.035]);
+}
+
+#[test]
+fn tap_judged_as_logic_fails_its_implants() {
+    let scratch = Scratch::new();
+    let mut manifest = scratch.manifest();
+    manifest.cells[1].wells = "logic".into();
+    let verdicts = checks::run(&manifest).verdicts;
+    let found = verdict(&verdicts, TAP, "wells.edges");
+    assert!(reason(found).starts_with("nsdm differs from the template's logic band"), "{}", reason(found));
+    manifest.cells[1].wells = "nokit".into();
+    let verdicts = checks::run(&manifest).verdicts;
+    assert_eq!(reason(verdict(&verdicts, TAP, "wells.edges")), "wells class 'nokit' is not in the template (logic or tap)");
+}
+
+#[test]
+fn pin_half_a_track_over_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275", "RECT 0.375 0.765 0.555 1.275");
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["least_crossings"], 0.0);
+    assert_eq!(reason(&found), "pin A: shape (0.375, 0.765) to (0.555, 1.275) um on li1 holds no track crossing where a 0.17 um mcon fits");
+}
+
+#[test]
+fn second_pin_shape_off_the_tracks_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275 ;", "RECT 0.145 0.765 0.325 1.275 ;\n        RECT 0.600 1.500 0.780 1.700 ;");
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["pin_shapes"], 3.0);
+    assert!(reason(&found).contains("(0.6, 1.5) to (0.78, 1.7)"), "{}", reason(&found));
+}
+
+#[test]
+fn least_crossings_are_picked_in_either_order() {
+    // A second shape at x 0.69 holds one crossing (0.69, 1.53); pin A holds two
+    let one = "RECT 0.600 1.440 0.780 1.620 ;";
+    let two = "RECT 0.145 0.765 0.325 1.275 ;";
+    for order in [format!("{one}\n        {two}"), format!("{two}\n        {one}")] {
+        let scratch = Scratch::new();
+        scratch.edit_text(&format!("{INV}.lef"), two, &order);
+        let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+        assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+        assert_eq!(found.measured["least_crossings"], 1.0, "{order}");
+    }
+}
+
+#[test]
+fn missing_view_fails_with_its_name() {
+    let scratch = Scratch::new();
+    std::fs::remove_file(scratch.path(&format!("{INV}.mag"))).unwrap();
+    let verdicts = scratch.run();
+    for check in ["views", "grid.vertices"] {
+        let found = verdict(&verdicts, INV, check);
+        assert_eq!(found.status, Status::Fail, "{check}");
+        assert!(reason(found).contains(&format!("{INV}.mag: cannot read")), "{}", reason(found));
+    }
+    assert_eq!(verdict(&verdicts, TAP, "views").status, Status::Pass);
+}
+
+#[test]
+fn unknown_gds_layer_fails_with_its_number() {
+    let scratch = Scratch::new();
+    scratch.edit_stream(INV, |library| {
+        if let GdsElement::GdsBoundary(boundary) = &mut library.structs[0].elems[0] {
+            boundary.layer = 199;
+        }
+    });
+    let found = verdict(&scratch.run(), INV, "views").clone();
+    assert!(reason(&found).contains("layer 199/"), "{}", reason(&found));
+}
+
+#[test]
+fn unknown_lef_layer_fails_with_its_name() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "LAYER li1 ;", "LAYER nokit_li ;");
+    let verdicts = scratch.run();
+    assert!(reason(verdict(&verdicts, INV, "views")).contains("layer nokit_li is not in the technology LEF"));
+    assert!(reason(verdict(&verdicts, INV, "grid.pins")).contains("on nokit_li, which the technology LEF does not define"));
+}
+
+#[test]
+fn template_without_a_key_fails_every_check_with_the_key() {
+    let mut scratch = Scratch::new();
+    let text = std::fs::read_to_string(&scratch.template_file).unwrap().replace("site_width_um = 0.46\n", "");
+    let file = scratch.path("template.toml");
+    std::fs::write(&file, text).unwrap();
+    scratch.template_file = file;
+    let verdicts = scratch.run();
+    for check in ["grid.vertices", "grid.width", "grid.pins", "wells.edges"] {
+        let found = verdict(&verdicts, INV, check);
+        assert_eq!(found.status, Status::Fail, "{check}");
+        assert!(reason(found).contains("row.site_width_um is missing"), "{check}: {}", reason(found));
+    }
+}
+
+#[test]
+fn cell_missing_from_its_liberty_fails() {
+    let scratch = Scratch::new();
+    let mut manifest = scratch.manifest();
+    manifest.cells[1].liberty = true;
+    let verdicts = checks::run(&manifest).verdicts;
+    let found = verdict(&verdicts, TAP, "views");
+    assert_eq!(reason(found), format!("Liberty file {}/lib/lr_sc__tt_025C_1v80.lib (tt_025C_1v80): no cell (lr_sc__tap_1)", repository().display()));
+}
+
+#[test]
+fn summary_names_what_did_not_run() {
+    let scratch = Scratch::new();
+    let outcome = checks::run(&scratch.manifest());
+    let text = &outcome.summary;
+    assert!(text.contains("pins.access             not built yet"), "{text}");
+    assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
+    assert!(text.contains("grid.pins                    2     0  lucidrows"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 10 not run\n"), "{text}");
+    let folder = scratch.path("qa");
+    checks::write(&outcome, &folder).unwrap();
+    let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
+    assert_eq!(json.as_array().unwrap().len(), 20);
+}
