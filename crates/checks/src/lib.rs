@@ -76,8 +76,9 @@ pub fn run(manifest: &Manifest) -> Outcome {
         for name in NOT_BUILT {
             verdicts.push(Verdict::new(&context.library, &cell.entry.name, name).not_run("not built yet"));
         }
+        let views = [&manifest.views.gds, &manifest.views.lef].map(|pattern| manifest::view_file(pattern, &cell.entry.name).display().to_string());
         for (name, signoff_check) in FROM_SIGNOFF {
-            verdicts.push(signoff::taken(&context, &report, &cell.entry.name, signoff_check, name));
+            verdicts.push(signoff::taken(&context, &report, &cell.entry.name, &views, signoff_check, name));
         }
     }
     let summary = summary(manifest, &context, &report, &verdicts);

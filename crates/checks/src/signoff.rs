@@ -1,6 +1,7 @@
 use std::path::Path;
 
 use serde_json::Value;
+use sha2::{Digest, Sha256};
 
 use crate::verdict::Verdict;
 use crate::Context;
@@ -12,7 +13,13 @@ pub enum Report {
     None,
     Missing(String),
     Unreadable(String),
-    Read { path: String, verdict: String, checks: serde_json::Map<String, Value> },
+    Read { path: String, verdict: String, checks: serde_json::Map<String, Value>, inputs: serde_json::Map<String, Value> },
+}
+
+/// The sha256 of a file in hex, as the report lists its inputs.
+pub fn digest(path: &Path) -> Result<String, String> {
+    let bytes = std::fs::read(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
+    Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
 impl Report {
@@ -32,9 +39,10 @@ impl Report {
         };
         let verdict = value.get("verdict").and_then(Value::as_str);
         let checks = value.get("checks").and_then(Value::as_object);
-        match (verdict, checks) {
-            (Some(verdict), Some(checks)) => Report::Read { path: shown, verdict: verdict.into(), checks: checks.clone() },
-            _ => Report::Unreadable(format!("{shown} has no verdict or no checks")),
+        let inputs = value.get("inputs").and_then(Value::as_object);
+        match (verdict, checks, inputs) {
+            (Some(verdict), Some(checks), Some(inputs)) => Report::Read { path: shown, verdict: verdict.into(), checks: checks.clone(), inputs: inputs.clone() },
+            _ => Report::Unreadable(format!("{shown} has no verdict, checks or inputs")),
         }
     }
 
@@ -49,8 +57,9 @@ impl Report {
 }
 
 /// A check of `signoff run` as a verdict for one cell: its items named for the cell and those of the whole
-/// library (names without the library's cell prefix, such as the abutment rows).
-pub fn taken(context: &Context, report: &Report, cell: &str, signoff_check: &str, name: &str) -> Verdict {
+/// library (names without the library's cell prefix, such as the abutment rows). The result counts only when
+/// the report read these very view files, by their sha256.
+pub fn taken(context: &Context, report: &Report, cell: &str, views: &[String], signoff_check: &str, name: &str) -> Verdict {
     let mut verdict = Verdict::new(&context.library, cell, name);
     verdict.source = "signoff".into();
     let (path, checks) = match report {
@@ -60,7 +69,19 @@ pub fn taken(context: &Context, report: &Report, cell: &str, signoff_check: &str
             verdict.fail(error.clone());
             return verdict;
         }
-        Report::Read { path, checks, .. } => (path, checks),
+        Report::Read { path, checks, inputs, .. } => {
+            for view in views {
+                let Some(judged) = inputs.get(view).and_then(Value::as_str) else {
+                    return verdict.not_run(format!("{path} did not read {view}"));
+                };
+                match digest(Path::new(view)) {
+                    Err(error) => return verdict.not_run(error),
+                    Ok(now) if now != judged => return verdict.not_run(format!("{path} judged another {view} (its sha256 differs); run signoff again")),
+                    Ok(_) => {}
+                }
+            }
+            (path, checks)
+        }
     };
     verdict.readers.insert("report".into(), path.clone());
     let Some(items) = checks.get(signoff_check).and_then(|check| check.get("items")).and_then(Value::as_array) else {
@@ -102,32 +123,55 @@ mod tests {
     fn report(items: &str) -> Report {
         let text = format!("{{\"verdict\": \"OPEN\", \"checks\": {{\"lef\": {{\"status\": \"open\", \"items\": {items}}}}}}}");
         let Value::Object(root) = serde_json::from_str::<Value>(&text).unwrap() else { unreachable!() };
-        Report::Read { path: "report.json".into(), verdict: "OPEN".into(), checks: root["checks"].as_object().unwrap().clone() }
+        Report::Read { path: "report.json".into(), verdict: "OPEN".into(), checks: root["checks"].as_object().unwrap().clone(), inputs: serde_json::Map::new() }
     }
 
     #[test]
     fn items_of_the_cell_and_of_the_library_count() {
         let found = report(r#"[{"name": "lr_sc__inv_1/size", "status": "pass"}, {"name": "lr_sc__buf_2", "status": "error"}, {"name": "rows_2.38um", "status": "pass"}, {"name": "lr_sc__inv_12/size", "status": "fail"}]"#);
-        let verdict = taken(&context(), &found, "lr_sc__inv_1", "lef", "lef.gds");
+        let verdict = taken(&context(), &found, "lr_sc__inv_1", &[], "lef", "lef.gds");
         assert_eq!(verdict.status, crate::Status::Pass, "{:?}", verdict.reason);
         assert_eq!(verdict.measured["items"], 2.0);
         let failing = report(r#"[{"name": "lr_sc__inv_1/pins", "status": "fail", "text": "pin A outside its shape"}]"#);
-        let verdict = taken(&context(), &failing, "lr_sc__inv_1", "lef", "lef.gds");
+        let verdict = taken(&context(), &failing, "lr_sc__inv_1", &[], "lef", "lef.gds");
         assert_eq!(verdict.reason.unwrap(), "signoff lef lr_sc__inv_1/pins: fail: pin A outside its shape");
     }
 
     #[test]
     fn missing_report_section_or_item_fails_and_no_report_is_not_run() {
-        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", "lef", "lef.gds");
+        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", &[], "lef", "lef.gds");
         assert!(verdict.reason.unwrap().contains("holds no lef item"));
-        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", "abutment", "abutment.drc");
+        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", &[], "abutment", "abutment.drc");
         assert!(verdict.reason.unwrap().contains("has no items of check abutment"));
-        let verdict = taken(&context(), &Report::Missing("r.json".into()), "lr_sc__inv_1", "lef", "lef.gds");
+        let verdict = taken(&context(), &Report::Missing("r.json".into()), "lr_sc__inv_1", &[], "lef", "lef.gds");
         assert_eq!(verdict.status, crate::Status::NotRun);
         let folder = tempfile::tempdir().unwrap();
         let garbled = folder.path().join("report.json");
         std::fs::write(&garbled, "{\"verdict\": ").unwrap();
         assert!(matches!(Report::load(Some(&garbled)), Report::Unreadable(_)));
         assert!(matches!(Report::load(Some(&folder.path().join("none.json"))), Report::Missing(_)));
+    }
+
+    #[test]
+    fn result_for_other_views_is_not_taken() {
+        let folder = tempfile::tempdir().unwrap();
+        let view = folder.path().join("cell.gds");
+        std::fs::write(&view, "abc").unwrap();
+        let shown = view.display().to_string();
+        // sha256 of "abc"
+        let abc = "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad";
+        assert_eq!(digest(&view).unwrap(), abc);
+        let Report::Read { path, verdict, checks, .. } = report(r#"[{"name": "lr_sc__inv_1/size", "status": "pass"}]"#) else { unreachable!() };
+        let mut inputs = serde_json::Map::new();
+        inputs.insert(shown.clone(), Value::String(abc.into()));
+        let same = Report::Read { path: path.clone(), verdict: verdict.clone(), checks: checks.clone(), inputs: inputs.clone() };
+        assert_eq!(taken(&context(), &same, "lr_sc__inv_1", &[shown.clone()], "lef", "lef.gds").status, crate::Status::Pass);
+        std::fs::write(&view, "abd").unwrap();
+        let stale = taken(&context(), &same, "lr_sc__inv_1", &[shown.clone()], "lef", "lef.gds");
+        assert_eq!(stale.status, crate::Status::NotRun);
+        assert!(stale.reason.unwrap().contains("sha256 differs"));
+        let unread = Report::Read { path, verdict, checks, inputs: serde_json::Map::new() };
+        let found = taken(&context(), &unread, "lr_sc__inv_1", &[shown], "lef", "lef.gds");
+        assert!(found.reason.unwrap().contains("did not read"));
     }
 }
