@@ -182,8 +182,9 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     assert!(WZ_RUN.0 - Y_RUN.1 >= MET1_SPACE && Y_RUN.0 - A1_RUN.1 >= MET1_SPACE && A1_RUN.0 - X_RUN.1 >= MET1_SPACE);
 
     // Y: the nfet drain of B at c0, the pfet drain at c4 and the feedback gate contact at c7, on a met1 run.
-    // The li1 at c7 widens left to hold the track crossings at x 4.83 and is the only pin shape. The drains
-    // and the run lie off the tracks, so they stay wiring under OBS.
+    // The li1 at c7 widens left to hold the track crossings at x 4.83. The run stays in the pin although it
+    // lies between the met1 tracks, because with the drains and the run as OBS the detailed router finds
+    // no access point on Y in some placements (DRT-0073).
     let y_tracks = (template.vertical_track((c7 - template.vertical_tracks.0) / template.vertical_tracks.1), template.horizontal_track(2));
     let y_c0 = [column_rect(c0, N_CONTACT.0 - LI1_ENCLOSE_LICON_END, Y_MCON.1)];
     let y_c4 = vec![Rect::new(c4 - WIDE, P_CONTACT.0, c4 + WIDE, P_CONTACT.1), column_rect(c4, Y_MCON.0, P_CONTACT.1)];
@@ -192,11 +193,10 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         cell.rect(layer::MCON, column_rect(x, Y_MCON.0, Y_MCON.1));
     }
     let y_run = Rect::new(c0 - HALF - MET1_PAST_MCON, Y_RUN.0, c7 + HALF + MET1_PAST_MCON, Y_RUN.1);
-    for rect in y_c0.iter().chain(&y_c4) {
-        cell.rect(li1, *rect);
-    }
-    cell.rect(layer::MET1, y_run);
+    row::pin(&mut cell, "Y", li1, &y_c0, Point::new(c0, Y_MCON.0));
+    row::pin(&mut cell, "Y", li1, &y_c4, Point::new(c4, P_CONTACT.0));
     row::pin(&mut cell, "Y", li1, &y_c7, Point::new(y_tracks.0, y_tracks.1));
+    row::pin(&mut cell, "Y", layer::MET1, &[y_run], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
 
     // A1: two pads on the band, joined on met1 across the first A2 gate. Each pad reaches down so that an
     // mcon fits on the track crossing below the band, because a pad without one gives the router a pin

@@ -69,10 +69,15 @@ fn gds_points(structure: &Structure) -> Vec<(String, Point)> {
     points
 }
 
-fn lef_shape_points(shape: &LefShape) -> Vec<Point> {
+/// The corners a LEF shape draws; a PATH's are those of its segments widened by half its width.
+fn lef_shape_points(shape: &LefShape, width: Option<Nm>) -> Vec<Point> {
     match shape {
         LefShape::Rect(rect) => vec![Point::new(rect.x0, rect.y0), Point::new(rect.x1, rect.y1)],
-        LefShape::Polygon(points) | LefShape::Path(points) => points.clone(),
+        LefShape::Polygon(points) => points.clone(),
+        LefShape::Path(points) => match pin_rects(shape, width) {
+            Ok(rects) => rects.iter().flat_map(|rect| [Point::new(rect.x0, rect.y0), Point::new(rect.x1, rect.y1)]).chain(points.iter().copied()).collect(),
+            Err(_) => points.clone(),
+        },
     }
 }
 
@@ -101,6 +106,9 @@ pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
             if (units_per_grid - units_per_grid.round()).abs() > 1e-6 || units_per_grid.round() < 1.0 {
                 verdict.fail(format!("GDS {}: the {} um grid is not a whole number of {} m database units", view.file, microns(grid), view.metres));
             } else {
+                if !view.structure.references.is_empty() {
+                    verdict.fail(format!("GDS {}: {} places other structures, whose points this check does not follow", view.file, view.structure.name));
+                }
                 let step = units_per_grid.round() as i128;
                 let nm_per_unit = view.metres * 1e9;
                 for (name, point) in gds_points(&view.structure) {
@@ -149,14 +157,14 @@ pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
                 for port in &pin.ports {
                     for shapes in &port.layers {
                         let name = format!("PIN {} on {}", pin.name, shapes.layer);
-                        points.extend(shapes.shapes.iter().flat_map(lef_shape_points).map(|point| (name.clone(), point)));
+                        points.extend(shapes.shapes.iter().flat_map(|shape| lef_shape_points(shape, shapes.width)).map(|point| (name.clone(), point)));
                         points.extend(shapes.vias.iter().map(|via| (format!("{name}, VIA {}", via.name), via.at)));
                     }
                 }
             }
             for shapes in &view.cell.obstructions {
                 let name = format!("OBS on {}", shapes.layer);
-                points.extend(shapes.shapes.iter().flat_map(lef_shape_points).map(|point| (name.clone(), point)));
+                points.extend(shapes.shapes.iter().flat_map(|shape| lef_shape_points(shape, shapes.width)).map(|point| (name.clone(), point)));
                 points.extend(shapes.vias.iter().map(|via| (format!("{name}, VIA {}", via.name), via.at)));
             }
             for (name, point) in points {
@@ -174,7 +182,7 @@ pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
     verdict.measure("worst_off_grid_um", worst_distance / 1000.0);
     if let Some(offence) = worst(&offences) {
         verdict.fail(format!(
-            "vertex ({:.4}, {:.4}) um on {} in {} is {} um off the {} um grid, one of {} points off it",
+            "vertex ({:.4}, {:.4}) um on {} in {} is {} um off the {} um grid, and {} of {count} points are off it",
             offence.x_um, offence.y_um, offence.layer, offence.view, offence.distance_nm / 1000.0, microns(grid), offences.len()
         ));
     }
@@ -191,6 +199,15 @@ pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Res
     if (metres - 1e-9).abs() > 1e-15 {
         return Err(format!("database unit is {metres} m, and the shape checks read 1 nm only"));
     }
+    if !structure.references.is_empty() {
+        return Err(format!("{} places other structures, and the shape checks do not flatten them", structure.name));
+    }
+    if structure.paths.iter().any(|path| (path.layer, path.datatype) == (on.layer, on.datatype)) {
+        return Err(format!("{} holds a PATH on {}, which the shape checks do not read", structure.name, on.name));
+    }
+    if structure.boxes.iter().any(|element| element.layer == on.layer) {
+        return Err(format!("{} holds a BOX on layer {}, which the shape checks do not read", structure.name, on.layer));
+    }
     let mut rects = Vec::new();
     for boundary in structure.boundaries.iter().filter(|boundary| (boundary.layer, boundary.datatype) == (on.layer, on.datatype)) {
         let mut points = boundary.points.clone();
@@ -203,17 +220,26 @@ pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Res
     Ok(rects)
 }
 
-/// The cell's box: its prBoundary, or else the template's areaid layer, as exactly one rectangle.
-pub fn outline(structure: &Structure, metres: f64, template: &Template) -> Result<(Rect, &'static str), String> {
+/// The cell's boxes on prBoundary and the template's areaid layer, each exactly one rectangle, prBoundary first.
+pub fn boxes(structure: &Structure, metres: f64, template: &Template) -> Result<Vec<(Rect, &'static str)>, String> {
+    let mut found = Vec::new();
     for on in [layer::PR_BOUNDARY, template.areaid_layer] {
         let region = Region::from_rects(raw_rects(structure, metres, on)?);
         match region.rects() {
             [] => continue,
-            [single] => return Ok((*single, on.name)),
+            [single] => found.push((*single, on.name)),
             several => return Err(format!("{} is not one rectangle ({} pieces)", on.name, several.len())),
         }
     }
-    Err(format!("no {} or {} box", layer::PR_BOUNDARY.name, template.areaid_layer.name))
+    if found.is_empty() {
+        return Err(format!("no {} or {} box", layer::PR_BOUNDARY.name, template.areaid_layer.name));
+    }
+    Ok(found)
+}
+
+/// The cell's box: its prBoundary, or else the template's areaid layer.
+pub fn outline(structure: &Structure, metres: f64, template: &Template) -> Result<(Rect, &'static str), String> {
+    boxes(structure, metres, template).map(|found| found[0])
 }
 
 /// How far a length lies from the nearest whole number of steps, signed, with that number.
@@ -274,12 +300,21 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
         Err(error) => verdict.fail(error.clone()),
         Ok(view) => {
             verdict.readers.insert("gds".into(), view.reader.clone());
-            match outline(&view.structure, view.metres, template) {
+            match boxes(&view.structure, view.metres, template) {
                 Err(error) => verdict.fail(format!("GDS {}: {error}", view.file)),
-                Ok((rect, on)) => {
+                Ok(found) => {
+                    let (rect, on) = found[0];
                     worst = worst.max(judge_size(&mut verdict, "GDS", rect.width(), rect.height(), template));
                     if worst != 0 {
                         verdict.places.push(Place::new(&format!("GDS {}", view.file), on, rect, "cell box"));
+                    }
+                    for (other, name) in &found[1..] {
+                        if *other != rect {
+                            let shown = |box_: &Rect| format!("({}, {}) to ({}, {}) um", um(box_.x0), um(box_.y0), um(box_.x1), um(box_.y1));
+                            verdict.fail(format!("GDS {name} box {} differs from the {on} box {}", shown(other), shown(&rect)));
+                            verdict.places.push(Place::new(&format!("GDS {}", view.file), name, *other, format!("differs from {on}")));
+                            worst = worst.max((other.width() - rect.width()).abs()).max((other.height() - rect.height()).abs());
+                        }
                     }
                 }
             }
@@ -310,8 +345,8 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
     verdict
 }
 
-/// The disjoint pieces of a set of rectangles, each as a region.
-pub fn pieces(rects: &[Rect]) -> Vec<Region> {
+/// Indices of the rectangles in each connected group, touching or overlapping, in first-seen order.
+pub fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
     let mut owner: Vec<usize> = (0..rects.len()).collect();
     fn root(owner: &mut [usize], mut index: usize) -> usize {
         while owner[index] != index {
@@ -328,15 +363,20 @@ pub fn pieces(rects: &[Rect]) -> Vec<Region> {
             }
         }
     }
-    let mut groups: Vec<(usize, Vec<Rect>)> = Vec::new();
-    for (index, rect) in rects.iter().enumerate() {
+    let mut found: Vec<(usize, Vec<usize>)> = Vec::new();
+    for index in 0..rects.len() {
         let key = root(&mut owner, index);
-        match groups.iter_mut().find(|(group, _)| *group == key) {
-            Some((_, members)) => members.push(*rect),
-            None => groups.push((key, vec![*rect])),
+        match found.iter_mut().find(|(group, _)| *group == key) {
+            Some((_, members)) => members.push(index),
+            None => found.push((key, vec![index])),
         }
     }
-    groups.into_iter().map(|(_, members)| Region::from_rects(members)).collect()
+    found.into_iter().map(|(_, members)| members).collect()
+}
+
+/// The disjoint pieces of a set of rectangles, each as a region.
+pub fn pieces(rects: &[Rect]) -> Vec<Region> {
+    groups(rects).into_iter().map(|members| Region::from_rects(members.into_iter().map(|index| rects[index]))).collect()
 }
 
 fn bbox(region: &Region) -> Rect {
@@ -380,7 +420,9 @@ fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {
     }
 }
 
-/// grid.pins: every merged shape of every signal pin holds a track crossing where the cut above its layer fits.
+/// grid.pins: every merged shape of every signal pin holds a track crossing where the cut above one of its
+/// layers fits. A pin's shapes merge across its routing layers where they overlap, so a met1 run over li1
+/// pads is one shape, reachable wherever either layer is.
 pub fn pins(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.pins");
     let (template, technology): (&Template, &Technology) = match (&context.template, &context.technology) {
@@ -406,48 +448,69 @@ pub fn pins(context: &Context, cell: &CellViews) -> Verdict {
     let mut signals = 0usize;
     for pin in view.cell.pins.iter().filter(|pin| !matches!(pin.usage, Some(PinUse::Power | PinUse::Ground))) {
         signals += 1;
-        let mut by_layer: Vec<(String, Option<Nm>, Vec<Rect>)> = Vec::new();
+
+        // every shape on a routing layer, with the layer's name and cut width
+        let mut layers: Vec<(String, Nm)> = Vec::new();
+        let mut tagged: Vec<(usize, Rect)> = Vec::new();
         for shapes_on in pin.ports.iter().flat_map(|port| &port.layers) {
-            let mut rects = Vec::new();
-            for shape in &shapes_on.shapes {
-                match pin_rects(shape, shapes_on.width) {
-                    Ok(found) => rects.extend(found),
-                    Err(error) => verdict.fail(format!("LEF {}: pin {} on {}: {error}", view.file, pin.name, shapes_on.layer)),
-                }
-            }
-            match by_layer.iter_mut().find(|(name, _, _)| *name == shapes_on.layer) {
-                Some((_, _, all)) => all.extend(rects),
-                None => by_layer.push((shapes_on.layer.clone(), shapes_on.width, rects)),
-            }
-        }
-        for (name, _, rects) in by_layer {
-            let Some(tech) = technology.layer(&name) else {
+            let name = &shapes_on.layer;
+            let Some(tech) = technology.layer(name) else {
                 verdict.fail(format!("LEF {}: pin {} is on {name}, which the technology LEF does not define", view.file, pin.name));
                 continue;
             };
             if tech.layer_type != Some(LayerType::Routing) {
+                verdict.fail(format!("LEF {}: pin {} has a shape on {name}, which is not a routing layer", view.file, pin.name));
                 continue;
             }
-            let Some(cut) = technology.cut_above(&name) else {
-                verdict.fail(format!("pin {} is on {name}, and the technology LEF has no cut layer above it", pin.name));
-                continue;
-            };
-            let Some(size) = cut.width else {
-                verdict.fail(format!("cut layer {} has no WIDTH in the technology LEF", cut.name));
-                continue;
-            };
-            for piece in pieces(&rects) {
-                shapes += 1;
-                let count = crossings(&piece, template, size);
-                least = Some(least.map_or(count, |value| value.min(count)));
-                if count == 0 {
-                    let outer = bbox(&piece);
-                    verdict.fail(format!(
-                        "pin {}: shape ({}, {}) to ({}, {}) um on {name} holds no track crossing where a {} um {} fits",
-                        pin.name, um(outer.x0), um(outer.y0), um(outer.x1), um(outer.y1), um(size), cut.name
-                    ));
-                    verdict.places.push(Place::new(&format!("LEF {}", view.file), &name, outer, format!("pin {} without a track crossing", pin.name)));
+            let index = match layers.iter().position(|(known, _)| known == name) {
+                Some(index) => index,
+                None => {
+                    let Some(cut) = technology.cut_above(name) else {
+                        verdict.fail(format!("pin {} is on {name}, and the technology LEF has no cut layer above it", pin.name));
+                        continue;
+                    };
+                    let Some(size) = cut.width else {
+                        verdict.fail(format!("cut layer {} has no WIDTH in the technology LEF", cut.name));
+                        continue;
+                    };
+                    layers.push((name.clone(), size));
+                    layers.len() - 1
                 }
+            };
+            for shape in &shapes_on.shapes {
+                match pin_rects(shape, shapes_on.width) {
+                    Ok(found) => tagged.extend(found.into_iter().map(|rect| (index, rect))),
+                    Err(error) => verdict.fail(format!("LEF {}: pin {} on {name}: {error}", view.file, pin.name)),
+                }
+            }
+        }
+        if tagged.is_empty() {
+            verdict.fail(format!("LEF {}: pin {} has no shape on a routing layer", view.file, pin.name));
+            least = Some(0);
+            continue;
+        }
+
+        let rects: Vec<Rect> = tagged.iter().map(|(_, rect)| *rect).collect();
+        for members in groups(&rects) {
+            shapes += 1;
+            let mut count = 0;
+            let mut outer = rects[members[0]];
+            for (index, (_, size)) in layers.iter().enumerate() {
+                let on: Vec<Rect> = members.iter().filter(|member| tagged[**member].0 == index).map(|member| rects[*member]).collect();
+                outer = on.iter().fold(outer, |all, rect| all.union(rect));
+                if !on.is_empty() {
+                    count += crossings(&Region::from_rects(on), template, *size);
+                }
+            }
+            least = Some(least.map_or(count, |value| value.min(count)));
+            if count == 0 {
+                let names: Vec<&str> = layers.iter().enumerate().filter(|(index, _)| members.iter().any(|member| tagged[*member].0 == *index)).map(|(_, (name, _))| name.as_str()).collect();
+                let cuts: Vec<String> = layers.iter().filter(|(name, _)| names.contains(&name.as_str())).map(|(name, size)| format!("{} um on {name}", um(*size))).collect();
+                verdict.fail(format!(
+                    "pin {}: shape ({}, {}) to ({}, {}) um on {} holds no track crossing where a cut fits ({})",
+                    pin.name, um(outer.x0), um(outer.y0), um(outer.x1), um(outer.y1), names.join(" and "), cuts.join(", ")
+                ));
+                verdict.places.push(Place::new(&format!("LEF {}", view.file), &names.join(" and "), outer, format!("pin {} without a track crossing", pin.name)));
             }
         }
     }

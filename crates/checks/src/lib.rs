@@ -23,6 +23,7 @@ pub struct Context {
     pub library: String,
     pub template: Result<Template, String>,
     pub technology: Result<Technology, String>,
+    pub mag_tech: String,
     pub mag_lambda_nm: i64,
 }
 
@@ -59,6 +60,7 @@ pub fn context(manifest: &Manifest) -> Context {
         library: manifest.name.clone(),
         template: Template::load(&manifest.template).map_err(|error| error.to_string()),
         technology: Technology::load(&manifest.technology_lef),
+        mag_tech: manifest.views.mag_tech.clone(),
         mag_lambda_nm: manifest.views.mag_lambda_nm,
     }
 }
@@ -68,6 +70,12 @@ pub fn run(manifest: &Manifest) -> Outcome {
     let context = context(manifest);
     let cells = library::load(manifest);
     let report = Report::load(manifest.signoff_report.as_deref());
+    let views: Vec<String> = manifest
+        .cells
+        .iter()
+        .flat_map(|cell| [&manifest.views.gds, &manifest.views.lef].map(|pattern| manifest::view_file(pattern, &cell.name).display().to_string()))
+        .collect();
+    let fresh = report.fresh(&views);
     let mut verdicts = Vec::new();
     for cell in &cells {
         for (_, check) in CHECKS {
@@ -76,9 +84,8 @@ pub fn run(manifest: &Manifest) -> Outcome {
         for name in NOT_BUILT {
             verdicts.push(Verdict::new(&context.library, &cell.entry.name, name).not_run("not built yet"));
         }
-        let views = [&manifest.views.gds, &manifest.views.lef].map(|pattern| manifest::view_file(pattern, &cell.entry.name).display().to_string());
         for (name, signoff_check) in FROM_SIGNOFF {
-            verdicts.push(signoff::taken(&context, &report, &cell.entry.name, &views, signoff_check, name));
+            verdicts.push(signoff::taken(&context, &report, &fresh, &cell.entry.name, signoff_check, name));
         }
     }
     let summary = summary(manifest, &context, &report, &verdicts);

@@ -30,6 +30,7 @@ struct Raw {
 struct RawViews {
     gds: String,
     mag: String,
+    mag_tech: String,
     mag_lambda_um: f64,
     lef: String,
     cdl: String,
@@ -60,6 +61,7 @@ fn yes() -> bool {
 pub struct ViewPaths {
     pub gds: String,
     pub mag: String,
+    pub mag_tech: String,
     pub mag_lambda_nm: i64,
     pub lef: String,
     pub cdl: String,
@@ -148,7 +150,7 @@ impl Manifest {
             return Err(fail("technology_lef names no file".into()));
         }
         let lambda = raw.views.mag_lambda_um * 1000.0;
-        if lambda <= 0.0 || (lambda - lambda.round()).abs() > 1e-6 {
+        if !lambda.is_finite() || lambda < 1.0 || (lambda - lambda.round()).abs() > 1e-6 {
             return Err(fail(format!("views.mag_lambda_um = {} is not a whole number of nanometres", raw.views.mag_lambda_um)));
         }
 
@@ -161,6 +163,7 @@ impl Manifest {
             views: ViewPaths {
                 gds: pattern("gds", &raw.views.gds)?,
                 mag: pattern("mag", &raw.views.mag)?,
+                mag_tech: raw.views.mag_tech,
                 mag_lambda_nm: lambda.round() as i64,
                 lef: pattern("lef", &raw.views.lef)?,
                 cdl: pattern("cdl", &raw.views.cdl)?,
@@ -222,6 +225,15 @@ mod tests {
         assert!(error.contains("$PDK_ROOT, which is not set"), "{error}");
         assert_eq!(expand("${A}/x/$B_2.lef", &|name| Some(name.to_lowercase())).unwrap(), "a/x/b_2.lef");
         assert!(expand("$", &|_| Some(String::new())).is_err());
+    }
+
+    #[test]
+    fn lambda_must_be_whole_nanometres() {
+        for value in ["nan", "0.0", "-0.01", "0.0105", "inf"] {
+            let text = MANIFEST.replace("mag_lambda_um = 0.01", &format!("mag_lambda_um = {value}"));
+            let error = Manifest::parse(&text, "m.toml", &kit).unwrap_err().to_string();
+            assert!(error.contains("is not a whole number of nanometres"), "{value}: {error}");
+        }
     }
 
     #[test]

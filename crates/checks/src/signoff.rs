@@ -56,10 +56,31 @@ impl Report {
     }
 }
 
+fn normal(path: &str) -> &str {
+    path.trim_start_matches("./")
+}
+
+impl Report {
+    /// Whether the report judged these very files: each must be among its inputs with the sha256 it has now.
+    pub fn fresh(&self, views: &[String]) -> Result<(), String> {
+        let Report::Read { path, inputs, .. } = self else { return Ok(()) };
+        for view in views {
+            let judged = inputs.iter().find(|(input, _)| normal(input) == normal(view)).and_then(|(_, digest)| digest.as_str());
+            let Some(judged) = judged else {
+                return Err(format!("{path} did not read {view}"));
+            };
+            if digest(Path::new(view))? != judged {
+                return Err(format!("{path} judged another {view} (its sha256 differs); run signoff again"));
+            }
+        }
+        Ok(())
+    }
+}
+
 /// A check of `signoff run` as a verdict for one cell: its items named for the cell and those of the whole
-/// library (names without the library's cell prefix, such as the abutment rows). The result counts only when
-/// the report read these very view files, by their sha256.
-pub fn taken(context: &Context, report: &Report, cell: &str, views: &[String], signoff_check: &str, name: &str) -> Verdict {
+/// library (names that do not start with the library's cell prefix, such as the abutment rows). `fresh` says
+/// whether the report judged the library's views as they are now; where it did not, nothing is taken.
+pub fn taken(context: &Context, report: &Report, fresh: &Result<(), String>, cell: &str, signoff_check: &str, name: &str) -> Verdict {
     let mut verdict = Verdict::new(&context.library, cell, name);
     verdict.source = "signoff".into();
     let (path, checks) = match report {
@@ -69,22 +90,22 @@ pub fn taken(context: &Context, report: &Report, cell: &str, views: &[String], s
             verdict.fail(error.clone());
             return verdict;
         }
-        Report::Read { path, checks, inputs, .. } => {
-            for view in views {
-                let Some(judged) = inputs.get(view).and_then(Value::as_str) else {
-                    return verdict.not_run(format!("{path} did not read {view}"));
-                };
-                match digest(Path::new(view)) {
-                    Err(error) => return verdict.not_run(error),
-                    Ok(now) if now != judged => return verdict.not_run(format!("{path} judged another {view} (its sha256 differs); run signoff again")),
-                    Ok(_) => {}
-                }
-            }
-            (path, checks)
-        }
+        Report::Read { path, checks, .. } => (path, checks),
     };
+    if let Err(stale) = fresh {
+        return verdict.not_run(stale.clone());
+    }
     verdict.readers.insert("report".into(), path.clone());
-    let Some(items) = checks.get(signoff_check).and_then(|check| check.get("items")).and_then(Value::as_array) else {
+    let Some(check) = checks.get(signoff_check) else {
+        verdict.fail(format!("{path} has no check {signoff_check}"));
+        return verdict;
+    };
+    let status = check.get("status").and_then(Value::as_str).unwrap_or("(no status)");
+    if !["pass", "open", "fail"].contains(&status) {
+        verdict.fail(format!("signoff {signoff_check} has status {status}"));
+        return verdict;
+    }
+    let Some(items) = check.get("items").and_then(Value::as_array) else {
         verdict.fail(format!("{path} has no items of check {signoff_check}"));
         return verdict;
     };
@@ -94,8 +115,7 @@ pub fn taken(context: &Context, report: &Report, cell: &str, views: &[String], s
     let mut counted = 0;
     for item in items {
         let item_name = item.get("name").and_then(Value::as_str).unwrap_or("");
-        let first = item_name.split('/').next().unwrap_or("");
-        if !(item_name == cell || item_name.starts_with(&own) || !first.contains(&prefix)) {
+        if !(item_name == cell || item_name.starts_with(&own) || !item_name.starts_with(&prefix)) {
             continue;
         }
         counted += 1;
@@ -117,7 +137,7 @@ mod tests {
     use super::*;
 
     fn context() -> Context {
-        Context { library: "lr_sc".into(), template: Err("unused".into()), technology: Err("unused".into()), mag_lambda_nm: 10 }
+        Context { library: "lr_sc".into(), template: Err("unused".into()), technology: Err("unused".into()), mag_tech: "sky130A".into(), mag_lambda_nm: 10 }
     }
 
     fn report(items: &str) -> Report {
@@ -129,21 +149,21 @@ mod tests {
     #[test]
     fn items_of_the_cell_and_of_the_library_count() {
         let found = report(r#"[{"name": "lr_sc__inv_1/size", "status": "pass"}, {"name": "lr_sc__buf_2", "status": "error"}, {"name": "rows_2.38um", "status": "pass"}, {"name": "lr_sc__inv_12/size", "status": "fail"}]"#);
-        let verdict = taken(&context(), &found, "lr_sc__inv_1", &[], "lef", "lef.gds");
+        let verdict = taken(&context(), &found, &Ok(()), "lr_sc__inv_1", "lef", "lef.gds");
         assert_eq!(verdict.status, crate::Status::Pass, "{:?}", verdict.reason);
         assert_eq!(verdict.measured["items"], 2.0);
         let failing = report(r#"[{"name": "lr_sc__inv_1/pins", "status": "fail", "text": "pin A outside its shape"}]"#);
-        let verdict = taken(&context(), &failing, "lr_sc__inv_1", &[], "lef", "lef.gds");
+        let verdict = taken(&context(), &failing, &Ok(()), "lr_sc__inv_1", "lef", "lef.gds");
         assert_eq!(verdict.reason.unwrap(), "signoff lef lr_sc__inv_1/pins: fail: pin A outside its shape");
     }
 
     #[test]
     fn missing_report_section_or_item_fails_and_no_report_is_not_run() {
-        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", &[], "lef", "lef.gds");
+        let verdict = taken(&context(), &report("[]"), &Ok(()), "lr_sc__inv_1", "lef", "lef.gds");
         assert!(verdict.reason.unwrap().contains("holds no lef item"));
-        let verdict = taken(&context(), &report("[]"), "lr_sc__inv_1", &[], "abutment", "abutment.drc");
-        assert!(verdict.reason.unwrap().contains("has no items of check abutment"));
-        let verdict = taken(&context(), &Report::Missing("r.json".into()), "lr_sc__inv_1", &[], "lef", "lef.gds");
+        let verdict = taken(&context(), &report("[]"), &Ok(()), "lr_sc__inv_1", "abutment", "abutment.drc");
+        assert!(verdict.reason.unwrap().contains("has no check abutment"));
+        let verdict = taken(&context(), &Report::Missing("r.json".into()), &Ok(()), "lr_sc__inv_1", "lef", "lef.gds");
         assert_eq!(verdict.status, crate::Status::NotRun);
         let folder = tempfile::tempdir().unwrap();
         let garbled = folder.path().join("report.json");
@@ -163,15 +183,33 @@ mod tests {
         assert_eq!(digest(&view).unwrap(), abc);
         let Report::Read { path, verdict, checks, .. } = report(r#"[{"name": "lr_sc__inv_1/size", "status": "pass"}]"#) else { unreachable!() };
         let mut inputs = serde_json::Map::new();
-        inputs.insert(shown.clone(), Value::String(abc.into()));
-        let same = Report::Read { path: path.clone(), verdict: verdict.clone(), checks: checks.clone(), inputs: inputs.clone() };
-        assert_eq!(taken(&context(), &same, "lr_sc__inv_1", &[shown.clone()], "lef", "lef.gds").status, crate::Status::Pass);
+        inputs.insert(format!("./{shown}"), Value::String(abc.into()));
+        let read = Report::Read { path: path.clone(), verdict: verdict.clone(), checks: checks.clone(), inputs };
+        assert_eq!(read.fresh(std::slice::from_ref(&shown)), Ok(()));
         std::fs::write(&view, "abd").unwrap();
-        let stale = taken(&context(), &same, "lr_sc__inv_1", &[shown.clone()], "lef", "lef.gds");
-        assert_eq!(stale.status, crate::Status::NotRun);
-        assert!(stale.reason.unwrap().contains("sha256 differs"));
+        let stale = read.fresh(std::slice::from_ref(&shown));
+        assert!(stale.clone().unwrap_err().contains("sha256 differs"));
+        let found = taken(&context(), &read, &stale, "lr_sc__inv_1", "lef", "lef.gds");
+        assert_eq!(found.status, crate::Status::NotRun);
         let unread = Report::Read { path, verdict, checks, inputs: serde_json::Map::new() };
-        let found = taken(&context(), &unread, "lr_sc__inv_1", &[shown], "lef", "lef.gds");
-        assert!(found.reason.unwrap().contains("did not read"));
+        assert!(unread.fresh(&[shown]).unwrap_err().contains("did not read"));
+    }
+
+    #[test]
+    fn items_of_other_cells_only_are_left_out() {
+        // a library item whose name holds a cell's name inside it still counts
+        let found = report(r#"[{"name": "abut_lr_sc__inv_1_lr_sc__tap_1", "status": "fail"}, {"name": "lr_sc__inv_1.size", "status": "fail"}]"#);
+        let verdict = taken(&context(), &found, &Ok(()), "lr_sc__tap_1", "lef", "lef.gds");
+        assert_eq!(verdict.status, crate::Status::Fail);
+        assert_eq!(verdict.measured["items"], 1.0);
+    }
+
+    #[test]
+    fn check_in_error_fails() {
+        let text = r#"{"verdict": "FAIL", "checks": {"abutment": {"status": "error", "items": [{"name": "rows_2.38um", "status": "pass"}]}}}"#;
+        let Value::Object(root) = serde_json::from_str::<Value>(text).unwrap() else { unreachable!() };
+        let read = Report::Read { path: "report.json".into(), verdict: "FAIL".into(), checks: root["checks"].as_object().unwrap().clone(), inputs: serde_json::Map::new() };
+        let verdict = taken(&context(), &read, &Ok(()), "lr_sc__inv_1", "abutment", "abutment.drc");
+        assert_eq!(verdict.reason.unwrap(), "signoff abutment has status error");
     }
 }

@@ -40,9 +40,13 @@ pub fn present(context: &Context, cell: &CellViews) -> Verdict {
 
     match &cell.mag {
         Err(error) => verdict.fail(error.clone()),
-        Ok(_) => {
+        Ok(file) => {
             verdict.readers.insert("mag".into(), "own".into());
-            found += 1;
+            if file.view.tech == context.mag_tech {
+                found += 1;
+            } else {
+                verdict.fail(format!(".mag file {}: tech '{}', the manifest's is '{}'", file.file, file.view.tech, context.mag_tech));
+            }
         }
     }
 

@@ -56,6 +56,7 @@ technology_lef = ["{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_h
 [views]
 gds = "{folder}/{{cell}}.gds"
 mag = "{folder}/{{cell}}.mag"
+mag_tech = "sky130A"
 mag_lambda_um = 0.01
 lef = "{folder}/{{cell}}.lef"
 cdl = "{root}/cells/{{cell}}/{{cell}}.cdl"
@@ -318,7 +319,37 @@ fn pin_half_a_track_over_fails() {
     let found = verdict(&scratch.run(), INV, "grid.pins").clone();
     assert_eq!(found.status, Status::Fail);
     assert_eq!(found.measured["least_crossings"], 0.0);
-    assert_eq!(reason(&found), "pin A: shape (0.375, 0.765) to (0.555, 1.275) um on li1 holds no track crossing where a 0.17 um mcon fits");
+    assert_eq!(reason(&found), "pin A: shape (0.375, 0.765) to (0.555, 1.275) um on li1 holds no track crossing where a cut fits (0.17 um on li1)");
+}
+
+#[test]
+fn off_track_li1_under_a_reachable_met1_shape_passes_as_one_shape() {
+    // a via (0.15 um) fits on met1 at (0.69, 1.53); the li1 under it lies between tracks
+    let scratch = Scratch::new();
+    let with_stack = "RECT 0.145 0.765 0.325 1.275 ;\n        RECT 0.600 1.500 0.780 1.700 ;\n      LAYER met1 ;\n        RECT 0.550 1.450 1.000 1.700 ;";
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275 ;", with_stack);
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    assert_eq!(found.measured["pin_shapes"], 3.0);
+
+    // the same met1 moved up by 0.1 um holds no crossing, and the stack fails as a whole
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.550 1.450 1.000 1.700 ;", "RECT 0.550 1.550 1.000 1.800 ;");
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert_eq!(reason(&found), "pin A: shape (0.55, 1.5) to (1, 1.8) um on li1 and met1 holds no track crossing where a cut fits (0.17 um on li1, 0.15 um on met1)");
+}
+
+#[test]
+fn signal_pin_without_a_routing_shape_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "      LAYER li1 ;\n        RECT 0.145 0.765 0.325 1.275 ;\n", "");
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert!(reason(&found).ends_with("pin A has no shape on a routing layer"), "{}", reason(&found));
+    assert_eq!(found.measured["least_crossings"], 0.0);
+
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "      LAYER li1 ;\n        RECT 0.145 0.765 0.325 1.275 ;", "      LAYER mcon ;\n        RECT 0.145 0.765 0.325 1.275 ;");
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert!(reason(&found).ends_with("pin A has a shape on mcon, which is not a routing layer"), "{}", reason(&found));
 }
 
 #[test]
@@ -417,4 +448,48 @@ fn summary_names_what_did_not_run() {
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
     assert_eq!(json.as_array().unwrap().len(), 20);
+}
+
+#[test]
+fn mag_of_another_technology_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.mag"), "tech sky130A", "tech nokit");
+    let found = verdict(&scratch.run(), INV, "views").clone();
+    assert!(reason(&found).ends_with("tech 'nokit', the manifest's is 'sky130A'"), "{}", reason(&found));
+}
+
+#[test]
+fn lef_path_edges_off_the_grid_fail() {
+    // a path 0.175 um wide on x = 0.7 has its edges at 0.6125 and 0.7875 um
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "  OBS\n    LAYER li1 ;\n", "  OBS\n    LAYER li1 ;\n      WIDTH 0.175 ;\n      PATH 0.700 1.400 0.700 1.800 ;\n");
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.status, Status::Fail);
+    assert!(reason(&found).contains("OBS on li1"), "{}", reason(&found));
+}
+
+#[test]
+fn areaid_box_short_of_the_boundary_fails() {
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| replace_layer(cell, layer::AREAID_SC, vec![Rect::new(0, 0, 1375, 2380)]));
+    let found = verdict(&scratch.run(), INV, "grid.width").clone();
+    assert_eq!(reason(&found), "GDS areaid.sc box (0, 0) to (1.375, 2.38) um differs from the prBoundary box (0, 0) to (1.38, 2.38) um");
+    assert_eq!(found.measured["worst_off_um"], 0.005);
+}
+
+#[test]
+fn placements_are_not_passed_unread() {
+    let scratch = Scratch::new();
+    scratch.edit_stream(INV, |library| {
+        let mut child = gds21::GdsStruct::new("child");
+        child.elems.push(GdsElement::GdsBoundary(gds21::GdsBoundary { layer: 64, datatype: 20, xy: vec![GdsPoint::new(0, 0), GdsPoint::new(0, 100), GdsPoint::new(101, 100), GdsPoint::new(101, 0), GdsPoint::new(0, 0)], ..Default::default() }));
+        library.structs[0].elems.push(GdsElement::GdsStructRef(gds21::GdsStructRef { name: "child".into(), xy: GdsPoint::new(0, 0), ..Default::default() }));
+        library.structs.push(child);
+    });
+    let verdicts = scratch.run();
+    for check in ["grid.vertices", "wells.edges", "grid.width"] {
+        let found = verdict(&verdicts, INV, check);
+        assert_eq!(found.status, Status::Fail, "{check}");
+        assert!(reason(found).contains("places other structures"), "{check}: {}", reason(found));
+    }
 }
