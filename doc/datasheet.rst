@@ -222,10 +222,13 @@ The NF gates stop at the poly bar that carries Y, and the PF gates start there, 
 
 X joins on a met1 run just above VGND, and W and Z join on met1 runs just below VPWR.
 The Z pads of the first islands also meet on li1 above the p row.
-Y joins its three pieces on a met1 run across the middle of the cell, which belongs to the Y pin, and the two A1 contacts join on a met1 run that belongs to the A1 pin.
+Y joins its three pieces on a met1 run across the middle of the cell, which belongs to the Y pin.
+The run and the drains at c0 and c4 lie between tracks, and the piece at c7 is widened to the track at x = 4.83, where the hit points are.
+The run is 0.26 um high, so a via1 lands on it with the kit's enclosures.
+With the run and the drains as OBS and only the c7 piece as the pin, the detailed router of the decoder block found no access point on Y (DRT-0073), so they stay in the pin.
+The two A1 contacts join on a met1 run that belongs to the A1 pin, and their li1 pads reach down to y = 0.765 so that each holds an mcon at y = 0.85.
 The A2 pin is met1 only, over its li1 riser, and B is the one pin on li1 alone.
 Pins with met1 are common in the kit as well: 47 of the 437 macros of ``sky130_fd_sc_hd.lef`` carry met1 in a signal pin (counted with a script over the file's PIN sections), among them sky130_fd_sc_hd__a211oi_4.
-The Y run is 0.26 um high, so a via1 lands on it with the kit's enclosures.
 
 .. list-table:: Pin hit points, where an mcon fits inside the pin at a track crossing (x, y in um)
    :header-rows: 1
@@ -236,6 +239,9 @@ The Y run is 0.26 um high, so a via1 lands on it with the kit's enclosures.
    * - A1
      - met1
      - (1.15, 0.85) to (3.45, 0.85), six crossings
+   * - A1
+     - li1
+     - (1.15, 0.85), (3.45, 0.85)
    * - A2
      - met1
      - (2.53, 1.87), (2.99, 1.87)

@@ -6,6 +6,7 @@ Each row is a fault they could show with a failing case, the fix taken into the 
 Rows 10 to 13 come from a second reading of the plan and the specification, and row 14 from a review of the row template as first drawn.
 Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, and row 17 while routing the decoder block.
 Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
+Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -76,7 +77,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - grid.pins cannot fail, because a hit point is a track crossing by definition. A pin shape with no crossing, or a second shape off the tracks, passes.
      - major
      - Every merged signal-pin shape must hold at least one track crossing where an mcon fits, and a copy with a pin shifted by half a track must fail.
-     - Not covered yet. The rule stands on the pending row of the check engine.
+     - ``grid.pins`` of ``lucidrows check`` (``doc/qa.rst``) counts, for every merged shape of every signal pin, the crossings where the cut above its layer fits inside it. The cargo tests ``pin_half_a_track_over_fails``, ``second_pin_shape_off_the_tracks_fails`` and ``least_crossings_are_picked_in_either_order`` cover the rule. Its first run on our library failed lr_sc__staoi21_1 (two A1 pads and three pieces of Y between tracks); the A1 pads now reach the crossing below the contact band and Y's pin is its pad on the tracks, and ``make qa`` passes all nine cells.
    * - 13
      - For sky130_fd_sc_hd, LEF against GDS and the abutted-array DRC would be listed as not run, so a LEF pin outside its labelled shape goes unreported.
      - major
@@ -112,3 +113,73 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - No change to the tables. ``signoff run`` re-simulates every arc from the operating point and holds the tables to 5% or 2 ps of it, which tables of the slower case would miss by up to 13.8%. The header comment of each Liberty file and ``doc/datasheet.rst`` state instead that below 72 ns (tt) or 16 ns (ss) between two edges of one input a delay can exceed its table by more than 5% or 2 ps, with the worst arc and figure. The two inverters and the other arcs of the AOI21 stay within 4.9% at every spacing the settle time allows. A feedback node that settles faster, in a redrawn AOI21, is left for a later change.
      - ``make history`` (a study, not gated) at both corners, with its figures in ``doc/datasheet.rst``. The cargo test ``a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench`` compares the runs after an edge with a plain ngspice testbench, and ``[[rebuilt]]`` holds the Liberty headers equal to a rebuild.
+   * - 20
+     - ``grid.pins`` as first written merged a pin's shapes on each layer alone and failed lr_sc__staoi21_1, whose Y pin has li1 drains and a met1 run between tracks. With those pieces made OBS and only the on-track pad as the pin, the CI run at 0fbf773 stopped in detailed routing with ``No access point for u_p_hi_0/Y (lr_sc__staoi21_1)`` (DRT-0073), and the same for u_p_hi_1.
+     - major
+     - Y keeps its run and drains in the pin, and ``grid.pins`` merges a pin's stacked shapes across layers before it looks for a crossing. A shape that touches no other shape of the pin still needs a crossing of its own, so the cases of row 12 still fail. The A1 pads of the AOI21 were lengthened to hold a crossing on li1 as well.
+     - ``make block`` and ``signoff run`` routed in CI; the cargo tests ``off_track_li1_under_a_reachable_met1_shape_passes_as_one_shape`` and ``second_pin_shape_off_the_tracks_fails``
+   * - 21
+     - A signal pin whose PORT holds no shape, or whose shape is on mcon, passed ``grid.pins``, because it gave no shape to judge.
+     - major
+     - A signal pin with no shape on a routing layer fails, and so does a shape on any other layer.
+     - ``signal_pin_without_a_routing_shape_fails``
+   * - 22
+     - ``abutment.drc`` was taken as a pass for every cell from the report's row item after one cell was redrawn, although the row that sign-off judged held the old cell.
+     - major
+     - The report's results are taken only when every cell's GDS and LEF of the manifest have the sha256 that the report lists; otherwise every result taken from it is not run, with the file named.
+     - ``signoff_results_stand_only_while_every_view_is_the_one_judged``, ``result_for_other_views_is_not_taken``
+   * - 23
+     - A missing report, a stale one, or view paths spelled ``./build/...`` where the report says ``build/...`` left ``lef.gds`` and ``abutment.drc`` not run, and ``make qa`` passed.
+     - major
+     - Paths are compared without a leading ``./``. A missing or stale report stays not run with its reason, because the plan asks for exactly that where the report does not exist, and the summary lists both checks as not run. In ``make check`` the report is always fresh, because ``make qa`` runs right after ``signoff run``.
+     - ``result_for_other_views_is_not_taken`` (a ``./`` input), and the summary of every CI run
+   * - 24
+     - A failing report item named ``abut_lr_sc__inv_1_lr_sc__tap_1`` counted for no cell, because an item was taken as another cell's when its name held ``lr_sc__`` anywhere.
+     - minor
+     - An item is another cell's only when its name starts with ``lr_sc__``.
+     - ``items_of_other_cells_only_are_left_out``
+   * - 25
+     - ``mag_lambda_um = nan`` in the manifest made every .mag coordinate count as on the grid.
+     - minor
+     - The manifest refuses a lambda that is not a finite whole number of nanometres.
+     - ``lambda_must_be_whole_nanometres``
+   * - 26
+     - A .mag whose ``tech`` line names another technology passed.
+     - minor
+     - The manifest names the Magic technology (``views.mag_tech``), and ``views`` fails a .mag of another.
+     - ``mag_of_another_technology_fails``
+   * - 27
+     - A LEF PATH 0.175 um wide had its edges 0.0025 um off the grid and passed, because only its centre line was judged.
+     - minor
+     - ``grid.vertices`` judges the corners of each widened segment too.
+     - ``lef_path_edges_off_the_grid_fail``
+   * - 28
+     - A LEF with ``SIZE 1.377 BY 2.380`` followed by ``SIZE 1.380 BY 2.380`` passed, because the reader keeps the last SIZE.
+     - minor
+     - None yet. The fix belongs in the LEF readers, which would refuse a repeated statement.
+     - the ignored test ``duplicate_size_fails``, a listed miss
+   * - 29
+     - A cell that places a child with an off-grid li1 box, or draws an nwell PATH below the band, failed ``views`` but passed ``grid.vertices`` and ``wells.edges``, which had not read those elements.
+     - minor
+     - The GDS shape checks fail a cell that places other structures, and a PATH or BOX on a layer they read.
+     - ``placements_are_not_passed_unread``
+   * - 30
+     - ``doc/qa.rst`` gave ``views_found_min`` as 5 for a cell with Liberty at two corners; the code asks for 6.
+     - minor
+     - The document says 6.
+     - ``doc/qa.rst``
+   * - 31
+     - An areaid.sc box 5 nm short passed while the prBoundary was whole, because only the first box was judged.
+     - minor
+     - An areaid.sc box beside the prBoundary must equal it.
+     - ``areaid_box_short_of_the_boundary_fails``
+   * - 32
+     - A sign-off check with status ``error`` and a passing row item was taken as a pass.
+     - minor
+     - A check whose status is not pass, open or fail fails every verdict taken from it.
+     - ``check_in_error_fails``
+   * - 33
+     - A signal pin moved to met1 passes, although the template puts pins on li1.
+     - minor
+     - None. The A2 pin of lr_sc__staoi21_1 is on met1 alone by design (``doc/datasheet.rst``), and the template's pin layer is where the generators draw input pads. ``doc/qa.rst`` states that no check holds pins to it.
+     - not covered

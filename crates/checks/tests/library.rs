@@ -493,3 +493,69 @@ fn placements_are_not_passed_unread() {
         assert!(reason(found).contains("places other structures"), "{check}: {}", reason(found));
     }
 }
+
+fn write_report(scratch: &Scratch, manifest: &mut Manifest) {
+    let mut inputs = serde_json::Map::new();
+    for cell in [INV, TAP] {
+        for ending in ["gds", "lef"] {
+            let path = scratch.path(&format!("{cell}.{ending}"));
+            inputs.insert(path.display().to_string(), serde_json::Value::String(checks::signoff::digest(&path).unwrap()));
+        }
+    }
+    let items = |check: &str| -> serde_json::Value {
+        match check {
+            "lef" => serde_json::json!([{"name": format!("{INV}/size"), "status": "pass"}, {"name": format!("{TAP}/size"), "status": "pass"}]),
+            _ => serde_json::json!([{"name": "rows_2.38um", "status": "pass"}]),
+        }
+    };
+    let report = serde_json::json!({
+        "verdict": "OPEN",
+        "checks": {"lef": {"status": "pass", "items": items("lef")}, "abutment": {"status": "pass", "items": items("abutment")}},
+        "inputs": inputs,
+    });
+    let path = scratch.path("report.json");
+    std::fs::write(&path, report.to_string()).unwrap();
+    manifest.signoff_report = Some(path);
+}
+
+#[test]
+fn signoff_results_stand_only_while_every_view_is_the_one_judged() {
+    let scratch = Scratch::new();
+    let mut manifest = scratch.manifest();
+    write_report(&scratch, &mut manifest);
+    let verdicts = checks::run(&manifest).verdicts;
+    for check in ["lef.gds", "abutment.drc"] {
+        let found = verdict(&verdicts, INV, check);
+        assert_eq!((found.status, found.source.as_str()), (Status::Pass, "signoff"), "{check}: {}", reason(found));
+    }
+
+    // the tap redrawn after the run: the inverter's row result no longer stands either
+    scratch.redraw(TAP, |cell| cell.labels.reverse());
+    let verdicts = checks::run(&manifest).verdicts;
+    let found = verdict(&verdicts, INV, "abutment.drc");
+    assert_eq!(found.status, Status::NotRun);
+    assert!(reason(found).contains(&format!("judged another {}", scratch.path(&format!("{TAP}.gds")).display())), "{}", reason(found));
+}
+
+// Listed misses: cases that the checks get wrong today, kept so that a fix shows up.
+
+#[test]
+#[ignore = "listed miss: a LEF with SIZE twice keeps the last one, so the first goes unjudged"]
+fn duplicate_size_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.380 BY 2.380 ;", "SIZE 1.377 BY 2.380 ;\n  SIZE 1.380 BY 2.380 ;");
+    let verdicts = scratch.run();
+    assert_eq!(verdict(&verdicts, INV, "grid.width").status, Status::Fail);
+}
+
+#[test]
+#[ignore = "listed miss: views finds cell (NAME) by a text scan, so a Liberty comment satisfies it"]
+fn liberty_comment_is_not_a_cell() {
+    let scratch = Scratch::new();
+    let liberty = scratch.path("commented.lib");
+    std::fs::write(&liberty, "library (x) {\n  /* cell (lr_sc__inv_1) */\n}\n").unwrap();
+    let mut manifest = scratch.manifest();
+    manifest.views.liberty = vec![("tt_025C_1v80".into(), liberty.display().to_string())];
+    let verdicts = checks::run(&manifest).verdicts;
+    assert_eq!(verdict(&verdicts, INV, "views").status, Status::Fail);
+}

@@ -1,0 +1,178 @@
+Library checks
+==============
+
+``lucidrows check MANIFEST`` judges a standard-cell library from its views alone.
+The manifest (``libraries/lr_sc.toml`` for ours) says where each view of each cell lives, which row template and technology LEF apply, and where sign-off leaves its report.
+Every check gives one verdict for every cell, written to ``build/qa/LIBRARY/verdicts.json``, and a summary of what ran and what did not goes to ``build/qa/LIBRARY/summary.txt`` and to the console.
+The command exits with 1 when any verdict fails.
+``make`` runs it on our library at the end of the main job, and ``make check`` runs it after ``signoff run``, so that sign-off's own results are in the summary too.
+``make qa`` runs it alone on the views already built and draws nothing, which is what the faults below rely on.
+
+The manifest
+------------
+
+Paths are taken from the project's root.
+``{cell}`` in a view path stands for the cell's name, and ``$PDK_ROOT`` (or any other ``$NAME``) for the environment's value, so a library that keeps every cell in one GDS or LEF file names that file without ``{cell}``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - library name, also the prefix ``NAME__`` of its cells
+   * - ``template``
+     - the row template, ``template/lr_sc.toml`` for our row
+   * - ``technology_lef``
+     - technology LEF files, read in order and merged: the kit's ``sky130_fd_sc_hd__nom.tlef`` and our ``lef/lr_site.lef``
+   * - ``signoff_report``
+     - ``report.json`` of ``signoff run`` (optional; a library that sign-off cannot judge leaves it out)
+   * - ``views.gds``, ``views.mag``, ``views.lef``, ``views.cdl``
+     - where each view lives
+   * - ``views.mag_tech``, ``views.mag_lambda_um``
+     - the Magic technology that every .mag must name (sky130A) and the length of its lambda (0.01 um)
+   * - ``views.liberty.CORNER``
+     - the Liberty file of each corner
+   * - ``[[cell]]``
+     - ``name``, ``wells`` (the template's class, ``logic`` by default or ``tap``) and ``liberty`` (false for physical cells)
+
+A manifest that is not valid TOML, has an unknown or a missing key, lists a cell twice or names an unset variable stops the command with the file, the line where TOML gives one, and the cause.
+
+Checks
+------
+
+Every limit comes from the template, and tracks and cut sizes from the technology LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What holds
+     - Measured
+     - Limit
+   * - ``views``
+     - every view the manifest names exists and holds the cell: the GDS structure, the LEF macro, the .mag file of the manifest's Magic technology, ``.subckt NAME`` in the CDL and ``cell (NAME)`` in each corner's Liberty; every GDS layer is in the kit's layer table and every LEF layer in the technology LEF
+     - ``views_found``
+     - ``views_found_min``: 6 for a cell with Liberty at two corners, 4 without
+   * - ``grid.vertices``
+     - every point of the GDS (boundaries, paths, boxes, texts, references), of the .mag (rects, labels, ``FIXED_BBOX`` and ``MASKHINTS_*``) and of the LEF (SIZE, ORIGIN, pin and OBS shapes, vias) lies on the manufacturing grid
+     - ``worst_off_grid_um``, ``vertices``
+     - 0 um off the 0.005 um grid
+   * - ``grid.width``
+     - the cell box (prBoundary, or areaid.sc where there is none) and the LEF SIZE are a whole number of sites wide and one row high, an areaid.sc box beside the prBoundary equals it, the LEF names the template's site, and the technology LEF's site has the template's size
+     - ``gds_width_um``, ``gds_sites``, ``gds_height_um`` and the same for ``lef``, ``worst_off_um``
+     - 0 um from a multiple of 0.46 um, height 2.38 um
+   * - ``grid.pins``
+     - every merged shape of every signal pin in the LEF holds at least one crossing of a vertical and a horizontal track where the cut above one of its layers fits inside that layer (a 0.17 um mcon on li1, a 0.15 um via on met1); a signal pin with no shape on a routing layer, or with a shape on another layer, fails
+     - ``least_crossings``, ``pin_shapes``, ``signal_pins``
+     - at least 1 crossing per shape
+   * - ``wells.edges``
+     - nwell, nsdm and psdm in the GDS equal the template's bands for the cell's class, placed on the cell box: nwell 0.19 um past each side, the implants the cell's width
+     - ``nwell_mismatch_um2``, ``nsdm_mismatch_um2``, ``psdm_mismatch_um2``
+     - 0 um2 drawn outside or missing from the bands
+
+Tracks are x = 0.23 + 0.46 k and y = 0.17 + 0.34 j.
+A crossing counts for ``grid.pins`` only when the whole cut square centred on it lies inside the pin's shapes on one layer, so a pin 0.17 um wide counts only when it is centred on its track.
+For example, pin A of lr_sc__inv_1 (0.145 to 0.325 by 0.765 to 1.275 um) holds the crossings (0.23, 0.85) and (0.23, 1.19), and the same pin moved right by half a track holds none.
+A pin's shapes merge where they touch or overlap, on one layer or stacked on two, so li1 pads under a met1 run of the same pin make one shape, which a router reaches through either layer.
+A second shape of the pin that touches none of the others must hold a crossing of its own.
+
+``wells.edges`` compares areas, so a notch, an edge 5 nm off its y and a band short of full width all show as a mismatch, and the places in the verdict give the first rectangles that differ.
+An nwell bottom edge 5 nm high in lr_sc__inv_1 is (1.38 + 2 x 0.19) x 0.005 = 0.0088 um2, which a cargo test checks.
+
+The GDS shape checks read boundaries of a flat cell.
+A cell that places other structures fails ``grid.vertices``, ``grid.width`` and ``wells.edges`` with that reason, and so does a PATH or BOX on a layer that a check reads, rather than passing what it did not read.
+
+Three checks of the plan are not written yet, and the summary lists them as not run: ``pins.access`` (hit points that no OBS covers), ``wells.taps`` (tap reach in placed rows) and ``abutment.continuity``.
+Two checks are sign-off's for our own library, and the kit takes them from its report, as ``lef.gds`` (sign-off's ``lef``) and ``abutment.drc`` (sign-off's ``abutment``).
+A cell's verdict counts the report's items named for the cell (``CELL`` or ``CELL/...``) and the items of the whole library, whose names do not start with ``NAME__`` (the abutment rows).
+The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
+Where the report is missing, did not read a view or read another version of one, every such verdict is not run, with that reason, as the plan asks for a library without a report.
+A report that cannot be read, a check in error, or a report without the check or without an item for the cell fails.
+
+Verdicts
+--------
+
+``verdicts.json`` is a list of one object per cell and check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``library``, ``cell``, ``check``
+     - what was judged
+   * - ``status``
+     - ``pass``, ``fail`` or ``not_run``
+   * - ``reason``
+     - the first failure, or why the check did not run
+   * - ``measured``
+     - figures by name, in um, um2 or counts
+   * - ``limit``
+     - the bounds by name; a ``_max`` or ``_min`` suffix names the measured figure it bounds, other keys are the template's values the check used
+   * - ``places``
+     - up to five findings, each with the view and file, the layer or record, ``box_um`` (x0, y0, x1, y1 in the cell's coordinates; a point repeats its x and y) and what was found there
+   * - ``readers``
+     - the reader of each view the check read: gds21 or lef21, or ``own`` with the crate's refusal, and for a sign-off result the report
+   * - ``source``
+     - ``lucidrows``, or ``signoff`` for a result taken from the report
+
+A missing or unreadable view, a GDS layer outside the kit's table, a LEF layer outside the technology LEF and a template without a key fail every check that needs them, with the file, the layer or the key in the reason.
+For example, a template without ``row.site_width_um`` fails all four grid and wells checks with ``template ...: key row.site_width_um is missing``.
+
+Our library
+-----------
+
+RUN_SUMMARY
+
+The first version of ``grid.pins`` merged a pin's shapes on each layer alone, and it failed lr_sc__staoi21_1.
+Its A1 pin had two li1 pads on the poly-contact band (0.845 to 1.015 um), too low for an mcon at y = 0.85 and too narrow for one at 1.19.
+Its Y pin had the drain column at x 0.705 to 0.875, the pfet drain at 3.085 to 3.415 and the met1 run at y 1.185 to 1.445, all between tracks.
+The A1 pads now reach down to 0.765 um, so each holds the crossing below the band.
+They added 0.4% to A1's capacitance, and the A1 to Y rise at tt, 80 ps and 4 fF went from 1391 to 1395 ps (``doc/cell_tables.rst``).
+We then tried Y with the c7 pad alone as its pin and the rest as OBS.
+In the CI run of that change (0fbf773), the detailed router of the decoder block stopped with ``No access point for u_p_hi_0/Y (lr_sc__staoi21_1)`` (DRT-0073), and the same for u_p_hi_1.
+The pad lies under the met1 run, which had become an obstruction, and we did not take the router's reasons further apart.
+So Y keeps its run and drains in the pin, and ``grid.pins`` merges a pin's stacked shapes across layers.
+Y is then one shape, which holds the crossings (4.83, 0.85) and (4.83, 1.19) on li1.
+
+Faults
+------
+
+Each fault damages a built copy of the project in ``signoff run``, with a script in ``tests/faults/`` that edits the GDS records in plain Python, and ``make qa`` must print the failing line.
+A cargo test in ``crates/checks/tests/library.rs`` draws the same cell just inside the limit and must pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Damage
+     - Line printed
+     - Twin that passes
+   * - ``vertex_off_grid``
+     - one vertex of the first li1 shape of lr_sc__inv_1 moved right by 1 nm
+     - ``FAIL grid.vertices lr_sc__inv_1: vertex (1.3810, -0.0850) um on li1 (67/20) ... is 0.001 um off the 0.005 um grid``
+     - the vertex moved by 5 nm
+   * - ``width_short``
+     - lr_sc__inv_1's prBoundary and areaid.sc and its LEF SIZE 0.005 um narrower
+     - ``FAIL grid.width lr_sc__inv_1: GDS width 1.375 um is 0.005 um short of 3 sites of 0.46 um``
+     - the cell a site wider (1.84 um, 4 sites)
+   * - ``nwell_notch``
+     - a notch 0.2 um wide and 0.17 um deep in the bottom edge of lr_sc__inv_1's nwell
+     - ``FAIL wells.edges lr_sc__inv_1: nwell differs from the template's logic band by 0.034 um2, ...``
+     - the nwell drawn as two rectangles that abut at x = 0.6 um
+
+A vertex moved on its own makes the shape non-Manhattan, so the vertex fault fails ``views`` as well, and the narrow cell fails ``wells.edges`` too because its nwell still overhangs the old edge.
+
+Limits of the checks
+--------------------
+
+- LEF coordinates are read to the nearest nanometre, so a LEF vertex off the grid by less than 0.5 nm is not seen.
+- ``views`` finds ``.subckt NAME`` and ``cell (NAME)`` by a text scan and does not parse CDL or Liberty.
+- ``wells.edges`` reads the GDS only. The .mag holds the same bands through its mask hints, which the Magic round trip compares with the GDS.
+- ``grid.pins`` takes pin shapes relative to the cell's origin and does not apply a LEF ORIGIN other than 0 0.
+- ``grid.pins`` merges stacked shapes by their overlap in plan, not by the cuts between them, which is sound within one pin because all its shapes are one net.
+- ``grid.pins`` does not hold pins to the template's pin layer. The A2 pin of lr_sc__staoi21_1 is on met1 alone (``doc/datasheet.rst``).
+- Items of sign-off's report are matched to cells by name, as ``CELL`` or ``CELL/...``.
+- A LEF file with SIZE twice keeps the last one, as our reader takes it, and the check does not see the first.
+- A Liberty comment that holds ``cell (NAME)`` satisfies ``views``.
