@@ -123,7 +123,32 @@ For example, a template without ``row.site_width_um`` fails all four grid and we
 Our library
 -----------
 
-RUN_SUMMARY
+In the CI run of 4fe43ff (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
+The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` went to our own reader, because lef21 refuses ``MANUFACTURINGGRID`` on its line 29, and ``lef/lr_site.lef`` to lef21.
+
+.. code-block:: text
+
+   lucidrows check of lr_sc (libraries/lr_sc.toml), 9 cells
+   template: template/lr_sc.toml
+   sign-off report: build/signoff/lucidrows/report.json, verdict OPEN
+
+   check                     pass  fail  source
+   views                        9     0  lucidrows
+   grid.vertices                9     0  lucidrows
+   grid.width                   9     0  lucidrows
+   grid.pins                    9     0  lucidrows
+   wells.edges                  9     0  lucidrows
+   lef.gds                      9     0  taken from signoff run
+   abutment.drc                 9     0  taken from signoff run
+
+   Checks that did not run
+   pins.access             not built yet
+   wells.taps              not built yet
+   abutment.continuity     not built yet
+
+   lr_sc: 90 verdicts, 63 pass, 0 fail, 27 not run
+
+Every cell passes the five checks that ran, and sign-off's LEF and abutment results were taken for all nine.
 
 The first version of ``grid.pins`` merged a pin's shapes on each layer alone, and it failed lr_sc__staoi21_1.
 Its A1 pin had two li1 pads on the poly-contact band (0.845 to 1.015 um), too low for an mcon at y = 0.85 and too narrow for one at 1.19.

@@ -16,6 +16,10 @@ pub enum Report {
     Read { path: String, verdict: String, checks: serde_json::Map<String, Value>, inputs: serde_json::Map<String, Value> },
 }
 
+fn normal(path: &str) -> &str {
+    path.trim_start_matches("./")
+}
+
 /// The sha256 of a file in hex, as the report lists its inputs.
 pub fn digest(path: &Path) -> Result<String, String> {
     let bytes = std::fs::read(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
@@ -54,13 +58,7 @@ impl Report {
             Report::Read { path, verdict, .. } => format!("{path}, verdict {verdict}"),
         }
     }
-}
 
-fn normal(path: &str) -> &str {
-    path.trim_start_matches("./")
-}
-
-impl Report {
     /// Whether the report judged these very files: each must be among its inputs with the sha256 it has now.
     pub fn fresh(&self, views: &[String]) -> Result<(), String> {
         let Report::Read { path, inputs, .. } = self else { return Ok(()) };

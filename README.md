@@ -15,6 +15,8 @@ The library has its five central cells, all clean through sign-off in DRC, LVS, 
 
 The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. Every one of these cells is placed and routed in a small decoder block (`doc/block.rst`), whose DRC and LVS sign-off also judges. What is not built yet is listed, row by row, in `signoff/pending`.
 
+The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks and the well and implant edges. Pin access, tap reach and abutment continuity are not written yet.
+
 ## Set-up on a fresh machine
 
 The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, KLayout with a Python that imports its `klayout` module (`$PYTHON_EXE`, default `python3`), ngspice, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and the `signoff` command.
@@ -38,7 +40,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
 | `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, and last `make qa`, which takes sign-off's LEF and abutment results from its report |
 
-`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 24 s at the change that added the readers and the Magic round trip (ea7cc95), Rust builds from an empty cache and the place and route of the block included.
+`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 14 s at the change that added the check engine (4fe43ff), Rust builds from an empty cache, the place and route of the block and the eight faults of sign-off included.
 
 ## Mutation tests
 
