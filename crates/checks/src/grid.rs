@@ -4,8 +4,8 @@ use geometry::lef_read::{LayerType, LefShape, PinUse};
 use geometry::shape::{microns, Nm, Point, Polygon, Rect};
 use geometry::{Region, Template};
 
-use crate::library::{CellViews, Technology};
-use crate::verdict::{um, Place, Verdict};
+use crate::library::CellViews;
+use crate::verdict::{needs, Place, Verdict};
 use crate::Context;
 
 /// One coordinate pair off the grid, with its distance to the nearest grid line in nm.
@@ -84,15 +84,9 @@ fn lef_shape_points(shape: &LefShape, width: Option<Nm>) -> Vec<Point> {
 /// grid.vertices: every point of the GDS, the .mag and the LEF on the manufacturing grid.
 pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.vertices");
-    let template = match &context.template {
-        Ok(template) => template,
-        Err(error) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
+    let Some(template) = needs(&mut verdict, &context.template) else { return verdict };
     let grid = template.grid.step;
-    verdict.bound("grid_um", um(grid));
+    verdict.bound("grid_um", microns(grid));
     verdict.bound("worst_off_grid_um_max", 0.0);
     let mut offences = Vec::new();
     let mut count = 0usize;
@@ -210,12 +204,8 @@ pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Res
     }
     let mut rects = Vec::new();
     for boundary in structure.boundaries.iter().filter(|boundary| (boundary.layer, boundary.datatype) == (on.layer, on.datatype)) {
-        let mut points = boundary.points.clone();
-        if points.len() > 1 && points.first() == points.last() {
-            points.pop();
-        }
-        let polygon = Polygon::new(points).map_err(|error| format!("{} boundary: {error}", on.name))?;
-        rects.extend(polygon.to_rects());
+        let shape = geometry::gds::shape_of(&boundary.points).map_err(|error| format!("{} boundary: {error}", on.name))?;
+        rects.extend(shape.rects());
     }
     Ok(rects)
 }
@@ -251,17 +241,17 @@ pub fn off_multiple(length: Nm, step: Nm) -> (Nm, Nm) {
 fn judge_size(verdict: &mut Verdict, view: &str, width: Nm, height: Nm, template: &Template) -> Nm {
     let (off, count) = off_multiple(width, template.site_width);
     let prefix = view.to_lowercase();
-    verdict.measure(&format!("{prefix}_width_um"), um(width));
-    verdict.measure(&format!("{prefix}_height_um"), um(height));
+    verdict.measure(&format!("{prefix}_width_um"), microns(width));
+    verdict.measure(&format!("{prefix}_height_um"), microns(height));
     verdict.measure(&format!("{prefix}_sites"), width as f64 / template.site_width as f64);
     if width <= 0 {
-        verdict.fail(format!("{view} width is {} um", um(width)));
+        verdict.fail(format!("{view} width is {} um", microns(width)));
     } else if off != 0 {
         let (amount, sense) = if off < 0 { (-off, "short of") } else { (off, "over") };
-        verdict.fail(format!("{view} width {} um is {} um {sense} {count} sites of {} um", um(width), um(amount), um(template.site_width)));
+        verdict.fail(format!("{view} width {} um is {} um {sense} {count} sites of {} um", microns(width), microns(amount), microns(template.site_width)));
     }
     if height != template.height {
-        verdict.fail(format!("{view} height {} um is not the row height {} um", um(height), um(template.height)));
+        verdict.fail(format!("{view} height {} um is not the row height {} um", microns(height), microns(template.height)));
     }
     off.abs().max((height - template.height).abs())
 }
@@ -269,15 +259,9 @@ fn judge_size(verdict: &mut Verdict, view: &str, width: Nm, height: Nm, template
 /// grid.width: width a whole number of sites and height the row's, in the GDS box and the LEF SIZE.
 pub fn width(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.width");
-    let template = match &context.template {
-        Ok(template) => template,
-        Err(error) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
-    verdict.bound("site_width_um", um(template.site_width));
-    verdict.bound("height_um", um(template.height));
+    let Some(template) = needs(&mut verdict, &context.template) else { return verdict };
+    verdict.bound("site_width_um", microns(template.site_width));
+    verdict.bound("height_um", microns(template.height));
     verdict.bound("worst_off_um_max", 0.0);
     let mut worst: Nm = 0;
 
@@ -289,7 +273,7 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
                 None => verdict.fail(format!("the technology LEF has no SITE {}", template.site)),
                 Some(site) if site.size != (template.site_width, template.height) => verdict.fail(format!(
                     "SITE {} is {} by {} um in the technology LEF, the template's is {} by {} um",
-                    site.name, um(site.size.0), um(site.size.1), um(template.site_width), um(template.height)
+                    site.name, microns(site.size.0), microns(site.size.1), microns(template.site_width), microns(template.height)
                 )),
                 Some(_) => {}
             }
@@ -310,7 +294,7 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
                     }
                     for (other, name) in &found[1..] {
                         if *other != rect {
-                            let shown = |box_: &Rect| format!("({}, {}) to ({}, {}) um", um(box_.x0), um(box_.y0), um(box_.x1), um(box_.y1));
+                            let shown = |box_: &Rect| format!("({}, {}) to ({}, {}) um", microns(box_.x0), microns(box_.y0), microns(box_.x1), microns(box_.y1));
                             verdict.fail(format!("GDS {name} box {} differs from the {on} box {}", shown(other), shown(&rect)));
                             verdict.places.push(Place::new(&format!("GDS {}", view.file), name, *other, format!("differs from {on}")));
                             worst = worst.max((other.width() - rect.width()).abs()).max((other.height() - rect.height()).abs());
@@ -341,7 +325,7 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
             }
         }
     }
-    verdict.measure("worst_off_um", um(worst));
+    verdict.measure("worst_off_um", microns(worst));
     verdict
 }
 
@@ -372,11 +356,6 @@ pub fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
         }
     }
     found.into_iter().map(|(_, members)| members).collect()
-}
-
-/// The disjoint pieces of a set of rectangles, each as a region.
-pub fn pieces(rects: &[Rect]) -> Vec<Region> {
-    groups(rects).into_iter().map(|members| Region::from_rects(members.into_iter().map(|index| rects[index]))).collect()
 }
 
 fn bbox(region: &Region) -> Rect {
@@ -425,22 +404,11 @@ fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {
 /// pads is one shape, reachable wherever either layer is.
 pub fn pins(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "grid.pins");
-    let (template, technology): (&Template, &Technology) = match (&context.template, &context.technology) {
-        (Ok(template), Ok(technology)) => (template, technology),
-        (Err(error), _) | (_, Err(error)) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
+    let Some(template) = needs(&mut verdict, &context.template) else { return verdict };
+    let Some(technology) = needs(&mut verdict, &context.technology) else { return verdict };
     verdict.readers.insert("technology_lef".into(), technology.readers());
     verdict.bound("least_crossings_min", 1.0);
-    let view = match &cell.lef {
-        Ok(view) => view,
-        Err(error) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
+    let Some(view) = needs(&mut verdict, &cell.lef) else { return verdict };
     verdict.readers.insert("lef".into(), view.reader.clone());
 
     let mut least: Option<usize> = None;
@@ -505,10 +473,10 @@ pub fn pins(context: &Context, cell: &CellViews) -> Verdict {
             least = Some(least.map_or(count, |value| value.min(count)));
             if count == 0 {
                 let names: Vec<&str> = layers.iter().enumerate().filter(|(index, _)| members.iter().any(|member| tagged[*member].0 == *index)).map(|(_, (name, _))| name.as_str()).collect();
-                let cuts: Vec<String> = layers.iter().filter(|(name, _)| names.contains(&name.as_str())).map(|(name, size)| format!("{} um on {name}", um(*size))).collect();
+                let cuts: Vec<String> = layers.iter().filter(|(name, _)| names.contains(&name.as_str())).map(|(name, size)| format!("{} um on {name}", microns(*size))).collect();
                 verdict.fail(format!(
                     "pin {}: shape ({}, {}) to ({}, {}) um on {} holds no track crossing where a cut fits ({})",
-                    pin.name, um(outer.x0), um(outer.y0), um(outer.x1), um(outer.y1), names.join(" and "), cuts.join(", ")
+                    pin.name, microns(outer.x0), microns(outer.y0), microns(outer.x1), microns(outer.y1), names.join(" and "), cuts.join(", ")
                 ));
                 verdict.places.push(Place::new(&format!("LEF {}", view.file), &names.join(" and "), outer, format!("pin {} without a track crossing", pin.name)));
             }
@@ -557,9 +525,8 @@ mod tests {
     }
 
     #[test]
-    fn pieces_merge_touching_rectangles_only() {
-        let found = pieces(&[Rect::new(0, 0, 10, 10), Rect::new(10, 0, 20, 10), Rect::new(30, 0, 40, 10)]);
-        assert_eq!(found.len(), 2);
-        assert_eq!(found[0].area(), 200);
+    fn groups_join_touching_rectangles_only() {
+        let found = groups(&[Rect::new(0, 0, 10, 10), Rect::new(30, 0, 40, 10), Rect::new(10, 0, 20, 10)]);
+        assert_eq!(found, vec![vec![0, 2], vec![1]]);
     }
 }

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use geometry::shape::{microns, Nm, Rect};
+use geometry::shape::{microns, Rect};
 use serde::Serialize;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize)]
@@ -103,8 +103,15 @@ impl Verdict {
     }
 }
 
-pub fn um(value: Nm) -> f64 {
-    microns(value)
+/// The input a check needs, or a failed verdict that names why it is missing.
+pub fn needs<'a, T>(verdict: &mut Verdict, input: &'a Result<T, String>) -> Option<&'a T> {
+    match input {
+        Ok(found) => Some(found),
+        Err(error) => {
+            verdict.fail(error.clone());
+            None
+        }
+    }
 }
 
 /// Square nanometres as um2.

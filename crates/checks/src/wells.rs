@@ -1,11 +1,11 @@
 use geometry::layer;
-use geometry::shape::{Nm, Rect};
+use geometry::shape::{microns, Nm, Rect};
 use geometry::template::WellPlan;
 use geometry::Region;
 
 use crate::grid::{outline, raw_rects};
 use crate::library::CellViews;
-use crate::verdict::{um, um2, Place, Verdict};
+use crate::verdict::{needs, um2, Place, Verdict};
 use crate::Context;
 
 /// The bands a cell of this plan must draw, from its box.
@@ -22,13 +22,7 @@ pub fn expected(plan: &WellPlan, cell: Rect) -> [(geometry::Layer, Region); 3] {
 /// each band is full width and nothing is notched.
 pub fn edges(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "wells.edges");
-    let template = match &context.template {
-        Ok(template) => template,
-        Err(error) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
+    let Some(template) = needs(&mut verdict, &context.template) else { return verdict };
     let plan = match cell.entry.wells.as_str() {
         "logic" => &template.logic,
         "tap" => &template.tap,
@@ -37,13 +31,7 @@ pub fn edges(context: &Context, cell: &CellViews) -> Verdict {
             return verdict;
         }
     };
-    let view = match &cell.gds {
-        Ok(view) => view,
-        Err(error) => {
-            verdict.fail(error.clone());
-            return verdict;
-        }
-    };
+    let Some(view) = needs(&mut verdict, &cell.gds) else { return verdict };
     verdict.readers.insert("gds".into(), view.reader.clone());
     let (box_, _) = match outline(&view.structure, view.metres, template) {
         Ok(found) => found,
@@ -72,7 +60,7 @@ pub fn edges(context: &Context, cell: &CellViews) -> Verdict {
         let first = extra.rects().first().map(|rect| (*rect, "drawn outside the band")).or(missing.rects().first().map(|rect| (*rect, "missing from the band"))).unwrap();
         verdict.fail(format!(
             "{} differs from the template's {} band by {} um2, first {} at ({}, {}) to ({}, {}) um",
-            on.name, cell.entry.wells, um2(mismatch), first.1, um(first.0.x0), um(first.0.y0), um(first.0.x1), um(first.0.y1)
+            on.name, cell.entry.wells, um2(mismatch), first.1, microns(first.0.x0), microns(first.0.y0), microns(first.0.x1), microns(first.0.y1)
         ));
         let places = extra.rects().iter().map(|rect| (rect, "drawn outside the band")).chain(missing.rects().iter().map(|rect| (rect, "missing from the band")));
         for (rect, what) in places.take(5) {

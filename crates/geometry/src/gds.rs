@@ -89,7 +89,8 @@ pub fn write(path: impl AsRef<Path>, cells: &[Cell], grid: &Grid) -> Result<(), 
     library.save(path).map_err(|error| GdsWriteError::Io { path: path.display().to_string(), message: error.to_string() })
 }
 
-fn shape_of(xy: &[Point]) -> Result<Shape, String> {
+/// A closed GDS boundary as a rectangle where it is one, else as a Manhattan polygon.
+pub fn shape_of(xy: &[Point]) -> Result<Shape, String> {
     let mut corners = xy.to_vec();
     if corners.len() > 1 && corners.first() == corners.last() {
         corners.pop();
