@@ -6,14 +6,13 @@ KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
-NGSPICE ?= ngspice
 
 # Cells with logic, characterised into Liberty, and the kit's inverter beside them for the datasheet
 LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all qa cells roundtrip read bench-read extract lib verilog tables pictures truth block block-path block-picture check test mutants history signoff clean
+.PHONY: all qa cells roundtrip read bench-read extract lib verilog tables pictures truth block block-report block-path block-picture check test mutants history signoff clean
 
 all: cells block
 	$(MAKE) qa
@@ -107,29 +106,21 @@ block: cells truth
 	  || { tail -40 build/block/flow.log; exit 1; }
 	for view in odb gds def v; do cp $(BLOCK_RESULTS)/6_final.$$view build/block/decoder.$$view || exit 1; done
 	$(LUCIDROWS) truth --netlist build/block/decoder.v --top decoder --table doc/block.rst
+	$(MAKE) block-report
+
+# Figures of the routed block in build/block/report.txt, with every net held to the Liberty's max_transition
+# and max_capacitance. It reads the flow's results and remakes nothing else.
+block-report: $(LUCIDROWS)
+	test -f $(BLOCK_RESULTS)/6_final.odb || { echo "$(BLOCK_RESULTS)/6_final.odb is missing; run make block"; exit 1; }
 	BLOCK=$(BLOCK_RESULTS) LIB=lib/lr_sc__tt_025C_1v80.lib SDC=block/decoder.sdc \
 	  $(OPENROAD) -exit -no_splash block/report.tcl > build/block/report.txt
-	grep -E '^(die|core|cells|logic|tap|utilisation|signal|wire|max)' build/block/report.txt
+	grep -E '^(die|core|cells|logic|tap|utilisation|signal|wire|max_)' build/block/report.txt
+	$(LUCIDROWS) block-limits build/block/report.txt
 
-# ngspice on the extracted cells of the worst path at tt, beside the OpenSTA figures of build/block/report.txt.
-# ngspice prints "failed" for a measurement it cannot take and still exits with 0, so the log is checked.
-PATH_CELLS := lr_sc__stinv_1 lr_sc__inv_1 lr_sc__staoi21_1
-PATH_FIGURES := delay_u_an_1 delay_u_ap_1 delay_u_bn_1 delay_u_p_lo_3 delay_u_q_lo_3 delay_u_y_3 delay_path slew_y_3 delay_l_u_bn_1 delay_l_u_p_lo_3 delay_l_u_q_lo_3 delay_l_u_y_3 delay_l_path slew_l_y_3
-block-path: extract
-	for cell in $(PATH_CELLS); do \
-	  test -f build/extracted/$$cell.spice || { echo "build/extracted/$$cell.spice is missing"; exit 1; }; \
-	done
-	rm -rf build/block/path
-	mkdir -p build/block/path
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/block/path/.spiceinit
-	cd build/block/path && { env -u SPICE_SCRIPTS OMP_NUM_THREADS=1 $(NGSPICE) -b $(CURDIR)/block/worst_path.sp > worst_path.log 2>&1 \
-	  || { tail -20 worst_path.log; exit 1; }; }
-	if grep -Ei 'failed|^error|fatal|timestep too small' build/block/path/worst_path.log; then exit 1; fi
-	for name in $(PATH_FIGURES); do \
-	  awk -v name=$$name '$$1 == name && $$2 == "=" { count++; value = $$3 } \
-	    END { if (count != 1) exit 1; printf "%-16s %.3f ns\n", name, value * 1e9 }' build/block/path/worst_path.log \
-	  || { echo "no single $$name in build/block/path/worst_path.log"; exit 1; }; \
-	done
+# ngspice on the extracted cells of the report's worst path at tt, wired as the Liberty times each arc,
+# against OpenSTA; the deck is written to build/block/path/worst_path.sp.
+block-path: $(LUCIDROWS)
+	$(LUCIDROWS) block-path build/block/report.txt
 
 # PNG of the routed block for doc/block.rst
 block-picture: block
@@ -152,6 +143,7 @@ check: test
 	rm -rf build
 	$(MAKE) roundtrip
 	$(MAKE) signoff
+	$(MAKE) block-path
 	$(MAKE) qa
 
 clean:

@@ -66,10 +66,27 @@ close $file
 puts [format "signal_nets_routed %d" $nets]
 puts [format "wire_length_um %.1f" $length]
 
-# Slew and load against the Liberty's limits
+# Units of the tables below
+report_units
+
+# Net of every signal pin and port, for the limit tables
+foreach net [$block getNets] {
+  if { [$net getSigType] != "SIGNAL" } {
+    continue
+  }
+  foreach iterm [$net getITerms] {
+    puts "pin [[$iterm getInst] getName]/[[$iterm getMTerm] getName] [$net getName]"
+  }
+  foreach bterm [$net getBTerms] {
+    puts "pin [$bterm getName] [$net getName]"
+  }
+}
+
+# Slew and load of every pin against the Liberty's limits, checked by `lucidrows block-limits`.
+# The row count is far above the block's pins, so a table that reaches it has been cut short.
 puts [format "max_slew_violations %d" [sta::max_slew_violation_count]]
 puts [format "max_capacitance_violations %d" [sta::max_capacitance_violation_count]]
-report_check_types -max_slew -max_capacitance
+report_check_types -max_slew -max_capacitance -max_count 10000 -digits 5
 
-# Worst path at tt
-report_checks -path_delay max -fields {slew cap fanout} -digits 5
+# Worst path at tt, with the input pins and nets that `lucidrows block-path` wires into its deck
+report_checks -path_delay max -fields {slew cap fanout input_pin net} -digits 5

@@ -118,6 +118,20 @@ enum Command {
         #[arg(long, default_value = "cells")]
         models: PathBuf,
     },
+    /// Holds every pin of a routed block's OpenSTA report to the Liberty's max_transition and max_capacitance
+    BlockLimits {
+        #[arg(default_value = "build/block/report.txt")]
+        report: PathBuf,
+    },
+    /// Simulates the worst path of a routed block's OpenSTA report in ngspice on the extracted cells, wired as
+    /// the Liberty times each arc, in OUT/block/path; fails when the path delay is more than 5% from OpenSTA's
+    BlockPath {
+        #[arg(default_value = "build/block/report.txt")]
+        report: PathBuf,
+        /// Liberty that the report was timed with
+        #[arg(long, default_value = "lib/lr_sc__tt_025C_1v80.lib")]
+        lib: PathBuf,
+    },
 }
 
 /// Kit cells characterised beside ours for the datasheet, with their functions.
@@ -469,5 +483,69 @@ fn main() -> Result<()> {
         Command::Tables { libs } => datasheet_tables(&cli.out, &libs),
         Command::Verilog { lib } => timed_verilog(&cli.out, &lib),
         Command::Truth { netlist, top, table, section, models } => truth(&netlist, &top, &table, &section, &models),
+        Command::BlockLimits { report } => block_limits(&report),
+        Command::BlockPath { report, lib } => block_path(&cli.out, &report, &lib),
     }
+}
+
+/// Rows of the limit tables read from a report, far more than any block of ours has pins.
+const MOST_LIMIT_ROWS: usize = 10000;
+
+fn block_limits(report_path: &Path) -> Result<()> {
+    use characterise::sta::{Limit, Report};
+    let report = Report::new(&read(report_path)?, &report_path.display().to_string());
+    report.check_units()?;
+    let rows = report.limits(MOST_LIMIT_ROWS)?;
+    for limit in [Limit::Slew, Limit::Capacitance] {
+        let checked: Vec<_> = rows.iter().filter(|row| row.limit == limit).collect();
+        let worst = checked.iter().max_by(|a, b| (a.value / a.bound).total_cmp(&(b.value / b.bound))).expect("a table has rows");
+        println!("{limit}: {} pins, the nearest {worst}", checked.len());
+    }
+    let broken: Vec<String> = rows.iter().filter(|row| row.broken()).map(|row| row.to_string()).collect();
+    if !broken.is_empty() {
+        bail!("{} breaks the Liberty's limits:\n{}", report_path.display(), broken.join("\n"));
+    }
+    Ok(())
+}
+
+fn block_path(out: &Path, report_path: &Path, lib: &Path) -> Result<()> {
+    use characterise::{path, spice, sta::Report};
+    let report = Report::new(&read(report_path)?, &report_path.display().to_string());
+    report.check_units()?;
+    let worst = report.path()?;
+    let library = characterise::Library::from_liberty(&read(lib)?).map_err(|error| anyhow::anyhow!("{}: {error}", lib.display()))?;
+
+    let mut ports = std::collections::BTreeMap::new();
+    let mut netlists = Vec::new();
+    for stage in &worst.stages {
+        if ports.contains_key(&stage.cell) {
+            continue;
+        }
+        let netlist = out.join("extracted").join(format!("{}.spice", stage.cell));
+        ports.insert(stage.cell.clone(), spice::subckt_ports(&netlist, &stage.cell)?);
+        netlists.push(netlist);
+    }
+    let models = spice::section(&spice::kit_models(&pdk_root())?, &library.corner.process)?;
+    let title = format!("Worst path of {} at {}, {} to {}; written by `lucidrows block-path`", report_path.display(), library.corner.name, worst.start.port, worst.endpoint);
+    let deck = path::deck(&worst, &library, &ports, &netlists, &models, &title).map_err(|error| anyhow::anyhow!("{}: {error}", report_path.display()))?;
+
+    let folder = out.join("block").join("path");
+    let output = spice::run(&folder, "worst_path", &deck.text)?;
+    let figures = spice::measurements(&output, &deck.measures, &folder.join("worst_path.log"))?;
+    let comparison = path::Comparison::new(&worst, &figures).map_err(|error| anyhow::anyhow!("{}: {error}", folder.display()))?;
+    print!("{}", comparison.table(&deck.sides));
+    if !comparison.holds() {
+        let stage = comparison.worst().expect("a path has stages");
+        bail!(
+            "the path delay from ngspice is {:+.1}% from OpenSTA's, beyond {:.0}%; {} ({}, {}) differs most, {:.4} ns against {:.4} ns",
+            100.0 * comparison.path_difference(),
+            100.0 * path::PATH_TOLERANCE,
+            stage.instance,
+            stage.cell,
+            stage.arc,
+            stage.spice_delay,
+            stage.sta_delay
+        );
+    }
+    Ok(())
 }
