@@ -178,7 +178,7 @@ The figures are from ``make block`` of the change that added the block (``build/
    * - Nets over the Liberty's slew or load limit
      - none (the largest slew is 1.10 ns at u_y_5/Y, against 1.28 ns)
    * - Worst path at tt_025C_1v80
-     - 3.965 ns, from A[1] rising to Y[3] rising
+     - 3.969 ns, from A[1] rising to Y[3] rising (3.965 ns before the AOI21's A1 pads were lengthened at ef8944e)
 
 Logic, taps and fill add up to 711.62 um2, which is the core area, so every site of the core is taken.
 The detailed router's own total in the same run is 372 um, against 369.5 um summed over the nets by ``report_wire_length``.
@@ -217,6 +217,11 @@ The detailed router's own total in the same run is 372 um, against 369.5 um summ
      - 20
      - 21.90
 
+Every signal pin is held to the Liberty's max_transition (1.28 ns by default) and max_capacitance (0.064 pF on each output).
+``report.tcl`` lists the max slew and max capacitance tables of ``report_check_types`` for every pin, with the net of each pin, and ``lucidrows block-limits`` reads them and fails ``make block`` on a value past its limit, naming the net, the pin and both figures.
+A value exactly at the limit passes.
+In ``make check`` at d23bc42 the 31 driven pins were read in each table, and the nearest to its limit were Y[5] at 1.09515 ns of slew and q_lo[0] at 0.02382 pF.
+
 The worst path is timed by OpenSTA inside OpenROAD, on our tt Liberty with the SPEF that the flow extracts, against a virtual clock of 10 ns with no port delays, 0.08 ns input slew and 4 fF on every output.
 Its two rising AOI21 stages take 1.19 and 1.45 ns of the 3.97 ns, because the Schmitt-trigger pull-up is slow (design review, row 16).
 
@@ -235,65 +240,78 @@ Worst path
 ----------
 
 The path delay from OpenSTA is checked against a second simulation of the same path.
-``block/worst_path.sp`` chains the six cells of the path in ngspice as subcircuits from ``build/extracted``, at tt, 1.8 V and 25 C, with the tt section of the kit's combined models under ``$PDK_ROOT``.
-A[1] rises with a slew of 0.08 ns, and DC sources hold the side inputs bn[0] and q_hi[0] low, as EN = 1, A[2] = 0 and A[0] = 1 set them, so the address goes from 1 to 3.
-Each net carries a lumped capacitor that brings its load up to the Cap figure of the STA report, and the wire resistance is left out.
-``make block-path`` runs the deck in ``build/block/path`` and prints its figures, and the OpenSTA figures come from ``build/block/report.txt`` of ``make block``.
+``make block-path`` runs ``lucidrows block-path``, which reads the worst path of ``build/block/report.txt`` with its input pins and nets and writes ``build/block/path/worst_path.sp``.
+The deck chains the cells of the path in ngspice as subcircuits from ``build/extracted``, at the corner of the Liberty that timed the report (tt, 1.8 V and 25 C), with that section of the kit's combined models under ``$PDK_ROOT``.
+The start port gets a linear ramp with the report's slew between 20 and 80 %.
 
-The deck runs the path twice.
-The first chain is wired as in the block, with A1 and A2 of each AOI21 tied.
-The second is wired as the Liberty times the arcs that STA takes here, the A1 arc of u_p_lo_3 and the A2 arc of u_y_3, each with the other A input held high.
-The difference is that of ngspice against OpenSTA.
+Each stage is wired as the Liberty times its arc, with the side inputs tied to the first state of the arc's ``when``.
+In the block, A1 and A2 of each AOI21 are tied, but the Liberty times the A1 arc with A2 high and B low, so the deck does the same.
+Each net carries a lumped capacitor that brings its load up to the report's Cap, less the Liberty capacitance of the next stage's input for the net's edge.
+The wire resistance is left out, and OpenSTA's delay of a stage runs from the previous output's arrival to its own, so it includes the small wire delay into the stage.
+``make check`` runs the deck after ``signoff run`` and fails if the path delay differs from OpenSTA's by more than 5 %, naming the stage that differs most in ns.
 
-.. list-table:: Worst path at tt_025C_1v80, A[1] rising to Y[3] rising
+.. list-table:: Worst path at tt_025C_1v80, A[1] rising to Y[3] rising, in ``make check`` at d23bc42
    :header-rows: 1
 
    * - Stage
-     - Edges
+     - Arc
+     - Side inputs
      - OpenSTA (ns)
-     - ngspice, as the Liberty times it (ns)
-     - ngspice, as wired (ns)
+     - ngspice (ns)
+     - Output slew, OpenSTA and ngspice (ns)
    * - u_an_1, lr_sc__stinv_1
-     - A[1] rise, an[1] fall
-     - 0.137
-     - 0.133 (-2.8 %)
-     - 0.133
+     - A rise, Y fall
+     -
+     - 0.1368
+     - 0.1326 (-3.1 %)
+     - 0.074, 0.073
    * - u_ap_1, lr_sc__inv_1
-     - an[1] fall, ap[1] rise
-     - 0.517
-     - 0.527 (+2.0 %)
-     - 0.527
+     - A fall, Y rise
+     -
+     - 0.5172
+     - 0.5271 (+1.9 %)
+     - 0.639, 0.643
    * - u_bn_1, lr_sc__inv_1
-     - ap[1] rise, bn[1] fall
-     - 0.282
-     - 0.270 (-4.3 %)
-     - 0.248
+     - A rise, Y fall
+     -
+     - 0.2824
+     - 0.2703 (-4.3 %)
+     - 0.240, 0.230
    * - u_p_lo_3, lr_sc__staoi21_1
-     - bn[1] fall, p_lo[3] rise
-     - 1.192
-     - 1.179 (-1.1 %)
-     - 0.998
+     - A1 fall, Y rise
+     - A2 = 1, B = 0
+     - 1.1947
+     - 1.1814 (-1.1 %)
+     - 0.795, 0.711
    * - u_q_lo_3, lr_sc__inv_1
-     - p_lo[3] rise, q_lo[3] fall
-     - 0.384
-     - 0.361 (-6.0 %)
-     - 0.304
+     - A rise, Y fall
+     -
+     - 0.3844
+     - 0.3617 (-5.9 %)
+     - 0.315, 0.307
    * - u_y_3, lr_sc__staoi21_1
-     - q_lo[3] fall, Y[3] rise
-     - 1.453
-     - 1.490 (+2.5 %)
-     - 1.180
+     - A2 fall, Y rise
+     - A1 = 1, B = 0
+     - 1.4531
+     - 1.4894 (+2.5 %)
+     - 1.029, 1.023
    * - Path
      - A[1] rise, Y[3] rise
-     - 3.965
-     - 3.959 (-0.2 %)
-     - 3.390 (-14.5 %)
-   * - Slew of Y[3], 20 to 80 %
-     - Y[3] rise
-     - 1.028
-     - 1.022
-     - 0.658
+     -
+     - 3.9687
+     - 3.9625 (-0.2 %)
+     -
 
-Wired as the Liberty times it, the path agrees with OpenSTA within 0.2 %, and every stage within 6 %. The first three stages of that chain see the same loads as in the block, with A2's pin on bn[1] held as a lumped capacitor.
-Wired as in the block, it is 14.5 % faster, because with A1 and A2 tied both pfets of each parallel pair in the AOI21 pull-up conduct, where the Liberty arcs have one.
+The path agrees with OpenSTA within 0.2 %, and every stage within 6 %.
+The fault ``path_arc_slow`` scales the A1 rise table of lr_sc__staoi21_1 by 1.5 in a copy, and ``make block-report block-path`` must then fail.
+Run by hand on a copy of the tree of d23bc42, the worst path moved through A1 of u_y_3 and ngspice gave -25.1 %, with u_y_3 differing most (1.4929 ns against 2.1769 ns).
+The fault ``slew_limit_below_block`` lowers the Liberty's max_transition to 1.0 ns in a copy, and ``make block-report`` must then fail on Y[5] and the other outputs above it.
+The faults check of ``signoff run`` in the same ``make check`` caught both.
+
+Wired as in the block, with A1 and A2 tied, the same path is faster.
+In the hand-written deck of the change that added the block (fffa992) it took 3.390 ns, 14.5 % less than OpenSTA's 3.965 ns then, because both pfets of each parallel pair in the AOI21 pull-up conduct, where the Liberty arcs have one.
 STA is therefore pessimistic by about 0.6 ns on this path, which is the safe side.
+The generated deck does not run that chain.
+
+A ``when`` of several states, such as the AOI21's B arc with three, gives a Liberty table of the slowest state at each point, and the deck takes the first state only.
+No worst path of the decoder runs through B today.

@@ -28,9 +28,10 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make roundtrip` | Magic writes GDS from each cell's `build/mag/CELL.mag` and KLayout XORs it against `build/gds/CELL.gds`, one worker per cell in `build/roundtrip/CELL` (`doc/geometry.rst`) |
 | `make read` | reads the kit's technology LEF, cell LEF and GDS and every view of ours, naming the reader used for each |
 | `make bench-read` | read times of the kit's GDS and LEF with our readers, beside KLayout reading the same GDS (figures in `doc/geometry.rst`) |
-| `make block` | the decoder block alone, in `build/block`, with its figures in `build/block/report.txt` |
+| `make block` | the decoder block alone, in `build/block`, with its figures in `build/block/report.txt`; it fails when a net breaks the Liberty's max_transition or max_capacitance, naming the net |
+| `make block-report` | the figures and the limit check of `make block` again, on the flow's results as they are |
 | `make block-picture` | a PNG of the routed block in `build/doc/block.png`, for `doc/block.rst` |
-| `make block-path` | ngspice on the extracted cells of the block's worst path at tt, beside the OpenSTA figures (`doc/block.rst`) |
+| `make block-path` | writes the worst path of `build/block/report.txt` as an ngspice deck of the extracted cells, wired as the Liberty times each arc, and fails when its delay is more than 5% from OpenSTA's (`doc/block.rst`) |
 | `make truth` | simulates `block/decoder.v` through every input vector against the truth table of `doc/block.rst` |
 | `make lib` | extracts the logic cells with `signoff extract` and characterises them into `build/lib/lr_sc__CORNER.lib`, one worker for each corner |
 | `make verilog` | timed Verilog views in `build/verilog` from the tt Liberty |
@@ -38,7 +39,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make pictures` | a PNG of each drawn cell in `build/doc`, for `doc/datasheet.rst` |
 | `make history` | the delay of every arc after an opposite edge of the same input against the tables, at both Liberty corners and several spacings, in `build/characterise/CORNER/history_SPACING.csv` (a study for `doc/datasheet.rst`, not part of `make check`) |
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
-| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, and last `make qa`, which takes sign-off's LEF and abutment results from its report |
+| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, and last `make qa`, which takes sign-off's LEF and abutment results from its report |
 
 `.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 14 s at the change that added the check engine (4fe43ff), Rust builds from an empty cache, the place and route of the block and the eight faults of sign-off included.
 
@@ -60,8 +61,8 @@ The project needs the machine's `signoff` command, which judges what we build. I
 | crates/cells | one layout generator for each cell |
 | crates/checks | the kit's checks: library manifest, views, grid and wells checks, verdicts, summary, and sign-off results taken from its report |
 | libraries/ | library manifests that say where each view of each cell lives (`lr_sc.toml`) |
-| crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, and the gate-level netlist simulator with its truth-table reader |
-| crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`) |
+| crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, the gate-level netlist simulator with its truth-table reader, and the OpenSTA report reader and worst-path deck of the block |
+| crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`, `block-limits`, `block-path`) |
 | cells/NAME/ | schematic (`NAME.cdl`) and functional Verilog, written by hand |
 | template/lr_sc.toml | every number of the row |
 | lef/ | committed LEF, generated by `lucidrows draw` and held equal to a rebuild |
@@ -72,7 +73,7 @@ The project needs the machine's `signoff` command, which judges what we build. I
 | doc/ | row template notes, the geometry core, the library checks, the datasheet, the decoder block and the design review table |
 | benches/ | ngspice decks that `signoff` runs: the AOI21's static current (two spec rows of our own) and its switching thresholds (a design aid) |
 | tools/ | KLayout scripts for the cell and block pictures, the round-trip XOR (`roundtrip_xor.py`) and the read benchmark (`bench_read.py`), and the mutation runner `mutants.sh` |
-| tests/cases/ | test inputs we wrote: stand-in cells and decks for the bench tests, and LEF files for the readers (`read_*.lef`) |
+| tests/cases/ | test inputs we wrote: stand-in cells and decks for the bench tests, LEF files for the readers (`read_*.lef`), and the OpenSTA report of a routed decoder (`block_report.txt`) |
 | tests/faults/ | patches and damage scripts that plant the faults of `signoff/lucidrows.toml` |
 | tests/mutations/ | patches that plant the bugs of `make mutants` |
 
