@@ -1,10 +1,10 @@
 //! GDSII streams read into a raw library of every layer and element, through gds21 or our own record parser.
 
 use std::fmt;
-use std::panic::{catch_unwind, AssertUnwindSafe};
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 
+use crate::quiet;
 use crate::shape::Point;
 
 /// Which parser produced a library.
@@ -187,14 +187,10 @@ fn strans(strans: &GdsStrans) -> Strans {
 /// Reads with gds21 alone; the error is its refusal.
 pub fn with_gds21(bytes: &[u8]) -> Result<Library, String> {
     // gds21 indexes past the end of an empty string record, so its panics count as refusals.
-    let parsed = catch_unwind(AssertUnwindSafe(|| GdsLibrary::from_bytes(bytes)));
-    let library = match parsed {
+    let library = match quiet::catch(|| GdsLibrary::from_bytes(bytes)) {
         Ok(Ok(library)) => library,
         Ok(Err(error)) => return Err(shorten(error.to_string())),
-        Err(panic) => {
-            let message = panic.downcast_ref::<String>().cloned().or_else(|| panic.downcast_ref::<&str>().map(|text| text.to_string()));
-            return Err(format!("panicked: {}", message.unwrap_or_else(|| "no message".into())));
-        }
+        Err(message) => return Err(format!("panicked: {message}")),
     };
 
     let mut structures = Vec::with_capacity(library.structs.len());

@@ -1,11 +1,11 @@
 //! Technology and cell LEF read into one model in nanometres, through lef21 or our own parser.
 
 use std::fmt;
-use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::Path;
 
 use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacroClass, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefSiteClass, LefSymmetry};
 
+use crate::quiet;
 use crate::shape::{nm, Nm, Point, Rect};
 
 /// Which parser produced a library.
@@ -287,10 +287,10 @@ fn layer_shapes(layer: &LefLayerGeometries) -> LayerShapes {
 
 /// Reads with lef21 alone; the error is its refusal.
 pub fn with_lef21(path: &Path) -> Result<Library, String> {
-    let library = match catch_unwind(AssertUnwindSafe(|| LefLibrary::open(path).map_err(|error| error.to_string()))) {
+    let library = match quiet::catch(|| LefLibrary::open(path).map_err(|error| error.to_string())) {
         Ok(Ok(library)) => library,
         Ok(Err(refusal)) => return Err(refusal),
-        Err(_) => return Err("panicked".into()),
+        Err(message) => return Err(format!("panicked: {message}")),
     };
     let sites = library
         .sites

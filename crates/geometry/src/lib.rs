@@ -7,6 +7,7 @@ pub mod layer;
 pub mod lef;
 pub mod lef_read;
 pub mod mag;
+mod quiet;
 pub mod region;
 pub mod shape;
 pub mod template;

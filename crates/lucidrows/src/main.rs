@@ -446,7 +446,19 @@ fn check_library(out: &Path, manifest: &Path) -> Result<()> {
     Ok(())
 }
 
-fn main() -> Result<()> {
+// Prints the error chain itself, because anyhow's report from main adds a stack backtrace under RUST_BACKTRACE,
+// and that reads as a crash.
+fn main() -> std::process::ExitCode {
+    match run() {
+        Ok(()) => std::process::ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("Error: {error:#}");
+            std::process::ExitCode::FAILURE
+        }
+    }
+}
+
+fn run() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),

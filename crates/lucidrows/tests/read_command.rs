@@ -4,9 +4,10 @@
 mod read;
 
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 use geometry::template::{Grid, OffGrid};
-use geometry::{gds, layer, Cell, Rect};
+use geometry::{gds, layer, Cell, Point, Rect};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(name)
@@ -61,6 +62,38 @@ fn unknown_kind_and_unreadable_files_fail() {
     let error = read::read_files(&[case("read_macro.lef"), case("read_nokit.lef")]).unwrap_err().to_string();
     assert_eq!(error, "1 of 2 files could not be read");
     assert!(read::read_files(&[]).is_err());
+}
+
+/// Runs the built binary with a backtrace asked for, as a shell set up for debugging would.
+fn lucidrows(arguments: &[&Path]) -> (Option<i32>, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_lucidrows")).arg("read").args(arguments).env("RUST_BACKTRACE", "1").env("RUST_LIB_BACKTRACE", "1").output().unwrap();
+    (output.status.code(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn failed_read_prints_the_error_alone_under_rust_backtrace() {
+    for path in [case("read_nokit.lef"), case("read_garbled_number.lef")] {
+        let (code, _, stderr) = lucidrows(&[&path]);
+        assert_eq!(code, Some(1), "{stderr}");
+        assert!(stderr.starts_with(&format!("file {}: ", path.display())), "{stderr}");
+        assert!(stderr.ends_with("Error: 1 of 1 files could not be read\n"), "{stderr}");
+        assert!(!stderr.to_lowercase().contains("backtrace"), "{stderr}");
+    }
+}
+
+#[test]
+fn caught_gds21_panic_prints_nothing() {
+    // gds21 panics on an empty label, and our own parser reads the stream after it
+    let mut cell = Cell::new("read_blank", 460, 2720);
+    cell.label(layer::LI1_LABEL, "", Point::new(0, 0));
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("read_blank.gds");
+    gds::write(&path, &[cell], &Grid { step: 5, off_grid: OffGrid::Refuse }).unwrap();
+
+    let (code, stdout, stderr) = lucidrows(&[&path]);
+    assert_eq!(code, Some(0), "{stderr}");
+    assert!(stdout.contains("own reader (gds21 refused: panicked: "), "{stdout}");
+    assert_eq!(stderr, "");
 }
 
 #[test]
