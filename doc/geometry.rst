@@ -12,6 +12,7 @@ Where the crate refuses a file, our own parser reads it, and the result records 
 Both paths give the same model, in nanometres for LEF and database units for GDS.
 A file that neither reader takes is an error with the file, the line (LEF) or byte offset (GDS) and the cause, followed by the crate's refusal.
 For example, ``tests/cases/read_garbled_number.lef`` fails at line 13, where a RECT is given ``0.7x5``, and a stream cut inside a record fails with ``byte OFFSET: XY record declares LENGTH bytes, only 10 are left``.
+A GDS boundary must hold at least four points and close on its first, which gds21 does not check, so a boundary that breaks this fails with its structure and byte offset whichever parser read it.
 
 ``make read`` prints the reader used for each of the kit's views and ours:
 

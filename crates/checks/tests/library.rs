@@ -120,7 +120,8 @@ const INV: &str = "lr_sc__inv_1";
 const TAP: &str = "lr_sc__tap_1";
 const BUILT: [&str; 5] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges"];
 
-/// Moves one point of the first boundary on a layer by dx nm.
+/// Moves one point of the first boundary on a layer by dx nm. The first point is also the closing one, so
+/// the tests move the second.
 fn move_vertex(library: &mut GdsLibrary, on: geometry::Layer, index: usize, dx: i32) {
     for element in &mut library.structs[0].elems {
         if let GdsElement::GdsBoundary(boundary) = element {
@@ -168,14 +169,14 @@ fn inverter_is_three_sites_wide_by_hand() {
 #[test]
 fn vertex_one_nanometre_off_fails_and_five_passes() {
     let scratch = Scratch::new();
-    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 0, 1));
+    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 1, 1));
     let verdicts = scratch.run();
     let found = verdict(&verdicts, INV, "grid.vertices");
     assert_eq!(found.status, Status::Fail);
     assert_eq!(found.measured["worst_off_grid_um"], 0.001);
     assert!(reason(found).contains("is 0.001 um off the 0.005 um grid") && reason(found).contains("li1 (67/20)"), "{}", reason(found));
 
-    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 0, 5));
+    scratch.edit_stream(INV, |library| move_vertex(library, layer::LI1, 1, 5));
     let verdicts = scratch.run();
     let found = verdict(&verdicts, INV, "grid.vertices");
     assert_eq!(found.status, Status::Pass, "{}", reason(found));
@@ -186,8 +187,8 @@ fn worst_vertex_is_picked_in_either_order() {
     for (first, second) in [(1, 2), (2, 1)] {
         let scratch = Scratch::new();
         scratch.edit_stream(INV, |library| {
-            move_vertex(library, layer::LI1, 0, first);
-            move_vertex(library, layer::MET1, 0, second);
+            move_vertex(library, layer::LI1, 1, first);
+            move_vertex(library, layer::MET1, 1, second);
         });
         let verdicts = scratch.run();
         let found = verdict(&verdicts, INV, "grid.vertices");

@@ -125,6 +125,11 @@ pub enum GdsFileError {
     Io { file: String, message: String },
     #[error("file {file}: byte {offset}: {cause} (gds21 refused it too: {refusal})")]
     Parse { file: String, offset: usize, cause: String, refusal: String },
+    /// A fault in a stream that gds21 reads without complaint
+    #[error("file {file}: byte {offset}: {cause}")]
+    Stream { file: String, offset: usize, cause: String },
+    #[error("file {file}: {message}")]
+    Readers { file: String, message: String },
 }
 
 /// Where and why our own parser stopped.
@@ -143,7 +148,16 @@ pub fn read_file(path: &std::path::Path) -> Result<Library, GdsFileError> {
 /// Reads a stream with gds21 and, where gds21 refuses it, with our own parser; `file` names it in errors.
 pub fn read_bytes(bytes: &[u8], file: &str) -> Result<Library, GdsFileError> {
     let refusal = match with_gds21(bytes) {
-        Ok(library) => return Ok(library),
+        Ok(library) => match bad_boundary(&library) {
+            None => return Ok(library),
+            // gds21 takes a boundary of any points, so our own parser reads the stream again for the byte offset.
+            Some(cause) => {
+                return Err(match with_own_reader(bytes) {
+                    Err(fault) => GdsFileError::Stream { file: file.into(), offset: fault.offset, cause: fault.cause },
+                    Ok(_) => GdsFileError::Readers { file: file.into(), message: format!("gds21 reads a {cause}, and our own parser reads no such boundary") },
+                });
+            }
+        },
         Err(refusal) => refusal,
     };
     match with_own_reader(bytes) {
@@ -153,6 +167,22 @@ pub fn read_bytes(bytes: &[u8], file: &str) -> Result<Library, GdsFileError> {
         }
         Err(fault) => Err(GdsFileError::Parse { file: file.into(), offset: fault.offset, cause: fault.cause, refusal }),
     }
+}
+
+/// Why a boundary is no closed polygon: fewer than four points with the closing one, or a last point that is not the first.
+fn boundary_fault(points: &[Point]) -> Option<String> {
+    if points.len() < 4 {
+        return Some(format!("holds {} points, and a boundary needs at least 4 with the closing one", points.len()));
+    }
+    let (first, last) = (points[0], points[points.len() - 1]);
+    (first != last).then(|| format!("does not close: its last point ({}, {}) is not its first ({}, {})", last.x, last.y, first.x, first.y))
+}
+
+fn bad_boundary(library: &Library) -> Option<String> {
+    library.structures.iter().find_map(|structure| {
+        let cause = structure.boundaries.iter().find_map(|boundary| boundary_fault(&boundary.points))?;
+        Some(format!("BOUNDARY in structure {} that {cause}", structure.name))
+    })
 }
 
 // gds21 messages are Debug dumps that can carry a whole XY record
@@ -602,7 +632,12 @@ fn element(records: &mut Records, start: Record, structure: &mut Structure) -> R
     };
 
     match start.kind {
-        BOUNDARY => structure.boundaries.push(Boundary { layer: need(LAYER)?.int16(), datatype: need(DATATYPE)?.int16(), points }),
+        BOUNDARY => {
+            if let Some(cause) = boundary_fault(&points) {
+                return Err(xy.fault(format!("BOUNDARY in structure {} {cause}", structure.name)));
+            }
+            structure.boundaries.push(Boundary { layer: need(LAYER)?.int16(), datatype: need(DATATYPE)?.int16(), points });
+        }
         PATH => structure.paths.push(Path {
             layer: need(LAYER)?.int16(),
             datatype: need(DATATYPE)?.int16(),

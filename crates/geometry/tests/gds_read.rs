@@ -108,3 +108,75 @@ fn missing_file_is_named() {
     let message = gds_read::read_file(&path).unwrap_err().to_string();
     assert!(message.starts_with(&format!("file {}: cannot read", path.display())), "{message}");
 }
+
+fn record(kind: u8, data_type: u8, data: &[u8]) -> Vec<u8> {
+    let mut bytes = ((data.len() + 4) as u16).to_be_bytes().to_vec();
+    bytes.extend([kind, data_type]);
+    bytes.extend(data);
+    bytes
+}
+
+/// A stream of one structure, read_shape, that holds one li1 boundary of these points, in database units of
+/// `metres`, with the offset of its XY record. `generations` adds a library record that gds21 refuses, so that
+/// our own parser reads the stream.
+fn one_boundary(points: &[(i32, i32)], metres: f64, generations: bool) -> (Vec<u8>, usize) {
+    let real = |value: f64| gds21::GdsFloat64::encode(value).to_be_bytes();
+    let mut bytes = record(0x00, 2, &600i16.to_be_bytes());
+    bytes.extend(record(0x01, 2, &[0; 24]));
+    bytes.extend(record(0x02, 6, b"read_units"));
+    if generations {
+        bytes.extend(record(0x22, 2, &3i16.to_be_bytes()));
+    }
+    bytes.extend(record(0x03, 5, &[real(metres / 1e-6), real(metres)].concat()));
+    bytes.extend(record(0x05, 2, &[0; 24]));
+    bytes.extend(record(0x06, 6, b"read_shape"));
+    bytes.extend(record(0x08, 0, &[]));
+    bytes.extend(record(0x0d, 2, &67i16.to_be_bytes()));
+    bytes.extend(record(0x0e, 2, &20i16.to_be_bytes()));
+    let xy = bytes.len();
+    let coordinates: Vec<u8> = points.iter().flat_map(|(x, y)| [x.to_be_bytes(), y.to_be_bytes()].concat()).collect();
+    bytes.extend(record(0x10, 3, &coordinates));
+    bytes.extend(record(0x11, 0, &[]));
+    bytes.extend(record(0x07, 0, &[]));
+    bytes.extend(record(0x04, 0, &[]));
+    (bytes, xy)
+}
+
+/// Reads the stream from a file in a temporary folder; the error comes with that file's name.
+fn read_stream(bytes: &[u8]) -> (String, Result<gds_read::Library, String>) {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("read_shape.gds");
+    std::fs::write(&path, bytes).unwrap();
+    (path.display().to_string(), gds_read::read_file(&path).map_err(|error| error.to_string()))
+}
+
+#[test]
+fn three_point_boundary_fails_in_both_parsers_with_its_structure_and_offset() {
+    let triangle = [(0, 0), (100, 0), (100, 100)];
+    let (bytes, xy) = one_boundary(&triangle, 1e-9, false);
+    assert!(gds_read::with_gds21(&bytes).is_ok(), "gds21 takes a boundary of any number of points");
+    let (file, read) = read_stream(&bytes);
+    let cause = "BOUNDARY in structure read_shape holds 3 points, and a boundary needs at least 4 with the closing one";
+    assert_eq!(read.unwrap_err(), format!("file {file}: byte {xy}: {cause}"));
+
+    let (bytes, xy) = one_boundary(&triangle, 1e-9, true);
+    let (file, read) = read_stream(&bytes);
+    let message = read.unwrap_err();
+    assert!(message.starts_with(&format!("file {file}: byte {xy}: {cause} (gds21 refused it too: ")), "{message}");
+}
+
+#[test]
+fn four_point_boundary_reads_when_it_closes_and_fails_when_it_does_not() {
+    for generations in [false, true] {
+        let (bytes, _) = one_boundary(&[(0, 0), (100, 0), (0, 100), (0, 0)], 1e-9, generations);
+        let library = read_stream(&bytes).1.unwrap();
+        assert_eq!(matches!(library.reader, Reader::Own { .. }), generations, "{}", library.reader);
+        assert_eq!(library.structures[0].boundaries[0].points.len(), 4);
+
+        let (bytes, xy) = one_boundary(&[(0, 0), (100, 0), (100, 100), (0, 100)], 1e-9, generations);
+        let (file, read) = read_stream(&bytes);
+        let message = read.unwrap_err();
+        let expected = format!("file {file}: byte {xy}: BOUNDARY in structure read_shape does not close: its last point (0, 100) is not its first (0, 0)");
+        assert!(message.starts_with(&expected), "{message}");
+    }
+}
