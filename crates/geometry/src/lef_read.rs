@@ -608,6 +608,9 @@ impl<'a> Parser<'a> {
             macros: Vec::new(),
             reader: Reader::Own { refusal: String::new() },
         };
+        if self.tokens.is_empty() {
+            return Err(self.fault("the file holds no LEF statement"));
+        }
         while self.peek().is_some() {
             let keyword = self.keyword("the library")?;
             match keyword.as_str() {

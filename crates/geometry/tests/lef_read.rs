@@ -172,3 +172,11 @@ fn first_spacing_statement_is_kept_in_either_order() {
     assert_eq!(spacing("0.14", "0.28"), Some(140));
     assert_eq!(spacing("0.28", "0.14"), Some(280));
 }
+
+#[test]
+fn empty_file_names_the_file() {
+    let path = case("read_empty.lef");
+    let message = failure(&path);
+    assert!(message.starts_with(&format!("file {}: line 1: the file holds no LEF statement", path.display())), "{message}");
+    assert_eq!(lef_read::with_own_reader("# comments alone\n\n# are no library\n").unwrap_err().cause, "the file holds no LEF statement");
+}

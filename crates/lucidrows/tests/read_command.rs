@@ -64,6 +64,13 @@ fn unknown_kind_and_unreadable_files_fail() {
     assert!(read::read_files(&[]).is_err());
 }
 
+#[test]
+fn empty_lef_is_an_error() {
+    let path = case("read_empty.lef");
+    let error = read::describe(&path).unwrap_err().to_string();
+    assert!(error.starts_with(&format!("file {}: line 1: the file holds no LEF statement", path.display())), "{error}");
+}
+
 /// Runs the built binary with a backtrace asked for, as a shell set up for debugging would.
 fn lucidrows(arguments: &[&Path]) -> (Option<i32>, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_lucidrows")).arg("read").args(arguments).env("RUST_BACKTRACE", "1").env("RUST_LIB_BACKTRACE", "1").output().unwrap();
