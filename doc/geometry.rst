@@ -13,6 +13,7 @@ Both paths give the same model, in nanometres for LEF and database units for GDS
 A file that neither reader takes is an error with the file, the line (LEF) or byte offset (GDS) and the cause, followed by the crate's refusal.
 For example, ``tests/cases/read_garbled_number.lef`` fails at line 13, where a RECT is given ``0.7x5``, and a stream cut inside a record fails with ``byte OFFSET: XY record declares LENGTH bytes, only 10 are left``.
 A GDS boundary must hold at least four points and close on its first, which gds21 does not check, so a boundary that breaks this fails with its structure and byte offset whichever parser read it.
+A LEF value that is not a whole number of nanometres (0.6055 um under ``DATABASE MICRONS 2000``) is held rounded, so the reader keeps it by line as written, ``lucidrows read`` prints it, and grid.vertices fails the cell that holds it.
 
 ``make read`` prints the reader used for each of the kit's views and ours:
 

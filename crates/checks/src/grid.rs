@@ -90,6 +90,7 @@ pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
     verdict.bound("worst_off_grid_um_max", 0.0);
     let mut offences = Vec::new();
     let mut count = 0usize;
+    let mut worst_rounded: f64 = 0.0;
 
     match &cell.gds {
         Err(error) => verdict.fail(error.clone()),
@@ -168,11 +169,27 @@ pub fn vertices(context: &Context, cell: &CellViews) -> Verdict {
                     offences.push(Offence { view: format!("LEF {}", view.file), layer: name, x_um: microns(point.x), y_um: microns(point.y), distance_nm: distance });
                 }
             }
+
+            // A value that is not a whole number of nanometres is off any whole-nanometre grid, even where its
+            // rounded point is on it, so it fails by itself.
+            for value in &view.cell.rounded {
+                let nanometres = value.microns() * 1000.0;
+                let rest = nanometres.rem_euclid(grid as f64);
+                worst_rounded = worst_rounded.max(rest.min(grid as f64 - rest));
+                verdict.fail(format!(
+                    "LEF {}: line {}: {} um is not a whole number of nanometres, so it is off the {} um grid, and the reader holds it as {} nm",
+                    view.file,
+                    value.line,
+                    value.value,
+                    microns(grid),
+                    value.held()
+                ));
+            }
         }
     }
 
     verdict.measure("vertices", count as f64);
-    let worst_distance = worst(&offences).map_or(0.0, |offence| offence.distance_nm);
+    let worst_distance = worst(&offences).map_or(0.0, |offence| offence.distance_nm).max(worst_rounded);
     verdict.measure("worst_off_grid_um", worst_distance / 1000.0);
     if let Some(offence) = worst(&offences) {
         verdict.fail(format!(

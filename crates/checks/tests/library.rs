@@ -218,6 +218,24 @@ fn lef_vertex_off_the_grid_fails() {
     assert!(reason(&found).contains("PIN A on li1"), "{}", reason(&found));
 }
 
+#[test]
+fn lef_value_between_nanometres_fails_though_it_rounds_onto_the_grid() {
+    // 0.1445 um is 144.5 nm, held as 145 nm, which is on the 5 nm grid
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275", "RECT 0.1445 0.765 0.325 1.275");
+    let line = 1 + std::fs::read_to_string(scratch.path(&format!("{INV}.lef"))).unwrap().lines().position(|text| text.contains("0.1445")).unwrap();
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.status, Status::Fail);
+    let expected = format!("line {line}: 0.1445 um is not a whole number of nanometres, so it is off the 0.005 um grid, and the reader holds it as 145 nm");
+    assert!(reason(&found).contains(&expected), "{}", reason(&found));
+    assert_eq!(found.measured["worst_off_grid_um"], 0.0005);
+
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275", "RECT 0.1450 0.765 0.325 1.275");
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+}
+
 fn set_width(cell: &mut Cell, width: i64) {
     cell.boundary.x1 = width;
     for (on, shape) in &mut cell.shapes {

@@ -37,6 +37,20 @@ pub struct Library {
     pub units: Units,
     pub structures: Vec<Structure>,
     pub reader: Reader,
+    /// Filled by `read_bytes` alone, and only where the database unit is not a whole number of nanometres
+    pub off_nanometre: Vec<OffNanometre>,
+}
+
+/// A coordinate or length that is not a whole number of nanometres, as a database unit below 1 nm allows.
+/// The stream's value is kept exactly; this names it for the user.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OffNanometre {
+    /// Offset of the record that holds it
+    pub offset: usize,
+    pub structure: String,
+    pub record: &'static str,
+    pub units: i32,
+    pub microns: f64,
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -147,9 +161,9 @@ pub fn read_file(path: &std::path::Path) -> Result<Library, GdsFileError> {
 
 /// Reads a stream with gds21 and, where gds21 refuses it, with our own parser; `file` names it in errors.
 pub fn read_bytes(bytes: &[u8], file: &str) -> Result<Library, GdsFileError> {
-    let refusal = match with_gds21(bytes) {
+    let mut library = match with_gds21(bytes) {
         Ok(library) => match bad_boundary(&library) {
-            None => return Ok(library),
+            None => library,
             // gds21 takes a boundary of any points, so our own parser reads the stream again for the byte offset.
             Some(cause) => {
                 return Err(match with_own_reader(bytes) {
@@ -158,15 +172,17 @@ pub fn read_bytes(bytes: &[u8], file: &str) -> Result<Library, GdsFileError> {
                 });
             }
         },
-        Err(refusal) => refusal,
+        Err(refusal) => match with_own_reader(bytes) {
+            Ok(mut library) => {
+                library.reader = Reader::Own { refusal };
+                library
+            }
+            Err(fault) => return Err(GdsFileError::Parse { file: file.into(), offset: fault.offset, cause: fault.cause, refusal }),
+        },
     };
-    match with_own_reader(bytes) {
-        Ok(mut library) => {
-            library.reader = Reader::Own { refusal };
-            Ok(library)
-        }
-        Err(fault) => Err(GdsFileError::Parse { file: file.into(), offset: fault.offset, cause: fault.cause, refusal }),
-    }
+    library.off_nanometre =
+        off_nanometre(bytes, library.units).map_err(|fault| GdsFileError::Stream { file: file.into(), offset: fault.offset, cause: fault.cause })?;
+    Ok(library)
 }
 
 /// Why a boundary is no closed polygon: fewer than four points with the closing one, or a last point that is not the first.
@@ -183,6 +199,40 @@ fn bad_boundary(library: &Library) -> Option<String> {
         let cause = structure.boundaries.iter().find_map(|boundary| boundary_fault(&boundary.points))?;
         Some(format!("BOUNDARY in structure {} that {cause}", structure.name))
     })
+}
+
+/// Every XY, WIDTH and extension value that is not a whole number of nanometres, by a second walk over the records.
+/// Nothing is walked when the database unit is a whole number of nanometres.
+fn off_nanometre(bytes: &[u8], units: Units) -> Result<Vec<OffNanometre>, Fault> {
+    let per_unit = units.metres * 1e9;
+    let whole = |value: f64| (value - value.round()).abs() < 1e-6;
+    if per_unit >= 1.0 && whole(per_unit) {
+        return Ok(Vec::new());
+    }
+    let mut records = Records { bytes, offset: 0 };
+    let mut structure = String::new();
+    let mut found = Vec::new();
+    loop {
+        let record = records.next()?;
+        match record.kind {
+            ENDLIB => return Ok(found),
+            STRNAME => structure = record.text()?,
+            XY | WIDTH | BGNEXTN | ENDEXTN => {
+                for value in record.data.chunks_exact(4).map(|word| i32::from_be_bytes(word.try_into().unwrap())) {
+                    if !whole(value as f64 * per_unit) {
+                        found.push(OffNanometre {
+                            offset: record.offset,
+                            structure: structure.clone(),
+                            record: record.name(),
+                            units: value,
+                            microns: value as f64 * per_unit / 1000.0,
+                        });
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
 }
 
 // gds21 messages are Debug dumps that can carry a whole XY record
@@ -277,6 +327,7 @@ pub fn with_gds21(bytes: &[u8]) -> Result<Library, String> {
         units: Units { user: library.units.0, metres: library.units.1 },
         structures,
         reader: Reader::Gds21,
+        off_nanometre: Vec::new(),
     })
 }
 
@@ -544,7 +595,7 @@ pub fn with_own_reader(bytes: &[u8]) -> Result<Library, Fault> {
             ENDLIB => {
                 let name = name.ok_or_else(|| record.fault("the library ends without LIBNAME"))?;
                 let units = units.ok_or_else(|| record.fault("the library ends without UNITS"))?;
-                return Ok(Library { name, units, structures, reader: Reader::Own { refusal: String::new() } });
+                return Ok(Library { name, units, structures, reader: Reader::Own { refusal: String::new() }, off_nanometre: Vec::new() });
             }
             _ => return Err(record.fault(format!("{} record at library level", record.name()))),
         }

@@ -32,6 +32,8 @@ pub struct Library {
     pub sites: Vec<Site>,
     pub macros: Vec<Macro>,
     pub reader: Reader,
+    /// Values outside every macro that the model holds rounded
+    pub rounded: Vec<Rounded>,
 }
 
 impl Library {
@@ -45,6 +47,34 @@ impl Library {
 
     pub fn find_macro(&self, name: &str) -> Option<&Macro> {
         self.macros.iter().find(|found| found.name == name)
+    }
+
+    /// Every rounded value in the file by line, with the macro that holds it.
+    pub fn all_rounded(&self) -> Vec<(Option<&str>, &Rounded)> {
+        let outside = self.rounded.iter().map(|value| (None, value));
+        let inside = self.macros.iter().flat_map(|cell| cell.rounded.iter().map(|value| (Some(cell.name.as_str()), value)));
+        let mut all: Vec<_> = outside.chain(inside).collect();
+        all.sort_by_key(|(_, value)| value.line);
+        all
+    }
+}
+
+/// A length or coordinate that is not a whole number of nanometres, as written. The model holds it rounded
+/// to the nearest nanometre, where it can land on the grid, so every one is kept here for the checks to fail.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Rounded {
+    pub line: usize,
+    pub value: String,
+}
+
+impl Rounded {
+    pub fn microns(&self) -> f64 {
+        self.value.parse().expect("a rounded value was read as a number")
+    }
+
+    /// The value in nanometres as the model holds it.
+    pub fn held(&self) -> Nm {
+        nm(self.microns())
     }
 }
 
@@ -116,6 +146,7 @@ pub struct Macro {
     pub site: Option<String>,
     pub pins: Vec<Pin>,
     pub obstructions: Vec<LayerShapes>,
+    pub rounded: Vec<Rounded>,
 }
 
 impl Macro {
@@ -221,15 +252,63 @@ pub fn read_file(path: &Path) -> Result<Library, LefFileError> {
     }
 }
 
-// lef21 conversion
+/// True when a number of microns, as written, is a whole number of nanometres.
+/// Worked on the digits, because 0.6055 and the like have no exact binary value.
+fn whole_nanometres(text: &str) -> bool {
+    let (mantissa, exponent) = match text.find(['e', 'E']) {
+        Some(at) => (&text[..at], text[at + 1..].parse::<i64>().unwrap_or(0)),
+        None => (text, 0),
+    };
+    let mantissa = mantissa.trim_start_matches(['+', '-']);
+    let (integer, fraction) = mantissa.split_once('.').unwrap_or((mantissa, ""));
 
-// Through the decimal's text, so that both parsers round the same f64 to nanometres.
-fn decimal_nm(value: &LefDecimal) -> Nm {
-    nm(value.to_string().parse::<f64>().expect("a decimal prints as a number"))
+    // the power of ten of each digit, in microns
+    let integer_places = integer.bytes().rev().enumerate().map(|(place, digit)| (place as i64, digit));
+    let fraction_places = fraction.bytes().enumerate().map(|(place, digit)| (-(place as i64) - 1, digit));
+    integer_places.chain(fraction_places).all(|(place, digit)| digit == b'0' || place.saturating_add(exponent) >= -3)
 }
 
-fn lef_point(point: &LefPoint) -> Point {
-    Point::new(decimal_nm(&point.x), decimal_nm(&point.y))
+// lef21 conversion
+
+/// lef21's decimals in nanometres, counting those that are not whole nanometres.
+#[derive(Default)]
+struct Conversion {
+    rounded: usize,
+}
+
+impl Conversion {
+    // Through the decimal's text, so that both parsers round the same f64 to nanometres.
+    fn nm(&mut self, value: &LefDecimal) -> Nm {
+        let text = value.to_string();
+        if !whole_nanometres(&text) {
+            self.rounded += 1;
+        }
+        nm(text.parse::<f64>().expect("a decimal prints as a number"))
+    }
+
+    fn point(&mut self, point: &LefPoint) -> Point {
+        Point::new(self.nm(&point.x), self.nm(&point.y))
+    }
+
+    fn layer_shapes(&mut self, layer: &LefLayerGeometries) -> LayerShapes {
+        let width = layer.width.as_ref().map(|width| self.nm(width));
+        let mut shapes = Vec::with_capacity(layer.geometries.len());
+        for geometry in &layer.geometries {
+            let shape = match geometry {
+                LefGeometry::Shape(shape) | LefGeometry::Iterate { shape, .. } => shape,
+            };
+            shapes.push(match shape {
+                lef21::LefShape::Rect(first, second) => {
+                    let (first, second) = (self.point(first), self.point(second));
+                    LefShape::Rect(Rect::new(first.x, first.y, second.x, second.y))
+                }
+                lef21::LefShape::Polygon(points) => LefShape::Polygon(points.iter().map(|point| self.point(point)).collect()),
+                lef21::LefShape::Path(points) => LefShape::Path(points.iter().map(|point| self.point(point)).collect()),
+            });
+        }
+        let vias = layer.vias.iter().map(|via| Via { name: via.via_name.clone(), at: self.point(&via.pt) }).collect();
+        LayerShapes { layer: layer.layer_name.clone(), width, shapes, vias }
+    }
 }
 
 fn symmetry(list: &Option<Vec<LefSymmetry>>) -> Vec<Symmetry> {
@@ -259,32 +338,6 @@ fn macro_class(class: &LefMacroClass) -> String {
     }
 }
 
-fn layer_shapes(layer: &LefLayerGeometries) -> LayerShapes {
-    let shapes = layer
-        .geometries
-        .iter()
-        .map(|geometry| {
-            let shape = match geometry {
-                LefGeometry::Shape(shape) | LefGeometry::Iterate { shape, .. } => shape,
-            };
-            match shape {
-                lef21::LefShape::Rect(first, second) => {
-                    let (first, second) = (lef_point(first), lef_point(second));
-                    LefShape::Rect(Rect::new(first.x, first.y, second.x, second.y))
-                }
-                lef21::LefShape::Polygon(points) => LefShape::Polygon(points.iter().map(lef_point).collect()),
-                lef21::LefShape::Path(points) => LefShape::Path(points.iter().map(lef_point).collect()),
-            }
-        })
-        .collect();
-    LayerShapes {
-        layer: layer.layer_name.clone(),
-        width: layer.width.as_ref().map(decimal_nm),
-        shapes,
-        vias: layer.vias.iter().map(|via| Via { name: via.via_name.clone(), at: lef_point(&via.pt) }).collect(),
-    }
-}
-
 /// Reads with lef21 alone; the error is its refusal.
 pub fn with_lef21(path: &Path) -> Result<Library, String> {
     let library = match quiet::catch(|| LefLibrary::open(path).map_err(|error| error.to_string())) {
@@ -292,6 +345,7 @@ pub fn with_lef21(path: &Path) -> Result<Library, String> {
         Ok(Err(refusal)) => return Err(refusal),
         Err(message) => return Err(format!("panicked: {message}")),
     };
+    let mut outside = Conversion::default();
     let sites = library
         .sites
         .iter()
@@ -302,58 +356,86 @@ pub fn with_lef21(path: &Path) -> Result<Library, String> {
                 LefSiteClass::Pad => SiteClass::Pad,
             },
             symmetry: symmetry(&site.symmetry),
-            size: (decimal_nm(&site.size.0), decimal_nm(&site.size.1)),
+            size: (outside.nm(&site.size.0), outside.nm(&site.size.1)),
         })
         .collect();
+    let mut inside = Vec::with_capacity(library.macros.len());
     let macros = library
         .macros
         .iter()
-        .map(|source| Macro {
-            name: source.name.clone(),
-            class: source.class.as_ref().map(macro_class),
-            foreign: source.foreign.as_ref().map(|foreign| Foreign { name: foreign.cell_name.clone(), origin: foreign.pt.as_ref().map(lef_point) }),
-            origin: source.origin.as_ref().map(lef_point),
-            size: source.size.as_ref().map(|(width, height)| (decimal_nm(width), decimal_nm(height))),
-            symmetry: symmetry(&source.symmetry),
-            site: source.site.clone(),
-            pins: source
-                .pins
-                .iter()
-                .map(|pin| Pin {
-                    name: pin.name.clone(),
-                    direction: pin.direction.as_ref().map(|direction| match direction {
-                        LefPinDirection::Input => PinDirection::Input,
-                        LefPinDirection::Output { tristate: false } => PinDirection::Output,
-                        LefPinDirection::Output { tristate: true } => PinDirection::OutputTristate,
-                        LefPinDirection::Inout => PinDirection::Inout,
-                        LefPinDirection::FeedThru => PinDirection::Feedthru,
-                    }),
-                    usage: pin.use_.as_ref().map(|usage| match usage {
-                        LefPinUse::Signal => PinUse::Signal,
-                        LefPinUse::Analog => PinUse::Analog,
-                        LefPinUse::Power => PinUse::Power,
-                        LefPinUse::Ground => PinUse::Ground,
-                        LefPinUse::Clock => PinUse::Clock,
-                    }),
-                    shape: pin.shape.as_ref().map(|shape| match shape {
-                        LefPinShape::Abutment => PinShape::Abutment,
-                        LefPinShape::Ring => PinShape::Ring,
-                        LefPinShape::FeedThru => PinShape::Feedthru,
-                    }),
-                    ports: pin.ports.iter().map(|port| Port { layers: port.layers.iter().map(layer_shapes).collect() }).collect(),
-                })
-                .collect(),
-            obstructions: source.obs.iter().map(layer_shapes).collect(),
+        .map(|source| {
+            let mut values = Conversion::default();
+            let cell = Macro {
+                name: source.name.clone(),
+                class: source.class.as_ref().map(macro_class),
+                foreign: source.foreign.as_ref().map(|foreign| Foreign { name: foreign.cell_name.clone(), origin: foreign.pt.as_ref().map(|point| values.point(point)) }),
+                origin: source.origin.as_ref().map(|point| values.point(point)),
+                size: source.size.as_ref().map(|(width, height)| (values.nm(width), values.nm(height))),
+                symmetry: symmetry(&source.symmetry),
+                site: source.site.clone(),
+                pins: source
+                    .pins
+                    .iter()
+                    .map(|pin| Pin {
+                        name: pin.name.clone(),
+                        direction: pin.direction.as_ref().map(|direction| match direction {
+                            LefPinDirection::Input => PinDirection::Input,
+                            LefPinDirection::Output { tristate: false } => PinDirection::Output,
+                            LefPinDirection::Output { tristate: true } => PinDirection::OutputTristate,
+                            LefPinDirection::Inout => PinDirection::Inout,
+                            LefPinDirection::FeedThru => PinDirection::Feedthru,
+                        }),
+                        usage: pin.use_.as_ref().map(|usage| match usage {
+                            LefPinUse::Signal => PinUse::Signal,
+                            LefPinUse::Analog => PinUse::Analog,
+                            LefPinUse::Power => PinUse::Power,
+                            LefPinUse::Ground => PinUse::Ground,
+                            LefPinUse::Clock => PinUse::Clock,
+                        }),
+                        shape: pin.shape.as_ref().map(|shape| match shape {
+                            LefPinShape::Abutment => PinShape::Abutment,
+                            LefPinShape::Ring => PinShape::Ring,
+                            LefPinShape::FeedThru => PinShape::Feedthru,
+                        }),
+                        ports: pin.ports.iter().map(|port| Port { layers: port.layers.iter().map(|layer| values.layer_shapes(layer)).collect() }).collect(),
+                    })
+                    .collect(),
+                obstructions: source.obs.iter().map(|layer| values.layer_shapes(layer)).collect(),
+                rounded: Vec::new(),
+            };
+            inside.push(values.rounded);
+            cell
         })
         .collect();
-    Ok(Library {
+    let mut converted = Library {
         database_microns: library.units.as_ref().and_then(|units| units.database_microns.as_ref()).map(|dbu| dbu.value()),
         manufacturing_grid: None,
         layers: Vec::new(),
         sites,
         macros,
         reader: Reader::Lef21,
-    })
+        rounded: Vec::new(),
+    };
+    if outside.rounded > 0 || inside.iter().any(|count| *count > 0) {
+        rounded_by_line(&mut converted, path, outside.rounded, &inside)?;
+    }
+    Ok(converted)
+}
+
+/// lef21 keeps no line numbers, so our own parser reads the file again to name the line of every rounded value.
+/// It must find as many as lef21 gave, outside the macros and in each one.
+fn rounded_by_line(library: &mut Library, path: &Path, outside: usize, inside: &[usize]) -> Result<(), String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read the file again for the lines of its rounded values: {error}"))?;
+    let own = with_own_reader(&text).map_err(|fault| format!("our own parser, which gives the lines of rounded values, stops at line {}: {}", fault.line, fault.cause))?;
+    let counts: Vec<usize> = own.macros.iter().map(|cell| cell.rounded.len()).collect();
+    if own.rounded.len() != outside || counts != inside {
+        return Err("lef21 and our own parser find different values that are not whole nanometres".into());
+    }
+    library.rounded = own.rounded;
+    for (cell, own_cell) in library.macros.iter_mut().zip(own.macros) {
+        cell.rounded = own_cell.rounded;
+    }
+    Ok(())
 }
 
 // Statements we read past without keeping anything, by the block they sit in.
@@ -458,6 +540,7 @@ fn number_of(text: &str) -> Option<f64> {
 struct Parser<'a> {
     tokens: Vec<Token<'a>>,
     next: usize,
+    rounded: Vec<Rounded>,
 }
 
 impl<'a> Parser<'a> {
@@ -515,7 +598,12 @@ impl<'a> Parser<'a> {
     }
 
     fn length(&mut self, statement: &str) -> Result<Nm, Fault> {
-        self.number(statement).map(nm)
+        let value = self.number(statement)?;
+        let token = self.tokens[self.next - 1];
+        if !whole_nanometres(token.text) {
+            self.rounded.push(Rounded { line: token.line, value: token.text.to_string() });
+        }
+        Ok(nm(value))
     }
 
     fn point(&mut self, statement: &str) -> Result<Point, Fault> {
@@ -607,6 +695,7 @@ impl<'a> Parser<'a> {
             sites: Vec::new(),
             macros: Vec::new(),
             reader: Reader::Own { refusal: String::new() },
+            rounded: Vec::new(),
         };
         if self.tokens.is_empty() {
             return Err(self.fault("the file holds no LEF statement"));
@@ -640,6 +729,7 @@ impl<'a> Parser<'a> {
                 other => return Err(self.unknown(other, "the library")),
             }
         }
+        library.rounded = std::mem::take(&mut self.rounded);
         Ok(library)
     }
 
@@ -778,7 +868,19 @@ impl<'a> Parser<'a> {
     fn cell(&mut self) -> Result<Macro, Fault> {
         let name = self.word("MACRO")?.to_string();
         let inside = format!("MACRO {name}");
-        let mut cell = Macro { name, class: None, foreign: None, origin: None, size: None, symmetry: Vec::new(), site: None, pins: Vec::new(), obstructions: Vec::new() };
+        let mut cell = Macro {
+            name,
+            class: None,
+            foreign: None,
+            origin: None,
+            size: None,
+            symmetry: Vec::new(),
+            site: None,
+            pins: Vec::new(),
+            obstructions: Vec::new(),
+            rounded: Vec::new(),
+        };
+        let outside = self.rounded.len();
         loop {
             let keyword = self.keyword(&inside)?;
             match keyword.as_str() {
@@ -828,6 +930,7 @@ impl<'a> Parser<'a> {
                 }
                 "END" => {
                     self.close("MACRO", &cell.name)?;
+                    cell.rounded = self.rounded.split_off(outside);
                     return Ok(cell);
                 }
                 other if passed_over(other, MACRO_STATEMENTS, false) => self.skip_statement(other)?,
@@ -969,6 +1072,21 @@ impl<'a> Parser<'a> {
 
 /// Reads LEF text with our own parser alone.
 pub fn with_own_reader(text: &str) -> Result<Library, Fault> {
-    let mut parser = Parser { tokens: tokens(text)?, next: 0 };
+    let mut parser = Parser { tokens: tokens(text)?, next: 0, rounded: Vec::new() };
     parser.library()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::whole_nanometres;
+
+    #[test]
+    fn whole_nanometres_by_the_digits() {
+        for whole in ["0.6050", "0.605", "-0.240", "1380", "+2.72", "0.0", "6.05e-1", "6050e-4", "0.00000e-9", "1.2345e1", "1.23456e2"] {
+            assert!(whole_nanometres(whole), "{whole}");
+        }
+        for fine in ["0.6055", "-0.0005", "0.60050000001", "6.055e-1", "6055e-4", "1e-4", "1.234567e2"] {
+            assert!(!whole_nanometres(fine), "{fine}");
+        }
+    }
 }

@@ -180,3 +180,21 @@ fn four_point_boundary_reads_when_it_closes_and_fails_when_it_does_not() {
         assert!(message.starts_with(&expected), "{message}");
     }
 }
+
+#[test]
+fn sub_nanometre_coordinates_are_kept_and_named_by_both_parsers() {
+    // On a 0.5 nm database unit, 1211 units are 605.5 nm and 1210 units are 605 nm.
+    let square = [(0, 0), (1211, 0), (1211, 1210), (0, 1210), (0, 0)];
+    for generations in [false, true] {
+        let (bytes, xy) = one_boundary(&square, 5e-10, generations);
+        let library = read_stream(&bytes).1.unwrap();
+        assert_eq!(matches!(library.reader, Reader::Own { .. }), generations, "{}", library.reader);
+        assert_eq!(library.structures[0].boundaries[0].points[2], Point::new(1211, 1210));
+        let named: Vec<(usize, &str, &str, i32)> = library.off_nanometre.iter().map(|value| (value.offset, value.structure.as_str(), value.record, value.units)).collect();
+        assert_eq!(named, [(xy, "read_shape", "XY", 1211), (xy, "read_shape", "XY", 1211)]);
+        assert!((library.off_nanometre[0].microns - 0.6055).abs() < 1e-12, "{}", library.off_nanometre[0].microns);
+    }
+
+    let (bytes, _) = one_boundary(&square, 1e-9, false);
+    assert!(read_stream(&bytes).1.unwrap().off_nanometre.is_empty());
+}

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use geometry::lef_read::{self, LayerShapes, LayerType, LefShape, PinDirection, PinShape, PinUse, Reader, RoutingDirection, SiteClass, Symmetry};
+use geometry::lef_read::{self, LayerShapes, LayerType, LefShape, PinDirection, PinShape, PinUse, Reader, Rounded, RoutingDirection, SiteClass, Symmetry};
 use geometry::{Point, Rect};
 
 fn root() -> PathBuf {
@@ -104,6 +104,7 @@ fn every_kept_shape_of_a_cell_lef() {
     let met1 = &clock.ports[0].layers[1];
     assert_eq!((met1.width, met1.shapes.len(), met1.vias[0].at), (Some(140), 1, Point::new(200, 300)));
     assert_eq!(clock.ports[1].layers[0].shapes, [LefShape::Rect(Rect::new(1, 0, 200, 200))]);
+    assert_eq!(cell.rounded, rounded(&[(35, "0.0005")]));
     assert_eq!(cell.pin("Z").unwrap().direction, Some(PinDirection::OutputTristate));
     assert_eq!(
         cell.obstructions[0],
@@ -173,10 +174,47 @@ fn first_spacing_statement_is_kept_in_either_order() {
     assert_eq!(spacing("0.28", "0.14"), Some(280));
 }
 
+fn rounded(values: &[(usize, &str)]) -> Vec<Rounded> {
+    values.iter().map(|(line, value)| Rounded { line: *line, value: value.to_string() }).collect()
+}
+
 #[test]
 fn empty_file_names_the_file() {
     let path = case("read_empty.lef");
     let message = failure(&path);
     assert!(message.starts_with(&format!("file {}: line 1: the file holds no LEF statement", path.display())), "{message}");
     assert_eq!(lef_read::with_own_reader("# comments alone\n\n# are no library\n").unwrap_err().cause, "the file holds no LEF statement");
+}
+
+#[test]
+fn half_nanometre_values_are_named_by_both_parsers() {
+    let path = case("read_half_nanometre.lef");
+    let theirs = lef_read::with_lef21(&path).unwrap();
+    let mut ours = lef_read::with_own_reader(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    ours.reader = Reader::Lef21;
+    assert_eq!(ours, theirs);
+
+    let library = lef_read::read_file(&path).unwrap();
+    assert_eq!((library.reader.clone(), library.database_microns), (Reader::Lef21, Some(2000)));
+    assert_eq!(library.rounded, rounded(&[(10, "0.4605")]));
+    let cell = &library.macros[0];
+    assert_eq!(cell.rounded, rounded(&[(24, "0.6055")]));
+    assert_eq!(cell.rounded[0].held(), 606);
+
+    // 0.6050 on line 25 is 605 nm exactly, so it is held as it is and not named
+    let shapes = &cell.pin("A").unwrap().ports[0].layers[0].shapes;
+    assert_eq!(shapes[2], LefShape::Rect(Rect::new(145, 1900, 605, 2200)));
+}
+
+#[test]
+fn rounded_values_are_named_where_lef21_refuses_the_file() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("read_half_grid.tlef");
+    let text = "VERSION 5.8 ;\nMANUFACTURINGGRID 0.0005 ;\nMACRO half\n  SIZE 0.4600 BY 2.7205 ;\nEND half\nEND LIBRARY\n";
+    std::fs::write(&path, text).unwrap();
+    let library = lef_read::read_file(&path).unwrap();
+    assert!(own_refusal(&library).contains("MANUFACTURINGGRID"), "{}", library.reader);
+    assert_eq!(library.rounded, rounded(&[(2, "0.0005")]));
+    assert_eq!(library.macros[0].rounded, rounded(&[(4, "2.7205")]));
+    assert_eq!(library.all_rounded().len(), 2);
 }

@@ -25,25 +25,49 @@ pub fn kind_of(path: &Path) -> Result<Kind> {
     }
 }
 
-/// The line that `read` prints for one file.
+/// What `read` prints for one file: a line of counts, then a line for each value that is not a whole number
+/// of nanometres.
 pub fn describe(path: &Path) -> Result<String> {
-    Ok(match kind_of(path)? {
+    let mut lines = Vec::new();
+    match kind_of(path)? {
         Kind::Gds => {
             let library = gds_read::read_file(path)?;
-            format!("{}: GDS, {}, {} structures", path.display(), library.reader, library.structures.len())
+            lines.push(format!("{}: GDS, {}, {} structures", path.display(), library.reader, library.structures.len()));
+            for value in &library.off_nanometre {
+                lines.push(format!(
+                    "{}: byte {}: {} value {} in structure {} is {} um, not a whole number of nanometres",
+                    path.display(),
+                    value.offset,
+                    value.record,
+                    value.units,
+                    value.structure,
+                    trimmed(value.microns)
+                ));
+            }
         }
         Kind::Lef => {
             let library = lef_read::read_file(path)?;
-            format!(
+            lines.push(format!(
                 "{}: LEF, {}, {} layers, {} sites, {} macros",
                 path.display(),
                 library.reader,
                 library.layers.len(),
                 library.sites.len(),
                 library.macros.len()
-            )
+            ));
+            for (cell, value) in library.all_rounded() {
+                let inside = cell.map(|name| format!(" in MACRO {name}")).unwrap_or_default();
+                lines.push(format!("{}: line {}: {} um{inside} is not a whole number of nanometres, held as {} nm", path.display(), value.line, value.value, value.held()));
+            }
         }
-    })
+    }
+    Ok(lines.join("\n"))
+}
+
+/// Microns to the picometre, without trailing zeros.
+fn trimmed(microns: f64) -> String {
+    let text = format!("{microns:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 /// Prints one line for each file that reads, and fails when any does not.

@@ -43,12 +43,18 @@ fn each_file_gets_its_kind_reader_and_counts() {
     assert_eq!(read::describe(&gds).unwrap(), format!("{}: GDS, gds21, 2 structures", gds.display()));
 
     let tech = case("read_tech.lef");
-    let line = read::describe(&tech).unwrap();
-    assert!(line.starts_with(&format!("{}: LEF, own reader (lef21 refused: ", tech.display())), "{line}");
-    assert!(line.ends_with(", 3 layers, 1 sites, 0 macros"), "{line}");
+    let text = read::describe(&tech).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    assert!(lines[0].starts_with(&format!("{}: LEF, own reader (lef21 refused: ", tech.display())), "{text}");
+    assert!(lines[0].ends_with(", 3 layers, 1 sites, 0 macros"), "{text}");
+    assert_eq!(lines[1..], [format!("{}: line 34: 0.0905 um is not a whole number of nanometres, held as 91 nm", tech.display())]);
 
     let cell = case("read_macro.lef");
-    assert_eq!(read::describe(&cell).unwrap(), format!("{}: LEF, lef21, 0 layers, 1 sites, 1 macros", cell.display()));
+    let expected = [
+        format!("{}: LEF, lef21, 0 layers, 1 sites, 1 macros", cell.display()),
+        format!("{}: line 35: 0.0005 um in MACRO read_buffer is not a whole number of nanometres, held as 1 nm", cell.display()),
+    ];
+    assert_eq!(read::describe(&cell).unwrap(), expected.join("\n"));
     read::read_files(&[gds, tech, cell]).unwrap();
 }
 
@@ -69,6 +75,41 @@ fn empty_lef_is_an_error() {
     let path = case("read_empty.lef");
     let error = read::describe(&path).unwrap_err().to_string();
     assert!(error.starts_with(&format!("file {}: line 1: the file holds no LEF statement", path.display())), "{error}");
+}
+
+#[test]
+fn values_between_nanometres_are_named_with_file_and_line() {
+    let path = case("read_half_nanometre.lef");
+    let text = read::describe(&path).unwrap();
+    let file = path.display();
+    let expected = [
+        format!("{file}: LEF, lef21, 0 layers, 1 sites, 1 macros"),
+        format!("{file}: line 10: 0.4605 um is not a whole number of nanometres, held as 461 nm"),
+        format!("{file}: line 24: 0.6055 um in MACRO read_half is not a whole number of nanometres, held as 606 nm"),
+    ];
+    assert_eq!(text.lines().collect::<Vec<_>>(), expected);
+}
+
+#[test]
+fn gds_coordinates_between_nanometres_are_named() {
+    // The writer's 1210 and 1211 nm become 605 and 605.5 nm once the database unit is set to 0.5 nm.
+    let mut cell = Cell::new("read_half", 1380, 2720);
+    cell.rect(layer::LI1, Rect::new(0, 0, 1211, 1210));
+    let mut library = gds::library("read_half", &[cell], &Grid { step: 1, off_grid: OffGrid::Refuse }).unwrap();
+    library.units.0 = 5e-4;
+    library.units.1 = 5e-10;
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("read_half.gds");
+    library.save(&path).unwrap();
+
+    let text = read::describe(&path).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    assert_eq!(lines.len(), 3, "{text}");
+    assert_eq!(lines[0], format!("{}: GDS, gds21, 1 structures", path.display()));
+    for line in &lines[1..] {
+        assert!(line.starts_with(&format!("{}: byte ", path.display())), "{line}");
+        assert!(line.ends_with(": XY value 1211 in structure read_half is 0.6055 um, not a whole number of nanometres"), "{line}");
+    }
 }
 
 /// Runs the built binary with a backtrace asked for, as a shell set up for debugging would.
