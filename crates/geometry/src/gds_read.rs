@@ -1,10 +1,10 @@
 //! GDSII streams read into a raw library of every layer and element, through gds21 or our own record parser.
 
 use std::fmt;
-use std::panic::{catch_unwind, AssertUnwindSafe};
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 
+use crate::quiet;
 use crate::shape::Point;
 
 /// Which parser produced a library.
@@ -37,6 +37,20 @@ pub struct Library {
     pub units: Units,
     pub structures: Vec<Structure>,
     pub reader: Reader,
+    /// Filled by `read_bytes` alone, and only where the database unit is not a whole number of nanometres
+    pub off_nanometre: Vec<OffNanometre>,
+}
+
+/// A coordinate or length that is not a whole number of nanometres, as a database unit below 1 nm allows.
+/// The stream's value is kept exactly; this names it for the user.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OffNanometre {
+    /// Offset of the record that holds it
+    pub offset: usize,
+    pub structure: String,
+    pub record: &'static str,
+    pub units: i32,
+    pub microns: f64,
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -125,6 +139,11 @@ pub enum GdsFileError {
     Io { file: String, message: String },
     #[error("file {file}: byte {offset}: {cause} (gds21 refused it too: {refusal})")]
     Parse { file: String, offset: usize, cause: String, refusal: String },
+    /// A fault in a stream that gds21 reads without complaint
+    #[error("file {file}: byte {offset}: {cause}")]
+    Stream { file: String, offset: usize, cause: String },
+    #[error("file {file}: {message}")]
+    Readers { file: String, message: String },
 }
 
 /// Where and why our own parser stopped.
@@ -142,16 +161,77 @@ pub fn read_file(path: &std::path::Path) -> Result<Library, GdsFileError> {
 
 /// Reads a stream with gds21 and, where gds21 refuses it, with our own parser; `file` names it in errors.
 pub fn read_bytes(bytes: &[u8], file: &str) -> Result<Library, GdsFileError> {
-    let refusal = match with_gds21(bytes) {
-        Ok(library) => return Ok(library),
-        Err(refusal) => refusal,
+    let mut library = match with_gds21(bytes) {
+        Ok(library) => match bad_boundary(&library) {
+            None => library,
+            // gds21 takes a boundary of any points, so our own parser reads the stream again for the byte offset.
+            Some(cause) => {
+                return Err(match with_own_reader(bytes) {
+                    Err(fault) => GdsFileError::Stream { file: file.into(), offset: fault.offset, cause: fault.cause },
+                    Ok(_) => GdsFileError::Readers { file: file.into(), message: format!("gds21 reads a {cause}, and our own parser reads no such boundary") },
+                });
+            }
+        },
+        Err(refusal) => match with_own_reader(bytes) {
+            Ok(mut library) => {
+                library.reader = Reader::Own { refusal };
+                library
+            }
+            Err(fault) => return Err(GdsFileError::Parse { file: file.into(), offset: fault.offset, cause: fault.cause, refusal }),
+        },
     };
-    match with_own_reader(bytes) {
-        Ok(mut library) => {
-            library.reader = Reader::Own { refusal };
-            Ok(library)
+    library.off_nanometre =
+        off_nanometre(bytes, library.units).map_err(|fault| GdsFileError::Stream { file: file.into(), offset: fault.offset, cause: fault.cause })?;
+    Ok(library)
+}
+
+/// Why a boundary is no closed polygon: fewer than four points with the closing one, or a last point that is not the first.
+fn boundary_fault(points: &[Point]) -> Option<String> {
+    if points.len() < 4 {
+        return Some(format!("holds {} points, and a boundary needs at least 4 with the closing one", points.len()));
+    }
+    let (first, last) = (points[0], points[points.len() - 1]);
+    (first != last).then(|| format!("does not close: its last point ({}, {}) is not its first ({}, {})", last.x, last.y, first.x, first.y))
+}
+
+fn bad_boundary(library: &Library) -> Option<String> {
+    library.structures.iter().find_map(|structure| {
+        let cause = structure.boundaries.iter().find_map(|boundary| boundary_fault(&boundary.points))?;
+        Some(format!("BOUNDARY in structure {} that {cause}", structure.name))
+    })
+}
+
+/// Every XY, WIDTH and extension value that is not a whole number of nanometres, by a second walk over the records.
+/// Nothing is walked when the database unit is a whole number of nanometres.
+fn off_nanometre(bytes: &[u8], units: Units) -> Result<Vec<OffNanometre>, Fault> {
+    let per_unit = units.metres * 1e9;
+    let whole = |value: f64| (value - value.round()).abs() < 1e-6;
+    if per_unit >= 1.0 && whole(per_unit) {
+        return Ok(Vec::new());
+    }
+    let mut records = Records { bytes, offset: 0 };
+    let mut structure = String::new();
+    let mut found = Vec::new();
+    loop {
+        let record = records.next()?;
+        match record.kind {
+            ENDLIB => return Ok(found),
+            STRNAME => structure = record.text()?,
+            XY | WIDTH | BGNEXTN | ENDEXTN => {
+                for value in record.data.chunks_exact(4).map(|word| i32::from_be_bytes(word.try_into().unwrap())) {
+                    if !whole(value as f64 * per_unit) {
+                        found.push(OffNanometre {
+                            offset: record.offset,
+                            structure: structure.clone(),
+                            record: record.name(),
+                            units: value,
+                            microns: value as f64 * per_unit / 1000.0,
+                        });
+                    }
+                }
+            }
+            _ => {}
         }
-        Err(fault) => Err(GdsFileError::Parse { file: file.into(), offset: fault.offset, cause: fault.cause, refusal }),
     }
 }
 
@@ -187,14 +267,10 @@ fn strans(strans: &GdsStrans) -> Strans {
 /// Reads with gds21 alone; the error is its refusal.
 pub fn with_gds21(bytes: &[u8]) -> Result<Library, String> {
     // gds21 indexes past the end of an empty string record, so its panics count as refusals.
-    let parsed = catch_unwind(AssertUnwindSafe(|| GdsLibrary::from_bytes(bytes)));
-    let library = match parsed {
+    let library = match quiet::catch(|| GdsLibrary::from_bytes(bytes)) {
         Ok(Ok(library)) => library,
         Ok(Err(error)) => return Err(shorten(error.to_string())),
-        Err(panic) => {
-            let message = panic.downcast_ref::<String>().cloned().or_else(|| panic.downcast_ref::<&str>().map(|text| text.to_string()));
-            return Err(format!("panicked: {}", message.unwrap_or_else(|| "no message".into())));
-        }
+        Err(message) => return Err(format!("panicked: {message}")),
     };
 
     let mut structures = Vec::with_capacity(library.structs.len());
@@ -251,6 +327,7 @@ pub fn with_gds21(bytes: &[u8]) -> Result<Library, String> {
         units: Units { user: library.units.0, metres: library.units.1 },
         structures,
         reader: Reader::Gds21,
+        off_nanometre: Vec::new(),
     })
 }
 
@@ -518,7 +595,7 @@ pub fn with_own_reader(bytes: &[u8]) -> Result<Library, Fault> {
             ENDLIB => {
                 let name = name.ok_or_else(|| record.fault("the library ends without LIBNAME"))?;
                 let units = units.ok_or_else(|| record.fault("the library ends without UNITS"))?;
-                return Ok(Library { name, units, structures, reader: Reader::Own { refusal: String::new() } });
+                return Ok(Library { name, units, structures, reader: Reader::Own { refusal: String::new() }, off_nanometre: Vec::new() });
             }
             _ => return Err(record.fault(format!("{} record at library level", record.name()))),
         }
@@ -606,7 +683,12 @@ fn element(records: &mut Records, start: Record, structure: &mut Structure) -> R
     };
 
     match start.kind {
-        BOUNDARY => structure.boundaries.push(Boundary { layer: need(LAYER)?.int16(), datatype: need(DATATYPE)?.int16(), points }),
+        BOUNDARY => {
+            if let Some(cause) = boundary_fault(&points) {
+                return Err(xy.fault(format!("BOUNDARY in structure {} {cause}", structure.name)));
+            }
+            structure.boundaries.push(Boundary { layer: need(LAYER)?.int16(), datatype: need(DATATYPE)?.int16(), points });
+        }
         PATH => structure.paths.push(Path {
             layer: need(LAYER)?.int16(),
             datatype: need(DATATYPE)?.int16(),
