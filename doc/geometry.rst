@@ -14,6 +14,9 @@ A file that neither reader takes is an error with the file, the line (LEF) or by
 For example, ``tests/cases/read_garbled_number.lef`` fails at line 13, where a RECT is given ``0.7x5``, and a stream cut inside a record fails with ``byte OFFSET: XY record declares LENGTH bytes, only 10 are left``.
 A GDS boundary must hold at least four points and close on its first, which gds21 does not check, so a boundary that breaks this fails with its structure and byte offset whichever parser read it.
 A LEF value that is not a whole number of nanometres (0.6055 um under ``DATABASE MICRONS 2000``) is held rounded, so the reader keeps it by line as written, ``lucidrows read`` prints it, and grid.vertices fails the cell that holds it.
+The rule has one casualty among the kit's files: ``sky130_fd_io.gds`` is refused at byte 11540616, where a boundary of sky130_fd_io__overlay_vddio_lvc ends at (50771, 62090) and not at its first point (50780, 62090).
+The cell library ``sky130_fd_sc_hd.gds``, ``sky130_fd_pr.gds``, the SRAM views and every LEF of the kit read as before.
+A GDS whose database unit is finer than 1 nm is held exactly in database units, and ``lucidrows read`` names each coordinate that is not a whole number of nanometres with its byte offset.
 
 ``make read`` prints the reader used for each of the kit's views and ours:
 
