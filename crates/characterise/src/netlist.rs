@@ -1637,4 +1637,42 @@ mod tests {
         assert!(constant("1").is_err());
         assert!(constant("1'bz").is_err());
     }
+
+    #[test]
+    fn octal_and_binary_constants_of_several_bits() {
+        assert_eq!(
+            constant("6'o17"),
+            Ok(vec![false, false, true, true, true, true])
+        );
+        assert_eq!(constant("2'b10"), Ok(vec![true, false]));
+        assert_eq!(constant("4'sb0110"), Ok(vec![false, true, true, false]));
+    }
+
+    #[test]
+    fn signed_constant_without_a_base_ends_at_its_s() {
+        let words: Vec<Word> = lex("Y = 1's;\n", "top.v")
+            .unwrap()
+            .into_iter()
+            .map(|token| token.word)
+            .collect();
+        assert_eq!(
+            words,
+            [
+                Word::Name("Y".into()),
+                Word::Mark('='),
+                Word::Number("1's".into()),
+                Word::Mark(';')
+            ]
+        );
+    }
+
+    #[test]
+    fn lines_inside_block_comments_are_counted() {
+        let message =
+            failure("  /* one inverter,\n     fed from B\n  */\n  inv u1 (.A(B), .Y(Y));\n");
+        assert!(
+            message.contains("top.v, line 7: `B` is not declared"),
+            "{message}"
+        );
+    }
 }

@@ -504,6 +504,13 @@ mod tests {
     }
 
     #[test]
+    fn title_that_starts_with_a_one_letter_word() {
+        let document = edited("Truth table\n-----------", "A decoder\n---------");
+        let table = parse(&document, "block.rst", "A decoder").unwrap();
+        assert_eq!((table.header_line, table.rows.len()), (10, 4));
+    }
+
+    #[test]
     fn flipped_bit_names_its_vector() {
         let comparison = check(&edited("1   1   1", "1   1   0")).unwrap();
         assert_eq!(comparison.mismatches.len(), 1);

@@ -75,6 +75,39 @@ fn our_writer_reads_back_through_both_parsers() {
     assert_eq!(gds::cells(&library).unwrap(), [sample()]);
 }
 
+fn record(kind: u8, data_type: u8, data: &[u8]) -> Vec<u8> {
+    let mut bytes = ((data.len() + 4) as u16).to_be_bytes().to_vec();
+    bytes.extend([kind, data_type]);
+    bytes.extend(data);
+    bytes
+}
+
+#[test]
+fn optional_library_records_are_passed_over() {
+    let (no_data, int16, real64, ascii) = (0, 2, 5, 6);
+    let units = [gds21::GdsFloat64::encode(1e-3).to_be_bytes(), gds21::GdsFloat64::encode(1e-9).to_be_bytes()].concat();
+
+    // Optional library records, tape records first
+    let mut bytes = Vec::new();
+    bytes.extend(record(0x00, int16, &600i16.to_be_bytes())); // HEADER
+    bytes.extend(record(0x01, int16, &[0; 24])); // BGNLIB
+    bytes.extend(record(0x32, int16, &1i16.to_be_bytes())); // TAPENUM
+    bytes.extend(record(0x33, int16, &[0; 12])); // TAPECODE
+    bytes.extend(record(0x39, int16, &2i16.to_be_bytes())); // LIBDIRSIZE
+    bytes.extend(record(0x3b, int16, &[0, 1, 0, 2, 0, 7])); // LIBSECUR
+    bytes.extend(record(0x02, ascii, b"tape\0\0")); // LIBNAME
+    bytes.extend(record(0x36, int16, &1i16.to_be_bytes())); // FORMAT
+    bytes.extend(record(0x37, ascii, b"1 2 68")); // MASK
+    bytes.extend(record(0x38, no_data, &[])); // ENDMASKS
+    bytes.extend(record(0x03, real64, &units)); // UNITS
+    bytes.extend(record(0x04, no_data, &[])); // ENDLIB
+
+    let library = gds_read::with_own_reader(&bytes).unwrap_or_else(|fault| panic!("byte {}: {}", fault.offset, fault.cause));
+    assert_eq!(library.name, "tape");
+    assert_eq!(library.units.metres, 1e-9);
+    assert!(library.structures.is_empty());
+}
+
 #[test]
 fn truncated_record_names_the_file_and_its_offset() {
     let (folder, _path, bytes) = written();

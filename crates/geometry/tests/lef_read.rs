@@ -164,6 +164,13 @@ fn broken_blocks_fail_with_their_line() {
 }
 
 #[test]
+fn wrong_end_of_units_is_named_on_its_own_line() {
+    let text = "UNITS\n  DATABASE MICRONS 1000 ;\nEND MACRO\n\nSITE s\n  CLASS CORE ;\n  SIZE 1 BY 2 ;\nEND s\n";
+    let fault = lef_read::with_own_reader(text).unwrap_err();
+    assert_eq!((fault.line, fault.cause.as_str()), (3, "END MACRO closes UNITS"));
+}
+
+#[test]
 fn first_spacing_statement_is_kept_in_either_order() {
     let spacing = |first: &str, second: &str| {
         let text = format!("LAYER m1\n  TYPE ROUTING ;\n  SPACING {first} ;\n  SPACING {second} RANGE 3.0 100 ;\nEND m1\n");
