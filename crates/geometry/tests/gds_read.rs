@@ -87,15 +87,20 @@ fn optional_library_records_are_passed_over() {
     let (no_data, int16, real64, ascii) = (0, 2, 5, 6);
     let units = [gds21::GdsFloat64::encode(1e-3).to_be_bytes(), gds21::GdsFloat64::encode(1e-9).to_be_bytes()].concat();
 
-    // Optional library records, tape records first
+    // Every optional library record, tape records first
     let mut bytes = Vec::new();
     bytes.extend(record(0x00, int16, &600i16.to_be_bytes())); // HEADER
     bytes.extend(record(0x01, int16, &[0; 24])); // BGNLIB
     bytes.extend(record(0x32, int16, &1i16.to_be_bytes())); // TAPENUM
     bytes.extend(record(0x33, int16, &[0; 12])); // TAPECODE
     bytes.extend(record(0x39, int16, &2i16.to_be_bytes())); // LIBDIRSIZE
+    bytes.extend(record(0x3a, ascii, b"tape.srf")); // SRFNAME
     bytes.extend(record(0x3b, int16, &[0, 1, 0, 2, 0, 7])); // LIBSECUR
     bytes.extend(record(0x02, ascii, b"tape\0\0")); // LIBNAME
+    bytes.extend(record(0x1f, ascii, &[0; 88])); // REFLIBS
+    bytes.extend(record(0x20, ascii, &[0; 176])); // FONTS
+    bytes.extend(record(0x23, ascii, b"attributes")); // ATTRTABLE
+    bytes.extend(record(0x22, int16, &3i16.to_be_bytes())); // GENERATIONS
     bytes.extend(record(0x36, int16, &1i16.to_be_bytes())); // FORMAT
     bytes.extend(record(0x37, ascii, b"1 2 68")); // MASK
     bytes.extend(record(0x38, no_data, &[])); // ENDMASKS
