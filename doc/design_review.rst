@@ -7,6 +7,7 @@ Rows 10 to 13 come from a second reading of the plan and the specification, and 
 Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, and row 17 while routing the decoder block.
 Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
 Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
+Row 34 comes from a second draw of mutations, and like row 18 it is a score, not a gate.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -183,3 +184,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - None. The A2 pin of lr_sc__staoi21_1 is on met1 alone by design (``doc/datasheet.rst``), and the template's pin layer is where the generators draw input pads. ``doc/qa.rst`` states that no check holds pins to it.
      - not covered
+   * - 34
+     - A draw of 40 single-token mutations that compile (seed 20261221) of ``gds_read.rs``, ``lef_read.rs``, ``mag.rs``, ``region.rs``, ``roundtrip.rs``, ``read.rs``, ``netlist.rs``, ``truth.rs`` and ``history.rs`` was caught by ``cargo test -p geometry -p lucidrows -p characterise`` in 30 cases. The survivors that change behaviour sit in six places. Our own GDS parser refused a TAPENUM, LIBSECUR or ENDMASKS record at library level when that record's code was one higher. The LEF parser stepped forward instead of back when UNITS was closed by a wrong END, so the error named the line after it. Octal and binary netlist constants were read in base 9 and 3, which only one-bit binary constants had tested. Line breaks inside a block comment of a netlist were counted backwards. The lexer skipped the character after the ``s`` of a signed constant, so ``1's;`` took the semicolon. A section title of a truth table was judged by its second character, so "A decoder" was not found.
+     - minor
+     - Tests that catch each of them: ``optional_library_records_are_passed_over`` (``crates/geometry/tests/gds_read.rs``, a stream built in the test with every optional library record), ``wrong_end_of_units_is_named_on_its_own_line``, ``octal_and_binary_constants_of_several_bits`` (``6'o17`` and ``2'b10``), ``lines_inside_block_comments_are_counted``, ``signed_constant_without_a_base_ends_at_its_s`` and ``title_that_starts_with_a_one_letter_word``. ``tools/mutants.sh`` runs the tests of ``geometry`` as well, for the unpatched tree and every patch.
+     - ``make mutants`` plants each mutation again as one patch of ``tests/mutations/`` (nine patches, one for each record code and each radix). In the run of the change that added them, all 21 patches were caught and the unpatched tree passed, in 15 min 39 s on two cores. The draw of 40 was made outside the change that added the patches and was not repeated, so 30 of 40 stays its score.

@@ -46,7 +46,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 
 `make mutants` checks that the tests of `geometry`, `characterise` and `lucidrows` notice small bugs in the product code. Each patch in `tests/mutations/` plants one bug, a single changed line. For each patch, `tools/mutants.sh` copies the working tree (tracked files and new ones) into `build/mutants/NAME/`, applies the patch there with `patch -p1` and runs `cargo test --locked -p geometry -p characterise -p lucidrows`. The unpatched tree and every patch run the same three crates, including patches that touch only one of them. A patch is caught when the tests fail. The target fails if any patch survives, does not apply or does not build, and also if the unpatched tree fails its own tests first.
 
-The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. A caught mutant takes about 20 s on two cores and a surviving one about 40 s, because cargo stops at the first test binary that fails. The log of each is left in `build/mutants/NAME.log`.
+The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. On two cores a caught mutant takes 25 to 60 s, and a surviving one longer, because cargo stops at the first test binary that fails. A patch of `crates/geometry` is among the slowest, and once one has run, every later copy rebuilds geometry and the crates above it. The 21 patches took 15 min 39 s with the unpatched tree. The log of each is left in `build/mutants/NAME.log`.
 
 ## Sign-off
 
