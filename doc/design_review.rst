@@ -7,7 +7,7 @@ Rows 10 to 13 come from a second reading of the plan and the specification, and 
 Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, and row 17 while routing the decoder block.
 Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
 Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
-Row 34 comes from a second draw of mutations, and like row 18 it is a score, not a gate.
+Rows 34 to 36 come from a review of the block, history and readers work. Row 34 is a second draw of mutations, and like row 18 it is a score, not a gate.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -189,3 +189,13 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - Tests that catch each of them: ``optional_library_records_are_passed_over`` (``crates/geometry/tests/gds_read.rs``, a stream built in the test with every optional library record), ``wrong_end_of_units_is_named_on_its_own_line``, ``octal_and_binary_constants_of_several_bits`` (``6'o17`` and ``2'b10``), ``lines_inside_block_comments_are_counted``, ``signed_constant_without_a_base_ends_at_its_s`` and ``title_that_starts_with_a_one_letter_word``. ``tools/mutants.sh`` runs the tests of ``geometry`` as well, for the unpatched tree and every patch.
      - ``make mutants`` plants each mutation again as one patch of ``tests/mutations/`` (nine patches, one for each record code and each radix). In the run of the change that added them, all 21 patches were caught and the unpatched tree passed, in 15 min 39 s on two cores. The draw of 40 was made outside the change that added the patches and was not repeated, so 30 of 40 stays its score.
+   * - 35
+     - Four inputs were read without a word. An empty LEF gave 0 layers, 0 sites and 0 macros. A GDS BOUNDARY of 3 points was read by gds21 and by our own parser. A LEF at ``DATABASE MICRONS 2000`` with a RECT at 0.6055 um was read as 606 nm, and 0.1445 um would land on the 5 nm grid as 145 nm and pass grid.vertices. Any failed read under ``RUST_BACKTRACE=1`` printed a stack backtrace after the error.
+     - major
+     - A LEF with no statement is an error naming the file. A boundary of fewer than 4 points, or one that does not close, is an error with its structure and byte offset from either parser, so the kit's ``sky130_fd_io.gds`` is now refused (``doc/geometry.rst``). Both LEF parsers keep every value that is not a whole number of nanometres with its line, ``lucidrows read`` prints each one, and grid.vertices fails the cell that holds one. ``lucidrows`` prints the error chain alone.
+     - ``tests/cases/read_empty.lef`` and ``read_half_nanometre.lef`` with ``crates/lucidrows/tests/read_command.rs``, the boundary tests of ``crates/geometry/tests/gds_read.rs`` for both parsers, the grid.vertices test of ``crates/checks/tests/library.rs``, and ``failed_read_prints_the_error_alone_under_rust_backtrace``
+   * - 36
+     - ``build/block/report.txt`` only counted the nets over the Liberty's slew or load limit, so a netlist that broke them passed ``make check``. ``block/worst_path.sp`` took its loads by hand from one STA report, was not run in CI, and would go stale once the worst path moved.
+     - major
+     - ``make block`` runs ``lucidrows block-limits``, which reads every pin's slew and load against its limit from ``report_check_types`` and fails naming the net. ``lucidrows block-path`` writes the deck from the worst path of the same report, wired as the Liberty times each arc, and ``make check`` fails when its path delay is more than 5 % from OpenSTA's, naming the stage that differs most. The hand deck is gone.
+     - ``crates/characterise/src/sta.rs`` and ``path.rs`` tests, ``crates/lucidrows/tests/block_limits.rs``, the faults ``slew_limit_below_block`` and ``path_arc_slow``, and ``make check`` at d23bc42 (path within 0.2 %, ``doc/block.rst``)
