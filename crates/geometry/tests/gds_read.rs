@@ -147,13 +147,6 @@ fn missing_file_is_named() {
     assert!(message.starts_with(&format!("file {}: cannot read", path.display())), "{message}");
 }
 
-fn record(kind: u8, data_type: u8, data: &[u8]) -> Vec<u8> {
-    let mut bytes = ((data.len() + 4) as u16).to_be_bytes().to_vec();
-    bytes.extend([kind, data_type]);
-    bytes.extend(data);
-    bytes
-}
-
 /// A stream of one structure, read_shape, that holds one li1 boundary of these points, in database units of
 /// `metres`, with the offset of its XY record. `generations` adds a library record that gds21 refuses, so that
 /// our own parser reads the stream.
