@@ -80,6 +80,8 @@ A second shape of the pin that touches none of the others must hold a crossing o
 ``wells.edges`` compares areas, so a notch, an edge 5 nm off its y and a band short of full width all show as a mismatch, and the places in the verdict give the first rectangles that differ.
 An nwell bottom edge 5 nm high in lr_sc__inv_1 is (1.38 + 2 x 0.19) x 0.005 = 0.0088 um2, which a cargo test checks.
 
+A LEF value of the cell that is not a whole number of nanometres (0.1445 um, say, under ``DATABASE MICRONS 2000``) fails ``grid.vertices`` with its line, although the reader holds it as 145 nm, which lies on the grid.
+
 The GDS shape checks read boundaries of a flat cell.
 A cell that places other structures fails ``grid.vertices``, ``grid.width`` and ``wells.edges`` with that reason, and so does a PATH or BOX on a layer that a check reads, rather than passing what it did not read.
 
