@@ -29,13 +29,6 @@ fn node(index: usize) -> String {
     format!("n{index}")
 }
 
-fn edge_word(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 fn input_capacitance(cell: &Cell, pin: &str, edge: Edge) -> Result<f64, String> {
     let input = cell.inputs.iter().find(|input| input.name == pin).ok_or_else(|| format!("{} has no input {pin} in the Liberty", cell.name))?;
     Ok(match edge {
@@ -85,7 +78,7 @@ pub fn deck(path: &Path, library: &Library, ports: &BTreeMap<String, Vec<String>
         Edge::Rise => ("0", "{supply}"),
         Edge::Fall => ("{supply}", "0"),
     };
-    let _ = writeln!(text, "\n* {} {}, {} ns from 20 to 80 %", path.start.port, edge_word(path.start.edge), path.start.slew);
+    let _ = writeln!(text, "\n* {} {}, {} ns from 20 to 80 %", path.start.port, path.start.edge, path.start.slew);
     let _ = writeln!(text, "v_start {} 0 pwl(0 {from} {EDGE_NS}n {from} {}n {to})", node(0), EDGE_NS + ramp);
 
     // stages and loads
@@ -97,7 +90,7 @@ pub fn deck(path: &Path, library: &Library, ports: &BTreeMap<String, Vec<String>
         let arc = cell.arcs.iter().find(|arc| arc.input == stage.input && arc.output == stage.output).ok_or_else(|| format!("{} has no arc {} to {}", cell.name, stage.input, stage.output))?;
         let follows = if arc.positive { stage.input_edge } else { stage.input_edge.other() };
         if follows != stage.output_edge {
-            return Err(format!("{}: {} {} then {} {} goes against the Liberty's {} arc", stage.instance, stage.input, edge_word(stage.input_edge), stage.output, edge_word(stage.output_edge), if arc.positive { "positive" } else { "negative" }));
+            return Err(format!("{}: {} {} then {} {} goes against the Liberty's {} arc", stage.instance, stage.input, stage.input_edge, stage.output, stage.output_edge, if arc.positive { "positive" } else { "negative" }));
         }
         let state = side_state(cell, &stage.input)?;
         sides.push(state.iter().map(|(name, value)| format!("{name}={}", u8::from(*value))).collect::<Vec<_>>().join(" "));
@@ -120,7 +113,7 @@ pub fn deck(path: &Path, library: &Library, ports: &BTreeMap<String, Vec<String>
             };
             wires.push(wire);
         }
-        let _ = writeln!(text, "\n* {} {}, {} {} to {} {}", stage.instance, stage.cell, stage.input, edge_word(stage.input_edge), stage.net, edge_word(stage.output_edge));
+        let _ = writeln!(text, "\n* {} {}, {} {} to {} {}", stage.instance, stage.cell, stage.input, stage.input_edge, stage.net, stage.output_edge);
         let _ = writeln!(text, "x_{} {} {}", stage.instance, wires.join(" "), stage.cell);
 
         let next_pin = match path.stages.get(index + 1) {
@@ -136,8 +129,7 @@ pub fn deck(path: &Path, library: &Library, ports: &BTreeMap<String, Vec<String>
         }
         let _ = writeln!(text, "c_{index} {} 0 {load:.6}p", node(index + 1));
 
-        let input_word = edge_word(stage.input_edge);
-        let output_word = edge_word(stage.output_edge);
+        let (input_word, output_word) = (stage.input_edge, stage.output_edge);
         let (low, high) = match stage.output_edge {
             Edge::Rise => ("0.2", "0.8"),
             Edge::Fall => ("0.8", "0.2"),
@@ -148,8 +140,8 @@ pub fn deck(path: &Path, library: &Library, ports: &BTreeMap<String, Vec<String>
         measures.push(format!("slew_{index}"));
     }
     let last = path.stages.len();
-    let end_word = edge_word(path.stages.last().ok_or("the path has no stage")?.output_edge);
-    let _ = writeln!(meas, ".meas tran delay_path trig v({}) val={{supply / 2}} {}=1 targ v({}) val={{supply / 2}} {end_word}=1", node(0), edge_word(path.start.edge), node(last));
+    let end_word = path.stages.last().ok_or("the path has no stage")?.output_edge;
+    let _ = writeln!(meas, ".meas tran delay_path trig v({}) val={{supply / 2}} {}=1 targ v({}) val={{supply / 2}} {end_word}=1", node(0), path.start.edge, node(last));
     measures.push("delay_path".to_string());
 
     let stop = EDGE_NS + ramp + 3.0 * path.arrival + 2.0;
@@ -192,7 +184,7 @@ impl Comparison {
             stages.push(StageFigures {
                 instance: stage.instance.clone(),
                 cell: stage.cell.clone(),
-                arc: format!("{} {}, {} {}", stage.input, edge_word(stage.input_edge), stage.output, edge_word(stage.output_edge)),
+                arc: format!("{} {}, {} {}", stage.input, stage.input_edge, stage.output, stage.output_edge),
                 sta_delay: stage.arrival - previous,
                 spice_delay: figure(format!("delay_{index}"))?,
                 sta_slew: stage.slew,
