@@ -1,15 +1,19 @@
 //! The kit's checks of a standard-cell library, with a JSON verdict for each cell and check and a text summary.
 
+pub mod access;
+pub mod continuity;
 pub mod grid;
 pub mod library;
 pub mod mag_read;
 pub mod manifest;
+pub mod pending;
 pub mod signoff;
+pub mod taps;
 pub mod verdict;
 pub mod views;
 pub mod wells;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use geometry::Template;
 
@@ -25,9 +29,20 @@ pub struct Context {
     pub technology: Result<Technology, String>,
     pub mag_tech: String,
     pub mag_lambda_nm: i64,
+    /// Placed rows for wells.taps: DEF files and row descriptions
+    pub rows: Vec<PathBuf>,
 }
 
 type Check = fn(&Context, &CellViews) -> Verdict;
+
+/// What a check of the whole library gives: one verdict for each cell, in the order of the cells, and lines
+/// for the summary.
+pub struct Judged {
+    pub verdicts: Vec<Verdict>,
+    pub notes: Vec<String>,
+}
+
+type LibraryCheck = fn(&Context, &[CellViews]) -> Judged;
 
 /// Checks that run, in the order of the summary.
 pub const CHECKS: &[(&str, Check)] = &[
@@ -36,23 +51,32 @@ pub const CHECKS: &[(&str, Check)] = &[
     ("grid.width", grid::width),
     ("grid.pins", grid::pins),
     ("wells.edges", wells::edges),
+    ("pins.access", access::access),
 ];
 
-/// Checks of the plan that are not written yet.
-pub const NOT_BUILT: &[&str] = &["pins.access", "wells.taps", "abutment.continuity"];
+/// Checks that judge cells together, in placed rows or in pairs, after the checks of single cells.
+pub const LIBRARY_CHECKS: &[(&str, LibraryCheck)] = &[("wells.taps", taps::reach), ("abutment.continuity", continuity::joins)];
 
 /// Checks that `signoff run` makes for our own library: our name and its check's.
 pub const FROM_SIGNOFF: &[(&str, &str)] = &[("lef.gds", "lef"), ("abutment.drc", "abutment")];
 
 pub struct Outcome {
     pub verdicts: Vec<Verdict>,
+    /// Faults of the run itself, such as a pending row that names a failure no longer there
+    pub problems: Vec<String>,
     pub summary: String,
 }
 
 impl Outcome {
+    /// Failures that no pending row holds open, and problems of the run.
     pub fn failed(&self) -> usize {
-        self.verdicts.iter().filter(|verdict| verdict.status == Status::Fail).count()
+        self.verdicts.iter().filter(|verdict| verdict.status == Status::Fail && verdict.pending.is_none()).count() + self.problems.len()
     }
+}
+
+/// Names of the checks that lucidrows makes itself, in the order of the summary.
+pub fn own_checks() -> Vec<&'static str> {
+    CHECKS.iter().map(|(name, _)| *name).chain(LIBRARY_CHECKS.iter().map(|(name, _)| *name)).collect()
 }
 
 pub fn context(manifest: &Manifest) -> Context {
@@ -62,6 +86,7 @@ pub fn context(manifest: &Manifest) -> Context {
         technology: Technology::load(&manifest.technology_lef),
         mag_tech: manifest.views.mag_tech.clone(),
         mag_lambda_nm: manifest.views.mag_lambda_nm,
+        rows: manifest.rows.clone(),
     }
 }
 
@@ -76,20 +101,35 @@ pub fn run(manifest: &Manifest) -> Outcome {
         .flat_map(|cell| [&manifest.views.gds, &manifest.views.lef].map(|pattern| manifest::view_file(pattern, &cell.name).display().to_string()))
         .collect();
     let fresh = report.fresh(&views);
+    let mut notes = Vec::new();
+    let mut together: Vec<std::vec::IntoIter<Verdict>> = Vec::new();
+    for (name, check) in LIBRARY_CHECKS {
+        let judged = check(&context, &cells);
+        assert_eq!(judged.verdicts.len(), cells.len(), "{name} gave a verdict count other than the cell count");
+        notes.extend(judged.notes.into_iter().map(|note| format!("{name}: {note}")));
+        together.push(judged.verdicts.into_iter());
+    }
     let mut verdicts = Vec::new();
     for cell in &cells {
         for (_, check) in CHECKS {
             verdicts.push(check(&context, cell));
         }
-        for name in NOT_BUILT {
-            verdicts.push(Verdict::new(&context.library, &cell.entry.name, name).not_run("not built yet"));
+        for judged in together.iter_mut() {
+            verdicts.push(judged.next().unwrap());
         }
         for (name, signoff_check) in FROM_SIGNOFF {
             verdicts.push(signoff::taken(&context, &report, &fresh, &cell.entry.name, signoff_check, name));
         }
     }
-    let summary = summary(manifest, &context, &report, &verdicts);
-    Outcome { verdicts, summary }
+    let mut problems = Vec::new();
+    if let Some(path) = &manifest.pending {
+        match pending::load(path) {
+            Ok(rows) => problems = pending::hold_open(&mut verdicts, &rows, &own_checks(), &path.display().to_string()),
+            Err(error) => problems.push(error),
+        }
+    }
+    let summary = summary(manifest, &context, &report, &verdicts, &notes, &problems);
+    Outcome { verdicts, problems, summary }
 }
 
 fn counts<'a>(verdicts: &'a [Verdict], check: &'a str) -> impl Iterator<Item = &'a Verdict> + 'a {
@@ -97,7 +137,7 @@ fn counts<'a>(verdicts: &'a [Verdict], check: &'a str) -> impl Iterator<Item = &
 }
 
 /// The text summary: counts of every check that ran, its failures, then every check that did not run and why.
-pub fn summary(manifest: &Manifest, context: &Context, report: &Report, verdicts: &[Verdict]) -> String {
+pub fn summary(manifest: &Manifest, context: &Context, report: &Report, verdicts: &[Verdict], notes: &[String], problems: &[String]) -> String {
     let mut text = format!("lucidrows check of {} ({}), {} cells\n", manifest.name, manifest.path, manifest.cells.len());
     text += &format!("template: {}\n", manifest.template.display());
     match &context.technology {
@@ -106,8 +146,8 @@ pub fn summary(manifest: &Manifest, context: &Context, report: &Report, verdicts
     }
     text += &format!("sign-off report: {}\n\n", report.describe());
 
-    let names: Vec<&str> = CHECKS.iter().map(|(name, _)| *name).chain(FROM_SIGNOFF.iter().map(|(name, _)| *name)).chain(NOT_BUILT.iter().copied()).collect();
-    text += &format!("{:<24}{:>6}{:>6}  {}\n", "check", "pass", "fail", "source");
+    let names: Vec<&str> = own_checks().into_iter().chain(FROM_SIGNOFF.iter().map(|(name, _)| *name)).collect();
+    text += &format!("{:<24}{:>6}{:>6}{:>6}  {}\n", "check", "pass", "fail", "open", "source");
     let mut idle = Vec::new();
     for name in &names {
         let all: Vec<&Verdict> = counts(verdicts, name).collect();
@@ -117,15 +157,31 @@ pub fn summary(manifest: &Manifest, context: &Context, report: &Report, verdicts
             continue;
         }
         let pass = ran.iter().filter(|verdict| verdict.status == Status::Pass).count();
+        let open = ran.iter().filter(|verdict| verdict.pending.is_some()).count();
         let source = if ran[0].source == "signoff" { "taken from signoff run" } else { "lucidrows" };
-        text += &format!("{:<24}{:>6}{:>6}  {}\n", name, pass, ran.len() - pass, source);
+        text += &format!("{:<24}{:>6}{:>6}{:>6}  {}\n", name, pass, ran.len() - pass - open, open, source);
+    }
+
+    if !notes.is_empty() {
+        text += "\nNotes\n";
+        for note in notes {
+            text += note;
+            text += "\n";
+        }
     }
 
     let failures: Vec<&Verdict> = verdicts.iter().filter(|verdict| verdict.status == Status::Fail).collect();
     if !failures.is_empty() {
-        text += "\nFailures\n";
+        text += "\nFailures (OPEN where a pending row holds the failure in its words)\n";
         for verdict in &failures {
             text += &verdict.line();
+            text += "\n";
+        }
+    }
+    if !problems.is_empty() {
+        text += "\nProblems of the run\n";
+        for problem in problems {
+            text += problem;
             text += "\n";
         }
     }
@@ -145,8 +201,9 @@ pub fn summary(manifest: &Manifest, context: &Context, report: &Report, verdicts
     }
 
     let pass = verdicts.iter().filter(|verdict| verdict.status == Status::Pass).count();
+    let open = failures.iter().filter(|verdict| verdict.pending.is_some()).count();
     let not_run = verdicts.len() - pass - failures.len();
-    text += &format!("\n{}: {} verdicts, {pass} pass, {} fail, {not_run} not run\n", manifest.name, verdicts.len(), failures.len());
+    text += &format!("\n{}: {} verdicts, {pass} pass, {} fail, {open} open, {not_run} not run\n", manifest.name, verdicts.len(), failures.len() - open);
     text
 }
 

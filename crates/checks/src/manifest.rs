@@ -20,6 +20,9 @@ struct Raw {
     template: String,
     technology_lef: Vec<String>,
     signoff_report: Option<String>,
+    #[serde(default)]
+    rows: Vec<String>,
+    pending: Option<String>,
     views: RawViews,
     #[serde(rename = "cell")]
     cells: Vec<RawCell>,
@@ -82,6 +85,10 @@ pub struct Manifest {
     pub template: PathBuf,
     pub technology_lef: Vec<PathBuf>,
     pub signoff_report: Option<PathBuf>,
+    /// Placed rows for wells.taps: DEF files and row descriptions
+    pub rows: Vec<PathBuf>,
+    /// The project's list of open items, whose rows may name a failing verdict
+    pub pending: Option<PathBuf>,
     pub views: ViewPaths,
     pub cells: Vec<CellEntry>,
 }
@@ -160,6 +167,8 @@ impl Manifest {
             template: file("template", &raw.template)?,
             technology_lef: raw.technology_lef.iter().map(|value| file("technology_lef", value)).collect::<Result<_, _>>()?,
             signoff_report: raw.signoff_report.as_deref().map(|value| file("signoff_report", value)).transpose()?,
+            rows: raw.rows.iter().map(|value| file("rows", value)).collect::<Result<_, _>>()?,
+            pending: raw.pending.as_deref().map(|value| file("pending", value)).transpose()?,
             views: ViewPaths {
                 gds: pattern("gds", &raw.views.gds)?,
                 mag: pattern("mag", &raw.views.mag)?,

@@ -135,7 +135,7 @@ mod tests {
     use super::*;
 
     fn context() -> Context {
-        Context { library: "lr_sc".into(), template: Err("unused".into()), technology: Err("unused".into()), mag_tech: "sky130A".into(), mag_lambda_nm: 10 }
+        Context { library: "lr_sc".into(), template: Err("unused".into()), technology: Err("unused".into()), mag_tech: "sky130A".into(), mag_lambda_nm: 10, rows: Vec::new() }
     }
 
     fn report(items: &str) -> Report {

@@ -57,6 +57,8 @@ pub struct Verdict {
     pub readers: BTreeMap<String, String>,
     /// "lucidrows", or "signoff" for a result taken from its report
     pub source: String,
+    /// The key of the pending row that holds this failure open, word for word
+    pub pending: Option<String>,
 }
 
 impl Verdict {
@@ -72,6 +74,7 @@ impl Verdict {
             places: Vec::new(),
             readers: BTreeMap::new(),
             source: "lucidrows".into(),
+            pending: None,
         }
     }
 
@@ -97,9 +100,19 @@ impl Verdict {
         self.limit.insert(name.into(), value);
     }
 
-    /// The line that the summary and the console print for a failure.
+    /// The line that the summary and the console print for a failure; one held open by a pending row says so.
     pub fn line(&self) -> String {
-        format!("FAIL {} {}: {}", self.check, self.cell, self.reason.as_deref().unwrap_or("no reason given"))
+        let word = if self.pending.is_some() { "OPEN" } else { "FAIL" };
+        let mut line = format!("{word} {} {}: {}", self.check, self.cell, self.reason.as_deref().unwrap_or("no reason given"));
+        if let Some(key) = &self.pending {
+            line += &format!(" (pending row {key})");
+        }
+        line
+    }
+
+    /// The words a pending row's reason must hold to keep this failure open.
+    pub fn pending_words(&self) -> String {
+        format!("{} {}: {}", self.check, self.cell, self.reason.as_deref().unwrap_or(""))
     }
 }
 

@@ -461,8 +461,8 @@ fn summary_names_what_did_not_run() {
     let text = &outcome.summary;
     assert!(text.contains("pins.access             not built yet"), "{text}");
     assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
-    assert!(text.contains("grid.pins                    2     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 10 not run\n"), "{text}");
+    assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 0 open, 10 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
