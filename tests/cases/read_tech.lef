@@ -35,8 +35,9 @@ LAYER m1
   SPACING 0.1 ;
   SPACING 0.3 RANGE 3.0 100 ;
   SPACINGTABLE
-    PARALLELRUNLENGTH 0
-    WIDTH 0 0.1 ;
+    PARALLELRUNLENGTH 0 0.5
+    WIDTH 0 0.11 0.12
+    WIDTH 3 0.3 0.3 ;
   ANTENNADIFFSIDEAREARATIO PWL ( ( 0 400 ) ( 0.0125 400 ) ) ;
   ACCURRENTDENSITY RMS
     FREQUENCY 1 100 ;
@@ -50,6 +51,10 @@ LAYER v1
   type cut ;
   SPACING 0.12 ;
   WIDTH 0.1 ;
+  ENCLOSURE 0.02 0.02 ;
+  ENCLOSURE BELOW 0 0 ;
+  ENCLOSURE ABOVE 0.01 0.02 WIDTH 0.5 ;
+  ENCLOSURE ABOVE 0.03 0.06 ;
 END v1
 
 VIA v1_default DEFAULT

@@ -105,6 +105,20 @@ pub struct TechLayer {
     pub offset: Option<(Nm, Nm)>,
     pub width: Option<Nm>,
     pub spacing: Option<Nm>,
+    /// A SPACINGTABLE PARALLELRUNLENGTH's first entry: the spacing of the narrowest wires at the shortest run
+    pub spacing_table: Option<Nm>,
+    /// A cut layer's first plain ENCLOSURE ABOVE: the overhangs of the metal above on two opposite sides, then the other two
+    pub enclosure_above: Option<(Nm, Nm)>,
+}
+
+impl TechLayer {
+    /// The spacing that every rule of the layer asks of narrow shapes: the larger of SPACING and the table's first entry.
+    pub fn least_spacing(&self) -> Option<Nm> {
+        match (self.spacing, self.spacing_table) {
+            (Some(plain), Some(table)) => Some(plain.max(table)),
+            (plain, table) => plain.or(table),
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -455,8 +469,8 @@ const LIBRARY_KEYWORD_BLOCKS: &[&str] = &["PROPERTYDEFINITIONS", "SPACING", "IRD
 const UNITS_STATEMENTS: &[&str] = &["TIME", "CAPACITANCE", "RESISTANCE", "POWER", "CURRENT", "VOLTAGE", "FREQUENCY"];
 
 const LAYER_STATEMENTS: &[&str] = &[
-    "SPACINGTABLE", "AREA", "THICKNESS", "HEIGHT", "SHRINKAGE", "CAPMULTIPLIER", "EDGECAPACITANCE", "CAPACITANCE", "RESISTANCE",
-    "ENCLOSURE", "PREFERENCLOSURE", "MAXIMUMDENSITY", "MINIMUMDENSITY", "DENSITYCHECKWINDOW", "DENSITYCHECKSTEP", "FILLACTIVESPACING",
+    "AREA", "THICKNESS", "HEIGHT", "SHRINKAGE", "CAPMULTIPLIER", "EDGECAPACITANCE", "CAPACITANCE", "RESISTANCE",
+    "PREFERENCLOSURE", "MAXIMUMDENSITY", "MINIMUMDENSITY", "DENSITYCHECKWINDOW", "DENSITYCHECKSTEP", "FILLACTIVESPACING",
     "MINENCLOSEDAREA", "MINWIDTH", "MAXWIDTH", "MINSTEP", "MINIMUMCUT", "PROTRUSIONWIDTH", "MINSIZE", "WIREEXTENSION", "SLOTWIREWIDTH",
     "SLOTWIRELENGTH", "SLOTWIDTH", "SLOTLENGTH", "MAXADJACENTSLOTSPACING", "MAXCOAXIALSLOTSPACING", "MAXEDGESLOTSPACING",
     "SPLITWIREWIDTH", "DIAGPITCH", "DIAGWIDTH", "DIAGSPACING", "DIAGMINEDGELENGTH", "MASK", "PROPERTY", "ARRAYSPACING",
@@ -791,7 +805,7 @@ impl<'a> Parser<'a> {
     fn layer(&mut self) -> Result<TechLayer, Fault> {
         let name = self.word("LAYER")?.to_string();
         let inside = format!("LAYER {name}");
-        let mut layer = TechLayer { name, layer_type: None, direction: None, pitch: None, offset: None, width: None, spacing: None };
+        let mut layer = TechLayer { name, layer_type: None, direction: None, pitch: None, offset: None, width: None, spacing: None, spacing_table: None, enclosure_above: None };
         loop {
             let keyword = self.keyword(&inside)?;
             match keyword.as_str() {
@@ -826,6 +840,26 @@ impl<'a> Parser<'a> {
                     let spacing = self.length("SPACING")?;
                     layer.spacing = layer.spacing.or(Some(spacing));
                     self.skip_statement("SPACING")?;
+                }
+                "SPACINGTABLE" => {
+                    if self.keyword("SPACINGTABLE")? == "PARALLELRUNLENGTH" {
+                        while !self.peek().is_some_and(|token| token.text.eq_ignore_ascii_case("WIDTH")) {
+                            self.length("SPACINGTABLE PARALLELRUNLENGTH")?;
+                        }
+                        self.word("SPACINGTABLE")?;
+                        self.length("SPACINGTABLE WIDTH")?;
+                        let first = self.length("SPACINGTABLE WIDTH")?;
+                        layer.spacing_table = layer.spacing_table.or(Some(first));
+                    }
+                    self.skip_statement("SPACINGTABLE")?;
+                }
+                "ENCLOSURE" => {
+                    let side = if self.peek().is_some_and(|token| number_of(token.text).is_none()) { self.keyword("ENCLOSURE")? } else { String::new() };
+                    let overhangs = (self.length("ENCLOSURE")?, self.length("ENCLOSURE")?);
+                    if side == "ABOVE" && self.at_semicolon() {
+                        layer.enclosure_above = layer.enclosure_above.or(Some(overhangs));
+                    }
+                    self.skip_statement("ENCLOSURE")?;
                 }
                 "ACCURRENTDENSITY" | "DCCURRENTDENSITY" => self.skip_current_density(&keyword)?,
                 "END" => {

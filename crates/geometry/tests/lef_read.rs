@@ -50,6 +50,13 @@ fn kit_technology_lef_reads_through_our_parser() {
     assert_eq!(met1.direction, Some(RoutingDirection::Horizontal));
     assert_eq!((met1.pitch, met1.offset, met1.width), (Some((340, 340)), Some((170, 170)), Some(140)));
     assert_eq!(library.layer("mcon").unwrap().spacing, Some(190));
+
+    // met1's only spacing is its table, and mcon's metal landing is set by its ENCLOSURE ABOVE
+    assert_eq!((met1.spacing, met1.spacing_table, met1.least_spacing()), (None, Some(140), Some(140)));
+    assert_eq!(li1.least_spacing(), Some(170));
+    assert_eq!(library.layer("mcon").unwrap().enclosure_above, Some((30, 60)));
+    assert_eq!(library.layer("via").unwrap().enclosure_above, Some((55, 85)));
+    assert_eq!(met1.enclosure_above, None);
     assert_eq!(library.layer("met5").unwrap().pitch, Some((3400, 3400)));
 
     let site = library.site("unithd").unwrap();
@@ -121,7 +128,10 @@ fn technology_blocks_we_do_not_use_are_passed_over() {
     assert_eq!(names, ["poly", "m1", "v1"]);
     let m1 = library.layer("m1").unwrap();
     assert_eq!((m1.pitch, m1.offset, m1.width, m1.spacing), (Some((200, 400)), Some((100, 100)), Some(91), Some(100)));
-    assert_eq!(library.layer("v1").unwrap().layer_type, Some(LayerType::Cut));
+    assert_eq!((m1.spacing_table, m1.least_spacing()), (Some(110), Some(110)));
+    let v1 = library.layer("v1").unwrap();
+    assert_eq!(v1.layer_type, Some(LayerType::Cut));
+    assert_eq!(v1.enclosure_above, Some((30, 60)));
     assert_eq!(library.site("core_small").unwrap().symmetry, [Symmetry::X, Symmetry::Y]);
 }
 
