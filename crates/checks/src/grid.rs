@@ -398,7 +398,7 @@ pub fn crossings(piece: &Region, template: &Template, cut: Nm) -> usize {
     count
 }
 
-fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {
+pub fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {
     match shape {
         LefShape::Rect(rect) => Ok(vec![Rect::new(rect.x0.min(rect.x1), rect.y0.min(rect.y1), rect.x0.max(rect.x1), rect.y0.max(rect.y1))]),
         LefShape::Polygon(points) => Polygon::new(points.clone()).map(|polygon| polygon.to_rects()).map_err(|error| error.to_string()),

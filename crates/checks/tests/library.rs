@@ -118,7 +118,7 @@ fn reason(verdict: &Verdict) -> &str {
 
 const INV: &str = "lr_sc__inv_1";
 const TAP: &str = "lr_sc__tap_1";
-const BUILT: [&str; 5] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges"];
+const BUILT: [&str; 6] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges", "pins.access"];
 
 /// Moves one point of the first boundary on a layer by dx nm. The first point is also the closing one, so
 /// the tests move the second.
@@ -144,7 +144,7 @@ fn drawn_cells_pass_every_built_check() {
             let found = verdict(&verdicts, cell, check);
             assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
         }
-        for check in ["pins.access", "wells.taps", "abutment.continuity", "lef.gds", "abutment.drc"] {
+        for check in ["wells.taps", "abutment.continuity", "lef.gds", "abutment.drc"] {
             assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
         }
     }
@@ -459,10 +459,10 @@ fn summary_names_what_did_not_run() {
     let scratch = Scratch::new();
     let outcome = checks::run(&scratch.manifest());
     let text = &outcome.summary;
-    assert!(text.contains("pins.access             not built yet"), "{text}");
+    assert!(text.contains("wells.taps              not built yet"), "{text}");
     assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
     assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 0 open, 10 not run\n"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 12 pass, 0 fail, 0 open, 8 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
@@ -577,4 +577,77 @@ fn liberty_comment_is_not_a_cell() {
     manifest.views.liberty = vec![("tt_025C_1v80".into(), liberty.display().to_string())];
     let verdicts = checks::run(&manifest).verdicts;
     assert_eq!(verdict(&verdicts, INV, "views").status, Status::Fail);
+}
+
+fn obstruct(scratch: &Scratch, rect: &str) {
+    let end = "      RECT 0.260 1.445 0.590 2.465 ;\n  END";
+    scratch.edit_text(&format!("{INV}.lef"), end, &format!("      RECT 0.260 1.445 0.590 2.465 ;\n    LAYER met1 ;\n      RECT {rect} ;\n  END"));
+}
+
+#[test]
+fn pin_access_counts_hit_points_of_the_drawn_inverter() {
+    let scratch = Scratch::new();
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    assert_eq!((found.measured["hit_points:A"], found.measured["hit_points:Y"], found.limit["hit_points_min"]), (2.0, 4.0, 2.0));
+    assert_eq!(verdict(&scratch.run(), TAP, "pins.access").measured["signal_pins"], 0.0);
+}
+
+#[test]
+fn pin_one_hit_point_short_fails() {
+    // the OBS covers the landing at (0.23, 1.19); the one at (0.23, 0.85) reaches 0.965 um, 0.285 um below it
+    let scratch = Scratch::new();
+    obstruct(&scratch, "0.000 1.250 0.600 1.400");
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!(reason(&found), "pin A has 1 hit point, 1 short of 2");
+    assert_eq!(found.places.len(), 1);
+    assert_eq!(found.places[0].area[..2], [0.23, 1.19]);
+}
+
+#[test]
+fn obstruction_at_the_met1_spacing_leaves_the_hit_point() {
+    // the landing at (0.23, 1.19) ends at 1.305 um turned wide across, so an OBS from 1.445 um keeps 0.14 um
+    let scratch = Scratch::new();
+    obstruct(&scratch, "0.000 1.445 0.600 1.600");
+    assert_eq!(verdict(&scratch.run(), INV, "pins.access").status, Status::Pass);
+    let scratch = Scratch::new();
+    obstruct(&scratch, "0.000 1.440 0.600 1.600");
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!(reason(&found), "pin A has 1 hit point, 1 short of 2", "{:?}", found.places);
+}
+
+#[test]
+fn technology_lef_without_an_mcon_enclosure_fails() {
+    let scratch = Scratch::new();
+    let text = std::fs::read_to_string(format!("{}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", pdk_root())).unwrap();
+    let damaged = text.replacen("  ENCLOSURE ABOVE 0.03 0.06 ; # Met1 4 / Met1 5\n", "", 1);
+    assert_ne!(damaged, text);
+    std::fs::write(scratch.path("tech.tlef"), damaged).unwrap();
+    let mut manifest = scratch.manifest();
+    manifest.technology_lef[0] = scratch.path("tech.tlef");
+    let found = checks::run(&manifest).verdicts.into_iter().find(|verdict| verdict.cell == INV && verdict.check == "pins.access").unwrap();
+    assert_eq!(found.status, Status::Fail);
+    assert!(reason(&found).ends_with("cut layer mcon has no plain ENCLOSURE ABOVE in the technology LEF"), "{}", reason(&found));
+}
+
+#[test]
+fn pending_row_holds_open_only_the_failure_in_its_words() {
+    let scratch = Scratch::new();
+    obstruct(&scratch, "0.000 1.250 0.600 1.400");
+    let mut manifest = scratch.manifest();
+    manifest.pending = Some(scratch.path("pending"));
+
+    std::fs::write(scratch.path("pending"), "unbuilt:part:check_engine  pins.access lr_sc__inv_1: pin A has 1 hit point, 1 short of 2, until A is redrawn\n").unwrap();
+    let outcome = checks::run(&manifest);
+    assert_eq!(outcome.failed(), 0, "{}", outcome.summary);
+    assert!(outcome.summary.contains("OPEN pins.access lr_sc__inv_1: pin A has 1 hit point, 1 short of 2 (pending row unbuilt:part:check_engine)"), "{}", outcome.summary);
+
+    // a row that says less than the failure holds nothing, and is itself reported
+    std::fs::write(scratch.path("pending"), "unbuilt:part:check_engine  pins.access lr_sc__inv_1: pin A has 2 hit points\n").unwrap();
+    let outcome = checks::run(&manifest);
+    assert_eq!(outcome.failed(), 2, "{}", outcome.summary);
+
+    std::fs::remove_file(scratch.path("pending")).unwrap();
+    let outcome = checks::run(&manifest);
+    assert!(outcome.problems[0].starts_with(&format!("pending file {}: cannot read", scratch.path("pending").display())), "{:?}", outcome.problems);
 }

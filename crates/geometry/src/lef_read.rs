@@ -109,6 +109,8 @@ pub struct TechLayer {
     pub spacing_table: Option<Nm>,
     /// A cut layer's first plain ENCLOSURE ABOVE: the overhangs of the metal above on two opposite sides, then the other two
     pub enclosure_above: Option<(Nm, Nm)>,
+    /// The same for the metal below
+    pub enclosure_below: Option<(Nm, Nm)>,
 }
 
 impl TechLayer {
@@ -805,7 +807,7 @@ impl<'a> Parser<'a> {
     fn layer(&mut self) -> Result<TechLayer, Fault> {
         let name = self.word("LAYER")?.to_string();
         let inside = format!("LAYER {name}");
-        let mut layer = TechLayer { name, layer_type: None, direction: None, pitch: None, offset: None, width: None, spacing: None, spacing_table: None, enclosure_above: None };
+        let mut layer = TechLayer { name, layer_type: None, direction: None, pitch: None, offset: None, width: None, spacing: None, spacing_table: None, enclosure_above: None, enclosure_below: None };
         loop {
             let keyword = self.keyword(&inside)?;
             match keyword.as_str() {
@@ -858,6 +860,9 @@ impl<'a> Parser<'a> {
                     let overhangs = (self.length("ENCLOSURE")?, self.length("ENCLOSURE")?);
                     if side == "ABOVE" && self.at_semicolon() {
                         layer.enclosure_above = layer.enclosure_above.or(Some(overhangs));
+                    }
+                    if side == "BELOW" && self.at_semicolon() {
+                        layer.enclosure_below = layer.enclosure_below.or(Some(overhangs));
                     }
                     self.skip_statement("ENCLOSURE")?;
                 }

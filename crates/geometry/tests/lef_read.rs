@@ -56,6 +56,7 @@ fn kit_technology_lef_reads_through_our_parser() {
     assert_eq!(li1.least_spacing(), Some(170));
     assert_eq!(library.layer("mcon").unwrap().enclosure_above, Some((30, 60)));
     assert_eq!(library.layer("via").unwrap().enclosure_above, Some((55, 85)));
+    assert_eq!(library.layer("mcon").unwrap().enclosure_below, Some((0, 0)));
     assert_eq!(met1.enclosure_above, None);
     assert_eq!(library.layer("met5").unwrap().pitch, Some((3400, 3400)));
 
@@ -131,7 +132,7 @@ fn technology_blocks_we_do_not_use_are_passed_over() {
     assert_eq!((m1.spacing_table, m1.least_spacing()), (Some(110), Some(110)));
     let v1 = library.layer("v1").unwrap();
     assert_eq!(v1.layer_type, Some(LayerType::Cut));
-    assert_eq!(v1.enclosure_above, Some((30, 60)));
+    assert_eq!((v1.enclosure_above, v1.enclosure_below), (Some((30, 60)), Some((0, 0))));
     assert_eq!(library.site("core_small").unwrap().symmetry, [Symmetry::X, Symmetry::Y]);
 }
 
