@@ -118,7 +118,7 @@ fn reason(verdict: &Verdict) -> &str {
 
 const INV: &str = "lr_sc__inv_1";
 const TAP: &str = "lr_sc__tap_1";
-const BUILT: [&str; 5] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges"];
+const BUILT: [&str; 6] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges", "abutment.continuity"];
 
 /// Moves one point of the first boundary on a layer by dx nm. The first point is also the closing one, so
 /// the tests move the second.
@@ -144,7 +144,7 @@ fn drawn_cells_pass_every_built_check() {
             let found = verdict(&verdicts, cell, check);
             assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
         }
-        for check in ["pins.access", "wells.taps", "abutment.continuity", "lef.gds", "abutment.drc"] {
+        for check in ["pins.access", "wells.taps", "lef.gds", "abutment.drc"] {
             assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
         }
     }
@@ -462,7 +462,7 @@ fn summary_names_what_did_not_run() {
     assert!(text.contains("pins.access             not built yet"), "{text}");
     assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
     assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 0 open, 10 not run\n"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 12 pass, 0 fail, 0 open, 8 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
@@ -554,6 +554,172 @@ fn signoff_results_stand_only_while_every_view_is_the_one_judged() {
     let found = verdict(&verdicts, INV, "abutment.drc");
     assert_eq!(found.status, Status::NotRun);
     assert!(reason(found).contains(&format!("judged another {}", scratch.path(&format!("{TAP}.gds")).display())), "{}", reason(found));
+}
+
+/// Swaps one rectangle of a layer for others, leaving the layer's other shapes alone.
+fn swap_rect(cell: &mut Cell, on: geometry::Layer, from: Rect, to: &[Rect]) {
+    let before = cell.shapes.len();
+    cell.shapes.retain(|(layer, shape)| !(*layer == on && *shape == geometry::Shape::Rect(from)));
+    assert_eq!(cell.shapes.len() + 1, before, "one {} rect {from:?}", on.name);
+    for rect in to {
+        cell.rect(on, *rect);
+    }
+}
+
+const CONTINUITY: &str = "abutment.continuity";
+const GROUND_RAIL: Rect = Rect { x0: 0, y0: -240, x1: 1380, y1: 240 };
+const INV_NSDM: Rect = Rect { x0: 0, y0: -190, x1: 1380, y1: 1125 };
+
+#[test]
+fn drawn_cells_abut_cleanly_in_every_orientation() {
+    // each cell is in 3 of the 4 ordered pairs, 8 joins each
+    let scratch = Scratch::new();
+    let outcome = checks::run(&scratch.manifest());
+    for cell in [INV, TAP] {
+        let found = verdict(&outcome.verdicts, cell, CONTINUITY);
+        assert_eq!(found.status, Status::Pass, "{cell}: {}", reason(found));
+        assert_eq!(found.measured["joins"], 24.0);
+        assert_eq!(found.measured["worst_mismatch_um2"], 0.0);
+        assert_eq!(found.limit["worst_mismatch_um2_max"], 0.0);
+    }
+    assert!(outcome.summary.contains("abutment.continuity: 2 cells, 4 ordered pairs in N, FN, S and FS, 32 joins, 0 fail\n"), "{}", outcome.summary);
+}
+
+#[test]
+fn rail_five_nanometres_short_of_a_join_fails_and_two_abutting_pieces_pass() {
+    // The short end is on the right in N and FS and on the left in FN and S, so 14 of the 32 joins fail.
+    // Two short ends face each other in N beside FN, 0.01 by 0.48 um.
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::MET1, GROUND_RAIL, &[Rect::new(0, -240, 1375, 240)]));
+    let outcome = checks::run(&scratch.manifest());
+    let found = verdict(&outcome.verdicts, INV, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["failing_joins"], 14.0);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.0048);
+    assert_eq!(
+        reason(found),
+        "joined on its right by a copy of itself, N on the left and FN on the right in an N row: met1 across the join differs from the row's band by 0.0048 um2, \
+         first missing from the band at (-0.005, -0.24) to (0.005, 0.24) um, x from the join and y from the row's bottom edge"
+    );
+    assert_eq!(found.places[0].area, [1.375, -0.24, 1.385, 0.24]);
+
+    let found = verdict(&outcome.verdicts, TAP, CONTINUITY);
+    assert_eq!(found.measured["failing_joins"], 8.0);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.0024);
+    assert!(reason(found).starts_with("joined on its left by lr_sc__inv_1, both N in an N row: met1 across the join differs from the row's band by 0.0024 um2"), "{}", reason(found));
+    assert!(outcome.summary.contains("32 joins, 14 fail"), "{}", outcome.summary);
+
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::MET1, GROUND_RAIL, &[Rect::new(0, -240, 600, 240), Rect::new(600, -240, 1380, 240)]));
+    let found = verdict(&scratch.run(), INV, CONTINUITY).clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+}
+
+#[test]
+fn implant_five_nanometres_short_of_a_join_fails() {
+    // nsdm 5 nm short on the left leaves 0.005 by 1.315 um uncovered at a join with the tap
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::NSDM, INV_NSDM, &[Rect::new(5, -190, 1380, 1125)]));
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, INV, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.01315);
+    assert!(reason(found).starts_with("joined on its right by a copy of itself, FN on the left and N on the right in an N row: nsdm with psdm"), "{}", reason(found));
+
+    let found = verdict(&verdicts, TAP, CONTINUITY);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.006575);
+    assert!(reason(found).starts_with("joined on its left by lr_sc__inv_1 in FN, itself in N, in an N row: nsdm with psdm across the join differs"), "{}", reason(found));
+    assert!(reason(found).contains("first missing from the band at (-0.005, -0.19) to (0, 1.125) um"), "{}", reason(found));
+}
+
+#[test]
+fn rail_five_nanometres_wider_steps_at_every_join() {
+    // 0.01 by 0.005 um between two copies, half that beside the tap
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::MET1, GROUND_RAIL, &[Rect::new(0, -240, 1380, 245)]));
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, INV, CONTINUITY);
+    assert_eq!(found.measured["failing_joins"], 24.0);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.00005);
+    assert!(
+        reason(found).starts_with("joined on its right by a copy of itself, both N in an N row: met1 across the join differs from the row's band by 0.00005 um2, first drawn outside the band at (-0.005, 0.24) to (0.005, 0.245) um"),
+        "{}",
+        reason(found)
+    );
+    let found = verdict(&verdicts, TAP, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.000025);
+}
+
+#[test]
+fn nwell_step_under_the_neighbours_overhang_fails_both_cells() {
+    // The inverter's nwell 5 nm high leaves a 0.005 by 0.005 um step where the tap's 0.19 um overhang ends
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::NWELL, Rect::new(-190, 1030, 1570, 2570), &[Rect::new(-190, 1035, 1570, 2570)]));
+    let verdicts = scratch.run();
+    let found = verdict(&verdicts, TAP, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.measured["worst_mismatch_um2"], 0.000025);
+    assert!(
+        reason(found).starts_with("joined on its left by lr_sc__inv_1, both N in an N row: nwell across the join differs from the row's band by 0.000025 um2, first missing from the band at (-0.195, 1.03) to (-0.19, 1.035) um"),
+        "{}",
+        reason(found)
+    );
+    // between two copies the whole strip, 0.39 um wide, is 5 nm short
+    assert_eq!(verdict(&verdicts, INV, CONTINUITY).measured["worst_mismatch_um2"], 0.00195);
+}
+
+#[test]
+fn worst_join_is_picked_in_either_order() {
+    // Notches 5 nm deep in nsdm at each side of the inverter, 0.1 and 0.2 um tall. The taller one faces its
+    // mirror image between two copies (0.01 by 0.2 um) and the tap alone (0.005 by 0.2 um).
+    for (left, right) in [(100, 200), (200, 100)] {
+        for reversed in [false, true] {
+            let scratch = Scratch::new();
+            scratch.redraw(INV, |cell| {
+                let notched = Region::from_rects([INV_NSDM]).not(&Region::from_rects([Rect::new(0, 300, 5, 300 + left), Rect::new(1375, 300, 1380, 300 + right)]));
+                swap_rect(cell, layer::NSDM, INV_NSDM, notched.rects());
+            });
+            let mut manifest = scratch.manifest();
+            if reversed {
+                manifest.cells.reverse();
+            }
+            let verdicts = checks::run(&manifest).verdicts;
+            let found = verdict(&verdicts, INV, CONTINUITY);
+            assert_eq!(found.measured["worst_mismatch_um2"], 0.002, "notches {left} and {right}, reversed {reversed}");
+            assert!(reason(found).contains("first missing from the band at (-0.005, 0.3) to (0.005, 0.5) um"), "{}", reason(found));
+            let found = verdict(&verdicts, TAP, CONTINUITY);
+            assert_eq!(found.measured["worst_mismatch_um2"], 0.001, "notches {left} and {right}, reversed {reversed}");
+        }
+    }
+}
+
+#[test]
+fn missing_gds_fails_its_cell_and_every_pair_with_it() {
+    let scratch = Scratch::new();
+    let file = scratch.path(&format!("{INV}.gds"));
+    std::fs::remove_file(&file).unwrap();
+    let outcome = checks::run(&scratch.manifest());
+    let found = verdict(&outcome.verdicts, INV, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert!(reason(found).contains(&format!("{}: cannot read", file.display())), "{}", reason(found));
+    assert_eq!(found.measured["unjudged_joins"], 24.0);
+
+    // the tap's own 8 joins pass, but its verdict cannot
+    let found = verdict(&outcome.verdicts, TAP, CONTINUITY);
+    assert_eq!(found.status, Status::Fail);
+    assert!(reason(found).starts_with("joins with lr_sc__inv_1 cannot be judged (lr_sc__inv_1: GDS file "), "{}", reason(found));
+    assert_eq!((found.measured["joins"], found.measured["unjudged_joins"]), (8.0, 16.0));
+    assert!(!found.measured.contains_key("worst_mismatch_um2"));
+    assert!(outcome.summary.contains("2 cells, 4 ordered pairs in N, FN, S and FS, 8 joins, 0 fail, 24 not judged beside lr_sc__inv_1, whose GDS gives no edges"), "{}", outcome.summary);
+}
+
+#[test]
+fn cell_without_a_box_fails_continuity() {
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| cell.shapes.retain(|(on, _)| *on != layer::PR_BOUNDARY && *on != layer::AREAID_SC));
+    let verdicts = scratch.run();
+    assert!(reason(verdict(&verdicts, INV, CONTINUITY)).ends_with("no prBoundary or areaid.sc box"), "{}", reason(verdict(&verdicts, INV, CONTINUITY)));
+    assert_eq!(verdict(&verdicts, TAP, CONTINUITY).status, Status::Fail);
 }
 
 // Listed misses: cases that the checks get wrong today, kept so that a fix shows up.
