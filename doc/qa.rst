@@ -70,6 +70,10 @@ Every limit comes from the template, and tracks and cut sizes from the technolog
      - nwell, nsdm and psdm in the GDS equal the template's bands for the cell's class, placed on the cell box: nwell 0.19 um past each side, the implants the cell's width
      - ``nwell_mismatch_um2``, ``nsdm_mismatch_um2``, ``psdm_mismatch_um2``
      - 0 um2 drawn outside or missing from the bands
+   * - ``abutment.continuity``
+     - for every ordered pair of cells, a cell with itself included, joined side by side in an N row (each in N or FN) and in a flipped row (each in S or FS), the met1 rails, the nwell and nsdm with psdm together fill the row's bands across the join
+     - ``joins``, ``failing_joins``, ``worst_mismatch_um2``, and ``unjudged_joins`` where a cell's GDS gives no edges
+     - 0 um2 differing from the bands
 
 Tracks are x = 0.23 + 0.46 k and y = 0.17 + 0.34 j.
 A crossing counts for ``grid.pins`` only when the whole cut square centred on it lies inside the pin's shapes on one layer, so a pin 0.17 um wide counts only when it is centred on its track.
@@ -80,12 +84,22 @@ A second shape of the pin that touches none of the others must hold a crossing o
 ``wells.edges`` compares areas, so a notch, an edge 5 nm off its y and a band short of full width all show as a mismatch, and the places in the verdict give the first rectangles that differ.
 An nwell bottom edge 5 nm high in lr_sc__inv_1 is (1.38 + 2 x 0.19) x 0.005 = 0.0088 um2, which a cargo test checks.
 
+``abutment.continuity`` judges 8 joins for each ordered pair, so our nine cells make 81 pairs and 648 joins.
+At each join we take the union of both cells' shapes in a strip across the join line and compare it with the row's bands.
+These are the rails, 0.48 um wide on y = 0 and y = 2.38 um, the logic nwell band and the union of the logic nsdm and psdm bands, all mirrored in y for the flipped row.
+Only the union of nsdm and psdm is judged, so the tap's reversed implants meet a logic cell's without fault.
+The strip reaches one grid step past the farthest shape of either cell across the join, which is 0.005 um for the rails and implants and 0.195 um for the nwell.
+A strip of one step alone would miss a gap or step in a cell's nwell just past the neighbour's 0.19 um overhang.
+A cell's verdict covers every join it takes part in, on either side, and the reason names the join with the largest mismatch (the first in the manifest's order among equal ones), with x taken from the join line and y from the row's bottom edge.
+A cell whose GDS cannot be read or has no box fails, and so does every other cell, naming it, because their pairs with it cannot be judged.
+For example, a ground rail of lr_sc__inv_1 that stops 5 nm short of the right edge fails 14 of the 32 joins of a library of the inverter and the tap, and where two short ends face each other they leave 0.01 x 0.48 = 0.0048 um2 uncovered.
+
 A LEF value of the cell that is not a whole number of nanometres (0.1445 um, say, under ``DATABASE MICRONS 2000``) fails ``grid.vertices`` with its line, although the reader holds it as 145 nm, which lies on the grid.
 
 The GDS shape checks read boundaries of a flat cell.
 A cell that places other structures fails ``grid.vertices``, ``grid.width`` and ``wells.edges`` with that reason, and so does a PATH or BOX on a layer that a check reads, rather than passing what it did not read.
 
-Three checks of the plan are not written yet, and the summary lists them as not run: ``pins.access`` (hit points that no OBS covers), ``wells.taps`` (tap reach in placed rows) and ``abutment.continuity``.
+Two checks of the plan are not written yet, and the summary lists them as not run: ``pins.access`` (hit points that no OBS covers) and ``wells.taps`` (tap reach in placed rows).
 Two checks are sign-off's for our own library, and the kit takes them from its report, as ``lef.gds`` (sign-off's ``lef``) and ``abutment.drc`` (sign-off's ``abutment``).
 A cell's verdict counts the report's items named for the cell (``CELL`` or ``CELL/...``) and the items of the whole library, whose names do not start with ``NAME__`` (the abutment rows).
 The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
