@@ -114,10 +114,11 @@ fn points(count: usize) -> String {
     format!("{count} hit point{}", if count == 1 { "" } else { "s" })
 }
 
-/// pins.access: every signal pin holds the template's number of hit points. A hit point is a track crossing
-/// where the cut above a pin's layer fits inside the pin, and the cut's pad on that layer and its landing on the
-/// metal above clear every OBS and every shape of another net by their layers' spacing. For an li1 pin that is
-/// an mcon whose met1 landing keeps the met1 spacing.
+/// pins.access: every signal pin holds the template's number of hit points on the template's pin layer. A hit
+/// point is a track crossing where the cut above that layer fits inside the pin, and the cut's pad on the layer
+/// and its landing on the metal above clear every OBS and every shape of another net by their layers' spacing.
+/// On li1 that is an mcon whose met1 landing keeps the met1 spacing; a pin's own met1 is no obstacle, and gives
+/// no hit point either, because the template puts pins on li1.
 pub fn access(context: &Context, cell: &CellViews) -> Verdict {
     let mut verdict = Verdict::new(&context.library, &cell.entry.name, "pins.access");
     let Some(template) = needs(&mut verdict, &context.template) else { return verdict };
@@ -125,6 +126,13 @@ pub fn access(context: &Context, cell: &CellViews) -> Verdict {
     verdict.readers.insert("technology_lef".into(), technology.readers());
     let needed = template.hit_points.max(0) as usize;
     verdict.bound("hit_points_min", needed as f64);
+    let access = match Access::of(technology, template.pin_layer.lef_name) {
+        Ok(found) => found,
+        Err(error) => {
+            verdict.fail(error);
+            return verdict;
+        }
+    };
     let Some(view) = needs(&mut verdict, &cell.lef) else { return verdict };
     verdict.readers.insert("lef".into(), view.reader.clone());
 
@@ -171,40 +179,12 @@ pub fn access(context: &Context, cell: &CellViews) -> Verdict {
 
     let mut counts: Vec<(&str, usize)> = Vec::new();
     for (name, _, layers) in pins.iter().filter(|(_, signal, _)| *signal) {
-        let mut hits: Vec<(Nm, Nm)> = Vec::new();
-        let mut missed: Vec<Crossing> = Vec::new();
-        for (layer, rects) in layers {
-            let routing = technology.layer(layer).is_some_and(|known| known.layer_type == Some(LayerType::Routing));
-            if !routing {
-                verdict.fail(format!("pin {name} has shapes on {layer}, which is not a routing layer of the technology LEF"));
-                continue;
-            }
-            let access = match Access::of(technology, layer) {
-                Ok(found) => found,
-                Err(error) => {
-                    verdict.fail(format!("pin {name} on {layer}: {error}"));
-                    continue;
-                }
-            };
-            let found = crossings(&Region::from_rects(rects.iter().copied()), &obstacles(layer, name), &obstacles(&access.metal, name), &access, (template.vertical_tracks, template.horizontal_tracks));
-            for crossing in found {
-                match crossing.blocked {
-                    None if !hits.contains(&(crossing.x, crossing.y)) => hits.push((crossing.x, crossing.y)),
-                    None => {}
-                    Some(_) => missed.push(crossing),
-                }
-            }
-        }
-        missed.retain(|crossing| !hits.contains(&(crossing.x, crossing.y)));
-        let mut seen = Vec::new();
-        missed.retain(|crossing| {
-            let fresh = !seen.contains(&(crossing.x, crossing.y));
-            seen.push((crossing.x, crossing.y));
-            fresh
-        });
-        for crossing in &missed {
+        let rects: Vec<Rect> = layers.get(&access.layer).into_iter().flatten().copied().collect();
+        let found = crossings(&Region::from_rects(rects), &obstacles(&access.layer, name), &obstacles(&access.metal, name), &access, (template.vertical_tracks, template.horizontal_tracks));
+        let hits = found.iter().filter(|crossing| crossing.blocked.is_none()).count();
+        for crossing in found.iter().filter(|crossing| crossing.blocked.is_some()) {
             let (layer, gap) = crossing.blocked.clone().unwrap();
-            let spacing = technology.layer(&layer).and_then(|known| known.least_spacing()).unwrap_or(0);
+            let spacing = if layer == access.layer { access.layer_spacing } else { access.metal_spacing };
             verdict.places.push(Place::point(
                 &format!("LEF {}", view.file),
                 &layer,
@@ -213,8 +193,8 @@ pub fn access(context: &Context, cell: &CellViews) -> Verdict {
                 format!("pin {name}: the {layer} here would lie {} um from an OBS or another net, inside the {} um spacing", gap.round() / 1000.0, microns(spacing)),
             ));
         }
-        verdict.measure(&format!("hit_points:{name}"), hits.len() as f64);
-        counts.push((name, hits.len()));
+        verdict.measure(&format!("hit_points:{name}"), hits as f64);
+        counts.push((name, hits));
     }
 
     verdict.measure("signal_pins", counts.len() as f64);
@@ -235,10 +215,6 @@ mod tests {
 
     fn li1() -> Access {
         Access { layer: "li1".into(), layer_spacing: 170, cut: "mcon".into(), cut_width: 170, below: (0, 0), metal: "met1".into(), metal_spacing: 140, above: (30, 60) }
-    }
-
-    fn met1() -> Access {
-        Access { layer: "met1".into(), layer_spacing: 140, cut: "via".into(), cut_width: 150, below: (55, 85), metal: "met2".into(), metal_spacing: 140, above: (55, 85) }
     }
 
     const TRACKS: ((Nm, Nm), (Nm, Nm)) = ((230, 460), (170, 340));
@@ -279,13 +255,11 @@ mod tests {
     }
 
     #[test]
-    fn met1_pin_is_reached_by_a_via_whose_pad_clears_the_rail() {
-        // lr_sc__staoi21_1's A2 under the VPWR rail: the via pad wide across lies 0.14 um below the rail
-        let pin = Region::from_rects([Rect::new(2235, 1585, 3075, 1955)]);
-        let rail = [Rect::new(0, 2140, 6900, 2620)];
-        let found = crossings(&pin, &rail, &[], &met1(), TRACKS);
-        assert_eq!(found.iter().map(|crossing| (crossing.x, crossing.y, crossing.blocked.is_none())).collect::<Vec<_>>(), [(2530, 1870, true), (2990, 1870, true)]);
-        let lower = [Rect::new(0, 2135, 6900, 2620)];
-        assert!(crossings(&pin, &lower, &[], &met1(), TRACKS).iter().all(|crossing| crossing.blocked == Some(("met1".into(), 135.0))));
+    fn mcon_on_the_pin_layer_keeps_the_li1_spacing_from_an_obstruction() {
+        // lr_sc__inv_1's A pad; its mcons end at x = 0.315 um, so li1 from 0.485 um keeps 0.17 um
+        let pad = Region::from_rects([Rect::new(145, 765, 325, 1275)]);
+        assert!(crossings(&pad, &[Rect::new(485, 0, 600, 2000)], &[], &li1(), TRACKS).iter().all(|crossing| crossing.blocked.is_none()));
+        let found = crossings(&pad, &[Rect::new(480, 0, 600, 2000)], &[], &li1(), TRACKS);
+        assert!(found.iter().all(|crossing| crossing.blocked == Some(("li1".into(), 165.0))), "{found:?}");
     }
 }

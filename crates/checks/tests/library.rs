@@ -817,3 +817,12 @@ fn pending_row_holds_open_only_the_failure_in_its_words() {
     let outcome = checks::run(&manifest);
     assert!(outcome.problems[0].starts_with(&format!("pending file {}: cannot read", scratch.path("pending").display())), "{:?}", outcome.problems);
 }
+
+#[test]
+fn pin_on_met1_alone_has_no_hit_point() {
+    // the template puts pins on li1, so A drawn on met1 only gives no mcon crossing
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "      LAYER li1 ;\n        RECT 0.145 0.765 0.325 1.275 ;", "      LAYER met1 ;\n        RECT 0.080 0.700 0.380 1.340 ;");
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!(reason(&found), "pin A has 0 hit points, 2 short of 2");
+}
