@@ -292,7 +292,9 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
             let join = offence.join.seen_from(index, &names);
             let (first, what) = offence.findings().next().unwrap();
             verdict.fail(format!(
-                "{join}: {} across the join differs from the row's band by {} um2, first {what} at ({}, {}) to ({}, {}) um, x from the join and y from the row's bottom edge",
+                "{} of {} joins fail, worst {join}: {} across the join differs from the row's band by {} um2, first {what} at ({}, {}) to ({}, {}) um, x from the join and y from the row's bottom edge",
+                tally.failing,
+                tally.joins,
                 groups[offence.group].name,
                 um2(offence.area()),
                 microns(first.x0),
@@ -307,6 +309,27 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
                 verdict.places.push(Place::new(&format!("GDS {}", profile.file), &groups[offence.group].name, place, format!("{what}, {join}")));
             }
         }
+
+        // rails through the cell, which the joins alone do not see
+        let rails = Region::from_rects(profile.edges[slot(Orientation::N)].left.shapes[0].iter().copied());
+        let missing = expected(&groups[0], template, false, (0, profile.cell_box.width())).not(&rails);
+        verdict.bound("rail_missing_um2_max", 0.0);
+        verdict.measure("rail_missing_um2", um2(missing.area()));
+        if let Some(first) = missing.rects().first() {
+            verdict.fail(format!(
+                "the {} rails do not run the cell's full width: {} um2 of their band is missing, first at ({}, {}) to ({}, {}) um",
+                groups[0].name,
+                um2(missing.area()),
+                microns(first.x0),
+                microns(first.y0),
+                microns(first.x1),
+                microns(first.y1)
+            ));
+            for rect in missing.rects().iter().take(5) {
+                verdict.places.push(Place::new(&format!("GDS {}", profile.file), &groups[0].name, *rect, "rail missing inside the cell"));
+            }
+        }
+
         if !unread.is_empty() {
             let others: Vec<&str> = unread.iter().map(|other| names[*other]).collect();
             let cause = profiles[unread[0]].as_ref().err().unwrap();

@@ -598,7 +598,7 @@ fn rail_five_nanometres_short_of_a_join_fails_and_two_abutting_pieces_pass() {
     assert_eq!(found.measured["worst_mismatch_um2"], 0.0048);
     assert_eq!(
         reason(found),
-        "joined on its right by a copy of itself, N on the left and FN on the right in an N row: met1 across the join differs from the row's band by 0.0048 um2, \
+        "14 of 24 joins fail, worst joined on its right by a copy of itself, N on the left and FN on the right in an N row: met1 across the join differs from the row's band by 0.0048 um2, \
          first missing from the band at (-0.005, -0.24) to (0.005, 0.24) um, x from the join and y from the row's bottom edge"
     );
     assert_eq!(found.places[0].area, [1.375, -0.24, 1.385, 0.24]);
@@ -606,7 +606,7 @@ fn rail_five_nanometres_short_of_a_join_fails_and_two_abutting_pieces_pass() {
     let found = verdict(&outcome.verdicts, TAP, CONTINUITY);
     assert_eq!(found.measured["failing_joins"], 8.0);
     assert_eq!(found.measured["worst_mismatch_um2"], 0.0024);
-    assert!(reason(found).starts_with("joined on its left by lr_sc__inv_1, both N in an N row: met1 across the join differs from the row's band by 0.0024 um2"), "{}", reason(found));
+    assert!(reason(found).contains("joined on its left by lr_sc__inv_1, both N in an N row: met1 across the join differs from the row's band by 0.0024 um2"), "{}", reason(found));
     assert!(outcome.summary.contains("32 joins, 14 fail"), "{}", outcome.summary);
 
     scratch.redraw(INV, |cell| swap_rect(cell, layer::MET1, GROUND_RAIL, &[Rect::new(0, -240, 600, 240), Rect::new(600, -240, 1380, 240)]));
@@ -623,11 +623,11 @@ fn implant_five_nanometres_short_of_a_join_fails() {
     let found = verdict(&verdicts, INV, CONTINUITY);
     assert_eq!(found.status, Status::Fail);
     assert_eq!(found.measured["worst_mismatch_um2"], 0.01315);
-    assert!(reason(found).starts_with("joined on its right by a copy of itself, FN on the left and N on the right in an N row: nsdm with psdm"), "{}", reason(found));
+    assert!(reason(found).contains("joined on its right by a copy of itself, FN on the left and N on the right in an N row: nsdm with psdm"), "{}", reason(found));
 
     let found = verdict(&verdicts, TAP, CONTINUITY);
     assert_eq!(found.measured["worst_mismatch_um2"], 0.006575);
-    assert!(reason(found).starts_with("joined on its left by lr_sc__inv_1 in FN, itself in N, in an N row: nsdm with psdm across the join differs"), "{}", reason(found));
+    assert!(reason(found).contains("joined on its left by lr_sc__inv_1 in FN, itself in N, in an N row: nsdm with psdm across the join differs"), "{}", reason(found));
     assert!(reason(found).contains("first missing from the band at (-0.005, -0.19) to (0, 1.125) um"), "{}", reason(found));
 }
 
@@ -641,7 +641,7 @@ fn rail_five_nanometres_wider_steps_at_every_join() {
     assert_eq!(found.measured["failing_joins"], 24.0);
     assert_eq!(found.measured["worst_mismatch_um2"], 0.00005);
     assert!(
-        reason(found).starts_with("joined on its right by a copy of itself, both N in an N row: met1 across the join differs from the row's band by 0.00005 um2, first drawn outside the band at (-0.005, 0.24) to (0.005, 0.245) um"),
+        reason(found).contains("joined on its right by a copy of itself, both N in an N row: met1 across the join differs from the row's band by 0.00005 um2, first drawn outside the band at (-0.005, 0.24) to (0.005, 0.245) um"),
         "{}",
         reason(found)
     );
@@ -660,7 +660,7 @@ fn nwell_step_under_the_neighbours_overhang_fails_both_cells() {
     assert_eq!(found.status, Status::Fail);
     assert_eq!(found.measured["worst_mismatch_um2"], 0.000025);
     assert!(
-        reason(found).starts_with("joined on its left by lr_sc__inv_1, both N in an N row: nwell across the join differs from the row's band by 0.000025 um2, first missing from the band at (-0.195, 1.03) to (-0.19, 1.035) um"),
+        reason(found).contains("joined on its left by lr_sc__inv_1, both N in an N row: nwell across the join differs from the row's band by 0.000025 um2, first missing from the band at (-0.195, 1.03) to (-0.19, 1.035) um"),
         "{}",
         reason(found)
     );
@@ -825,4 +825,15 @@ fn pin_on_met1_alone_has_no_hit_point() {
     scratch.edit_text(&format!("{INV}.lef"), "      LAYER li1 ;\n        RECT 0.145 0.765 0.325 1.275 ;", "      LAYER met1 ;\n        RECT 0.080 0.700 0.380 1.340 ;");
     let found = verdict(&scratch.run(), INV, "pins.access").clone();
     assert_eq!(reason(&found), "pin A has 0 hit points, 2 short of 2");
+}
+
+#[test]
+fn rail_broken_inside_a_cell_fails_though_every_join_is_whole() {
+    // a 0.2 um gap in the ground rail of lr_sc__inv_1, away from both edges; the li1 strap still joins the halves
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| swap_rect(cell, layer::MET1, GROUND_RAIL, &[Rect::new(0, -240, 500, 240), Rect::new(700, -240, 1380, 240)]));
+    let found = verdict(&scratch.run(), INV, CONTINUITY).clone();
+    assert_eq!(found.measured["failing_joins"], 0.0);
+    assert_eq!(found.measured["rail_missing_um2"], 0.096);
+    assert_eq!(reason(&found), "the met1 rails do not run the cell's full width: 0.096 um2 of their band is missing, first at (0.5, -0.24) to (0.7, 0.24) um");
 }
