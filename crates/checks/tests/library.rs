@@ -144,9 +144,10 @@ fn drawn_cells_pass_every_built_check() {
             let found = verdict(&verdicts, cell, check);
             assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
         }
-        for check in ["pins.access", "wells.taps", "abutment.continuity", "lef.gds", "abutment.drc"] {
+        for check in ["pins.access", "abutment.continuity", "lef.gds", "abutment.drc"] {
             assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
         }
+        assert_eq!(reason(verdict(&verdicts, cell, "wells.taps")), "the manifest names no rows to place the cells in");
     }
     assert_eq!(verdict(&verdicts, INV, "views").measured["views_found"], 5.0);
     assert_eq!(verdict(&verdicts, TAP, "views").measured["views_found"], 4.0);
@@ -462,7 +463,7 @@ fn summary_names_what_did_not_run() {
     assert!(text.contains("pins.access             not built yet"), "{text}");
     assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
     assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 0 fail, 0 open, 10 not run\n"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 10 pass, 2 fail, 0 open, 8 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
