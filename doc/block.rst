@@ -144,10 +144,11 @@ The row template puts a tap in every 32 sites of every row.
 OpenROAD's ``tapcell -distance 14.72`` does not give that, because it lays taps in a checkerboard and leaves an odd row 29.44 um without one (design review, row 14).
 ``tapcell.tcl`` places lr_sc__tap_1 itself instead, at the first site of every row and every 32 sites after it, in the row's orientation, and locks it before placement.
 The core is 65 sites wide, so the third tap of each row is its last site.
-Every cell then lies between two taps of its own row that are 31 sites (14.26 um) apart, and no point of a cell is more than 7.13 um from a tap, against the reach of 15 um.
+Every cell then lies between two taps of its own row that are 31 sites (14.26 um) apart.
+The tap diffusions of two such taps are 14.55 um apart, and a pdiff starts 0.4 um below the ntap, so no point of diffusion is more than sqrt(7.275^2 + 0.4^2) = 7.286 um from a tap of its well, against the reach of 15 um.
+The kit's ``wells.taps`` reads ``build/block/decoder.def`` and finds that largest distance at the pdiff of u_ap_0, halfway between two taps.
 
 Magic's full rules, which ``signoff`` runs on the routed GDS, hold the latch-up reach (LU.2, LU.3).
-The kit's own tap check of placed rows comes with the check engine.
 
 Results
 -------

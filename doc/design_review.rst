@@ -43,7 +43,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - With taps every 26 sites, removing one leaves the farthest cell 11.73 um from a tap, inside the 15 um reach, so the tap fault catches nothing.
      - major
      - The fault and its twin use rows built for them in tests/cases, one cell 0.005 um beyond reach and the twin exactly at reach.
-     - Not covered yet. Comes with the tap-reach check of the check engine and its [[fault]] entry.
+     - ``tests/cases/tap_reach.rows`` places every cell in one row with three taps. The [[fault]] ``tap_removed`` takes out u_tap_right, and ``make qa`` must then fail lr_sc__stinvhg_1 at 15.005 um, 0.005 um beyond reach. The twin ``tests/cases/tap_reach_twin.rows`` lies at 14.995 um, not exactly at reach: the far pdiff corner of a logic cell sits 0.4 um below the ntap, and no x on the 5 nm grid gives sqrt(x^2 + 0.4^2) = 15 um. The cargo tests of ``crates/checks/tests/taps.rs`` run both rows and a move of 0.005 um that still fails at 15.0003 um, and exactly 15 um passes on shapes level with their tap.
    * - 6
      - Peak gain of a hysteretic VTC grows without bound near the fold, and an AC check at the same input lands on the other branch.
      - major
@@ -73,7 +73,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - Tap reach measured from the cell boundary passes a 21-site cell whose near edge is 14.72 um from the last tap while its far end is 24.38 um away.
      - major
      - Reach is taken from every point of a cell to the nearest tap of the same well, and the fault rows are built to that measure.
-     - Not covered yet. The rule stands on the pending row of the tap fault; it comes with the tap-reach check.
+     - ``wells.taps`` takes the largest distance over every point of each diffusion shape by branch and bound (``doc/qa.rst``). The cargo test ``largest_distance_lies_inside_between_two_taps`` has a maximum of 10.1 um halfway between two taps, where every corner lies 0.1 um from one.
    * - 12
      - grid.pins cannot fail, because a hit point is a track crossing by definition. A pin shape with no crossing, or a second shape off the tracks, passes.
      - major
@@ -88,7 +88,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - The tap policy (lr_sc__tap_1 every 32 sites in every row) is not what OpenROAD's ``tapcell -distance 14.72`` places. It lays a checkerboard, so in a row of 164 sites starting at x = 2.30 the odd rows get their first tap at x = 31.74. The inverter's diffusion at the start of such a row is then 14.73 um from the nearest tap contact (rows above and below), 0.185 um inside Magic's latch-up reach, against the 7.4 um that the plan states. With ``-distance 7.36`` the inner rows get the policy but the first and last rows get a tap every 16 sites, where lr_sc__stinvhg_1 (about 21 sites) cannot fit.
      - minor
      - The block places a tap within every 32 sites of each row, and tap reach counts the taps of the rows that share the well. The row notes (``doc/row_template.rst``) now say so.
-     - ``block/platform/lr_sc/tapcell.tcl`` places a tap at site 0 of every row and every 32 sites after it, and ``signoff run`` routed finds no violation of Magic's full rules (LU.2 and LU.3 among them) on the decoder block (``doc/block.rst``). A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed the fault: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3. The kit's own tap check of placed rows comes with the check engine.
+     - ``block/platform/lr_sc/tapcell.tcl`` places a tap at site 0 of every row and every 32 sites after it, and ``signoff run`` routed finds no violation of Magic's full rules (LU.2 and LU.3 among them) on the decoder block (``doc/block.rst``). A run of OpenROAD 26Q2 ``tapcell`` on 10 rows of 164 lr_site sites, and of Magic's full DRC on three-row arrays of the drawn cells, showed the fault: a first tap at site 32 was clean, one at site 33 failed LU.2 and LU.3. The kit's ``wells.taps`` counts the taps of the rows that share the well, and finds no diffusion of the decoder more than 7.286 um from a tap of its well.
    * - 15
      - The VTC step as planned sweeps each input up and down in DC. Run by ``signoff sim``, whose ngspice works in its HSPICE compatibility mode, every DC point of lr_sc__staoi21_1 starts from gmin stepping and loses the latch's state. A1 at sf, 0.40 V, 25 C then reads 86.3 mV both ways, where plain ngspice gives 144.7 mV up and 86.3 mV down. Holding each level for 10 s instead, with large time steps, switched Y at random levels at 1.8 V.
      - major

@@ -27,6 +27,8 @@ Paths are taken from the project's root.
      - technology LEF files, read in order and merged: the kit's ``sky130_fd_sc_hd__nom.tlef`` and our ``lef/lr_site.lef``
    * - ``signoff_report``
      - ``report.json`` of ``signoff run`` (optional; a library that sign-off cannot judge leaves it out)
+   * - ``rows``
+     - placed rows for ``wells.taps``, DEF files (``.def``) and row descriptions (``.rows``): the decoder's ``build/block/decoder.def`` and ``tests/cases/tap_reach.rows`` for ours
    * - ``views.gds``, ``views.mag``, ``views.lef``, ``views.cdl``
      - where each view lives
    * - ``views.mag_tech``, ``views.mag_lambda_um``
@@ -70,6 +72,10 @@ Every limit comes from the template, and tracks and cut sizes from the technolog
      - nwell, nsdm and psdm in the GDS equal the template's bands for the cell's class, placed on the cell box: nwell 0.19 um past each side, the implants the cell's width
      - ``nwell_mismatch_um2``, ``nsdm_mismatch_um2``, ``psdm_mismatch_um2``
      - 0 um2 drawn outside or missing from the bands
+   * - ``wells.taps``
+     - in every placement of the cell in the manifest's rows, every point of its diffusion lies within the tap reach of a tap of its own well
+     - ``placements``, ``largest_distance_um``
+     - ``tap_reach_um_max``: 15 um
 
 Tracks are x = 0.23 + 0.46 k and y = 0.17 + 0.34 j.
 A crossing counts for ``grid.pins`` only when the whole cut square centred on it lies inside the pin's shapes on one layer, so a pin 0.17 um wide counts only when it is centred on its track.
@@ -85,7 +91,38 @@ A LEF value of the cell that is not a whole number of nanometres (0.1445 um, say
 The GDS shape checks read boundaries of a flat cell.
 A cell that places other structures fails ``grid.vertices``, ``grid.width`` and ``wells.edges`` with that reason, and so does a PATH or BOX on a layer that a check reads, rather than passing what it did not read.
 
-Three checks of the plan are not written yet, and the summary lists them as not run: ``pins.access`` (hit points that no OBS covers), ``wells.taps`` (tap reach in placed rows) and ``abutment.continuity``.
+``wells.taps`` judges cells where they stand in rows, so it reads the placed rows as well as each cell's GDS.
+Diffusion (diff, 65/20) inside nwell is pdiff and needs an ntap (tap, 65/44, inside nwell) in the same connected nwell, and diffusion outside nwell needs a ptap, any ptap, because the p substrate is one well.
+The nwell regions are built from the nwell of every placed cell, so a row's cells share one nwell through their 0.19 um overhangs, and rows N and FS share theirs across the VPWR rail, while rows that meet at VGND do not.
+The distance is Euclidean, from a point of the diffusion to the nearest point of a tap shape.
+Its largest value over a diffusion rectangle may lie inside it, halfway between two taps, so we search each rectangle by branch and bound rather than sampling corners.
+A piece of the rectangle is bounded above by the least, over the taps, of its farthest corner from that tap, and split in two while that bound can still beat the largest distance found.
+The search stops when the result against the reach is decided and the figure is known to 0.01 nm.
+A distance of exactly 15 um passes and 15.005 um fails.
+After 100000 splits without a decision the cell fails with both bounds. That can happen where the maximum lies at the reach itself, between two taps, and no split lands on it.
+
+Each cell's verdict is the worst over all its placements in all the files, with the worst point as its place in the row's coordinates.
+A failure reads, for example, ``u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um from the nearest tap of its well, 0.005 um beyond the 15 um reach``.
+The figures have three decimals, and more where the excess would show as 0.000.
+A cell without diffusion (fill, tap) passes with its placements counted.
+A cell placed in no row fails, and so does every cell when the manifest names no rows.
+A row file that is missing, does not parse or places a cell outside the library fails every verdict, with the file and, where there is one, the line.
+A diffusion or tap shape that lies partly inside and partly outside nwell fails the cell that holds it.
+The summary notes, for each row file, its placements, the cells it places and its largest distance with the cell and instance.
+
+The DEF reader takes ``UNITS DISTANCE MICRONS`` and the COMPONENTS section, where a statement may span lines and carry other ``+`` parts.
+Every component must be PLACED or FIXED in N, FN, S or FS, on the manufacturing grid, and their count must match ``COMPONENTS n``.
+A row description is our own short format for test rows, one placement a line, with ``#`` starting a comment:
+
+.. code-block:: text
+
+   # instance     cell              x_um    y_um  orient
+   u_tap_middle   lr_sc__tap_1      17.02    0     N
+   u_stinvhg      lr_sc__stinvhg_1  19.745   0     N
+
+The coordinates are the lower-left corner of the placed cell box, on the 5 nm grid.
+
+Two checks of the plan are not written yet, and the summary lists them as not run: ``pins.access`` (hit points that no OBS covers) and ``abutment.continuity``.
 Two checks are sign-off's for our own library, and the kit takes them from its report, as ``lef.gds`` (sign-off's ``lef``) and ``abutment.drc`` (sign-off's ``abutment``).
 A cell's verdict counts the report's items named for the cell (``CELL`` or ``CELL/...``) and the items of the whole library, whose names do not start with ``NAME__`` (the abutment rows).
 The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
@@ -168,6 +205,7 @@ Faults
 
 Each fault damages a built copy of the project in ``signoff run``, with a script in ``tests/faults/`` that edits the GDS records in plain Python, and ``make qa`` must print the failing line.
 A cargo test in ``crates/checks/tests/library.rs`` draws the same cell just inside the limit and must pass.
+The tap fault is a patch of the test row instead, and its twin is a second row in ``tests/cases``, judged by ``crates/checks/tests/taps.rs``.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +226,20 @@ A cargo test in ``crates/checks/tests/library.rs`` draws the same cell just insi
      - a notch 0.2 um wide and 0.17 um deep in the bottom edge of lr_sc__inv_1's nwell
      - ``FAIL wells.edges lr_sc__inv_1: nwell differs from the template's logic band by 0.034 um2, ...``
      - the nwell drawn as two rectangles that abut at x = 0.6 um
+   * - ``tap_removed``
+     - u_tap_right taken out of ``tests/cases/tap_reach.rows``
+     - ``FAIL wells.taps lr_sc__stinvhg_1: u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um ...``
+     - ``tests/cases/tap_reach_twin.rows``, without the tap and with u_stinvhg 0.01 um nearer (14.995 um)
 
 A vertex moved on its own makes the shape non-Manhattan, so the vertex fault fails ``views`` as well, and the narrow cell fails ``wells.edges`` too because its nwell still overhangs the old edge.
+
+The tap test row places every cell of the library in one N row with three taps, and u_tap_right is the one the fault removes.
+Without it, the far end of u_stinvhg's pdiff (x = 19.745 + 12.59 = 32.335 um, y = 1.25 um) lies 15 um in x and 0.4 um in y from the corner of u_tap_middle's ntap (17.335, 1.65), which makes sqrt(15^2 + 0.4^2) = 15.0053 um.
+The ndiff's far corner lies only 0.08 um below the ptap, at 15.0002 um, so the pdiff sets the figure.
+Because the pdiff of every logic cell starts 0.4 um below the ntap of its row, no placement on the 5 nm grid puts a cell exactly at 15 um.
+The twin therefore moves u_stinvhg by 0.01 um, to 14.9953 um, and a cargo test checks that a move of 0.005 um still fails, at 15.0003 um.
+Exactly 15 um is checked on shapes level with their tap and on the corner of a 9 by 12 um right triangle.
+On the site grid the distance moves in 0.46 um steps, so the row leaves the site grid from u_fill_4 on, and the 0.21 um gaps either side of the fill keep one nwell through the overhangs.
 
 Limits of the checks
 --------------------
@@ -198,6 +248,7 @@ Limits of the checks
 - ``views`` finds ``.subckt NAME`` and ``cell (NAME)`` by a text scan and does not parse CDL or Liberty.
 - ``wells.edges`` reads the GDS only. The .mag holds the same bands through its mask hints, which the Magic round trip compares with the GDS.
 - ``grid.pins`` takes pin shapes relative to the cell's origin and does not apply a LEF ORIGIN other than 0 0.
+- ``wells.taps`` places the GDS shapes of a cell by its box, and reads neither the ROW statements of a DEF nor its sites, so a placement off the rows is judged where it stands.
 - ``grid.pins`` merges stacked shapes by their overlap in plan, not by the cuts between them, which is sound within one pin because all its shapes are one net.
 - ``grid.pins`` does not hold pins to the template's pin layer. The A2 pin of lr_sc__staoi21_1 is on met1 alone (``doc/datasheet.rst``).
 - Items of sign-off's report are matched to cells by name, as ``CELL`` or ``CELL/...``.

@@ -15,7 +15,7 @@ The library has its five central cells, all clean through sign-off in DRC, LVS, 
 
 The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. Every one of these cells is placed and routed in a small decoder block (`doc/block.rst`), whose DRC and LVS sign-off also judges. What is not built yet is listed, row by row, in `signoff/pending`.
 
-The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks and the well and implant edges. Pin access, tap reach and abutment continuity are not written yet.
+The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks and the well and implant edges. They judge tap reach in the decoder's rows and in a test row of every cell. Pin access and abutment continuity are not written yet.
 
 ## Set-up on a fresh machine
 
@@ -59,7 +59,7 @@ The project needs the machine's `signoff` command, which judges what we build. I
 |---|---|
 | crates/geometry | kit layers, shapes and regions in integer nanometres, the row template reader, GDS and LEF readers (gds21 and lef21, with our own parsers where they refuse a file), and the GDS, LEF and Magic writers |
 | crates/cells | one layout generator for each cell |
-| crates/checks | the kit's checks: library manifest, views, grid and wells checks, verdicts, summary, and sign-off results taken from its report |
+| crates/checks | the kit's checks: library manifest, views, grid and wells checks, tap reach in placed rows with readers of DEF and row descriptions, verdicts, summary, and sign-off results taken from its report |
 | libraries/ | library manifests that say where each view of each cell lives (`lr_sc.toml`) |
 | crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, the gate-level netlist simulator with its truth-table reader, and the OpenSTA report reader and worst-path deck of the block |
 | crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`, `block-limits`, `block-path`) |
