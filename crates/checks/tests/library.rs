@@ -37,6 +37,7 @@ impl Scratch {
             gds::write(folder.path().join(format!("{name}.gds")), &[drawn.cell], &template.grid).unwrap();
         }
         std::fs::write(folder.path().join("lr_site.lef"), lef::site_text(&template.site, template.site_width, template.height, "scratch")).unwrap();
+        std::fs::write(folder.path().join("row.rows"), "u_tap lr_sc__tap_1 0 0 N\nu_inv lr_sc__inv_1 0.46 0 N\n").unwrap();
         let template_file = repository().join("template/lr_sc.toml");
         Scratch { folder, template_file }
     }
@@ -52,6 +53,7 @@ impl Scratch {
             r#"name = "lr_sc"
 template = "{template}"
 technology_lef = ["{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "{folder}/lr_site.lef"]
+rows = ["{folder}/row.rows"]
 
 [views]
 gds = "{folder}/{{cell}}.gds"
@@ -118,7 +120,7 @@ fn reason(verdict: &Verdict) -> &str {
 
 const INV: &str = "lr_sc__inv_1";
 const TAP: &str = "lr_sc__tap_1";
-const BUILT: [&str; 7] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges", "pins.access", "abutment.continuity"];
+const BUILT: [&str; 8] = ["views", "grid.vertices", "grid.width", "grid.pins", "wells.edges", "pins.access", "wells.taps", "abutment.continuity"];
 
 /// Moves one point of the first boundary on a layer by dx nm. The first point is also the closing one, so
 /// the tests move the second.
@@ -144,10 +146,14 @@ fn drawn_cells_pass_every_built_check() {
             let found = verdict(&verdicts, cell, check);
             assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
         }
-        for check in ["wells.taps", "lef.gds", "abutment.drc"] {
+        for check in ["lef.gds", "abutment.drc"] {
             assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
         }
     }
+    let mut manifest = scratch.manifest();
+    manifest.rows.clear();
+    let verdicts = checks::run(&manifest).verdicts;
+    assert_eq!(reason(verdict(&verdicts, INV, "wells.taps")), "the manifest names no rows to place the cells in");
     assert_eq!(verdict(&verdicts, INV, "views").measured["views_found"], 5.0);
     assert_eq!(verdict(&verdicts, TAP, "views").measured["views_found"], 4.0);
     assert_eq!(verdict(&verdicts, INV, "grid.vertices").readers["gds"], "gds21");
@@ -459,10 +465,14 @@ fn summary_names_what_did_not_run() {
     let scratch = Scratch::new();
     let outcome = checks::run(&scratch.manifest());
     let text = &outcome.summary;
-    assert!(text.contains("wells.taps              not built yet"), "{text}");
+    let idle = text.split("Checks that did not run").nth(1).unwrap();
+    for check in ["pins.access", "wells.taps", "abutment.continuity"] {
+        assert!(!idle.contains(check), "{text}");
+    }
+    assert!(text.contains("wells.taps                   2     0     0  lucidrows"), "{text}");
     assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
     assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 14 pass, 0 fail, 0 open, 6 not run\n"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 16 pass, 0 fail, 0 open, 4 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
