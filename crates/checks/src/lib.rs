@@ -7,6 +7,7 @@ pub mod library;
 pub mod mag_read;
 pub mod manifest;
 pub mod pending;
+pub mod rows;
 pub mod signoff;
 pub mod taps;
 pub mod verdict;

@@ -10,13 +10,9 @@ use geometry::{Region, Template};
 
 use crate::grid::{outline, raw_rects};
 use crate::library::{CellViews, GdsView};
+use crate::rows::{self, Rows};
 use crate::verdict::{Place, Verdict};
 use crate::{Context, Judged};
-
-#[path = "rows.rs"]
-pub mod rows;
-
-use rows::Rows;
 
 /// Splits allowed for one diffusion shape before its distance is given up as undecided.
 pub const SPLIT_CAP: usize = 100_000;
@@ -265,6 +261,8 @@ struct Worst {
 #[derive(Default)]
 struct Tally {
     placements: usize,
+    /// Placements with a diffusion point beyond reach, by file and number
+    beyond: Vec<(String, usize)>,
     problems: Vec<String>,
     undecided: Vec<String>,
     worst: Option<Worst>,
@@ -350,6 +348,9 @@ fn judge_file(rows: &Rows, index: &HashMap<&str, usize>, cells: &[Option<Drawn>]
                 owner(*number).instance, rows.file, shown_rect(rect), found.splits, found.distance / 1000.0, found.bound / 1000.0
             ));
         }
+        if found.distance > reach as f64 && !tally.beyond.contains(&(rows.file.clone(), *number)) {
+            tally.beyond.push((rows.file.clone(), *number));
+        }
         let worst = Worst { distance: found.distance, point: found.point, instance: owner(*number).instance.clone(), cell: cell_of(*number), file: rows.file.clone(), tap: kind };
         keep_worse(&mut tally.worst, &worst);
         keep_worse(&mut worst_of_file, &worst);
@@ -421,9 +422,12 @@ pub fn reach(context: &Context, cells: &[CellViews]) -> Judged {
     }
 
     let listed: Vec<String> = context.rows.iter().map(|path| path.display().to_string()).collect();
-    for (tally, verdict) in tallies.iter().zip(verdicts.iter_mut()) {
+    for ((tally, verdict), shapes) in tallies.iter().zip(verdicts.iter_mut()).zip(&shapes) {
         verdict.measure("placements", tally.placements as f64);
-        if tally.placements == 0 {
+        verdict.measure("placements_beyond_reach", tally.beyond.len() as f64);
+        // a cell without diffusion has nothing to reach a tap from, wherever it is placed
+        let bare = shapes.as_ref().is_some_and(|drawn| drawn.diffusion.is_empty());
+        if tally.placements == 0 && !bare {
             verdict.fail(format!("placed in no row of {}", listed.join(" or ")));
         }
         for problem in &tally.problems {
@@ -435,8 +439,12 @@ pub fn reach(context: &Context, cells: &[CellViews]) -> Judged {
             let (distance, excess) = figures(worst.distance, reach);
             if worst.distance > reach as f64 {
                 verdict.fail(format!(
-                    "{} in {}: diffusion at ({x}, {y}) um lies {distance} um from the nearest tap of its well, {excess} um beyond the {} um reach",
-                    worst.instance, worst.file, microns(reach)
+                    "{} of {} placements beyond reach, worst {} in {}: diffusion at ({x}, {y}) um lies {distance} um from the nearest tap of its well, {excess} um beyond the {} um reach",
+                    tally.beyond.len(),
+                    tally.placements,
+                    worst.instance,
+                    worst.file,
+                    microns(reach)
                 ));
             }
             verdict.places.push(Place::point(&format!("rows {}", worst.file), layer::DIFF.name, x, y, format!("{}, {distance} um from the nearest {}", worst.instance, worst.tap)));

@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use checks::taps::rows;
+use checks::rows;
 use checks::{Judged, Manifest, Status, Verdict};
 use geometry::shape::{Orientation, Point};
 use geometry::{gds, Template};
@@ -105,7 +105,7 @@ fn marked_tap_removed_leaves_one_cell_five_nanometres_beyond() {
     let found = verdict(&judged, STINVHG);
     assert_eq!(found.status, Status::Fail);
     let file = library.path("tap_reach.rows").display().to_string();
-    assert_eq!(reason(found), format!("u_stinvhg in {file}: diffusion at (32.335, 1.25) um lies 15.005 um from the nearest tap of its well, 0.005 um beyond the 15 um reach"));
+    assert_eq!(reason(found), format!("1 of 1 placements beyond reach, worst u_stinvhg in {file}: diffusion at (32.335, 1.25) um lies 15.005 um from the nearest tap of its well, 0.005 um beyond the 15 um reach"));
     assert_eq!(found.measured["largest_distance_um"], 15.0053);
     assert_eq!(found.places[0].area, [32.335, 1.25, 32.335, 1.25]);
     for other in judged.verdicts.iter().filter(|verdict| verdict.cell != STINVHG) {
@@ -146,6 +146,9 @@ fn inverter_distance_by_hand() {
     assert_eq!(verdict(&judged, "lr_sc__fill_8").measured["placements"], 3.0);
     assert!(judged.notes[0].ends_with("tap_hand.rows: 5 placements of 3 cells, largest distance 12.272 um (lr_sc__inv_1 u_inv)"), "{}", judged.notes[0]);
     assert_eq!(reason(verdict(&judged, STINVHG)), format!("placed in no row of {}", case("tap_hand.rows").display()));
+    // fill_1 has no diffusion, so being placed nowhere leaves it nothing to judge
+    let bare = verdict(&judged, "lr_sc__fill_1");
+    assert_eq!((bare.status, bare.measured["placements"]), (Status::Pass, 0.0));
 }
 
 #[test]
