@@ -8,6 +8,7 @@ Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, a
 Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
 Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
 Rows 34 to 36 come from a review of the block, history and readers work. Row 34 is a second draw of mutations, and like row 18 it is a score, not a gate.
+Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -182,8 +183,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 33
      - A signal pin moved to met1 passes, although the template puts pins on li1.
      - minor
-     - None. The A2 pin of lr_sc__staoi21_1 is on met1 alone by design (``doc/datasheet.rst``), and the template's pin layer is where the generators draw input pads. ``doc/qa.rst`` states that no check holds pins to it.
-     - not covered
+     - ``pins.access`` counts hit points on the template's pin layer (li1) alone, so a pin on met1 alone has none and fails. The A2 pin of lr_sc__staoi21_1 is such a pin, and it stands open on ``signoff/pending`` (row 37).
+     - ``pin_on_met1_alone_has_no_hit_point``, and the OPEN line of lr_sc__staoi21_1 in ``make qa``
    * - 34
      - A draw of 40 single-token mutations that compile (seed 20261221) of ``gds_read.rs``, ``lef_read.rs``, ``mag.rs``, ``region.rs``, ``roundtrip.rs``, ``read.rs``, ``netlist.rs``, ``truth.rs`` and ``history.rs`` was caught by ``cargo test -p geometry -p lucidrows -p characterise`` in 30 cases. The survivors that change behaviour sit in six places. Our own GDS parser refused a TAPENUM, LIBSECUR or ENDMASKS record at library level when that record's code was one higher. The LEF parser stepped forward instead of back when UNITS was closed by a wrong END, so the error named the line after it. Octal and binary netlist constants were read in base 9 and 3, which only one-bit binary constants had tested. Line breaks inside a block comment of a netlist were counted backwards. The lexer skipped the character after the ``s`` of a signed constant, so ``1's;`` took the semicolon. A section title of a truth table was judged by its second character, so "A decoder" was not found.
      - minor
@@ -199,3 +200,43 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - ``make block`` runs ``lucidrows block-limits``, which reads every pin's slew and load against its limit from ``report_check_types`` and fails naming the net. ``lucidrows block-path`` writes the deck from the worst path of the same report, wired as the Liberty times each arc, and ``make check`` fails when its path delay is more than 5 % from OpenSTA's, naming the stage that differs most. The hand deck is gone.
      - ``crates/characterise/src/sta.rs`` and ``path.rs`` tests, ``crates/lucidrows/tests/block_limits.rs``, the faults ``slew_limit_below_block`` and ``path_arc_slow``, and ``make check`` at d23bc42 (path within 0.2 %, ``doc/block.rst``)
+   * - 37
+     - ``pins.access`` finds pins of lr_sc__staoi21_1 short: A2 has no hit point, and A1 and Y have one each, because their other crossings on y = 0.85 um would put a met1 landing 0.125 um or less from the met1 OBS of node X. The change holds that open by narrowing the locked row ``unbuilt:part:check_engine`` to the failure's words, although the check engine is now built, and a central cell then passes CI short of access.
+     - major
+     - Not mended in this change. The issue that brought the check asks that a cell that falls short stays on a pending row saying by how much, and the project may only narrow its locked rows, so the row is narrowed to the failure's words. ``lucidrows check`` holds only a failure whose whole reason a row holds, and fails on a row that names a failure no longer there. The redraw (A2 on li1, and the X run or the A1 and Y pads moved) changes the cell's Liberty and the block, and an earlier change to Y's pin stopped the block's router (``doc/qa.rst``), so it is work of its own.
+     - ``pending_row_holds_open_only_the_failure_in_its_words``, the tests of ``crates/checks/src/pending.rs``, and the OPEN line in ``make qa``
+   * - 38
+     - Taking the via from met2 as the access of a met1 shape passed A2 of lr_sc__staoi21_1, a pin on met1 alone, with two hit points, although the template puts pins on li1.
+     - major
+     - Hit points are counted on the template's pin layer alone, with an mcon inside the pin and its met1 landing clear, as the plan defines them. A2 then has none (row 37).
+     - ``pin_on_met1_alone_has_no_hit_point``
+   * - 39
+     - The plan measured tap reach from the cell boundary, and the tap fault and its twin were set at 15.005 and 15 um in that measure. Measured from the diffusion instead, the same rows move by the difference of the insets, and the fault could pass or the twin fail.
+     - major
+     - The rows are built in the measure of row 11, from every point of diffusion to the nearest tap shape of its well. The fault leaves lr_sc__stinvhg_1's far pdiff corner 15.0053 um from the ntap. No placement on the 5 nm grid gives exactly 15 um, because that corner lies 0.4 um below the ntap, so the twin sits at 14.9953 um, and exactly 15 um passes on shapes level with their tap.
+     - ``marked_tap_removed_leaves_one_cell_five_nanometres_beyond``, ``twin_passes_inside_the_reach``, ``twin_moved_five_nanometres_only_fails_below_a_nanometre``, ``exactly_at_reach_passes_and_five_nanometres_over_fails``, and the fault ``tap_removed``
+   * - 40
+     - ``abutment.continuity`` and ``wells.taps`` named only the worst join or placement, so a pending row holding that reason would also hold a new, smaller failure of the same cell.
+     - minor
+     - Both reasons count the failing joins or the placements beyond reach before the worst, so a new failure changes the words and is no longer held.
+     - ``rail_five_nanometres_short_of_a_join_fails_and_two_abutting_pieces_pass`` (14 of 24 joins), ``marked_tap_removed_leaves_one_cell_five_nanometres_beyond`` (1 of 1 placements)
+   * - 41
+     - A cell placed in no row failed ``wells.taps`` even when it has no diffusion, such as a fill cell that the filler never used.
+     - minor
+     - A cell without diffusion passes wherever it is placed, or where it is not. A cell with diffusion and no placement still fails. We did not add a judgement of each cell against the tap policy alone, because the block and the test row place every cell of the library.
+     - ``inverter_distance_by_hand`` (lr_sc__fill_1, placed nowhere)
+   * - 42
+     - A ground rail broken from x = 3.0 to 3.2 um inside lr_sc__staoi21_1 passes every join, because the strips at the cell's edges stay full, and no other check of ours looks at the rails.
+     - major
+     - ``abutment.continuity`` also fails a cell whose rails do not fill their bands over its full width.
+     - ``rail_broken_inside_a_cell_fails_though_every_join_is_whole``
+   * - 43
+     - A signal pin drawn as a 0.14 um met1 strip gets no hit point, although a via with its pad would reach it.
+     - minor
+     - None. Pins are on li1 (row 38), so a met1 shape gives no hit point of any width.
+     - not covered
+   * - 44
+     - A strip of one grid step either side of a join misses a gap or step in a cell's nwell just past the neighbour's 0.19 um overhang, which fills the strip. The inverter's nwell drawn 5 nm high passed its joins with the tap.
+     - major
+     - The strip reaches one grid step past the farthest shape of either cell across the join, 0.195 um for the nwell.
+     - ``nwell_step_under_the_neighbours_overhang_fails_both_cells``

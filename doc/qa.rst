@@ -4,7 +4,7 @@ Library checks
 ``lucidrows check MANIFEST`` judges a standard-cell library from its views alone.
 The manifest (``libraries/lr_sc.toml`` for ours) says where each view of each cell lives, which row template and technology LEF apply, and where sign-off leaves its report.
 Every check gives one verdict for every cell, written to ``build/qa/LIBRARY/verdicts.json``, and a summary of what ran and what did not goes to ``build/qa/LIBRARY/summary.txt`` and to the console.
-The command exits with 1 when any verdict fails.
+The command exits with 1 when a verdict fails that no row of the pending list holds open (see Open failures below).
 ``make`` runs it on our library at the end of the main job, and ``make check`` runs it after ``signoff run``, so that sign-off's own results are in the summary too.
 ``make qa`` runs it alone on the views already built and draws nothing, which is what the faults below rely on.
 
@@ -29,6 +29,8 @@ Paths are taken from the project's root.
      - ``report.json`` of ``signoff run`` (optional; a library that sign-off cannot judge leaves it out)
    * - ``rows``
      - placed rows for ``wells.taps``, DEF files (``.def``) and row descriptions (``.rows``): the decoder's ``build/block/decoder.def`` and ``tests/cases/tap_reach.rows`` for ours
+   * - ``pending``
+     - the project's pending list, ``signoff/pending`` for ours (optional)
    * - ``views.gds``, ``views.mag``, ``views.lef``, ``views.cdl``
      - where each view lives
    * - ``views.mag_tech``, ``views.mag_lambda_um``
@@ -72,6 +74,10 @@ Every limit comes from the template, and tracks and cut sizes from the technolog
      - nwell, nsdm and psdm in the GDS equal the template's bands for the cell's class, placed on the cell box: nwell 0.19 um past each side, the implants the cell's width
      - ``nwell_mismatch_um2``, ``nsdm_mismatch_um2``, ``psdm_mismatch_um2``
      - 0 um2 drawn outside or missing from the bands
+   * - ``pins.access``
+     - every signal pin holds hit points on the template's pin layer (li1): track crossings where an mcon fits inside the pin and its met1 landing clears every met1 OBS and every met1 shape of another net by the met1 spacing
+     - ``hit_points:PIN`` for each signal pin, ``least_hit_points``, ``signal_pins``
+     - ``hit_points_min``: 2
    * - ``wells.taps``
      - in every placement of the cell in the manifest's rows, every point of its diffusion lies within the tap reach of a tap of its own well
      - ``placements``, ``largest_distance_um``
@@ -87,6 +93,16 @@ For example, pin A of lr_sc__inv_1 (0.145 to 0.325 by 0.765 to 1.275 um) holds t
 A pin's shapes merge where they touch or overlap, on one layer or stacked on two, so li1 pads under a met1 run of the same pin make one shape, which a router reaches through either layer.
 A second shape of the pin that touches none of the others must hold a crossing of its own.
 
+``pins.access`` asks more of a crossing, namely that a router can land on it.
+The cut is the first cut layer above li1 in the technology LEF, the 0.17 um mcon, and it must lie inside the pin's li1.
+Its met1 landing is the mcon grown by its ENCLOSURE ABOVE, 0.03 um on two opposite sides and 0.06 um on the other two, so 0.29 by 0.23 um, tried in both turns.
+The landing must keep the met1 spacing (0.14 um, the first entry of met1's SPACINGTABLE) from every met1 OBS and every met1 shape of another pin, VPWR and VGND included.
+The pin's own met1 is no obstacle.
+The mcon itself must keep the li1 spacing (0.17 um) from li1 OBS and other pins' li1, which a clean cell always does.
+Gaps between rectangles are Euclidean, and a gap equal to the spacing clears.
+Shapes of the pin on met1 give no hit points, because the template puts pins on li1, so a pin drawn on met1 alone has none.
+The reason names every pin that falls short, the furthest short first, for example ``pin A has 1 hit point, 1 short of 2``, and the places give each crossing that was refused with its gap.
+
 ``wells.edges`` compares areas, so a notch, an edge 5 nm off its y and a band short of full width all show as a mismatch, and the places in the verdict give the first rectangles that differ.
 An nwell bottom edge 5 nm high in lr_sc__inv_1 is (1.38 + 2 x 0.19) x 0.005 = 0.0088 um2, which a cargo test checks.
 
@@ -96,7 +112,9 @@ These are the rails, 0.48 um wide on y = 0 and y = 2.38 um, the logic nwell band
 Only the union of nsdm and psdm is judged, so the tap's reversed implants meet a logic cell's without fault.
 The strip reaches one grid step past the farthest shape of either cell across the join, which is 0.005 um for the rails and implants and 0.195 um for the nwell.
 A strip of one step alone would miss a gap or step in a cell's nwell just past the neighbour's 0.19 um overhang.
-A cell's verdict covers every join it takes part in, on either side, and the reason names the join with the largest mismatch (the first in the manifest's order among equal ones), with x taken from the join line and y from the row's bottom edge.
+A cell's verdict covers every join it takes part in, on either side.
+The reason counts the failing joins and names the one with the largest mismatch (the first in the manifest's order among equal ones), with x taken from the join line and y from the row's bottom edge.
+The same verdict fails a cell whose rails do not run its full width, because a rail broken inside a cell leaves every join whole.
 A cell whose GDS cannot be read or has no box fails, and so does every other cell, naming it, because their pairs with it cannot be judged.
 For example, a ground rail of lr_sc__inv_1 that stops 5 nm short of the right edge fails 14 of the 32 joins of a library of the inverter and the tap, and where two short ends face each other they leave 0.01 x 0.48 = 0.0048 um2 uncovered.
 
@@ -116,10 +134,10 @@ A distance of exactly 15 um passes and 15.005 um fails.
 After 100000 splits without a decision the cell fails with both bounds. That can happen where the maximum lies at the reach itself, between two taps, and no split lands on it.
 
 Each cell's verdict is the worst over all its placements in all the files, with the worst point as its place in the row's coordinates.
-A failure reads, for example, ``u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um from the nearest tap of its well, 0.005 um beyond the 15 um reach``.
+A failure counts the cell's placements beyond reach and names the worst, for example ``1 of 2 placements beyond reach, worst u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um from the nearest tap of its well, 0.005 um beyond the 15 um reach``.
 The figures have three decimals, and more where the excess would show as 0.000.
-A cell without diffusion (fill, tap) passes with its placements counted.
-A cell placed in no row fails, and so does every cell when the manifest names no rows.
+A cell without diffusion (fill, tap) passes with its placements counted, even where no row places it.
+A cell with diffusion placed in no row fails, and so does every cell when the manifest names no rows.
 A row file that is missing, does not parse or places a cell outside the library fails every verdict, with the file and, where there is one, the line.
 A diffusion or tap shape that lies partly inside and partly outside nwell fails the cell that holds it.
 The summary notes, for each row file, its placements, the cells it places and its largest distance with the cell and instance.
@@ -140,6 +158,16 @@ A cell's verdict counts the report's items named for the cell (``CELL`` or ``CEL
 The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
 Where the report is missing, did not read a view or read another version of one, every such verdict is not run, with that reason, as the plan asks for a library without a report.
 A report that cannot be read, a check in error, or a report without the check or without an item for the cell fails.
+
+Open failures
+-------------
+
+A failure that the project knows of and cannot mend in the change that finds it stays on ``signoff/pending``, as the unmet items of sign-off do.
+A failing verdict of one of our own checks is held open when a row's reason holds ``CHECK CELL: REASON`` word for word, with the verdict's whole reason.
+The summary then prints it as ``OPEN ... (pending row KEY)`` and counts it apart, and it does not fail the command.
+Because the words must match, a failure that grows (a pin that loses another hit point, a second join or placement that fails) is no longer held and fails.
+A row that names ``CHECK CELL:`` of one of our checks where no failure in those words stands is a problem of the run and fails it, so the row must be narrowed or dropped as soon as the cell is mended.
+The project may only narrow its pending rows, so such a failure is held by narrowing an existing row to its words.
 
 Verdicts
 --------
@@ -167,6 +195,8 @@ Verdicts
      - the reader of each view the check read: gds21 or lef21, or ``own`` with the crate's refusal, and for a sign-off result the report
    * - ``source``
      - ``lucidrows``, or ``signoff`` for a result taken from the report
+   * - ``pending``
+     - the key of the pending row that holds the failure open, or null
 
 A missing or unreadable view, a GDS layer outside the kit's table, a LEF layer outside the technology LEF and a template without a key fail every check that needs them, with the file, the layer or the key in the reason.
 For example, a template without ``row.site_width_um`` fails all four grid and wells checks with ``template ...: key row.site_width_um is missing``.
@@ -215,9 +245,11 @@ Y is then one shape, which holds the crossings (4.83, 0.85) and (4.83, 1.19) on 
 Faults
 ------
 
-Each fault damages a built copy of the project in ``signoff run``, with a script in ``tests/faults/`` that edits the GDS records in plain Python, and ``make qa`` must print the failing line.
-A cargo test in ``crates/checks/tests/library.rs`` draws the same cell just inside the limit and must pass.
-The tap fault is a patch of the test row instead, and its twin is a second row in ``tests/cases``, judged by ``crates/checks/tests/taps.rs``.
+Each fault damages a built copy of the project in ``signoff run``, and ``make qa`` must print the failing line.
+The grid and wells faults use a script in ``tests/faults/`` that edits the GDS records in plain Python, and a cargo test in ``crates/checks/tests/library.rs`` draws the same cell just inside the limit and must pass.
+The pin fault is a patch of the committed LEF, and its twin is an OBS exactly at the met1 spacing in a cargo test.
+The tap fault is a patch of the test row, and its twin is a second row in ``tests/cases``, judged by ``crates/checks/tests/taps.rs``.
+A third LEF fault, ``lef_pin_shift``, moves input A of lr_sc__inv_1 one track (0.46 um) in its committed LEF, and sign-off's own LEF check must fail the cell.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +270,13 @@ The tap fault is a patch of the test row instead, and its twin is a second row i
      - a notch 0.2 um wide and 0.17 um deep in the bottom edge of lr_sc__inv_1's nwell
      - ``FAIL wells.edges lr_sc__inv_1: nwell differs from the template's logic band by 0.034 um2, ...``
      - the nwell drawn as two rectangles that abut at x = 0.6 um
+   * - ``pin_under_obs``
+     - a met1 OBS from (0, 0.62) to (0.6, 1.42) um over input A of lr_sc__inv_1 in ``lef/lr_sc__inv_1.lef``
+     - ``FAIL pins.access lr_sc__inv_1: pin A has 0 hit points, 2 short of 2``
+     - an OBS from y = 1.445 um, 0.14 um above the landing at (0.23, 1.19), which keeps both hit points
    * - ``tap_removed``
      - u_tap_right taken out of ``tests/cases/tap_reach.rows``
-     - ``FAIL wells.taps lr_sc__stinvhg_1: u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um ...``
+     - ``FAIL wells.taps lr_sc__stinvhg_1: 1 of 2 placements beyond reach, worst u_stinvhg in tests/cases/tap_reach.rows: diffusion at (32.335, 1.25) um lies 15.005 um ...``
      - ``tests/cases/tap_reach_twin.rows``, without the tap and with u_stinvhg 0.01 um nearer (14.995 um)
 
 A vertex moved on its own makes the shape non-Manhattan, so the vertex fault fails ``views`` as well, and the narrow cell fails ``wells.edges`` too because its nwell still overhangs the old edge.
@@ -262,7 +298,10 @@ Limits of the checks
 - ``grid.pins`` takes pin shapes relative to the cell's origin and does not apply a LEF ORIGIN other than 0 0.
 - ``wells.taps`` places the GDS shapes of a cell by its box, and reads neither the ROW statements of a DEF nor its sites, so a placement off the rows is judged where it stands.
 - ``grid.pins`` merges stacked shapes by their overlap in plan, not by the cuts between them, which is sound within one pin because all its shapes are one net.
-- ``grid.pins`` does not hold pins to the template's pin layer. The A2 pin of lr_sc__staoi21_1 is on met1 alone (``doc/datasheet.rst``).
+- ``grid.pins`` does not hold pins to the template's pin layer, and ``pins.access`` does, by counting hit points on li1 alone.
+- ``pins.access`` judges each cell alone. Landings of two abutted cells cannot come within the met1 spacing, because crossings are 0.46 um apart and a landing is at most 0.29 um wide.
+- ``wells.taps`` and ``abutment.continuity`` name the worst placement or join in their reason and count the others, so a pending row that holds one of them holds its count too.
+- ``abutment.continuity`` judges nsdm and psdm as one band, so where they meet at a join is left to sign-off's DRC of the abutted arrays.
 - Items of sign-off's report are matched to cells by name, as ``CELL`` or ``CELL/...``.
 - A LEF file with SIZE twice keeps the last one, as our reader takes it, and the check does not see the first.
 - A Liberty comment that holds ``cell (NAME)`` satisfies ``views``.

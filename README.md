@@ -15,7 +15,7 @@ The library has its five central cells, all clean through sign-off in DRC, LVS, 
 
 The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. Every one of these cells is placed and routed in a small decoder block (`doc/block.rst`), whose DRC and LVS sign-off also judges. What is not built yet is listed, row by row, in `signoff/pending`.
 
-The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks and the well and implant edges. They judge tap reach in the decoder's rows and in a test row of every cell. Pin access and abutment continuity are not written yet.
+The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks, the well and implant edges, tap reach in the decoder's rows and in a test row of every cell, and the continuity of rails, nwell and implants across every abutted pair. Pin access passes every cell but lr_sc__staoi21_1, whose A2 pin has no hit point on li1 and whose A1 and Y pins have one each where the template asks for two. That shortfall stands open on `signoff/pending` until the cell is redrawn.
 
 ## Set-up on a fresh machine
 
@@ -24,7 +24,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws every cell, places and routes the decoder block, runs the kit's checks on the library and prints where the views are |
-| `make qa` | `lucidrows check libraries/lr_sc.toml` on the views already built: a JSON verdict for every cell and check in `build/qa/lr_sc/verdicts.json` and a summary of what ran and what did not in `build/qa/lr_sc/summary.txt` (`doc/qa.rst`); it fails on any failing verdict |
+| `make qa` | `lucidrows check libraries/lr_sc.toml` on the views already built: a JSON verdict for every cell and check in `build/qa/lr_sc/verdicts.json` and a summary of what ran and what did not in `build/qa/lr_sc/summary.txt` (`doc/qa.rst`); it fails on any failing verdict that no row of `signoff/pending` holds open |
 | `make roundtrip` | Magic writes GDS from each cell's `build/mag/CELL.mag` and KLayout XORs it against `build/gds/CELL.gds`, one worker per cell in `build/roundtrip/CELL` (`doc/geometry.rst`) |
 | `make read` | reads the kit's technology LEF, cell LEF and GDS and every view of ours, naming the reader used for each |
 | `make bench-read` | read times of the kit's GDS and LEF with our readers, beside KLayout reading the same GDS (figures in `doc/geometry.rst`) |
@@ -59,7 +59,7 @@ The project needs the machine's `signoff` command, which judges what we build. I
 |---|---|
 | crates/geometry | kit layers, shapes and regions in integer nanometres, the row template reader, GDS and LEF readers (gds21 and lef21, with our own parsers where they refuse a file), and the GDS, LEF and Magic writers |
 | crates/cells | one layout generator for each cell |
-| crates/checks | the kit's checks: library manifest, views, grid and wells checks, tap reach in placed rows with readers of DEF and row descriptions, verdicts, summary, and sign-off results taken from its report |
+| crates/checks | the kit's checks: library manifest, views, grid and wells checks, pin access, tap reach in placed rows with readers of DEF and row descriptions, abutment continuity of every pair, verdicts, summary, failures held open by the pending list, and sign-off results taken from its report |
 | libraries/ | library manifests that say where each view of each cell lives (`lr_sc.toml`) |
 | crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, the gate-level netlist simulator with its truth-table reader, and the OpenSTA report reader and worst-path deck of the block |
 | crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`, `block-limits`, `block-path`) |
