@@ -204,7 +204,7 @@ For example, a template without ``row.site_width_um`` fails all four grid and we
 Our library
 -----------
 
-In the CI run of 4fe43ff (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
+In the CI run of 251944c (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
 The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` went to our own reader, because lef21 refuses ``MANUFACTURINGGRID`` on its line 29, and ``lef/lr_site.lef`` to lef21.
 
 .. code-block:: text
@@ -213,23 +213,51 @@ The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` wen
    template: template/lr_sc.toml
    sign-off report: build/signoff/lucidrows/report.json, verdict OPEN
 
-   check                     pass  fail  source
-   views                        9     0  lucidrows
-   grid.vertices                9     0  lucidrows
-   grid.width                   9     0  lucidrows
-   grid.pins                    9     0  lucidrows
-   wells.edges                  9     0  lucidrows
-   lef.gds                      9     0  taken from signoff run
-   abutment.drc                 9     0  taken from signoff run
+   check                     pass  fail  open  source
+   views                        9     0     0  lucidrows
+   grid.vertices                9     0     0  lucidrows
+   grid.width                   9     0     0  lucidrows
+   grid.pins                    9     0     0  lucidrows
+   wells.edges                  9     0     0  lucidrows
+   pins.access                  8     0     1  lucidrows
+   wells.taps                   9     0     0  lucidrows
+   abutment.continuity          9     0     0  lucidrows
+   lef.gds                      9     0     0  taken from signoff run
+   abutment.drc                 9     0     0  taken from signoff run
 
-   Checks that did not run
-   pins.access             not built yet
-   wells.taps              not built yet
-   abutment.continuity     not built yet
+   Notes
+   wells.taps: build/block/decoder.def: 141 placements of 9 cells, largest distance 7.286 um (lr_sc__inv_1 u_ap_0)
+   wells.taps: tests/cases/tap_reach.rows: 11 placements of 9 cells, largest distance 8.434 um (lr_sc__staoi21_1 u_staoi21)
+   abutment.continuity: 9 cells, 81 ordered pairs in N, FN, S and FS, 648 joins, 0 fail
 
-   lr_sc: 90 verdicts, 63 pass, 0 fail, 27 not run
+   Failures (OPEN where a pending row holds the failure in its words)
+   OPEN pins.access lr_sc__staoi21_1: pin A2 has 0 hit points, 2 short of 2, and pin A1 has 1 hit point, 1 short of 2, and pin Y has 1 hit point, 1 short of 2 (pending row unbuilt:part:check_engine)
 
-Every cell passes the five checks that ran, and sign-off's LEF and abutment results were taken for all nine.
+   lr_sc: 90 verdicts, 89 pass, 0 fail, 1 open, 0 not run
+
+Every cell passes the checks that ran but one, and sign-off's LEF and abutment results were taken for all nine.
+In the decoder's rows no diffusion lies more than 7.286 um from a tap of its well, about half of the 15 um reach, and all 648 joins of the library's 81 ordered pairs are continuous.
+The hit points of each signal pin in ``verdicts.json`` of that run are these (tap and fill cells have no signal pin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Hit points
+   * - lr_sc__inv_1
+     - A 2, Y 4
+   * - lr_sc__stinv_1
+     - A 2, Y 2
+   * - lr_sc__stinvhg_1
+     - A 2, Y 2
+   * - lr_sc__staoi21_1
+     - A1 1, A2 0, B 2, Y 1
+
+lr_sc__staoi21_1 falls short by 4 hit points over three pins, and it stands open on ``signoff/pending`` with that shortfall.
+A2 is drawn on met1 alone.
+A1 and Y each have a second crossing on y = 0.85 um, at (3.45, 0.85) and (4.83, 0.85), where the mcon fits, but a met1 landing there lies 0.125 um from the met1 OBS of node X (y 0.38 to 0.61 um), inside the 0.14 um spacing.
+Moving the X run down does not help, by arithmetic: between 0.14 um above the VGND rail (y = 0.38 um) and 0.14 um below the landing (y = 0.595 um) there is 0.215 um, less than the 0.23 um of met1 that an mcon needs, so the fix is a redraw of the pads or of node X's route.
+The decoder still routes, so the router found an access to every instance of the cell; we did not look at which.
 
 The first version of ``grid.pins`` merged a pin's shapes on each layer alone, and it failed lr_sc__staoi21_1.
 Its A1 pin had two li1 pads on the poly-contact band (0.845 to 1.015 um), too low for an mcon at y = 0.85 and too narrow for one at 1.19.
