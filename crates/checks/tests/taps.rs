@@ -56,6 +56,13 @@ impl Library {
         judged
     }
 
+    /// A file of the scratch folder with the given text.
+    fn written(&self, name: &str, text: &str) -> PathBuf {
+        let path = self.path(name);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
     /// A copy of a case file with its text changed.
     fn edited(&self, name: &str, change: impl FnOnce(String) -> String) -> PathBuf {
         let path = self.path(name);
@@ -73,6 +80,40 @@ fn reason(verdict: &Verdict) -> &str {
 }
 
 const STINVHG: &str = "lr_sc__stinvhg_1";
+
+/// A small placed block in the shape of the decoder's DEF, two rows and six components, one of them spread over
+/// three lines. It is written out by the tests, because the project keeps no DEF files.
+const SMALL_DEF: &str = r#"VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN tap_rows ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 20240 14280 ) ;
+ROW ROW_0 lr_site 4600 4760 N DO 24 BY 1 STEP 460 0 ;
+ROW ROW_1 lr_site 4600 7140 FS DO 24 BY 1 STEP 460 0 ;
+TRACKS X 230 DO 44 STEP 460 LAYER li1 ;
+VIAS 1 ;
+    - via2_3_1600_480_1_5_320_320 + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 1 5  ;
+END VIAS
+COMPONENTS 6 ;
+    - TAP_1 lr_sc__tap_1 + FIXED ( 4600 4760 ) N ;
+    - TAP_2 lr_sc__tap_1 + FIXED ( 4600 7140 ) FS ;
+    - FILLER_0_1 lr_sc__fill_2 + SOURCE DIST + PLACED ( 5060 4760 ) N ;
+    - u_a lr_sc__inv_1 + PLACED ( 5980 4760 ) N ;
+    - u_b lr_sc__stinv_1
+      + SOURCE NETLIST
+      + PLACED ( 5060 7140 ) FS ;
+    - u_c lr_sc__staoi21_1 + PLACED ( 8280 7140 ) FS ;
+END COMPONENTS
+PINS 1 ;
+    - A + NET A + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER met2 ( -70 -500 ) ( 70 500 )
+        + PLACED ( 6210 13780 ) N ;
+END PINS
+END DESIGN
+"#;
+
 
 /// The fault row as tests/faults/tap_removed.patch leaves it: the one line the patch takes out, gone.
 fn without_marked_tap(text: String) -> String {
@@ -177,8 +218,12 @@ fn missing_row_file_fails_every_verdict_with_its_name() {
 
 #[test]
 fn garbled_def_fails_every_verdict_with_file_and_line() {
-    let judged = Library::new().judge(&[case("tap_garbled.def")]);
-    let expected = format!("{} line 17: component u_a: expected PLACED ( x y ) ORIENT", case("tap_garbled.def").display());
+    let library = Library::new();
+    let garbled = SMALL_DEF.replacen("( 5980 4760 ) N", "( 5980 4760 N", 1);
+    assert_ne!(garbled, SMALL_DEF);
+    let path = library.written("garbled.def", &garbled);
+    let judged = library.judge(std::slice::from_ref(&path));
+    let expected = format!("{} line 17: component u_a: expected PLACED ( x y ) ORIENT", path.display());
     for found in &judged.verdicts {
         assert_eq!(reason(found), expected);
     }
@@ -213,7 +258,9 @@ fn empty_row_list_fails_every_verdict() {
 
 #[test]
 fn def_reader_takes_the_components_of_a_small_block() {
-    let found = rows::read(&case("tap_rows.def"), 5).unwrap();
+    let library = Library::new();
+    let path = library.written("tap_rows.def", SMALL_DEF);
+    let found = rows::read(&path, 5).unwrap();
     assert_eq!(found.placements.len(), 6);
     let stinv = &found.placements[4];
     assert_eq!((stinv.instance.as_str(), stinv.cell.as_str(), stinv.at, stinv.orientation, stinv.line), ("u_b", "lr_sc__stinv_1", Point::new(5060, 7140), Orientation::FS, 18));
@@ -221,7 +268,7 @@ fn def_reader_takes_the_components_of_a_small_block() {
 
     // u_c's far pdiff corner (8.28 + 6.555, 7.14 + 2.38 - 1.25) = (14.835, 8.27) against the corner of
     // TAP_2's ntap (4.6 + 0.315, 7.14 + 2.38 - 1.65) = (4.915, 7.87): sqrt(9.92^2 + 0.4^2) = 9.92806 um
-    let judged = Library::new().judge(&[case("tap_rows.def")]);
+    let judged = library.judge(&[path]);
     let staoi21 = verdict(&judged, "lr_sc__staoi21_1");
     assert_eq!(staoi21.status, Status::Pass, "{}", reason(staoi21));
     assert_eq!(staoi21.measured["largest_distance_um"], 9.9281);
