@@ -8,7 +8,7 @@ Row 15 was found while measuring the AOI21 with a bench that ``signoff`` runs, a
 Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a gate.
 Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
 Rows 34 to 36 come from a review of the block, history and readers work. Row 34 is a second draw of mutations, and like row 18 it is a score, not a gate.
-Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check.
+Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check, and row 45 while reading the change once more.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -240,3 +240,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - The strip reaches one grid step past the farthest shape of either cell across the join, 0.195 um for the nwell.
      - ``nwell_step_under_the_neighbours_overhang_fails_both_cells``
+   * - 45
+     - A pending row was matched by containing the verdict's words, so a row naming two short pins still held a failure that had shrunk to the first, and the row, now saying more than fails, was not reported.
+     - minor
+     - The words must stand as a clause of their own in the row, ending it or followed by a semicolon or a full stop.
+     - ``a_failure_that_shrank_is_not_held_by_a_row_that_says_more``

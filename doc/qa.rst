@@ -163,9 +163,9 @@ Open failures
 -------------
 
 A failure that the project knows of and cannot mend in the change that finds it stays on ``signoff/pending``, as the unmet items of sign-off do.
-A failing verdict of one of our own checks is held open when a row's reason holds ``CHECK CELL: REASON`` word for word, with the verdict's whole reason.
+A failing verdict of one of our own checks is held open when a row's reason holds ``CHECK CELL: REASON`` word for word, with the verdict's whole reason, as a clause of its own that ends the row or is followed by a semicolon or a full stop.
 The summary then prints it as ``OPEN ... (pending row KEY)`` and counts it apart, and it does not fail the command.
-Because the words must match, a failure that grows (a pin that loses another hit point, a second join or placement that fails) is no longer held and fails.
+Because the words must match, a failure that grows (a pin that loses another hit point, a second join or placement that fails) is no longer held and fails, and so is one that shrinks while the row still names more, such as a second short pin.
 A row that names ``CHECK CELL:`` of one of our checks where no failure in those words stands is a problem of the run and fails it, so the row must be narrowed or dropped as soon as the cell is mended.
 The project may only narrow its pending rows, so such a failure is held by narrowing an existing row to its words.
 

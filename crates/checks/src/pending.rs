@@ -35,11 +35,17 @@ pub fn load(path: &Path) -> Result<Vec<Row>, String> {
     parse(&text, &file)
 }
 
+/// True when the reason holds the words as a whole clause, ending the reason or followed by ; or a full stop.
+/// A failure that has shrunk is then no longer held by a row that still says more, such as a second pin.
+pub fn holds(reason: &str, words: &str) -> bool {
+    reason.match_indices(words).any(|(at, _)| matches!(reason[at + words.len()..].chars().next(), None | Some(';' | '.')))
+}
+
 /// Holds open each failure of our own checks whose words a row's reason holds, and returns a problem for each
 /// row that names one of our checks and a cell with no such failure behind it.
 pub fn hold_open(verdicts: &mut [Verdict], rows: &[Row], own_checks: &[&str], file: &str) -> Vec<String> {
     for verdict in verdicts.iter_mut().filter(|verdict| verdict.status == Status::Fail && own_checks.contains(&verdict.check.as_str())) {
-        if let Some(row) = rows.iter().find(|row| row.reason.contains(&verdict.pending_words())) {
+        if let Some(row) = rows.iter().find(|row| holds(&row.reason, &verdict.pending_words())) {
             verdict.pending = Some(row.key.clone());
         }
     }
@@ -52,7 +58,7 @@ pub fn hold_open(verdicts: &mut [Verdict], rows: &[Row], own_checks: &[&str], fi
                 if !row.reason.contains(&named) {
                     continue;
                 }
-                let held = verdicts.iter().any(|verdict| verdict.check == *check && verdict.cell == *cell && verdict.pending.as_deref() == Some(row.key.as_str()) && row.reason.contains(&verdict.pending_words()));
+                let held = verdicts.iter().any(|verdict| verdict.check == *check && verdict.cell == *cell && verdict.pending.as_deref() == Some(row.key.as_str()) && holds(&row.reason, &verdict.pending_words()));
                 let problem = format!("pending file {file}: line {}: row {} names '{check} {cell}', which does not fail in those words now; drop or narrow the row", row.line, row.key);
                 if !held && !problems.contains(&problem) {
                     problems.push(problem);
@@ -99,6 +105,15 @@ mod tests {
         assert_eq!(verdicts[0].pending, None);
         assert_eq!(problems.len(), 1, "{problems:?}");
         assert!(problems[0].contains("row unbuilt:part:x names 'pins.access a'"), "{}", problems[0]);
+    }
+
+    #[test]
+    fn a_failure_that_shrank_is_not_held_by_a_row_that_says_more() {
+        let rows = parse("unbuilt:part:x  pins.access a: pin A has 1 hit point, 1 short of 2, and pin Y has 1 hit point, 1 short of 2; more\n", "p").unwrap();
+        let mut verdicts = vec![failed("a", "pin A has 1 hit point, 1 short of 2")];
+        assert_eq!(hold_open(&mut verdicts, &rows, &["pins.access"], "p").len(), 1);
+        assert_eq!(verdicts[0].pending, None);
+        assert!(holds("x a: b.", "x a: b") && holds("x a: b", "x a: b") && !holds("x a: bc", "x a: b"));
     }
 
     #[test]

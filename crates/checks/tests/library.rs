@@ -813,7 +813,7 @@ fn pending_row_holds_open_only_the_failure_in_its_words() {
     let mut manifest = scratch.manifest();
     manifest.pending = Some(scratch.path("pending"));
 
-    std::fs::write(scratch.path("pending"), "unbuilt:part:check_engine  pins.access lr_sc__inv_1: pin A has 1 hit point, 1 short of 2, until A is redrawn\n").unwrap();
+    std::fs::write(scratch.path("pending"), "unbuilt:part:check_engine  pins.access lr_sc__inv_1: pin A has 1 hit point, 1 short of 2; A waits for a redraw\n").unwrap();
     let outcome = checks::run(&manifest);
     assert_eq!(outcome.failed(), 0, "{}", outcome.summary);
     assert!(outcome.summary.contains("OPEN pins.access lr_sc__inv_1: pin A has 1 hit point, 1 short of 2 (pending row unbuilt:part:check_engine)"), "{}", outcome.summary);
