@@ -1,10 +1,10 @@
 use std::collections::BTreeMap;
 
-use geometry::lef_read::{LayerType, LefShape, PinUse};
+use geometry::lef_read::{LefShape, PinUse};
 use geometry::shape::{microns, Nm, Rect};
 use geometry::Region;
 
-use crate::grid::pin_rects;
+use crate::grid::{bbox, pin_rects, track_crossings};
 use crate::library::{CellViews, Technology};
 use crate::verdict::{needs, Place, Verdict};
 use crate::Context;
@@ -13,9 +13,7 @@ use crate::Context;
 pub fn clearance(shape: &Rect, obstacles: &[Rect], spacing: Nm) -> Option<f64> {
     let mut nearest: Option<f64> = None;
     for obstacle in obstacles {
-        let dx = (obstacle.x0 - shape.x1).max(shape.x0 - obstacle.x1).max(0) as i128;
-        let dy = (obstacle.y0 - shape.y1).max(shape.y0 - obstacle.y1).max(0) as i128;
-        let squared = dx * dx + dy * dy;
+        let squared = shape.gap_squared(obstacle);
         if squared < (spacing as i128) * (spacing as i128) {
             let gap = (squared as f64).sqrt();
             nearest = Some(nearest.map_or(gap, |known: f64| known.min(gap)));
@@ -46,8 +44,7 @@ impl Access {
         let cut_width = cut.width.ok_or_else(|| format!("cut layer {} has no WIDTH in the technology LEF", cut.name))?;
         let below = cut.enclosure_below.ok_or_else(|| format!("cut layer {} has no plain ENCLOSURE BELOW in the technology LEF", cut.name))?;
         let above = cut.enclosure_above.ok_or_else(|| format!("cut layer {} has no plain ENCLOSURE ABOVE in the technology LEF", cut.name))?;
-        let start = technology.layers.iter().position(|known| known.name == cut.name).unwrap();
-        let metal = technology.layers[start + 1..].iter().find(|known| known.layer_type == Some(LayerType::Routing)).ok_or_else(|| format!("the technology LEF has no routing layer above {}", cut.name))?;
+        let metal = technology.routing_above(&cut.name).ok_or_else(|| format!("the technology LEF has no routing layer above {}", cut.name))?;
         let metal_spacing = metal.least_spacing().ok_or_else(|| format!("routing layer {} has no SPACING or SPACINGTABLE in the technology LEF", metal.name))?;
         Ok(Access { layer: layer.into(), layer_spacing, cut: cut.name.clone(), cut_width, below, metal: metal.name.clone(), metal_spacing, above })
     }
@@ -80,25 +77,19 @@ fn best_turn(pads: [Rect; 2], obstacles: &[Rect], spacing: Nm) -> Option<f64> {
 /// Every crossing where the cut fits inside the pin's shapes on the access layer, judged against the obstacles
 /// on that layer and on the metal above.
 pub fn crossings(pin: &Region, layer_obstacles: &[Rect], metal_obstacles: &[Rect], access: &Access, tracks: ((Nm, Nm), (Nm, Nm))) -> Vec<Crossing> {
-    let Some(first) = pin.rects().first() else { return Vec::new() };
-    let outer = pin.rects().iter().fold(*first, |all, rect| all.union(rect));
-    let ((x_offset, x_pitch), (y_offset, y_pitch)) = tracks;
-    let low = |edge: Nm, offset: Nm, pitch: Nm| (edge - offset + pitch - 1).div_euclid(pitch);
-    let high = |edge: Nm, offset: Nm, pitch: Nm| (edge - offset).div_euclid(pitch);
-
+    if pin.is_empty() {
+        return Vec::new();
+    }
     let mut found = Vec::new();
-    for column in low(outer.x0, x_offset, x_pitch)..=high(outer.x1, x_offset, x_pitch) {
-        for row in low(outer.y0, y_offset, y_pitch)..=high(outer.y1, y_offset, y_pitch) {
-            let (x, y) = (x_offset + column * x_pitch, y_offset + row * y_pitch);
-            if !pin.covers(&Region::from_rects([Rect::centred(x, y, access.cut_width, access.cut_width)])) {
-                continue;
-            }
-            let blocked = match best_turn(access.pads(x, y, access.below), layer_obstacles, access.layer_spacing) {
-                Some(gap) => Some((access.layer.clone(), gap)),
-                None => best_turn(access.pads(x, y, access.above), metal_obstacles, access.metal_spacing).map(|gap| (access.metal.clone(), gap)),
-            };
-            found.push(Crossing { x, y, blocked });
+    for (x, y) in track_crossings(bbox(pin), tracks) {
+        if !pin.covers(&Region::from_rects([Rect::centred(x, y, access.cut_width, access.cut_width)])) {
+            continue;
         }
+        let blocked = match best_turn(access.pads(x, y, access.below), layer_obstacles, access.layer_spacing) {
+            Some(gap) => Some((access.layer.clone(), gap)),
+            None => best_turn(access.pads(x, y, access.above), metal_obstacles, access.metal_spacing).map(|gap| (access.metal.clone(), gap)),
+        };
+        found.push(Crossing { x, y, blocked });
     }
     found
 }

@@ -375,27 +375,27 @@ pub fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
     found.into_iter().map(|(_, members)| members).collect()
 }
 
-fn bbox(region: &Region) -> Rect {
+pub fn bbox(region: &Region) -> Rect {
     region.rects().iter().skip(1).fold(region.rects()[0], |all, rect| all.union(rect))
+}
+
+/// Crossings of the vertical tracks (offset, pitch) and the horizontal ones that lie within a box, edges included.
+pub fn track_crossings(outer: Rect, ((x_offset, x_pitch), (y_offset, y_pitch)): ((Nm, Nm), (Nm, Nm))) -> Vec<(Nm, Nm)> {
+    let first = |low: Nm, offset: Nm, pitch: Nm| (low - offset + pitch - 1).div_euclid(pitch);
+    let last = |high: Nm, offset: Nm, pitch: Nm| (high - offset).div_euclid(pitch);
+    let mut found = Vec::new();
+    for column in first(outer.x0, x_offset, x_pitch)..=last(outer.x1, x_offset, x_pitch) {
+        for row in first(outer.y0, y_offset, y_pitch)..=last(outer.y1, y_offset, y_pitch) {
+            found.push((x_offset + column * x_pitch, y_offset + row * y_pitch));
+        }
+    }
+    found
 }
 
 /// Track crossings inside a piece where a square cut of this width fits wholly.
 pub fn crossings(piece: &Region, template: &Template, cut: Nm) -> usize {
-    let outer = bbox(piece);
-    let (x_offset, x_pitch) = template.vertical_tracks;
-    let (y_offset, y_pitch) = template.horizontal_tracks;
-    let first = |low: Nm, offset: Nm, pitch: Nm| (low - offset + pitch - 1).div_euclid(pitch);
-    let last = |high: Nm, offset: Nm, pitch: Nm| (high - offset).div_euclid(pitch);
-    let mut count = 0;
-    for column in first(outer.x0, x_offset, x_pitch)..=last(outer.x1, x_offset, x_pitch) {
-        for row in first(outer.y0, y_offset, y_pitch)..=last(outer.y1, y_offset, y_pitch) {
-            let square = Rect::centred(x_offset + column * x_pitch, y_offset + row * y_pitch, cut, cut);
-            if piece.covers(&Region::from_rects([square])) {
-                count += 1;
-            }
-        }
-    }
-    count
+    let tracks = (template.vertical_tracks, template.horizontal_tracks);
+    track_crossings(bbox(piece), tracks).into_iter().filter(|(x, y)| piece.covers(&Region::from_rects([Rect::centred(*x, *y, cut, cut)]))).count()
 }
 
 pub fn pin_rects(shape: &LefShape, width: Option<Nm>) -> Result<Vec<Rect>, String> {

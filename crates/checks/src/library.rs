@@ -35,8 +35,17 @@ impl Technology {
 
     /// The first cut layer above a routing layer, the one a router lands on it with.
     pub fn cut_above(&self, name: &str) -> Option<&TechLayer> {
+        self.above(name, LayerType::Cut)
+    }
+
+    /// The first routing layer above a cut layer, where the cut's landing lies.
+    pub fn routing_above(&self, name: &str) -> Option<&TechLayer> {
+        self.above(name, LayerType::Routing)
+    }
+
+    fn above(&self, name: &str, kind: LayerType) -> Option<&TechLayer> {
         let start = self.layers.iter().position(|layer| layer.name == name)?;
-        self.layers[start + 1..].iter().find(|layer| layer.layer_type == Some(LayerType::Cut))
+        self.layers[start + 1..].iter().find(|layer| layer.layer_type == Some(kind))
     }
 
     pub fn readers(&self) -> String {

@@ -106,11 +106,7 @@ pub fn farthest(shape: &Rect, taps: &[Rect], reach: Nm, cap: usize) -> Farthest 
     // taps that lie farther from every point than some tap's farthest corner can never be the nearest
     let near: Vec<Rect> = taps
         .iter()
-        .filter(|tap| {
-            let dx = (tap.x0 - shape.x1).max(shape.x0 - tap.x1).max(0) as f64;
-            let dy = (tap.y0 - shape.y1).max(shape.y0 - tap.y1).max(0) as f64;
-            dx * dx + dy * dy <= whole.bound
-        })
+        .filter(|tap| tap.gap_squared(shape) as f64 <= whole.bound)
         .copied()
         .collect();
 

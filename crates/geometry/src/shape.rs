@@ -72,6 +72,13 @@ impl Rect {
         self.x1.min(other.x1) > self.x0.max(other.x0) && self.y1.min(other.y1) > self.y0.max(other.y0)
     }
 
+    /// The square of the Euclidean gap between the two, 0 where they touch or overlap.
+    pub fn gap_squared(&self, other: &Rect) -> i128 {
+        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as i128;
+        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as i128;
+        dx * dx + dy * dy
+    }
+
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
@@ -230,6 +237,15 @@ impl Transform {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn gap_is_euclidean_and_zero_where_shapes_meet() {
+        let left = Rect::new(0, 0, 100, 100);
+        assert_eq!(left.gap_squared(&Rect::new(130, 140, 200, 200)), 30 * 30 + 40 * 40);
+        assert_eq!(Rect::new(130, 140, 200, 200).gap_squared(&left), 2500);
+        assert_eq!(left.gap_squared(&Rect::new(100, 0, 200, 100)), 0);
+        assert_eq!(left.gap_squared(&Rect::new(50, 150, 60, 160)), 2500);
+    }
 
     #[test]
     fn touching_edges_connect_and_corners_do_not() {
