@@ -59,19 +59,19 @@ Inputs A1, A2, B, output Y = !(A1&A2|B).
 Figure                                   tt_025C_1v80  ss_100C_1v60
 =======================================  ============  ============
 Area (um2)                               16.4          16.4
-A1 capacitance, rise and fall mean (fF)  5.54          5.52
-A2 capacitance, rise and fall mean (fF)  5.00          4.97
-B capacitance, rise and fall mean (fF)   2.22          2.20
+A1 capacitance, rise and fall mean (fF)  5.18          5.16
+A2 capacitance, rise and fall mean (fF)  4.53          4.50
+B capacitance, rise and fall mean (fF)   2.23          2.22
 Leakage, mean of input states (pW)       47.0          146
-A1 to Y delay, Y rising (ps)             1395          1785
-A1 to Y delay, Y falling (ps)            556           1000
-Y rise plus fall energy from A1 (fJ)     86.9          70.8
-A2 to Y delay, Y rising (ps)             1307          1703
-A2 to Y delay, Y falling (ps)            492           875
-Y rise plus fall energy from A2 (fJ)     75.2          60.9
-B to Y delay, Y rising (ps)              1144          1522
-B to Y delay, Y falling (ps)             111           167
-Y rise plus fall energy from B (fJ)      42.4          35.3
+A1 to Y delay, Y rising (ps)             1274          1644
+A1 to Y delay, Y falling (ps)            511           911
+Y rise plus fall energy from A1 (fJ)     77.2          62.8
+A2 to Y delay, Y rising (ps)             1233          1608
+A2 to Y delay, Y falling (ps)            452           798
+Y rise plus fall energy from A2 (fJ)     67.7          54.7
+B to Y delay, Y rising (ps)              1127          1500
+B to Y delay, Y falling (ps)             110           166
+Y rise plus fall energy from B (fJ)      41.1          34.4
 =======================================  ============  ============
 
 lr_sc__inv_1 beside sky130_fd_sc_hd__inv_1

@@ -1,9 +1,10 @@
 /* Written by `lucidrows characterise --corner ss_100C_1v60` from the netlists of `signoff extract`; do not edit. */
 /* Every table is taken from a settled operating point. When the same input had its opposite edge less
    than 16 ns earlier, a delay can exceed its table by more than 5% or 2 ps. The worst cases are
-   lr_sc__staoi21_1 from A1, 9.6% slower with Y rising (40 ps, 0.5 fF) and 6.1% with Y falling (480 ps,
-   0.5 fF), 4.2 ns after that edge. Every other arc stays within 4.9% once the edges are 4 ns plus 400
-   ns/pF of load apart. See doc/datasheet.rst. */
+   lr_sc__staoi21_1 from A1, 7.4% slower with Y rising (20 ps, 0.5 fF) and 7.1% with Y falling (480 ps,
+   0.5 fF), and from A2 with Y falling, 5.2% slower (320 ps, 0.5 fF), 4.2 ns after that edge. Every
+   other arc stays within 4.7% once the edges are 4 ns plus 400 ns/pF of load apart. See
+   doc/datasheet.rst. */
 library (lr_sc__ss_100C_1v60) {
   delay_model : table_lookup;
   technology (cmos);
@@ -392,13 +393,13 @@ library (lr_sc__ss_100C_1v60) {
     cell_footprint : staoi21;
     cell_leakage_power : 0.145911;
     leakage_power () { when : "!A1&!A2&!B"; value : 0.20979; }
-    leakage_power () { when : "!A1&!A2&B"; value : 0.0994167; }
+    leakage_power () { when : "!A1&!A2&B"; value : 0.0994165; }
     leakage_power () { when : "!A1&A2&!B"; value : 0.216894; }
     leakage_power () { when : "!A1&A2&B"; value : 0.100699; }
     leakage_power () { when : "A1&!A2&!B"; value : 0.222088; }
     leakage_power () { when : "A1&!A2&B"; value : 0.100647; }
     leakage_power () { when : "A1&A2&!B"; value : 0.14226; }
-    leakage_power () { when : "A1&A2&B"; value : 0.0754955; }
+    leakage_power () { when : "A1&A2&B"; value : 0.0754956; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
     pg_pin (VPB) { pg_type : nwell; voltage_name : VPB; }
@@ -407,25 +408,25 @@ library (lr_sc__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00551541;
-      rise_capacitance : 0.00554594;
-      fall_capacitance : 0.00548488;
+      capacitance : 0.00515895;
+      rise_capacitance : 0.00516356;
+      fall_capacitance : 0.00515434;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00497215;
-      rise_capacitance : 0.0049802;
-      fall_capacitance : 0.0049641;
+      capacitance : 0.00450181;
+      rise_capacitance : 0.00452287;
+      fall_capacitance : 0.00448076;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00220178;
-      rise_capacitance : 0.00219787;
-      fall_capacitance : 0.00220569;
+      capacitance : 0.00221537;
+      rise_capacitance : 0.00221164;
+      fall_capacitance : 0.0022191;
     }
     pin (Y) {
       direction : output;
@@ -437,84 +438,84 @@ library (lr_sc__ss_100C_1v60) {
         related_pin : "A1";
         when : "A2&!B";
         rise_power (energy_template) {
-          values ("0.0317488, 0.0318673, 0.0322047, 0.0331272, 0.0353972, 0.0405034, 0.0512268, 0.0729482", \
-            "0.0318577, 0.0320137, 0.0323927, 0.0333539, 0.0356379, 0.0407391, 0.0514963, 0.073214", \
-            "0.031715, 0.031945, 0.0324279, 0.0334902, 0.0358591, 0.0410038, 0.0517423, 0.0735802", \
-            "0.0308976, 0.0312726, 0.0319616, 0.0332769, 0.0358648, 0.0411601, 0.0519499, 0.0738254", \
-            "0.0291408, 0.0296721, 0.0306243, 0.0323281, 0.0353279, 0.0409489, 0.0519654, 0.073979", \
-            "0.0268264, 0.0274192, 0.0285388, 0.030549, 0.0340575, 0.0401938, 0.0516262, 0.0739108", \
-            "0.0255897, 0.0261812, 0.0272987, 0.0293778, 0.0330781, 0.0395484, 0.0512727, 0.0737854", \
-            "0.0250738, 0.0256485, 0.0267461, 0.0288162, 0.0325818, 0.0392303, 0.0512051, 0.073909", \
-            "0.0253431, 0.0258766, 0.0269464, 0.0289828, 0.0327551, 0.0395569, 0.0518277, 0.0748604", \
-            "0.0263844, 0.0269355, 0.0279871, 0.0299808, 0.0337087, 0.0405435, 0.0529866, 0.0762681");
+          values ("0.0275525, 0.0278125, 0.0283713, 0.0295752, 0.0321328, 0.0374802, 0.0483482, 0.070293", \
+            "0.0276024, 0.027891, 0.028486, 0.0297245, 0.0323087, 0.0376567, 0.0485364, 0.0704219", \
+            "0.0274577, 0.0277985, 0.0284671, 0.0297926, 0.0324516, 0.0378383, 0.048742, 0.0706677", \
+            "0.026847, 0.027281, 0.0280834, 0.0295849, 0.0324158, 0.0379259, 0.0489027, 0.0709161", \
+            "0.0255875, 0.026109, 0.0270746, 0.0288252, 0.0319586, 0.0377402, 0.0488773, 0.0710382", \
+            "0.0238999, 0.0244497, 0.0255117, 0.0274595, 0.0309327, 0.0371305, 0.0485885, 0.0709073", \
+            "0.0229747, 0.0235205, 0.0245673, 0.0265479, 0.0301548, 0.03657, 0.0483089, 0.0708427", \
+            "0.0226088, 0.0231341, 0.0241598, 0.0261265, 0.0297656, 0.0363251, 0.048249, 0.0709398", \
+            "0.0229719, 0.0234857, 0.0244963, 0.0264363, 0.0300802, 0.0367524, 0.0489195, 0.071879", \
+            "0.0240411, 0.024555, 0.0255704, 0.0275012, 0.0311361, 0.0378424, 0.0501704, 0.073234");
         }
         fall_power (energy_template) {
-          values ("0.0362621, 0.0358859, 0.0356803, 0.0365511, 0.0402546, 0.0498667, 0.0709911, 0.114281", \
-            "0.0363958, 0.0360451, 0.035884, 0.0367599, 0.040467, 0.0500706, 0.0711281, 0.114576", \
-            "0.0365393, 0.0362645, 0.0361562, 0.0370849, 0.0408038, 0.0503787, 0.0714615, 0.114866", \
-            "0.0365233, 0.0363747, 0.0364224, 0.0374833, 0.0412609, 0.0508631, 0.071877, 0.115274", \
-            "0.035875, 0.0359561, 0.0363115, 0.0376907, 0.0416913, 0.0513924, 0.0724068, 0.115922", \
-            "0.0339478, 0.0343515, 0.0352379, 0.0372396, 0.0418372, 0.051945, 0.0732548, 0.116856", \
-            "0.0330827, 0.033782, 0.0351216, 0.0377838, 0.0430709, 0.0537684, 0.0753836, 0.119214", \
-            "0.0340947, 0.0349191, 0.0364809, 0.039513, 0.0452156, 0.0562863, 0.078193, 0.122072", \
-            "0.0380161, 0.0389479, 0.0407368, 0.0440505, 0.0502612, 0.0618573, 0.0841036, 0.128285", \
-            "0.0427252, 0.043699, 0.0455893, 0.0490718, 0.0555923, 0.067525, 0.0901211, 0.134476");
+          values ("0.0296085, 0.029777, 0.0303635, 0.0321436, 0.036694, 0.0468999, 0.0683485, 0.111864", \
+            "0.0297875, 0.0299863, 0.0305851, 0.0323712, 0.0369101, 0.047104, 0.0685462, 0.112049", \
+            "0.0300606, 0.0302864, 0.030915, 0.0327233, 0.0372673, 0.0474626, 0.0688855, 0.112392", \
+            "0.0302941, 0.0305795, 0.0312893, 0.0331747, 0.0377472, 0.0479639, 0.0693665, 0.112901", \
+            "0.0300783, 0.0305062, 0.0314107, 0.0334964, 0.0382329, 0.0485095, 0.0699278, 0.113565", \
+            "0.0289664, 0.029611, 0.0308803, 0.0334291, 0.0386389, 0.0492788, 0.0709712, 0.114857", \
+            "0.0292, 0.0300356, 0.0316027, 0.0345783, 0.0402587, 0.0513431, 0.0733003, 0.117262", \
+            "0.0307592, 0.0316578, 0.0333855, 0.0366197, 0.0426078, 0.0539468, 0.0761389, 0.120298", \
+            "0.0351224, 0.0361049, 0.0379523, 0.041479, 0.0478586, 0.0596503, 0.0821453, 0.126546", \
+            "0.0399839, 0.0410114, 0.0429281, 0.0466021, 0.0532422, 0.0653541, 0.088153, 0.132715");
         }
       }
       internal_power () {
         related_pin : "A2";
         when : "A1&!B";
         rise_power (energy_template) {
-          values ("0.0291608, 0.0294941, 0.0301646, 0.0315258, 0.0342449, 0.0397062, 0.0506867, 0.0725644", \
-            "0.0290817, 0.0294227, 0.0301019, 0.0314623, 0.0341967, 0.0396619, 0.05065, 0.0725445", \
-            "0.0289714, 0.0293279, 0.0300256, 0.0314141, 0.0341751, 0.0396648, 0.0506404, 0.0726404", \
-            "0.028676, 0.0290642, 0.0298077, 0.0312576, 0.0340959, 0.0396483, 0.050667, 0.0727298", \
-            "0.0280403, 0.028456, 0.0292722, 0.0308324, 0.0338012, 0.0394861, 0.0506139, 0.0727004", \
-            "0.0270532, 0.0275067, 0.0283824, 0.0300533, 0.0331971, 0.0391095, 0.0503931, 0.0726455", \
-            "0.0264623, 0.0269185, 0.0278058, 0.0295135, 0.0327487, 0.0387753, 0.0502431, 0.0725718", \
-            "0.0262507, 0.0266972, 0.0275929, 0.0293162, 0.0325984, 0.0387217, 0.0502617, 0.0726855", \
-            "0.026778, 0.0272359, 0.0281329, 0.0298741, 0.0331987, 0.0394338, 0.051175, 0.0737518", \
-            "0.0279497, 0.0284213, 0.0293255, 0.0310871, 0.0344302, 0.0407282, 0.0525866, 0.0753006");
+          values ("0.0261418, 0.0264885, 0.0271792, 0.0285659, 0.0313203, 0.0368284, 0.0478096, 0.0697001", \
+            "0.0260721, 0.0264217, 0.0271194, 0.0285142, 0.0312716, 0.0367834, 0.0477826, 0.0697787", \
+            "0.0259754, 0.0263374, 0.0270483, 0.0284597, 0.0312472, 0.036775, 0.0477928, 0.0697953", \
+            "0.02574, 0.0261212, 0.0268674, 0.0283263, 0.0311768, 0.0367564, 0.0478011, 0.0698209", \
+            "0.0252271, 0.0256347, 0.0264318, 0.0279752, 0.0309276, 0.0366079, 0.0477519, 0.0698172", \
+            "0.0244303, 0.0248619, 0.0257073, 0.027336, 0.03043, 0.0362805, 0.0475519, 0.0697774", \
+            "0.0239701, 0.0244083, 0.0252668, 0.0269216, 0.0300795, 0.0360526, 0.0474516, 0.0697121", \
+            "0.0238848, 0.0243189, 0.0251823, 0.0268516, 0.0300479, 0.0360981, 0.047604, 0.0699501", \
+            "0.0245615, 0.0249987, 0.0258732, 0.0275645, 0.0308228, 0.0369715, 0.0486421, 0.071146", \
+            "0.0257897, 0.0262498, 0.0271437, 0.0288544, 0.0321289, 0.0383444, 0.0501032, 0.0727241");
         }
         fall_power (energy_template) {
-          values ("0.0246766, 0.025154, 0.0262108, 0.0285252, 0.0335909, 0.0442364, 0.0659309, 0.109696", \
-            "0.0248907, 0.0253804, 0.0264364, 0.0287541, 0.0338106, 0.0444301, 0.0661821, 0.109786", \
-            "0.025226, 0.0257242, 0.0267882, 0.0291191, 0.0341745, 0.0447735, 0.0664846, 0.110232", \
-            "0.0255935, 0.0261283, 0.0272323, 0.029604, 0.03467, 0.0452992, 0.0669845, 0.110656", \
-            "0.0260273, 0.0266396, 0.0278716, 0.0303733, 0.0355493, 0.0462093, 0.0679261, 0.111765", \
-            "0.028517, 0.0292735, 0.0307266, 0.0335302, 0.0389866, 0.0498389, 0.0715964, 0.115394", \
-            "0.0314748, 0.0323281, 0.0339473, 0.0369705, 0.0426958, 0.0537499, 0.0756465, 0.11953", \
-            "0.0345585, 0.0354721, 0.0371983, 0.0403932, 0.0463283, 0.0575847, 0.0795989, 0.123605", \
-            "0.0408185, 0.041805, 0.0436751, 0.0471, 0.0533556, 0.0649638, 0.0872121, 0.131461", \
-            "0.0471355, 0.0481828, 0.0501348, 0.0537394, 0.0602409, 0.0721305, 0.0947369, 0.138892");
+          values ("0.020961, 0.0216045, 0.0229205, 0.0255761, 0.030991, 0.0419394, 0.0638812, 0.107652", \
+            "0.0211052, 0.0217652, 0.0230797, 0.0257444, 0.0311621, 0.0421158, 0.0640635, 0.107954", \
+            "0.0213323, 0.0219975, 0.0233297, 0.0260179, 0.0314527, 0.0423906, 0.064327, 0.108138", \
+            "0.0215783, 0.0222731, 0.0236427, 0.0263751, 0.031835, 0.0428174, 0.0647696, 0.108587", \
+            "0.0219647, 0.0227156, 0.0241873, 0.0270281, 0.0325874, 0.0436397, 0.0655454, 0.109535", \
+            "0.0245286, 0.0253934, 0.027028, 0.0301123, 0.0359266, 0.0471612, 0.0692064, 0.113326", \
+            "0.0276076, 0.0285445, 0.0303175, 0.0335753, 0.0396119, 0.0510141, 0.073284, 0.117307", \
+            "0.0307531, 0.0317409, 0.0335891, 0.0370068, 0.0432249, 0.0548123, 0.0772206, 0.121384", \
+            "0.0369636, 0.0380463, 0.0400681, 0.0437149, 0.0502381, 0.0621645, 0.0848007, 0.129039", \
+            "0.0431559, 0.04432, 0.0464546, 0.0503164, 0.0571142, 0.0693299, 0.0921289, 0.136588");
         }
       }
       internal_power () {
         related_pin : "B";
         when : "!A1&!A2 | !A1&A2 | A1&!A2";
         rise_power (energy_template) {
-          values ("0.0234029, 0.0237559, 0.0244631, 0.0258701, 0.0286552, 0.0341923, 0.0451612, 0.0670629", \
-            "0.0232668, 0.023629, 0.0243463, 0.0257679, 0.028584, 0.0341437, 0.0451482, 0.0670491", \
-            "0.0230423, 0.0234106, 0.024144, 0.0255934, 0.0284467, 0.0340608, 0.0451084, 0.067016", \
-            "0.0227146, 0.023089, 0.0238351, 0.0253066, 0.0282106, 0.0338967, 0.0449655, 0.0669467", \
-            "0.0223211, 0.0226898, 0.0234314, 0.0249119, 0.0278468, 0.0335899, 0.0447857, 0.0668558", \
-            "0.02196, 0.0223182, 0.0230392, 0.024494, 0.0274121, 0.0331835, 0.0444784, 0.0666666", \
-            "0.0218095, 0.0221576, 0.022861, 0.0242902, 0.027166, 0.0329228, 0.0442435, 0.0664816", \
-            "0.0217266, 0.0220721, 0.0227636, 0.0241709, 0.0270197, 0.0327517, 0.0440336, 0.0663532", \
-            "0.0216208, 0.021961, 0.0226463, 0.0240315, 0.0268591, 0.0325431, 0.0437979, 0.0661711", \
-            "0.0215322, 0.0218632, 0.0225435, 0.0239252, 0.0267432, 0.0324298, 0.0436474, 0.0660852");
+          values ("0.0223472, 0.0227029, 0.0234141, 0.0248156, 0.0276085, 0.0331441, 0.0441286, 0.0660048", \
+            "0.0222116, 0.0225706, 0.0232943, 0.0247143, 0.0275319, 0.033101, 0.0441018, 0.0659793", \
+            "0.0219797, 0.022354, 0.0230874, 0.0245322, 0.0273893, 0.0329964, 0.0440504, 0.0659645", \
+            "0.0216495, 0.0220238, 0.0227649, 0.024244, 0.0271411, 0.032827, 0.0439298, 0.0658998", \
+            "0.0212452, 0.0216148, 0.0223571, 0.0238451, 0.0267739, 0.0325433, 0.0437225, 0.0657894", \
+            "0.0208877, 0.0212461, 0.0219647, 0.023413, 0.0263275, 0.0321245, 0.0433866, 0.0655952", \
+            "0.0207393, 0.0210846, 0.0217837, 0.0232096, 0.0260875, 0.0318655, 0.0431489, 0.0654334", \
+            "0.0206559, 0.0209987, 0.0216838, 0.0230913, 0.0259348, 0.0316738, 0.0429719, 0.0653386", \
+            "0.0205559, 0.0208884, 0.0215648, 0.02295, 0.0257638, 0.031461, 0.0427277, 0.0651596", \
+            "0.0204594, 0.0207895, 0.0214601, 0.0228429, 0.0256466, 0.0313287, 0.0425577, 0.0649663");
         }
         fall_power (energy_template) {
-          values ("0.0100008, 0.0100259, 0.0100695, 0.010142, 0.010254, 0.010414, 0.0106137, 0.0108383", \
-            "0.00997332, 0.0099998, 0.0100434, 0.010116, 0.0102292, 0.01039, 0.0105903, 0.0108159", \
-            "0.00993551, 0.00996184, 0.0100068, 0.0100795, 0.010194, 0.0103547, 0.0105577, 0.0107815", \
-            "0.00988429, 0.0099099, 0.00995586, 0.0100308, 0.010147, 0.0103118, 0.0105159, 0.0107431", \
-            "0.00982106, 0.00984642, 0.009894, 0.00996901, 0.0100876, 0.0102561, 0.0104675, 0.0106993", \
-            "0.00974306, 0.00977054, 0.00981994, 0.00990211, 0.0100239, 0.010198, 0.0104113, 0.0106514", \
-            "0.0096979, 0.00972753, 0.00977633, 0.00985743, 0.00998487, 0.0101651, 0.0103859, 0.0106263", \
-            "0.00966197, 0.00969039, 0.0097404, 0.00982607, 0.00995771, 0.0101407, 0.0103662, 0.0106114", \
-            "0.00962464, 0.00965308, 0.00970273, 0.00978818, 0.00992393, 0.010114, 0.0103412, 0.0105894", \
-            "0.00961938, 0.00964839, 0.00969594, 0.00977656, 0.00991046, 0.0101, 0.0103314, 0.0105823");
+          values ("0.0100988, 0.010125, 0.0101691, 0.0102409, 0.0103534, 0.0105144, 0.0107141, 0.0109385", \
+            "0.0100715, 0.0100982, 0.0101427, 0.0102148, 0.0103292, 0.0104893, 0.0106903, 0.0109162", \
+            "0.0100349, 0.0100595, 0.0101049, 0.0101781, 0.0102934, 0.0104552, 0.0106566, 0.0108827", \
+            "0.00998209, 0.0100091, 0.0100539, 0.0101286, 0.0102457, 0.0104117, 0.0106159, 0.0108445", \
+            "0.00991838, 0.00994481, 0.00999125, 0.0100669, 0.010186, 0.0103559, 0.0105677, 0.0108008", \
+            "0.00984023, 0.00986756, 0.0099157, 0.00999887, 0.010123, 0.0102975, 0.010511, 0.0107526", \
+            "0.00979335, 0.00982186, 0.00987217, 0.00995485, 0.0100833, 0.0102644, 0.0104848, 0.0107274", \
+            "0.00975541, 0.0097878, 0.00983697, 0.00992321, 0.0100549, 0.0102386, 0.0104652, 0.0107125", \
+            "0.00971659, 0.00974593, 0.00979748, 0.00988471, 0.0100205, 0.0102112, 0.01044, 0.0106904", \
+            "0.00971176, 0.00974337, 0.00979002, 0.00987409, 0.0100062, 0.0101988, 0.0104303, 0.0106827");
         }
       }
       timing () {
@@ -524,52 +525,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.3646, 1.41166, 1.51014, 1.71924, 2.15868, 3.06667, 4.91196, 8.61765", \
-            "1.37886, 1.42794, 1.5293, 1.74092, 2.18167, 3.09023, 4.93718, 8.64369", \
-            "1.38896, 1.44199, 1.54892, 1.76656, 2.21256, 3.12399, 4.97019, 8.68273", \
-            "1.37662, 1.43727, 1.55447, 1.78493, 2.24267, 3.16254, 5.01207, 8.72891", \
-            "1.33735, 1.40495, 1.53474, 1.78347, 2.26172, 3.19849, 5.05967, 8.78238", \
-            "1.30557, 1.37555, 1.51238, 1.77532, 2.27688, 3.23827, 5.11993, 8.85587", \
-            "1.32096, 1.39063, 1.52695, 1.79219, 2.30182, 3.27854, 5.17426, 8.9212", \
-            "1.36924, 1.43762, 1.57238, 1.83665, 2.34846, 3.33296, 5.24031, 8.99662", \
-            "1.52413, 1.59072, 1.72356, 1.98468, 2.49518, 3.48607, 5.40677, 9.17893", \
-            "1.71463, 1.78128, 1.91286, 2.17154, 2.67921, 3.66959, 5.59802, 9.38173");
+          values ("1.20569, 1.25929, 1.36801, 1.58951, 2.04114, 2.95901, 4.81039, 8.52452", \
+            "1.21661, 1.27178, 1.38258, 1.60654, 2.06009, 2.9789, 4.8303, 8.54458", \
+            "1.22496, 1.28307, 1.39797, 1.62672, 2.0851, 3.0068, 4.85936, 8.57653", \
+            "1.22128, 1.28378, 1.40571, 1.64368, 2.11149, 3.04038, 4.89699, 8.61854", \
+            "1.20366, 1.27034, 1.4, 1.65018, 2.13299, 3.07576, 4.94195, 8.67129", \
+            "1.19969, 1.26745, 1.40103, 1.6602, 2.15871, 3.12101, 5.00364, 8.74045", \
+            "1.2291, 1.29638, 1.42885, 1.68868, 2.19261, 3.16503, 5.06033, 8.80625", \
+            "1.28365, 1.34976, 1.48093, 1.73969, 2.24457, 3.22283, 5.12665, 8.87924", \
+            "1.44271, 1.50789, 1.63777, 1.89426, 2.3981, 3.38115, 5.29646, 9.06333", \
+            "1.63429, 1.69944, 1.82907, 2.08445, 2.58652, 3.56966, 5.49086, 9.26253");
         }
         rise_transition (delay_template) {
-          values ("0.700817, 0.758176, 0.872094, 1.10098, 1.55802, 2.47454, 4.30389, 7.97247", \
-            "0.70139, 0.758614, 0.872971, 1.10192, 1.55913, 2.47226, 4.31226, 7.97865", \
-            "0.703467, 0.760708, 0.874366, 1.10407, 1.56095, 2.47388, 4.30669, 7.99291", \
-            "0.705269, 0.762738, 0.877154, 1.10586, 1.56271, 2.47636, 4.30793, 7.97537", \
-            "0.708348, 0.765252, 0.88043, 1.10829, 1.56526, 2.47946, 4.30792, 7.98907", \
-            "0.710513, 0.767349, 0.882765, 1.11102, 1.56809, 2.48174, 4.3135, 7.99835", \
-            "0.711603, 0.769123, 0.88335, 1.11225, 1.56856, 2.48301, 4.31165, 7.99092", \
-            "0.71328, 0.770567, 0.884578, 1.1131, 1.56877, 2.4811, 4.31476, 7.99587", \
-            "0.714495, 0.771237, 0.886105, 1.11411, 1.56999, 2.48486, 4.31368, 7.99623", \
-            "0.715465, 0.77207, 0.886779, 1.11504, 1.5701, 2.48527, 4.31771, 8.00277");
+          values ("0.683883, 0.741256, 0.855988, 1.084, 1.53985, 2.45317, 4.28714, 7.96768", \
+            "0.685571, 0.742138, 0.857032, 1.08547, 1.54168, 2.45472, 4.28701, 7.95134", \
+            "0.687293, 0.744719, 0.859252, 1.08803, 1.54248, 2.45738, 4.28802, 7.95987", \
+            "0.689958, 0.747369, 0.861814, 1.08991, 1.54606, 2.46097, 4.29147, 7.9686", \
+            "0.69197, 0.74966, 0.864443, 1.0933, 1.54866, 2.46264, 4.292, 7.96243", \
+            "0.695046, 0.752068, 0.866598, 1.0948, 1.55072, 2.46272, 4.29514, 7.96875", \
+            "0.696678, 0.753474, 0.867687, 1.09555, 1.55219, 2.46575, 4.29983, 7.98225", \
+            "0.697738, 0.754126, 0.868314, 1.09703, 1.55332, 2.46717, 4.29914, 7.98659", \
+            "0.698307, 0.755879, 0.869922, 1.09821, 1.55253, 2.46779, 4.30077, 7.97453", \
+            "0.699347, 0.756644, 0.87045, 1.09813, 1.55425, 2.46933, 4.30458, 7.97607");
         }
         cell_fall (delay_template) {
-          values ("0.82848, 0.840264, 0.872141, 0.955291, 1.15137, 1.57766, 2.46104, 4.24801", \
-            "0.834408, 0.846684, 0.879367, 0.962746, 1.15909, 1.58537, 2.46791, 4.25768", \
-            "0.844847, 0.858385, 0.892046, 0.976535, 1.17335, 1.5994, 2.48279, 4.27174", \
-            "0.86116, 0.876853, 0.913184, 1.00009, 1.19831, 1.62529, 2.50758, 4.29676", \
-            "0.88334, 0.902616, 0.943909, 1.03627, 1.23843, 1.66757, 2.55013, 4.34197", \
-            "0.914133, 0.93833, 0.987762, 1.08979, 1.30162, 1.73742, 2.62533, 4.41875", \
-            "0.960287, 0.989019, 1.04547, 1.15782, 1.38065, 1.82639, 2.7194, 4.51729", \
-            "1.03589, 1.0665, 1.1264, 1.24448, 1.47392, 1.92583, 2.82421, 4.62251", \
-            "1.21694, 1.24915, 1.31234, 1.43467, 1.67213, 2.13257, 3.03615, 4.84039", \
-            "1.4103, 1.44308, 1.5077, 1.63241, 1.87461, 2.34044, 3.25015, 5.05706");
+          values ("0.703204, 0.723111, 0.766756, 0.863482, 1.07223, 1.50732, 2.39556, 4.18575", \
+            "0.710065, 0.730556, 0.774492, 0.871432, 1.08013, 1.51524, 2.4034, 4.19342", \
+            "0.722889, 0.743874, 0.788418, 0.885989, 1.09509, 1.53049, 2.41869, 4.20871", \
+            "0.743612, 0.765657, 0.811712, 0.910889, 1.12085, 1.55699, 2.445, 4.23602", \
+            "0.772612, 0.797027, 0.846366, 0.948995, 1.16202, 1.59962, 2.48821, 4.28103", \
+            "0.815815, 0.843538, 0.898592, 1.0086, 1.22941, 1.67321, 2.56691, 4.36473", \
+            "0.879314, 0.909976, 0.969701, 1.08645, 1.31479, 1.76599, 2.6638, 4.46362", \
+            "0.963616, 0.995187, 1.05743, 1.17825, 1.41157, 1.86689, 2.76926, 4.57241", \
+            "1.15184, 1.18465, 1.2486, 1.3739, 1.6133, 2.07606, 2.98359, 4.79095", \
+            "1.34782, 1.38128, 1.44607, 1.57348, 1.8168, 2.28475, 3.19697, 5.00728");
         }
         fall_transition (delay_template) {
-          values ("0.346216, 0.371725, 0.422278, 0.524879, 0.730023, 1.14288, 1.9699, 3.64145", \
-            "0.346333, 0.371889, 0.42249, 0.524996, 0.729886, 1.14397, 1.97159, 3.63106", \
-            "0.346869, 0.372077, 0.423195, 0.525614, 0.731059, 1.14288, 1.97293, 3.63806", \
-            "0.347691, 0.373059, 0.424208, 0.526423, 0.732428, 1.14521, 1.96991, 3.63766", \
-            "0.348872, 0.374081, 0.425547, 0.527378, 0.733832, 1.14671, 1.9709, 3.64554", \
-            "0.350354, 0.375785, 0.42672, 0.529451, 0.735067, 1.1484, 1.97794, 3.6357", \
-            "0.351374, 0.376499, 0.427875, 0.530346, 0.735624, 1.14798, 1.98017, 3.64922", \
-            "0.35148, 0.377176, 0.428312, 0.530712, 0.736831, 1.14791, 1.98136, 3.64573", \
-            "0.352814, 0.378378, 0.42949, 0.531885, 0.736612, 1.15117, 1.98388, 3.6372", \
-            "0.353501, 0.378806, 0.42956, 0.532139, 0.737679, 1.14898, 1.98312, 3.64455");
+          values ("0.336511, 0.362102, 0.412948, 0.515275, 0.720238, 1.13231, 1.96097, 3.62248", \
+            "0.336989, 0.362278, 0.413073, 0.515439, 0.720699, 1.13416, 1.96155, 3.62589", \
+            "0.337582, 0.362683, 0.413617, 0.516292, 0.72133, 1.13368, 1.96169, 3.63069", \
+            "0.338213, 0.363758, 0.414874, 0.517144, 0.72271, 1.13523, 1.96676, 3.63046", \
+            "0.339752, 0.365266, 0.416503, 0.518597, 0.723554, 1.13805, 1.96679, 3.62136", \
+            "0.341403, 0.366907, 0.418247, 0.52062, 0.726307, 1.13817, 1.97015, 3.63965", \
+            "0.342329, 0.368074, 0.419069, 0.521466, 0.727618, 1.13939, 1.97218, 3.62804", \
+            "0.343236, 0.36851, 0.419681, 0.521946, 0.728077, 1.14102, 1.97047, 3.6381", \
+            "0.34415, 0.369861, 0.420748, 0.522972, 0.728363, 1.14156, 1.97264, 3.62927", \
+            "0.345111, 0.370452, 0.421015, 0.523592, 0.72862, 1.14105, 1.97538, 3.63252");
         }
       }
       timing () {
@@ -579,52 +580,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.26133, 1.31813, 1.43163, 1.65987, 2.11901, 3.04288, 4.89859, 8.61292", \
-            "1.26732, 1.32441, 1.43858, 1.6674, 2.12719, 3.05138, 4.90744, 8.6238", \
-            "1.27882, 1.33673, 1.45221, 1.68279, 2.14458, 3.07013, 4.92668, 8.64799", \
-            "1.29095, 1.35042, 1.46836, 1.70275, 2.16882, 3.09811, 4.95691, 8.68216", \
-            "1.30199, 1.36351, 1.4851, 1.72489, 2.19822, 3.13452, 4.99914, 8.72552", \
-            "1.32944, 1.39236, 1.51683, 1.76193, 2.24359, 3.19098, 5.06279, 8.79823", \
-            "1.37278, 1.43576, 1.56053, 1.80724, 2.29297, 3.24593, 5.12675, 8.86475", \
-            "1.43366, 1.49631, 1.6211, 1.86833, 2.35558, 3.31315, 5.19749, 8.93832", \
-            "1.59956, 1.66221, 1.78697, 2.03427, 2.52296, 3.48489, 5.37808, 9.1263", \
-            "1.79569, 1.85851, 1.98339, 2.23089, 2.71993, 3.68361, 5.58168, 9.33632");
+          values ("1.15988, 1.21704, 1.33145, 1.56075, 2.0211, 2.94644, 4.80268, 8.51668", \
+            "1.1672, 1.22449, 1.33934, 1.56924, 2.0301, 2.95563, 4.81274, 8.53199", \
+            "1.18085, 1.23887, 1.35443, 1.58574, 2.04822, 2.97486, 4.83208, 8.55391", \
+            "1.19693, 1.25613, 1.37379, 1.60798, 2.07407, 3.0033, 4.86287, 8.58449", \
+            "1.21505, 1.2758, 1.39617, 1.63455, 2.1064, 3.04135, 4.90529, 8.6298", \
+            "1.25189, 1.31366, 1.43622, 1.67875, 2.15747, 3.10122, 4.97214, 8.70435", \
+            "1.30202, 1.36393, 1.48679, 1.73051, 2.2121, 3.16141, 5.03872, 8.77003", \
+            "1.36864, 1.43037, 1.55355, 1.79772, 2.2808, 3.23364, 5.11574, 8.85126", \
+            "1.54183, 1.60346, 1.72706, 1.97151, 2.45636, 3.41336, 5.30273, 9.04597", \
+            "1.74074, 1.80323, 1.92702, 2.17215, 2.65727, 3.61621, 5.50892, 9.25586");
         }
         rise_transition (delay_template) {
-          values ("0.794839, 0.852495, 0.966805, 1.19676, 1.65417, 2.56885, 4.39834, 8.08456", \
-            "0.796223, 0.854267, 0.968986, 1.19743, 1.65531, 2.56973, 4.40005, 8.07767", \
-            "0.798226, 0.856233, 0.970883, 1.19961, 1.65745, 2.57084, 4.40148, 8.07931", \
-            "0.801065, 0.859034, 0.973581, 1.20304, 1.66117, 2.57448, 4.4079, 8.09298", \
-            "0.80294, 0.860984, 0.97675, 1.20481, 1.66171, 2.57815, 4.4133, 8.08988", \
-            "0.804834, 0.862975, 0.978661, 1.20693, 1.66519, 2.58203, 4.40591, 8.09475", \
-            "0.806716, 0.864244, 0.978873, 1.20675, 1.66503, 2.57844, 4.4151, 8.09604", \
-            "0.807425, 0.865131, 0.978849, 1.2079, 1.66637, 2.58354, 4.40902, 8.08277", \
-            "0.808034, 0.865273, 0.979509, 1.20947, 1.66857, 2.58183, 4.41657, 8.07922", \
-            "0.808193, 0.866042, 0.980443, 1.20971, 1.66677, 2.58398, 4.4156, 8.09642");
+          values ("0.774759, 0.832809, 0.946894, 1.17521, 1.63366, 2.5472, 4.38615, 8.05273", \
+            "0.776742, 0.83422, 0.949031, 1.17724, 1.63553, 2.54904, 4.38578, 8.06545", \
+            "0.779656, 0.836973, 0.951544, 1.18047, 1.63736, 2.55242, 4.38267, 8.06923", \
+            "0.781761, 0.840205, 0.95452, 1.18363, 1.6411, 2.55387, 4.38864, 8.05369", \
+            "0.785232, 0.842016, 0.957517, 1.18605, 1.64567, 2.55697, 4.38907, 8.05319", \
+            "0.78642, 0.843952, 0.959764, 1.18739, 1.64659, 2.5598, 4.38785, 8.07475", \
+            "0.788941, 0.845749, 0.960501, 1.1888, 1.648, 2.55976, 4.39362, 8.06097", \
+            "0.788543, 0.84647, 0.96111, 1.18968, 1.64652, 2.56446, 4.39855, 8.06697", \
+            "0.789393, 0.84749, 0.962391, 1.19109, 1.6491, 2.55973, 4.39567, 8.07324", \
+            "0.791272, 0.847625, 0.962361, 1.19034, 1.64899, 2.56459, 4.39379, 8.06331");
         }
         cell_fall (delay_template) {
-          values ("0.645964, 0.670476, 0.721218, 0.825912, 1.04234, 1.4842, 2.37629, 4.17091", \
-            "0.654316, 0.679104, 0.729927, 0.834762, 1.05119, 1.49283, 2.38561, 4.17733", \
-            "0.669018, 0.694042, 0.745113, 0.850391, 1.067, 1.50836, 2.40106, 4.19535", \
-            "0.690786, 0.716491, 0.768385, 0.874656, 1.09182, 1.53413, 2.42641, 4.21925", \
-            "0.72525, 0.752287, 0.806521, 0.91529, 1.13479, 1.57804, 2.47118, 4.26765", \
-            "0.815809, 0.84525, 0.903208, 1.01727, 1.242, 1.68929, 2.58389, 4.37988", \
-            "0.911754, 0.942689, 1.00322, 1.12088, 1.35019, 1.80116, 2.69797, 4.49644", \
-            "1.00895, 1.04069, 1.10283, 1.22303, 1.45573, 1.91031, 2.80966, 4.61049", \
-            "1.20391, 1.23665, 1.30064, 1.42413, 1.66166, 2.12184, 3.02524, 4.83124", \
-            "1.39947, 1.43296, 1.49795, 1.62365, 1.8647, 2.32938, 3.23966, 5.04287");
+          values ("0.56267, 0.589734, 0.64444, 0.754331, 0.976154, 1.42266, 2.31866, 4.11255", \
+            "0.569903, 0.597284, 0.652023, 0.762197, 0.984103, 1.43087, 2.32674, 4.12324", \
+            "0.582768, 0.61031, 0.665418, 0.77615, 0.998605, 1.44517, 2.34122, 4.13589", \
+            "0.602369, 0.630494, 0.686394, 0.798115, 1.02118, 1.46892, 2.36543, 4.16039", \
+            "0.635953, 0.665046, 0.722823, 0.836658, 1.06181, 1.5112, 2.40682, 4.20534", \
+            "0.728282, 0.759263, 0.819701, 0.937702, 1.16754, 1.62054, 2.51924, 4.32094", \
+            "0.826868, 0.858875, 0.921462, 1.04214, 1.27568, 1.73149, 2.63448, 4.43448", \
+            "0.925677, 0.958354, 1.02191, 1.14489, 1.38123, 1.84009, 2.74609, 4.54853", \
+            "1.12092, 1.1549, 1.22074, 1.34672, 1.5874, 2.05166, 2.96147, 4.76522", \
+            "1.31556, 1.35048, 1.41758, 1.54652, 1.791, 2.2597, 3.1718, 4.97936");
         }
         fall_transition (delay_template) {
-          values ("0.344869, 0.370174, 0.421102, 0.523051, 0.728502, 1.14207, 1.97069, 3.63163", \
-            "0.344912, 0.370431, 0.421486, 0.523758, 0.728883, 1.1423, 1.96863, 3.63881", \
-            "0.345302, 0.37107, 0.421942, 0.523941, 0.729417, 1.14244, 1.97025, 3.64146", \
-            "0.346747, 0.372011, 0.422602, 0.5255, 0.730337, 1.14426, 1.97508, 3.63979", \
-            "0.348199, 0.373604, 0.424436, 0.52701, 0.732297, 1.14624, 1.97345, 3.62807", \
-            "0.34963, 0.375298, 0.42619, 0.528892, 0.734455, 1.14794, 1.97869, 3.64358", \
-            "0.350722, 0.376321, 0.427237, 0.529814, 0.735686, 1.14928, 1.97992, 3.648", \
-            "0.351557, 0.376862, 0.427892, 0.530442, 0.735783, 1.14964, 1.98032, 3.63601", \
-            "0.352358, 0.377913, 0.42872, 0.531377, 0.736806, 1.15011, 1.97699, 3.64472", \
-            "0.35282, 0.3786, 0.429376, 0.531648, 0.737087, 1.15184, 1.98188, 3.64404");
+          values ("0.337991, 0.363611, 0.414301, 0.516489, 0.721974, 1.13395, 1.96374, 3.63187", \
+            "0.338601, 0.363532, 0.414489, 0.516695, 0.722418, 1.1342, 1.96214, 3.62829", \
+            "0.339034, 0.364121, 0.415322, 0.517163, 0.722577, 1.13546, 1.96306, 3.63088", \
+            "0.33995, 0.365124, 0.416242, 0.518208, 0.724396, 1.13588, 1.96678, 3.63285", \
+            "0.341187, 0.366714, 0.417683, 0.519843, 0.725168, 1.13709, 1.96763, 3.62414", \
+            "0.342775, 0.368375, 0.41943, 0.52118, 0.727158, 1.14122, 1.97104, 3.6399", \
+            "0.343854, 0.369068, 0.42014, 0.522693, 0.728364, 1.14095, 1.97248, 3.63246", \
+            "0.344348, 0.369839, 0.420604, 0.523214, 0.727992, 1.14185, 1.97303, 3.64033", \
+            "0.345011, 0.370667, 0.421324, 0.523651, 0.729762, 1.14249, 1.97415, 3.63705", \
+            "0.345921, 0.371395, 0.422072, 0.524601, 0.729676, 1.14274, 1.97384, 3.63472");
         }
       }
       timing () {
@@ -634,52 +635,52 @@ library (lr_sc__ss_100C_1v60) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.11097, 1.16888, 1.28481, 1.51645, 1.98029, 2.90916, 4.76485, 8.4803", \
-            "1.10884, 1.16715, 1.28363, 1.51619, 1.98162, 2.9112, 4.76944, 8.48429", \
-            "1.10707, 1.16579, 1.28293, 1.51691, 1.98388, 2.91679, 4.77733, 8.49156", \
-            "1.10983, 1.16875, 1.28659, 1.52195, 1.9917, 2.92806, 4.78868, 8.50749", \
-            "1.12792, 1.18661, 1.30426, 1.54009, 2.01123, 2.95037, 4.81798, 8.53977", \
-            "1.17877, 1.23683, 1.35351, 1.5878, 2.0583, 2.99839, 4.87091, 8.60018", \
-            "1.23426, 1.29194, 1.40764, 1.64041, 2.10865, 3.04789, 4.92016, 8.65242", \
-            "1.29052, 1.34793, 1.463, 1.69469, 2.1613, 3.09866, 4.96974, 8.70493", \
-            "1.40083, 1.45798, 1.57254, 1.80316, 2.26821, 3.20295, 5.07164, 8.80659", \
-            "1.50711, 1.56411, 1.67861, 1.90902, 2.37342, 3.30797, 5.17419, 8.91156");
+          values ("1.08925, 1.14722, 1.26318, 1.49473, 1.9588, 2.88716, 4.74425, 8.45648", \
+            "1.08695, 1.14522, 1.26174, 1.49438, 1.95934, 2.88989, 4.74768, 8.46067", \
+            "1.08493, 1.14366, 1.26086, 1.49474, 1.96208, 2.89405, 4.75444, 8.46952", \
+            "1.08735, 1.14635, 1.26412, 1.49959, 1.9689, 2.90511, 4.76668, 8.48446", \
+            "1.10512, 1.16386, 1.28158, 1.51736, 1.98839, 2.92903, 4.79533, 8.51631", \
+            "1.15603, 1.21409, 1.3306, 1.56467, 2.03469, 2.97626, 4.84635, 8.5754", \
+            "1.21153, 1.26924, 1.38464, 1.61723, 2.08553, 3.0259, 4.89677, 8.62873", \
+            "1.2678, 1.32504, 1.43991, 1.67147, 2.13776, 3.07575, 4.94683, 8.68483", \
+            "1.37799, 1.43501, 1.5493, 1.77983, 2.24437, 3.17953, 5.0487, 8.78709", \
+            "1.48415, 1.54098, 1.65524, 1.88562, 2.34946, 3.28352, 5.15016, 8.88564");
         }
         rise_transition (delay_template) {
-          values ("0.816845, 0.873938, 0.988576, 1.21656, 1.67606, 2.5936, 4.42491, 8.09227", \
-            "0.815158, 0.873781, 0.988465, 1.21623, 1.67499, 2.58859, 4.42136, 8.09223", \
-            "0.816152, 0.873744, 0.9885, 1.21745, 1.67567, 2.58997, 4.42325, 8.09063", \
-            "0.816436, 0.873845, 0.987434, 1.2181, 1.67632, 2.59375, 4.42477, 8.09341", \
-            "0.816148, 0.873815, 0.988062, 1.21702, 1.67604, 2.59283, 4.42124, 8.0878", \
-            "0.815471, 0.873578, 0.988047, 1.21738, 1.67552, 2.59116, 4.42174, 8.0927", \
-            "0.815481, 0.873863, 0.987379, 1.21755, 1.67581, 2.58749, 4.4214, 8.09638", \
-            "0.816189, 0.873175, 0.988307, 1.2176, 1.67559, 2.5887, 4.42238, 8.09648", \
-            "0.815279, 0.873021, 0.987224, 1.21708, 1.675, 2.59327, 4.42342, 8.09012", \
-            "0.816015, 0.872516, 0.987364, 1.21536, 1.67534, 2.59158, 4.42227, 8.09301");
+          values ("0.798414, 0.855241, 0.971691, 1.19987, 1.65839, 2.57222, 4.40707, 8.07357", \
+            "0.799451, 0.855199, 0.971387, 1.20017, 1.6567, 2.57175, 4.4071, 8.07698", \
+            "0.798826, 0.857108, 0.970891, 1.199, 1.65666, 2.57295, 4.40549, 8.07754", \
+            "0.798731, 0.857322, 0.970109, 1.20027, 1.65648, 2.573, 4.40501, 8.07088", \
+            "0.7993, 0.855518, 0.970285, 1.20011, 1.65658, 2.57648, 4.40752, 8.06752", \
+            "0.798009, 0.856578, 0.971305, 1.19962, 1.65601, 2.57445, 4.40478, 8.07284", \
+            "0.798935, 0.855939, 0.970312, 1.20001, 1.65744, 2.57602, 4.40198, 8.06872", \
+            "0.798389, 0.855538, 0.970808, 1.19991, 1.65628, 2.57177, 4.40514, 8.07649", \
+            "0.798391, 0.855245, 0.970224, 1.20024, 1.658, 2.5734, 4.40031, 8.08029", \
+            "0.798729, 0.855556, 0.970088, 1.19837, 1.65676, 2.57151, 4.40177, 8.06333");
         }
         cell_fall (delay_template) {
-          values ("0.0994381, 0.105152, 0.116414, 0.138418, 0.180871, 0.262372, 0.41957, 0.726657", \
-            "0.103528, 0.109243, 0.120494, 0.142478, 0.184903, 0.26639, 0.42356, 0.73065", \
-            "0.111856, 0.11755, 0.128773, 0.150678, 0.193066, 0.274518, 0.431681, 0.73875", \
-            "0.128788, 0.134413, 0.145536, 0.167327, 0.209576, 0.290935, 0.448072, 0.755152", \
-            "0.163778, 0.169176, 0.179959, 0.201201, 0.242995, 0.32405, 0.48113, 0.788213", \
-            "0.232843, 0.238823, 0.250212, 0.271196, 0.311376, 0.391209, 0.547593, 0.854604", \
-            "0.287617, 0.294961, 0.308963, 0.33488, 0.380164, 0.459277, 0.614891, 0.921365", \
-            "0.332625, 0.341199, 0.357497, 0.387604, 0.440375, 0.527624, 0.682176, 0.988417", \
-            "0.404943, 0.415554, 0.435829, 0.473249, 0.538893, 0.647568, 0.817446, 1.12223", \
-            "0.462127, 0.474561, 0.498194, 0.541839, 0.618959, 0.745793, 0.944765, 1.25678");
+          values ("0.0979013, 0.103619, 0.114888, 0.136896, 0.179341, 0.260813, 0.417954, 0.724969", \
+            "0.101999, 0.107707, 0.118969, 0.140953, 0.183378, 0.264818, 0.421946, 0.728961", \
+            "0.110325, 0.116015, 0.127247, 0.14917, 0.191538, 0.272955, 0.430066, 0.737058", \
+            "0.127266, 0.132904, 0.144024, 0.165803, 0.208042, 0.289373, 0.446457, 0.753463", \
+            "0.162306, 0.167699, 0.17848, 0.199754, 0.241481, 0.322492, 0.479509, 0.786521", \
+            "0.231088, 0.237102, 0.248605, 0.269738, 0.30988, 0.389668, 0.545993, 0.852925", \
+            "0.285383, 0.292774, 0.30689, 0.333025, 0.378537, 0.457734, 0.613252, 0.919695", \
+            "0.329916, 0.338597, 0.355011, 0.385366, 0.438441, 0.526066, 0.680574, 0.986738", \
+            "0.40139, 0.41212, 0.432583, 0.470343, 0.53638, 0.645528, 0.815827, 1.12058", \
+            "0.457939, 0.470493, 0.494311, 0.538362, 0.615914, 0.743437, 0.942889, 1.25509");
         }
         fall_transition (delay_template) {
-          values ("0.116762, 0.123757, 0.137598, 0.16484, 0.218242, 0.32307, 0.530712, 0.944495", \
-            "0.11649, 0.123476, 0.137295, 0.164555, 0.217949, 0.322811, 0.530299, 0.944434", \
-            "0.115953, 0.122957, 0.136807, 0.16406, 0.217575, 0.322588, 0.529996, 0.943562", \
-            "0.11486, 0.121888, 0.135781, 0.16314, 0.216751, 0.321968, 0.529862, 0.943501", \
-            "0.120159, 0.126159, 0.138303, 0.163287, 0.215233, 0.32096, 0.529257, 0.943183", \
-            "0.149865, 0.154375, 0.16378, 0.18386, 0.227289, 0.322628, 0.528383, 0.94364", \
-            "0.184734, 0.189673, 0.199276, 0.217037, 0.254368, 0.339287, 0.529936, 0.943088", \
-            "0.215591, 0.221239, 0.231974, 0.25231, 0.288841, 0.365346, 0.542833, 0.942913", \
-            "0.269939, 0.276836, 0.290015, 0.314323, 0.358307, 0.432846, 0.588355, 0.955085", \
-            "0.318538, 0.326496, 0.341556, 0.369529, 0.419989, 0.505155, 0.651786, 0.988091");
+          values ("0.114514, 0.121508, 0.135332, 0.16257, 0.215952, 0.320963, 0.528162, 0.941997", \
+            "0.114228, 0.121242, 0.135063, 0.162296, 0.215734, 0.320741, 0.528036, 0.941797", \
+            "0.113729, 0.12073, 0.13456, 0.161816, 0.215249, 0.320152, 0.527601, 0.941183", \
+            "0.11264, 0.119662, 0.133537, 0.160889, 0.214522, 0.319593, 0.527261, 0.941958", \
+            "0.118256, 0.124178, 0.136275, 0.161227, 0.21298, 0.318582, 0.526785, 0.940889", \
+            "0.148332, 0.152854, 0.16222, 0.182155, 0.225381, 0.320489, 0.525895, 0.940688", \
+            "0.183059, 0.188057, 0.197702, 0.215526, 0.252657, 0.337273, 0.527998, 0.941094", \
+            "0.213683, 0.21941, 0.23031, 0.250756, 0.287277, 0.363692, 0.540758, 0.940445", \
+            "0.267791, 0.27477, 0.287944, 0.312442, 0.356756, 0.431669, 0.586265, 0.952117", \
+            "0.315864, 0.323876, 0.339129, 0.367653, 0.41807, 0.503528, 0.650075, 0.986612");
         }
       }
     }

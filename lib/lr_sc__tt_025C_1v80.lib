@@ -1,8 +1,8 @@
 /* Written by `lucidrows characterise --corner tt_025C_1v80` from the netlists of `signoff extract`; do not edit. */
 /* Every table is taken from a settled operating point. When the same input had its opposite edge less
-   than 72 ns earlier, a delay can exceed its table by more than 5% or 2 ps. The worst case is
-   lr_sc__staoi21_1 from A1 with Y rising, 13.8% slower 4.2 ns after that edge (20 ps, 0.5 fF). Every
-   other arc stays within 4.4% once the edges are 4 ns plus 400 ns/pF of load apart. See
+   than 32 ns earlier, a delay can exceed its table by more than 5% or 2 ps. The worst case is
+   lr_sc__staoi21_1 from A1 with Y rising, 9.9% slower 4.2 ns after that edge (20 ps, 0.5 fF). Every
+   other arc stays within 5% once the edges are 4 ns plus 400 ns/pF of load apart. See
    doc/datasheet.rst. */
 library (lr_sc__tt_025C_1v80) {
   delay_model : table_lookup;
@@ -390,14 +390,14 @@ library (lr_sc__tt_025C_1v80) {
   cell (lr_sc__staoi21_1) {
     area : 16.422;
     cell_footprint : staoi21;
-    cell_leakage_power : 0.0469612;
-    leakage_power () { when : "!A1&!A2&!B"; value : 0.0408185; }
-    leakage_power () { when : "!A1&!A2&B"; value : 0.0477089; }
-    leakage_power () { when : "!A1&A2&!B"; value : 0.0456562; }
-    leakage_power () { when : "!A1&A2&B"; value : 0.0499161; }
-    leakage_power () { when : "A1&!A2&!B"; value : 0.0506828; }
-    leakage_power () { when : "A1&!A2&B"; value : 0.0499161; }
-    leakage_power () { when : "A1&A2&!B"; value : 0.0456061; }
+    cell_leakage_power : 0.0469611;
+    leakage_power () { when : "!A1&!A2&!B"; value : 0.040818; }
+    leakage_power () { when : "!A1&!A2&B"; value : 0.0477086; }
+    leakage_power () { when : "!A1&A2&!B"; value : 0.0456557; }
+    leakage_power () { when : "!A1&A2&B"; value : 0.0499164; }
+    leakage_power () { when : "A1&!A2&!B"; value : 0.0506823; }
+    leakage_power () { when : "A1&!A2&B"; value : 0.0499162; }
+    leakage_power () { when : "A1&A2&!B"; value : 0.0456063; }
     leakage_power () { when : "A1&A2&B"; value : 0.0453851; }
     pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
@@ -407,25 +407,25 @@ library (lr_sc__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0055439;
-      rise_capacitance : 0.00556271;
-      fall_capacitance : 0.0055251;
+      capacitance : 0.00518343;
+      rise_capacitance : 0.00518136;
+      fall_capacitance : 0.00518549;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00499506;
-      rise_capacitance : 0.00499468;
-      fall_capacitance : 0.00499544;
+      capacitance : 0.00452869;
+      rise_capacitance : 0.00454134;
+      fall_capacitance : 0.00451603;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00221572;
-      rise_capacitance : 0.00221195;
-      fall_capacitance : 0.00221949;
+      capacitance : 0.00222945;
+      rise_capacitance : 0.00222587;
+      fall_capacitance : 0.00223303;
     }
     pin (Y) {
       direction : output;
@@ -437,84 +437,84 @@ library (lr_sc__tt_025C_1v80) {
         related_pin : "A1";
         when : "A2&!B";
         rise_power (energy_template) {
-          values ("0.042514, 0.0423979, 0.0423795, 0.0429225, 0.0450137, 0.0504299, 0.062399, 0.0871311", \
-            "0.0424091, 0.0424228, 0.0425761, 0.0432591, 0.0454339, 0.0508625, 0.0628148, 0.0875357", \
-            "0.0411249, 0.0414161, 0.0419569, 0.0430602, 0.0455472, 0.0511587, 0.0631876, 0.0879796", \
-            "0.0381591, 0.0387764, 0.0398384, 0.0416489, 0.0448407, 0.0509475, 0.0632599, 0.0881057", \
-            "0.0343246, 0.0350966, 0.0364961, 0.0389145, 0.0429688, 0.0499147, 0.0627813, 0.0879964", \
-            "0.0309685, 0.0316864, 0.0330665, 0.0356365, 0.0401784, 0.0479421, 0.0616376, 0.0874444", \
-            "0.0298749, 0.0305343, 0.0318183, 0.0342772, 0.0388023, 0.0468182, 0.0609905, 0.0871861", \
-            "0.0299211, 0.0305534, 0.0317841, 0.0341533, 0.038585, 0.0466465, 0.0610678, 0.0876316", \
-            "0.0314453, 0.0320667, 0.0332688, 0.0355462, 0.0398251, 0.0477631, 0.0623704, 0.0893404", \
-            "0.0336736, 0.0343206, 0.0355319, 0.0377712, 0.0419388, 0.0497386, 0.0642789, 0.0914549");
+          values ("0.0358929, 0.0361078, 0.0365995, 0.0377637, 0.0404476, 0.0463046, 0.0585446, 0.0834503", \
+            "0.0357448, 0.0360466, 0.0366519, 0.0379314, 0.0407007, 0.0466048, 0.0588653, 0.0837177", \
+            "0.0348407, 0.0352981, 0.0361439, 0.0377038, 0.040716, 0.0467832, 0.0591122, 0.0840474", \
+            "0.0328481, 0.0334949, 0.034632, 0.0366274, 0.0401216, 0.0465737, 0.0591341, 0.0841881", \
+            "0.0301963, 0.0309148, 0.0322336, 0.0345974, 0.0386594, 0.0457146, 0.0587465, 0.0840688", \
+            "0.0277669, 0.0284224, 0.0296944, 0.0320957, 0.0364603, 0.0441023, 0.0577561, 0.0835915", \
+            "0.0269672, 0.0275716, 0.0287597, 0.0310613, 0.0353744, 0.043186, 0.0572138, 0.0834157", \
+            "0.0271119, 0.0276974, 0.0288441, 0.0310709, 0.0353101, 0.0431374, 0.0573635, 0.0838523", \
+            "0.028647, 0.029245, 0.0303965, 0.0325781, 0.0367175, 0.0444688, 0.0588249, 0.0855779", \
+            "0.0308214, 0.0314625, 0.0326555, 0.0348453, 0.0389356, 0.0465717, 0.0609006, 0.0878242");
         }
         fall_power (energy_template) {
-          values ("0.0421956, 0.0420192, 0.0422297, 0.0438739, 0.0491895, 0.0621004, 0.0897593, 0.146459", \
-            "0.0424349, 0.0422885, 0.0425226, 0.0441999, 0.049505, 0.0623947, 0.0900333, 0.14662", \
-            "0.0427119, 0.0426329, 0.0429356, 0.0446672, 0.0499964, 0.0628538, 0.0904967, 0.147099", \
-            "0.0428296, 0.0428723, 0.0433733, 0.0452496, 0.0506536, 0.0635201, 0.0910925, 0.147687", \
-            "0.0422907, 0.0426093, 0.043472, 0.0457761, 0.0515521, 0.0646774, 0.0923726, 0.148948", \
-            "0.0443065, 0.0451265, 0.04678, 0.0501243, 0.0569192, 0.0707613, 0.0988766, 0.155646", \
-            "0.0497119, 0.0507158, 0.0526629, 0.0564191, 0.0637008, 0.07799, 0.106394, 0.163244", \
-            "0.055728, 0.056808, 0.0588957, 0.0629008, 0.0705517, 0.0851752, 0.11384, 0.170867", \
-            "0.0682287, 0.0693699, 0.0716236, 0.0759824, 0.0841292, 0.0993499, 0.128562, 0.18606", \
-            "0.0808526, 0.0820598, 0.0844349, 0.0890327, 0.0976127, 0.113423, 0.143123, 0.200829");
+          values ("0.0352029, 0.0355446, 0.0365152, 0.0390729, 0.0452042, 0.0587441, 0.0868619, 0.143575", \
+            "0.0354916, 0.0358759, 0.0368483, 0.0394119, 0.0455325, 0.0590668, 0.0870877, 0.143916", \
+            "0.0358895, 0.0362996, 0.0373418, 0.0399183, 0.046035, 0.0595497, 0.0875779, 0.144365", \
+            "0.0362661, 0.0367511, 0.0378814, 0.0405652, 0.0467333, 0.0602029, 0.0882609, 0.145005", \
+            "0.036318, 0.036984, 0.0383907, 0.0414004, 0.0479046, 0.0616126, 0.0897631, 0.146578", \
+            "0.0399422, 0.0409307, 0.042852, 0.0465789, 0.0537937, 0.0680524, 0.0965375, 0.153476", \
+            "0.0457962, 0.0469107, 0.0490254, 0.0530805, 0.0606992, 0.0753259, 0.103996, 0.161174", \
+            "0.0519518, 0.0531252, 0.0553956, 0.059654, 0.067582, 0.0825203, 0.111462, 0.168788", \
+            "0.0643935, 0.0656696, 0.0681132, 0.0727525, 0.0812206, 0.0967578, 0.126236, 0.183811", \
+            "0.0767285, 0.0781195, 0.0807463, 0.0857148, 0.0947151, 0.110811, 0.140753, 0.198689");
         }
       }
       internal_power () {
         related_pin : "A2";
         when : "A1&!B";
         rise_power (energy_template) {
-          values ("0.0366994, 0.0370634, 0.037794, 0.0392841, 0.042329, 0.0484851, 0.0609054, 0.0857509", \
-            "0.0365692, 0.0369531, 0.0377092, 0.0392357, 0.0423097, 0.0484883, 0.060918, 0.0857937", \
-            "0.0361767, 0.0366019, 0.0374283, 0.0390426, 0.0422094, 0.0484693, 0.0609232, 0.0859085", \
-            "0.035261, 0.035749, 0.0366863, 0.0384609, 0.0418302, 0.0482618, 0.0608513, 0.0859061", \
-            "0.0338178, 0.0343579, 0.0353937, 0.0373513, 0.0409823, 0.0477202, 0.060553, 0.085729", \
-            "0.0322252, 0.032774, 0.0338286, 0.0358616, 0.0396869, 0.0467527, 0.0599205, 0.0854047", \
-            "0.031685, 0.0322046, 0.0332388, 0.0352525, 0.039084, 0.0462758, 0.0596709, 0.085393", \
-            "0.0319442, 0.0324552, 0.0334828, 0.0354774, 0.0393114, 0.0465469, 0.0600754, 0.085932", \
-            "0.0336492, 0.0341766, 0.0352173, 0.0372056, 0.0410261, 0.0482855, 0.0619612, 0.0881688", \
-            "0.0359529, 0.036517, 0.0375866, 0.0395912, 0.0434108, 0.0506338, 0.0643631, 0.0905544");
+          values ("0.0326925, 0.0330779, 0.0338471, 0.0353982, 0.0385026, 0.0447292, 0.0572402, 0.082057", \
+            "0.0325779, 0.0329776, 0.033766, 0.0353399, 0.0384715, 0.0447131, 0.0571911, 0.0821581", \
+            "0.0322642, 0.0326916, 0.0335268, 0.0351675, 0.0383721, 0.0446755, 0.0571735, 0.082177", \
+            "0.0315389, 0.0320119, 0.0329298, 0.0346895, 0.0380471, 0.0444943, 0.057086, 0.0821636", \
+            "0.0303862, 0.0308955, 0.0318879, 0.0337899, 0.0373493, 0.0440331, 0.0568476, 0.0820607", \
+            "0.0291188, 0.0296253, 0.030632, 0.032583, 0.0362857, 0.043232, 0.05635, 0.0817293", \
+            "0.0287935, 0.0292925, 0.0302753, 0.0322142, 0.0359355, 0.0429865, 0.0562923, 0.0818484", \
+            "0.0291929, 0.0296932, 0.0306789, 0.0326103, 0.0363339, 0.0434288, 0.0568529, 0.0825627", \
+            "0.0310147, 0.0315307, 0.0325431, 0.0344824, 0.0382197, 0.0453452, 0.0589005, 0.084819", \
+            "0.033348, 0.0339023, 0.0349492, 0.0369293, 0.0406754, 0.0477974, 0.0613823, 0.0874279");
         }
         fall_power (energy_template) {
-          values ("0.0294457, 0.0301385, 0.0316014, 0.0347441, 0.0414518, 0.055419, 0.0838026, 0.140799", \
-            "0.0297701, 0.0304657, 0.0319307, 0.0350808, 0.0417836, 0.0557282, 0.0840907, 0.141019", \
-            "0.0302318, 0.0309431, 0.0324236, 0.0355868, 0.0422887, 0.0562332, 0.0845624, 0.141489", \
-            "0.03116, 0.0319155, 0.0334726, 0.036704, 0.0434405, 0.0573806, 0.0856699, 0.142675", \
-            "0.0349965, 0.035869, 0.0375861, 0.0410102, 0.0479068, 0.0619151, 0.0902165, 0.147144", \
-            "0.0433695, 0.0444057, 0.0463752, 0.0501531, 0.0574117, 0.0716656, 0.100062, 0.156982", \
-            "0.0514779, 0.052607, 0.0547605, 0.0587899, 0.0663486, 0.080847, 0.109399, 0.166386", \
-            "0.0594096, 0.0606192, 0.0629137, 0.0671594, 0.0749892, 0.0897578, 0.118495, 0.175612", \
-            "0.0749879, 0.0763415, 0.0788814, 0.0835061, 0.0918467, 0.10716, 0.136326, 0.193652", \
-            "0.0902349, 0.0917087, 0.0944668, 0.0994797, 0.108365, 0.124231, 0.153883, 0.211504");
+          values ("0.025389, 0.0262428, 0.0279632, 0.0314608, 0.0385105, 0.0528147, 0.0813757, 0.138498", \
+            "0.0256152, 0.0264743, 0.0282033, 0.0317048, 0.03877, 0.0530464, 0.0816401, 0.138741", \
+            "0.0259271, 0.0268066, 0.028562, 0.0320919, 0.0391798, 0.0534586, 0.081968, 0.139168", \
+            "0.0266926, 0.0276157, 0.0294352, 0.0330346, 0.0401819, 0.0544756, 0.0830839, 0.140203", \
+            "0.0303874, 0.0314077, 0.0333708, 0.0371557, 0.0444841, 0.0588628, 0.0875004, 0.144737", \
+            "0.038684, 0.039842, 0.0420332, 0.0461347, 0.053798, 0.0684596, 0.0971904, 0.154347", \
+            "0.0466401, 0.0479088, 0.0502829, 0.0546459, 0.0626198, 0.0775396, 0.106497, 0.163742", \
+            "0.0543789, 0.0557485, 0.0582999, 0.062912, 0.0711791, 0.0863828, 0.115438, 0.173004", \
+            "0.0694347, 0.0710092, 0.0739006, 0.0790048, 0.0878762, 0.103672, 0.133223, 0.190855", \
+            "0.0840864, 0.0858471, 0.0890427, 0.0946473, 0.104174, 0.120647, 0.15072, 0.208772");
         }
       }
       internal_power () {
         related_pin : "B";
         when : "!A1&!A2 | !A1&A2 | A1&!A2";
         rise_power (energy_template) {
-          values ("0.0289632, 0.0293774, 0.0301997, 0.0318296, 0.0350343, 0.0413482, 0.0538871, 0.078805", \
-            "0.0286546, 0.0290812, 0.0299252, 0.0315881, 0.0348444, 0.0412266, 0.0538379, 0.0787227", \
-            "0.0281993, 0.0286349, 0.0294975, 0.0311997, 0.0345243, 0.0409881, 0.053659, 0.0786049", \
-            "0.0276394, 0.02807, 0.0289323, 0.0306518, 0.0340221, 0.0405961, 0.053384, 0.0784657", \
-            "0.0271268, 0.0275377, 0.028369, 0.0300498, 0.0333967, 0.040017, 0.0529751, 0.0782139", \
-            "0.0267717, 0.0271619, 0.0279504, 0.0295575, 0.0328163, 0.0393611, 0.0523461, 0.077762", \
-            "0.026636, 0.0270151, 0.0277822, 0.0293524, 0.0325451, 0.03901, 0.0519234, 0.0773494", \
-            "0.0265486, 0.0269224, 0.0276792, 0.0292293, 0.0323905, 0.0388016, 0.0516733, 0.0770703", \
-            "0.0263912, 0.0267538, 0.0275035, 0.0290401, 0.0321851, 0.0385484, 0.0513359, 0.0766283", \
-            "0.0262908, 0.0266378, 0.0273527, 0.028851, 0.031995, 0.0383641, 0.0510959, 0.0763666");
+          values ("0.0276008, 0.028015, 0.0288382, 0.0304653, 0.0336615, 0.0399846, 0.0525446, 0.0774161", \
+            "0.0272832, 0.0277085, 0.0285538, 0.0302179, 0.0334727, 0.0398495, 0.0524347, 0.0773476", \
+            "0.0268182, 0.0272546, 0.0281216, 0.029822, 0.0331436, 0.0396121, 0.0523217, 0.0773774", \
+            "0.0262582, 0.0266873, 0.0275457, 0.0292644, 0.0326359, 0.0392099, 0.0520056, 0.0771476", \
+            "0.0257459, 0.0261527, 0.0269786, 0.0286524, 0.031999, 0.038619, 0.0515549, 0.0768237", \
+            "0.0253964, 0.0257791, 0.0265609, 0.0281595, 0.0314091, 0.0379567, 0.0509191, 0.0763482", \
+            "0.0252611, 0.0256346, 0.0263974, 0.0279527, 0.0311416, 0.0375974, 0.0505519, 0.0760191", \
+            "0.0251757, 0.0255438, 0.0262957, 0.0278353, 0.0309889, 0.0373837, 0.050266, 0.0756918", \
+            "0.0250196, 0.0253803, 0.0261178, 0.0276456, 0.0307755, 0.0371357, 0.0499133, 0.0753167", \
+            "0.0249247, 0.0252701, 0.0259761, 0.0274624, 0.0305867, 0.0369405, 0.0496787, 0.074951");
         }
         fall_power (energy_template) {
-          values ("0.0117762, 0.0117996, 0.0118389, 0.0119047, 0.0120037, 0.012146, 0.0123219, 0.0125246", \
-            "0.0117372, 0.0117617, 0.0118006, 0.0118659, 0.0119671, 0.0121092, 0.0122871, 0.0124895", \
-            "0.0116865, 0.011709, 0.0117509, 0.0118168, 0.0119185, 0.012061, 0.0122403, 0.0124441", \
-            "0.0116198, 0.0116446, 0.011683, 0.0117535, 0.0118566, 0.0120021, 0.0121842, 0.0123918", \
-            "0.011537, 0.0115626, 0.0116044, 0.0116763, 0.0117844, 0.0119304, 0.0121218, 0.0123325", \
-            "0.0114485, 0.0114754, 0.0115235, 0.0115949, 0.0117055, 0.0118671, 0.0120635, 0.0122793", \
-            "0.0113964, 0.0114226, 0.0114691, 0.0115453, 0.0116682, 0.0118292, 0.0120314, 0.0122542", \
-            "0.0113658, 0.0113945, 0.01144, 0.0115159, 0.0116383, 0.0118112, 0.0120134, 0.012237", \
-            "0.0113626, 0.0113895, 0.0114302, 0.0115064, 0.0116261, 0.0117935, 0.0120016, 0.0122251", \
-            "0.0114106, 0.0114342, 0.0114734, 0.0115429, 0.0116505, 0.0118093, 0.0120131, 0.0122282");
+          values ("0.0119004, 0.0119235, 0.0119619, 0.0120283, 0.0121283, 0.0122697, 0.0124467, 0.0126493", \
+            "0.0118607, 0.0118836, 0.0119242, 0.011989, 0.0120906, 0.0122333, 0.0124118, 0.0126144", \
+            "0.0118092, 0.0118309, 0.0118726, 0.0119393, 0.0120413, 0.0121849, 0.0123652, 0.0125689", \
+            "0.0117421, 0.0117662, 0.011806, 0.0118769, 0.0119797, 0.0121259, 0.012309, 0.0125164", \
+            "0.0116592, 0.0116838, 0.0117252, 0.0117977, 0.0119064, 0.0120559, 0.0122448, 0.0124588", \
+            "0.01157, 0.011596, 0.0116423, 0.0117152, 0.0118284, 0.0119895, 0.0121876, 0.0124042", \
+            "0.0115129, 0.0115428, 0.0115879, 0.0116658, 0.011789, 0.0119512, 0.0121547, 0.0123796", \
+            "0.011482, 0.0115113, 0.0115566, 0.0116354, 0.0117598, 0.0119334, 0.0121383, 0.0123627", \
+            "0.0114826, 0.011507, 0.0115487, 0.0116265, 0.0117431, 0.0119138, 0.0121254, 0.0123508", \
+            "0.0115308, 0.0115533, 0.0115921, 0.011663, 0.0117719, 0.0119311, 0.0121347, 0.0123531");
         }
       }
       timing () {
@@ -524,52 +524,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("1.12969, 1.15969, 1.22545, 1.37337, 1.69838, 2.38529, 3.7943, 6.63964", \
-            "1.13803, 1.17219, 1.24371, 1.39674, 1.72519, 2.41344, 3.82281, 6.66785", \
-            "1.1176, 1.16027, 1.24367, 1.40992, 1.74884, 2.44361, 3.85573, 6.70138", \
-            "1.0565, 1.10855, 1.20731, 1.39461, 1.75494, 2.46539, 3.88733, 6.73686", \
-            "0.987278, 1.04343, 1.15145, 1.35622, 1.74162, 2.47708, 3.9158, 6.77492", \
-            "0.967322, 1.02139, 1.12798, 1.33601, 1.73489, 2.49432, 3.95817, 6.83429", \
-            "1.01056, 1.06268, 1.16611, 1.37017, 1.76776, 2.53409, 4.01175, 6.90277", \
-            "1.0862, 1.13739, 1.23895, 1.43985, 1.83397, 2.60102, 4.08573, 6.98688", \
-            "1.27844, 1.32904, 1.42937, 1.62672, 2.01529, 2.77738, 4.26697, 7.17977", \
-            "1.49074, 1.54194, 1.64196, 1.83768, 2.22212, 2.97908, 4.46682, 7.38613");
+          values ("0.967499, 1.00688, 1.08704, 1.25246, 1.59416, 2.29329, 3.71091, 6.55752", \
+            "0.97384, 1.01601, 1.10013, 1.26978, 1.61469, 2.31605, 3.73372, 6.58208", \
+            "0.96341, 1.01035, 1.10191, 1.28058, 1.63388, 2.34099, 3.76108, 6.6113", \
+            "0.929187, 0.981667, 1.08198, 1.27382, 1.64205, 2.36157, 3.78972, 6.6423", \
+            "0.892933, 0.947223, 1.05248, 1.25488, 1.63957, 2.37751, 3.82024, 6.68176", \
+            "0.898728, 0.950792, 1.05401, 1.25674, 1.64965, 2.40459, 3.8667, 6.74428", \
+            "0.950038, 1.00049, 1.1009, 1.29998, 1.69087, 2.45029, 3.92316, 6.81278", \
+            "1.02828, 1.078, 1.17693, 1.3735, 1.76157, 2.52091, 3.9994, 6.89778", \
+            "1.22078, 1.27054, 1.36938, 1.56381, 1.94777, 2.70397, 4.1856, 7.09296", \
+            "1.4316, 1.48245, 1.58195, 1.77608, 2.15764, 2.90944, 4.38968, 7.30187");
         }
         rise_transition (delay_template) {
-          values ("0.523297, 0.568051, 0.657361, 0.835657, 1.19159, 1.90302, 3.32875, 6.19344", \
-            "0.524224, 0.568702, 0.657738, 0.836277, 1.1922, 1.9029, 3.32884, 6.1906", \
-            "0.525388, 0.570039, 0.65965, 0.837161, 1.19342, 1.90223, 3.32831, 6.17811", \
-            "0.527065, 0.572056, 0.661268, 0.839341, 1.1954, 1.90387, 3.3287, 6.18514", \
-            "0.529604, 0.573979, 0.663059, 0.841496, 1.19672, 1.9065, 3.32838, 6.17824", \
-            "0.531918, 0.576391, 0.665251, 0.843112, 1.19861, 1.90769, 3.32953, 6.17997", \
-            "0.532993, 0.57758, 0.66652, 0.844421, 1.19851, 1.90963, 3.33103, 6.18476", \
-            "0.534047, 0.578413, 0.667322, 0.844155, 1.19893, 1.90898, 3.33138, 6.18028", \
-            "0.534754, 0.579369, 0.668082, 0.845422, 1.20076, 1.91019, 3.33245, 6.17749", \
-            "0.53537, 0.579601, 0.668388, 0.845921, 1.20132, 1.91094, 3.33075, 6.18312");
+          values ("0.509052, 0.553516, 0.64308, 0.820734, 1.17682, 1.88727, 3.31174, 6.16132", \
+            "0.510299, 0.555103, 0.64437, 0.821846, 1.17798, 1.8881, 3.31341, 6.16922", \
+            "0.512519, 0.557234, 0.646272, 0.824498, 1.17983, 1.89004, 3.31133, 6.16879", \
+            "0.514827, 0.559377, 0.648372, 0.827038, 1.18216, 1.89178, 3.3127, 6.16473", \
+            "0.516782, 0.561607, 0.650819, 0.828625, 1.18371, 1.89386, 3.31581, 6.16918", \
+            "0.519358, 0.563902, 0.652882, 0.830058, 1.18538, 1.89531, 3.31641, 6.17522", \
+            "0.52047, 0.564841, 0.653472, 0.831612, 1.18636, 1.89584, 3.31915, 6.1768", \
+            "0.521083, 0.565643, 0.654632, 0.831607, 1.18676, 1.89638, 3.31951, 6.17495", \
+            "0.522038, 0.566629, 0.655465, 0.832539, 1.18781, 1.89761, 3.31895, 6.17761", \
+            "0.522767, 0.567115, 0.655542, 0.832702, 1.18697, 1.89638, 3.32029, 6.17543");
         }
         cell_fall (delay_template) {
-          values ("0.439921, 0.44845, 0.469326, 0.519374, 0.633215, 0.876574, 1.37639, 2.38738", \
-            "0.445268, 0.454044, 0.475164, 0.525548, 0.639451, 0.882785, 1.38254, 2.3926", \
-            "0.454769, 0.464059, 0.485743, 0.536678, 0.650983, 0.894294, 1.39426, 2.40454", \
-            "0.470349, 0.480545, 0.503773, 0.555866, 0.670988, 0.914666, 1.41422, 2.42477", \
-            "0.494796, 0.506903, 0.532642, 0.587847, 0.705744, 0.95152, 1.45223, 2.46252", \
-            "0.564377, 0.579983, 0.611262, 0.673843, 0.799186, 1.05041, 1.55461, 2.56658", \
-            "0.657666, 0.674533, 0.707831, 0.77332, 0.902177, 1.15678, 1.6634, 2.67613", \
-            "0.755183, 0.77255, 0.806789, 0.873996, 1.00544, 1.26253, 1.77121, 2.78537", \
-            "0.953467, 0.971201, 1.00651, 1.07606, 1.2109, 1.47233, 1.98519, 3.00326", \
-            "1.1527, 1.17085, 1.20691, 1.27795, 1.41572, 1.68131, 2.1978, 3.21713");
+          values ("0.379161, 0.391109, 0.417059, 0.473171, 0.592382, 0.839921, 1.34298, 2.35365", \
+            "0.384991, 0.397313, 0.423328, 0.479593, 0.598856, 0.846466, 1.34882, 2.36059", \
+            "0.395528, 0.408083, 0.434742, 0.491233, 0.61068, 0.858355, 1.36084, 2.37233", \
+            "0.413084, 0.426227, 0.453586, 0.511061, 0.631132, 0.878684, 1.38164, 2.39291", \
+            "0.441667, 0.456103, 0.485445, 0.545315, 0.668008, 0.917561, 1.42138, 2.43332", \
+            "0.522718, 0.539391, 0.572432, 0.637488, 0.765429, 1.0193, 1.5259, 2.53892", \
+            "0.619306, 0.636827, 0.671166, 0.738551, 0.869437, 1.12609, 1.63417, 2.64927", \
+            "0.717854, 0.7358, 0.771174, 0.839941, 0.973027, 1.23202, 1.74223, 2.75846", \
+            "0.915863, 0.934448, 0.970944, 1.04227, 1.17913, 1.44245, 1.95685, 2.97491", \
+            "1.11308, 1.13242, 1.1701, 1.2436, 1.3841, 1.6514, 2.16918, 3.18999");
         }
         fall_transition (delay_template) {
-          values ("0.198545, 0.21337, 0.242247, 0.30081, 0.418333, 0.654327, 1.12687, 2.0802", \
-            "0.198754, 0.213512, 0.242593, 0.300847, 0.418584, 0.654752, 1.12742, 2.07878", \
-            "0.199415, 0.213905, 0.243008, 0.301395, 0.419196, 0.65478, 1.12897, 2.08251", \
-            "0.200043, 0.214499, 0.243704, 0.302262, 0.420281, 0.655843, 1.1302, 2.07971", \
-            "0.200716, 0.215328, 0.244626, 0.303129, 0.420616, 0.656796, 1.13097, 2.08658", \
-            "0.201405, 0.216136, 0.245278, 0.303904, 0.421308, 0.657885, 1.13213, 2.0849", \
-            "0.201843, 0.216366, 0.245797, 0.304285, 0.422054, 0.658262, 1.13334, 2.08635", \
-            "0.202115, 0.216814, 0.246036, 0.304663, 0.422195, 0.658105, 1.13116, 2.08208", \
-            "0.2026, 0.217123, 0.246221, 0.305025, 0.422673, 0.657867, 1.13408, 2.08547", \
-            "0.20304, 0.21723, 0.246437, 0.305108, 0.422702, 0.65882, 1.13293, 2.08349");
+          values ("0.193239, 0.207779, 0.236774, 0.295154, 0.412365, 0.648523, 1.12211, 2.07353", \
+            "0.193402, 0.207984, 0.237081, 0.295331, 0.412936, 0.648901, 1.12156, 2.07125", \
+            "0.194052, 0.208313, 0.237672, 0.296032, 0.413602, 0.649149, 1.12272, 2.07266", \
+            "0.194807, 0.209364, 0.238639, 0.297081, 0.414612, 0.650835, 1.12402, 2.07665", \
+            "0.195681, 0.210178, 0.23952, 0.297918, 0.415589, 0.651826, 1.12485, 2.07859", \
+            "0.196412, 0.211146, 0.240233, 0.29876, 0.416518, 0.652168, 1.12556, 2.08106", \
+            "0.197009, 0.211634, 0.2405, 0.29919, 0.417047, 0.653332, 1.1268, 2.07451", \
+            "0.197246, 0.211735, 0.241022, 0.299467, 0.416761, 0.652843, 1.12539, 2.07603", \
+            "0.19767, 0.212232, 0.24144, 0.29992, 0.417675, 0.653434, 1.12873, 2.08003", \
+            "0.200075, 0.213899, 0.241816, 0.30012, 0.417934, 0.653827, 1.12787, 2.07717");
         }
       }
       timing () {
@@ -579,52 +579,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("0.971807, 1.01491, 1.10132, 1.2755, 1.62667, 2.33407, 3.75622, 6.60514", \
-            "0.979755, 1.02362, 1.11112, 1.28668, 1.63926, 2.34747, 3.77029, 6.62043", \
-            "0.985189, 1.0305, 1.12036, 1.29907, 1.65503, 2.36607, 3.78996, 6.64301", \
-            "0.982446, 1.02974, 1.12315, 1.30701, 1.66944, 2.38652, 3.81497, 6.6697", \
-            "0.980236, 1.02906, 1.12542, 1.31477, 1.68535, 2.4119, 3.84732, 6.70758", \
-            "1.00885, 1.05779, 1.15447, 1.34581, 1.72199, 2.45825, 3.90461, 6.77371", \
-            "1.06688, 1.11487, 1.21084, 1.40132, 1.77743, 2.51723, 3.97044, 6.84728", \
-            "1.14801, 1.19562, 1.29117, 1.48084, 1.85665, 2.59777, 4.0548, 6.93487", \
-            "1.34476, 1.39276, 1.48848, 1.67755, 2.05198, 2.79291, 4.25384, 7.1454", \
-            "1.55901, 1.6078, 1.70403, 1.89319, 2.26679, 3.006, 4.46787, 7.3581");
+          values ("0.888441, 0.932091, 1.01956, 1.19525, 1.54816, 2.25725, 3.68191, 6.52846", \
+            "0.897999, 0.942213, 1.03047, 1.20716, 1.56114, 2.27085, 3.6949, 6.5463", \
+            "0.906833, 0.952101, 1.04205, 1.22111, 1.57781, 2.28978, 3.71463, 6.56923", \
+            "0.910479, 0.957247, 1.04983, 1.23292, 1.59466, 2.31153, 3.73952, 6.59707", \
+            "0.917322, 0.965145, 1.06003, 1.24729, 1.61525, 2.33985, 3.7745, 6.63549", \
+            "0.955514, 1.00316, 1.0983, 1.28691, 1.65916, 2.39158, 3.83563, 6.70153", \
+            "1.01989, 1.06718, 1.16155, 1.34954, 1.72213, 2.45742, 3.90734, 6.77812", \
+            "1.10505, 1.15239, 1.24663, 1.43426, 1.80652, 2.54305, 3.99621, 6.87171", \
+            "1.30548, 1.35304, 1.44782, 1.6353, 2.00713, 2.74367, 4.20046, 7.0824", \
+            "1.52068, 1.56931, 1.66471, 1.85283, 2.22415, 2.9599, 4.41699, 7.30249");
         }
         rise_transition (delay_template) {
-          values ("0.598565, 0.643228, 0.732538, 0.910552, 1.26643, 1.97826, 3.40173, 6.245", \
-            "0.599991, 0.644769, 0.733593, 0.911948, 1.26737, 1.97888, 3.40304, 6.24975", \
-            "0.602216, 0.646795, 0.736259, 0.914259, 1.26952, 1.97945, 3.40289, 6.25601", \
-            "0.604232, 0.648998, 0.738377, 0.91645, 1.27208, 1.98318, 3.40273, 6.25514", \
-            "0.606018, 0.650802, 0.739836, 0.91828, 1.27353, 1.98422, 3.40419, 6.25773", \
-            "0.607449, 0.65239, 0.741444, 0.920358, 1.27634, 1.98686, 3.40884, 6.25094", \
-            "0.608293, 0.652566, 0.742194, 0.920957, 1.27579, 1.98673, 3.40772, 6.26382", \
-            "0.609184, 0.653414, 0.743156, 0.920589, 1.2767, 1.98793, 3.40704, 6.25836", \
-            "0.60911, 0.653692, 0.743394, 0.922023, 1.27585, 1.98854, 3.40861, 6.26918", \
-            "0.60973, 0.654393, 0.743836, 0.922313, 1.27739, 1.98767, 3.41033, 6.25871");
+          values ("0.582696, 0.627324, 0.716659, 0.894625, 1.24974, 1.9611, 3.3873, 6.23905", \
+            "0.584431, 0.629054, 0.718393, 0.896384, 1.25111, 1.96131, 3.38718, 6.23749", \
+            "0.586862, 0.631846, 0.72065, 0.898941, 1.25414, 1.96459, 3.38691, 6.23689", \
+            "0.589589, 0.634191, 0.72326, 0.901764, 1.25695, 1.96692, 3.38818, 6.23705", \
+            "0.591801, 0.636656, 0.725607, 0.90288, 1.2598, 1.9693, 3.39087, 6.24209", \
+            "0.592925, 0.638246, 0.727193, 0.90501, 1.26034, 1.97062, 3.39554, 6.23613", \
+            "0.593966, 0.638758, 0.728222, 0.90598, 1.26101, 1.97158, 3.39811, 6.24271", \
+            "0.594636, 0.639094, 0.728352, 0.906178, 1.26124, 1.97214, 3.39386, 6.24365", \
+            "0.595287, 0.639528, 0.728375, 0.907409, 1.26301, 1.97209, 3.39673, 6.24621", \
+            "0.595215, 0.639853, 0.728947, 0.907156, 1.2617, 1.97252, 3.39689, 6.24711");
         }
         cell_fall (delay_template) {
-          values ("0.35018, 0.364517, 0.393781, 0.453773, 0.576849, 0.827151, 1.33196, 2.34481", \
-            "0.356713, 0.371105, 0.400423, 0.460587, 0.583706, 0.833966, 1.33868, 2.35089", \
-            "0.367072, 0.38161, 0.411147, 0.471534, 0.594836, 0.845322, 1.34983, 2.36205", \
-            "0.385767, 0.400706, 0.430942, 0.492059, 0.615922, 0.866619, 1.37102, 2.3841", \
-            "0.435336, 0.451183, 0.482712, 0.545519, 0.670992, 0.922761, 1.42759, 2.44048", \
-            "0.536838, 0.553874, 0.58724, 0.652718, 0.781171, 1.03527, 1.54142, 2.5544", \
-            "0.635702, 0.653342, 0.687922, 0.75514, 0.885778, 1.14185, 1.64948, 2.66326", \
-            "0.73329, 0.7514, 0.786837, 0.855445, 0.987988, 1.24605, 1.75524, 2.7702", \
-            "0.926522, 0.94546, 0.982394, 1.05332, 1.18915, 1.45109, 1.9637, 2.98043", \
-            "1.11758, 1.13722, 1.17543, 1.24879, 1.38808, 1.65373, 2.16991, 3.18881");
+          values ("0.307894, 0.323322, 0.354365, 0.416851, 0.542297, 0.795074, 1.30106, 2.31477", \
+            "0.313635, 0.329137, 0.36029, 0.422889, 0.548524, 0.801183, 1.30745, 2.321", \
+            "0.322794, 0.338488, 0.369899, 0.43282, 0.558789, 0.811581, 1.31723, 2.33158", \
+            "0.34024, 0.356316, 0.388278, 0.451866, 0.578534, 0.831659, 1.3383, 2.3522", \
+            "0.389052, 0.405869, 0.438979, 0.50412, 0.632382, 0.886513, 1.39374, 2.40886", \
+            "0.490672, 0.508419, 0.543092, 0.610534, 0.741427, 0.998003, 1.50628, 2.52083", \
+            "0.589028, 0.607479, 0.643309, 0.712439, 0.845464, 1.10398, 1.61427, 2.62955", \
+            "0.685768, 0.704814, 0.74171, 0.812384, 0.947341, 1.20789, 1.71879, 2.73707", \
+            "0.876312, 0.896536, 0.935483, 1.00916, 1.14793, 1.41249, 1.92718, 2.94582", \
+            "1.06395, 1.08542, 1.12615, 1.20287, 1.34583, 1.61483, 2.1332, 3.15505");
         }
         fall_transition (delay_template) {
-          values ("0.197826, 0.212184, 0.2413, 0.299533, 0.41713, 0.653324, 1.12555, 2.07875", \
-            "0.198131, 0.212424, 0.241639, 0.300036, 0.417439, 0.65319, 1.12688, 2.07753", \
-            "0.198677, 0.213215, 0.242288, 0.30078, 0.418183, 0.653784, 1.12798, 2.08043", \
-            "0.199267, 0.213984, 0.243099, 0.301663, 0.419225, 0.655594, 1.12783, 2.08187", \
-            "0.200374, 0.214921, 0.24432, 0.302606, 0.420112, 0.655861, 1.13059, 2.08394", \
-            "0.201264, 0.215708, 0.245076, 0.303768, 0.421396, 0.656951, 1.13191, 2.08092", \
-            "0.201769, 0.216247, 0.245488, 0.304023, 0.421714, 0.657805, 1.13408, 2.08644", \
-            "0.20193, 0.216432, 0.24556, 0.304291, 0.422041, 0.657634, 1.1342, 2.08084", \
-            "0.202344, 0.216882, 0.245859, 0.304675, 0.42243, 0.658184, 1.13153, 2.08044", \
-            "0.204469, 0.218404, 0.246803, 0.304869, 0.422326, 0.657719, 1.13242, 2.07976");
+          values ("0.194257, 0.208747, 0.237732, 0.295922, 0.413573, 0.649139, 1.12176, 2.07418", \
+            "0.194286, 0.209108, 0.237905, 0.296578, 0.414071, 0.649474, 1.12315, 2.07658", \
+            "0.194818, 0.209584, 0.238551, 0.296926, 0.414521, 0.650564, 1.12493, 2.07741", \
+            "0.195678, 0.210141, 0.239384, 0.297735, 0.415621, 0.6513, 1.1257, 2.07226", \
+            "0.196454, 0.210881, 0.240113, 0.298613, 0.415898, 0.651992, 1.12677, 2.07603", \
+            "0.19715, 0.211511, 0.240726, 0.299341, 0.417231, 0.653392, 1.12506, 2.08096", \
+            "0.197573, 0.212063, 0.241342, 0.299827, 0.417437, 0.653466, 1.1276, 2.07573", \
+            "0.197704, 0.21233, 0.241364, 0.30013, 0.417713, 0.65314, 1.12875, 2.07554", \
+            "0.198732, 0.212813, 0.241696, 0.300334, 0.41805, 0.654255, 1.12854, 2.07929", \
+            "0.203322, 0.216791, 0.244325, 0.300667, 0.417746, 0.654199, 1.12772, 2.07851");
         }
       }
       timing () {
@@ -634,52 +634,52 @@ library (lr_sc__tt_025C_1v80) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          values ("0.834294, 0.879117, 0.968547, 1.1473, 1.50367, 2.216, 3.64216, 6.49163", \
-            "0.829403, 0.87459, 0.964732, 1.14452, 1.50252, 2.21713, 3.64495, 6.49491", \
-            "0.824684, 0.870177, 0.960961, 1.14207, 1.50238, 2.21953, 3.64983, 6.50033", \
-            "0.826635, 0.872029, 0.962826, 1.14447, 1.50637, 2.22708, 3.66111, 6.51533", \
-            "0.848054, 0.89281, 0.98271, 1.16312, 1.52446, 2.24668, 3.68562, 6.54611", \
-            "0.904342, 0.94843, 1.03701, 1.21514, 1.57366, 2.2937, 3.73352, 6.59982", \
-            "0.962693, 1.00642, 1.09433, 1.27122, 1.62782, 2.34511, 3.7833, 6.64881", \
-            "1.02014, 1.06369, 1.15118, 1.32761, 1.68304, 2.39864, 3.83509, 6.70018", \
-            "1.13072, 1.17411, 1.26145, 1.43765, 1.79269, 2.5069, 3.94072, 6.80275", \
-            "1.23889, 1.28198, 1.36873, 1.54419, 1.8997, 2.61454, 4.04742, 6.90853");
+          values ("0.81789, 0.862748, 0.952202, 1.1309, 1.48711, 2.19984, 3.62603, 6.4749", \
+            "0.812715, 0.857907, 0.948114, 1.12795, 1.48615, 2.20047, 3.62812, 6.47765", \
+            "0.807747, 0.853238, 0.944141, 1.12521, 1.48554, 2.20288, 3.63467, 6.48988", \
+            "0.80956, 0.854932, 0.945676, 1.12728, 1.48934, 2.21009, 3.64449, 6.50143", \
+            "0.830925, 0.875647, 0.96535, 1.14575, 1.50705, 2.22934, 3.66819, 6.52902", \
+            "0.887236, 0.931225, 1.01963, 1.19767, 1.55598, 2.27605, 3.71577, 6.58177", \
+            "0.9456, 0.989209, 1.07695, 1.25365, 1.61007, 2.32713, 3.76697, 6.63415", \
+            "1.00288, 1.04641, 1.13385, 1.31, 1.66527, 2.38053, 3.81791, 6.68379", \
+            "1.1134, 1.15673, 1.24389, 1.41983, 1.77462, 2.48888, 3.92235, 6.78898", \
+            "1.22152, 1.26467, 1.35114, 1.52629, 1.88145, 2.59602, 4.02913, 6.89096");
         }
         rise_transition (delay_template) {
-          values ("0.614398, 0.659112, 0.748114, 0.926981, 1.28253, 1.99215, 3.41722, 6.26708", \
-            "0.614619, 0.659245, 0.748143, 0.926007, 1.28085, 1.99131, 3.41968, 6.26435", \
-            "0.614574, 0.659109, 0.748541, 0.925958, 1.28192, 1.99331, 3.41782, 6.25457", \
-            "0.614516, 0.65914, 0.748025, 0.926711, 1.28115, 1.9919, 3.41775, 6.26039", \
-            "0.614433, 0.659212, 0.747897, 0.926552, 1.28176, 1.99286, 3.41877, 6.26599", \
-            "0.614472, 0.659179, 0.748565, 0.926473, 1.2824, 1.99301, 3.41793, 6.26501", \
-            "0.614185, 0.659122, 0.747796, 0.926515, 1.28144, 1.99359, 3.41807, 6.2644", \
-            "0.614238, 0.659188, 0.747754, 0.925839, 1.28245, 1.99281, 3.419, 6.26397", \
-            "0.614479, 0.658739, 0.747306, 0.925247, 1.28163, 1.9913, 3.41924, 6.25505", \
-            "0.623296, 0.665407, 0.751312, 0.925333, 1.28103, 1.99383, 3.41788, 6.25846");
+          values ("0.600685, 0.645404, 0.734373, 0.912706, 1.26694, 1.97779, 3.40471, 6.25172", \
+            "0.600482, 0.645137, 0.733873, 0.912125, 1.26763, 1.97937, 3.4005, 6.24533", \
+            "0.600839, 0.644952, 0.734501, 0.911577, 1.26671, 1.97907, 3.4061, 6.25294", \
+            "0.600102, 0.64549, 0.734371, 0.912, 1.26656, 1.97862, 3.39883, 6.25369", \
+            "0.600217, 0.644729, 0.734366, 0.91193, 1.26726, 1.97931, 3.40116, 6.25116", \
+            "0.600436, 0.644585, 0.733994, 0.912695, 1.26697, 1.97837, 3.40011, 6.25184", \
+            "0.600664, 0.645098, 0.734398, 0.911988, 1.26761, 1.97962, 3.40668, 6.25779", \
+            "0.600193, 0.645087, 0.734478, 0.911837, 1.2684, 1.97924, 3.40606, 6.25338", \
+            "0.600632, 0.644688, 0.733445, 0.911794, 1.26699, 1.97846, 3.40493, 6.25151", \
+            "0.610097, 0.652785, 0.737817, 0.911623, 1.26665, 1.97884, 3.40247, 6.24739");
         }
         cell_fall (delay_template) {
-          values ("0.059291, 0.0628692, 0.069925, 0.0837346, 0.110443, 0.161721, 0.260435, 0.45284", \
-            "0.0631185, 0.0666856, 0.0737187, 0.0874905, 0.114159, 0.165405, 0.264103, 0.456503", \
-            "0.070945, 0.0744629, 0.0814402, 0.0951297, 0.121707, 0.172866, 0.271528, 0.463928", \
-            "0.0870769, 0.0904809, 0.0972509, 0.1107, 0.136985, 0.187955, 0.286535, 0.478908", \
-            "0.119483, 0.123083, 0.129939, 0.14277, 0.168199, 0.218402, 0.316725, 0.509055", \
-            "0.165184, 0.170254, 0.179984, 0.19777, 0.228927, 0.280688, 0.377827, 0.569731", \
-            "0.196131, 0.202399, 0.214371, 0.236364, 0.274801, 0.338303, 0.439325, 0.630657", \
-            "0.218844, 0.226176, 0.240049, 0.265735, 0.310537, 0.384495, 0.500045, 0.691634", \
-            "0.249345, 0.258403, 0.275659, 0.307605, 0.363476, 0.455726, 0.599395, 0.814238", \
-            "0.267161, 0.277764, 0.297962, 0.335274, 0.400782, 0.508917, 0.67734, 0.927872");
+          values ("0.058362, 0.0619396, 0.0689982, 0.0828085, 0.109508, 0.160758, 0.259433, 0.451786", \
+            "0.0621904, 0.0657585, 0.0727946, 0.0865634, 0.113224, 0.164446, 0.263104, 0.455449", \
+            "0.0700258, 0.0735427, 0.0805176, 0.0942041, 0.120769, 0.171906, 0.270529, 0.462869", \
+            "0.0861822, 0.0895771, 0.0963511, 0.109785, 0.136058, 0.186995, 0.285534, 0.477857", \
+            "0.118457, 0.122093, 0.129012, 0.141871, 0.167275, 0.217473, 0.315723, 0.508005", \
+            "0.163597, 0.168744, 0.178557, 0.196467, 0.227813, 0.279744, 0.376834, 0.568683", \
+            "0.194116, 0.200451, 0.212538, 0.234717, 0.273372, 0.337133, 0.438331, 0.629617", \
+            "0.216444, 0.223829, 0.237826, 0.263724, 0.308809, 0.383103, 0.498964, 0.690588", \
+            "0.246232, 0.255368, 0.272815, 0.305024, 0.361239, 0.453919, 0.598018, 0.813239", \
+            "0.26346, 0.274137, 0.294571, 0.332158, 0.398114, 0.506743, 0.675669, 0.926663");
         }
         fall_transition (delay_template) {
-          values ("0.0679138, 0.0721893, 0.0806833, 0.0974713, 0.130373, 0.195017, 0.322447, 0.575797", \
-            "0.0676729, 0.0719652, 0.0804493, 0.097202, 0.130148, 0.194823, 0.322239, 0.575743", \
-            "0.0672111, 0.0714842, 0.0799521, 0.0967471, 0.129751, 0.194508, 0.32209, 0.575667", \
-            "0.0695073, 0.0731904, 0.0808248, 0.0964426, 0.128962, 0.193939, 0.321801, 0.575552", \
-            "0.0844419, 0.0873284, 0.0933006, 0.106029, 0.133655, 0.19377, 0.321194, 0.575249", \
-            "0.120446, 0.123739, 0.130091, 0.141961, 0.164006, 0.212767, 0.325492, 0.57484", \
-            "0.150418, 0.154394, 0.161974, 0.176121, 0.201672, 0.246398, 0.345637, 0.57776", \
-            "0.176955, 0.181435, 0.19018, 0.206493, 0.235361, 0.285237, 0.375429, 0.591128", \
-            "0.223711, 0.229298, 0.240096, 0.259943, 0.2952, 0.354867, 0.452012, 0.64031", \
-            "0.265054, 0.271658, 0.28443, 0.307479, 0.348277, 0.417041, 0.526157, 0.707359");
+          values ("0.0665719, 0.070848, 0.0793229, 0.0960698, 0.128985, 0.193617, 0.321027, 0.574394", \
+            "0.0663615, 0.0706314, 0.0791061, 0.0958221, 0.128726, 0.193426, 0.320812, 0.574314", \
+            "0.0658845, 0.0701525, 0.0786164, 0.0953951, 0.128379, 0.193111, 0.320705, 0.57426", \
+            "0.0682809, 0.0720236, 0.0796012, 0.0951499, 0.127588, 0.192542, 0.320393, 0.574119", \
+            "0.0835349, 0.0863729, 0.0923183, 0.104937, 0.132446, 0.192286, 0.319797, 0.574138", \
+            "0.119351, 0.12269, 0.129052, 0.140949, 0.162945, 0.211721, 0.324041, 0.573438", \
+            "0.149066, 0.153042, 0.160722, 0.174987, 0.20066, 0.245479, 0.344029, 0.576169", \
+            "0.175427, 0.180002, 0.18876, 0.205165, 0.234356, 0.284218, 0.375039, 0.589684", \
+            "0.221788, 0.227518, 0.238457, 0.258553, 0.293913, 0.353817, 0.450955, 0.63879", \
+            "0.263112, 0.269656, 0.282426, 0.305712, 0.346732, 0.41575, 0.525817, 0.706186");
         }
       }
     }

@@ -1,5 +1,5 @@
 # Deliberate test bug: scales every cell_rise entry of lr_sc__staoi21_1's A1 arc in the committed tt
-# Liberty by 1.5, so that OpenSTA times the decoder's worst path about 15% slower than its cells are.
+# Liberty by 1.5, so that OpenSTA times the decoder's worst path about a third slower than its cells are.
 # Run by the faults check of signoff on a copy of the project and its build, where `make block-report
 # block-path` must fail on the path delay.
 import re

@@ -1,5 +1,5 @@
 # Deliberate test bug: lowers default_max_transition of the committed tt Liberty from 1.28 ns to 1.0 ns,
-# below the 1.1 ns slew of the decoder's slowest output. Run by the faults check of signoff on a copy of
+# below the 1.08 ns slew of the decoder's slowest output. Run by the faults check of signoff on a copy of
 # the project and its build, where `make block-report` must fail on the nets above the new limit.
 import re
 

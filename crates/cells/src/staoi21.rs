@@ -18,21 +18,24 @@ const MET1_SPACE: Nm = 140; // m1.2
 
 // Heights, bottom up. The p contacts sit 0.06 below the top of the pfet (licon.5c) so that the W and Z
 // met1 runs keep m1.2 from the Y run below them. The Y run is 0.26 high, enough for a via1 (via.4a
-// and via.5a), since it is part of the Y pin.
+// and via.5a), since it is part of the Y pin. Between its mcons the X run stops 0.14 below the landing
+// of an mcon at y = 0.85, so that the input pads above it keep their crossings there.
 const N_CONTACT: (Nm, Nm) = (360, 530);
 const N_PAD: (Nm, Nm) = (360, 580);
 const N_MCON: (Nm, Nm) = (410, 580);
-const X_RUN: (Nm, Nm) = (380, 610);
+const X_PAD: (Nm, Nm) = (380, 610);
+const X_RUN: (Nm, Nm) = (380, 595);
 const POLY_BAR: (Nm, Nm) = (765, 1095);
-const A1_RUN: (Nm, Nm) = (765, 1045);
+const A1_LANE: (Nm, Nm) = (1185, 1355);
 const Y_MCON: (Nm, Nm) = (1215, 1385);
 const Y_RUN: (Nm, Nm) = (1185, 1445);
 const P_CONTACT: (Nm, Nm) = (1570, 1740);
 const P_PAD: (Nm, Nm) = (1570, 1785);
 const P_MCON: (Nm, Nm) = (1615, 1785);
 const WZ_RUN: (Nm, Nm) = (1585, 1815);
-const A2_PIN: (Nm, Nm) = (1585, 1955);
 const Z_CHANNEL: (Nm, Nm) = (1955, 2125);
+/// Room between the islands, for A2's pad over two tracks in the band
+const ISLAND_GAP: Nm = 770;
 
 /// lr_sc__staoi21_1: Y = !((A1 & A2) | B), with Schmitt-trigger action on A1 and A2 only.
 ///
@@ -43,8 +46,9 @@ const Z_CHANNEL: (Nm, Nm) = (1955, 2125);
 /// the nfet ones below the poly bar that carries Y and the pfet ones above it.
 ///
 /// X joins on a met1 run above VGND, W and Z on met1 runs below VPWR, and the three Y drains on a met1
-/// run across the middle, which is part of the Y pin. A1 is contacted twice and joined on met1 (part
-/// of the A1 pin); A2 is contacted once, in the gap between the islands, and brought up to a met1 pin.
+/// run across the middle, which is part of the Y pin. A1 is contacted twice and joined on an li1 lane
+/// under the Y run; A2 is contacted once, on a band pad in the gap between the islands. Every signal
+/// pin is li1 with two track crossings or more where an mcon lands clear of the other nets' met1.
 pub fn staoi21_1(template: &Template) -> Drawn {
     let budget = &template.budget;
     let (nfet_bottom, nfet_top) = budget.nfet_diffusion;
@@ -67,10 +71,7 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     let a1_left = c0 + HALF + LI1_SPACE + LI1_ENCLOSE_LICON_END;
     let c1 = c0 + up_to_grid(a1_left - c0 + LICON + POLY_ENCLOSE_LICON + POLY_SPACE + GATE_LENGTH / 2 - PITCH / 2, 10);
     let c2 = c1 + PITCH;
-    // A2's contact between the islands, with li1 room to the W pad at c2 and the Z pad at c3, and
-    // met1 room between its pin and the W run
-    let a2_column = (c2 + WIDE + LI1_SPACE + HALF).max(c2 + 2 * (HALF + MET1_PAST_MCON) + MET1_SPACE);
-    let c3 = a2_column + HALF + LI1_SPACE + HALF;
+    let c3 = c2 + ISLAND_GAP;
     let column = |k: Nm| c3 + k * PITCH;
     let (c4, c5, c6, c7, c8, c9, c10) = (column(1), column(2), column(3), column(4), column(5), column(6), column(7));
     let right = c10 + HALF + DIFF_ENCLOSE_LICON + budget.side_margin_diffusion;
@@ -119,7 +120,7 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         cell.rect(layer::POLY, Rect::new(contact.x0 - POLY_ENCLOSE_LICON, POLY_BAR.0, contact.x1 + POLY_ENCLOSE_LICON, POLY_BAR.1));
     }
     assert!(a1_contacts[0].x1 + POLY_ENCLOSE_LICON + POLY_SPACE <= g_a2 - GATE_LENGTH / 2);
-    let a2_contact = band_contact(a2_column);
+    let a2_contact = band_contact(template.vertical_track(5));
     cell.rect(layer::POLY, Rect::new(g_a2 - GATE_LENGTH / 2, POLY_BAR.0, g_a2_second + GATE_LENGTH / 2, POLY_BAR.1));
     let y_contact = band_contact(c7);
     cell.rect(layer::POLY, Rect::new(nf[0] - GATE_LENGTH / 2, POLY_BAR.0, pf[2] + GATE_LENGTH / 2, POLY_BAR.1));
@@ -157,8 +158,11 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         cell.rect(li1, Rect::new(x - WIDE, N_PAD.0, x + WIDE, N_PAD.1));
         cell.rect(layer::MCON, column_rect(x, N_MCON.0, N_MCON.1));
     }
-    assert!(N_MCON.0 - X_RUN.0 >= MET1_AROUND_MCON && X_RUN.1 - N_MCON.1 >= MET1_AROUND_MCON);
-    cell.rect(layer::MET1, Rect::new(c2 - HALF - MET1_PAST_MCON, X_RUN.0, c7 + HALF + MET1_PAST_MCON, X_RUN.1));
+    assert!(N_MCON.0 - X_PAD.0 >= MET1_AROUND_MCON && X_PAD.1 - N_MCON.1 >= MET1_AROUND_MCON);
+    for x in [c2, c5, c7] {
+        cell.rect(layer::MET1, Rect::new(x - HALF - MET1_PAST_MCON, X_PAD.0, x + HALF + MET1_PAST_MCON, X_PAD.1));
+    }
+    cell.rect(layer::MET1, Rect::new(c2, X_RUN.0, c7, X_RUN.1));
 
     // W: pfet pads at c0 and c2 on a met1 run
     for x in [c0, c2] {
@@ -167,9 +171,11 @@ pub fn staoi21_1(template: &Template) -> Drawn {
     }
     cell.rect(layer::MET1, Rect::new(c0 - HALF - MET1_PAST_MCON, WZ_RUN.0, c2 + HALF + MET1_PAST_MCON, WZ_RUN.1));
 
-    // Z: c1, c3 and c5 on an li1 channel above the pfets, c5, c7 and c9 on a met1 run
+    // Z: c1, c3 and c5 on an li1 channel above the pfets, c5, c7 and c9 on a met1 run. The pads at c1, c3
+    // and c5 enclose their contacts sideways, to keep li.3 from the A1 lane below.
     for x in [c1, c3, c5] {
-        cell.rect(li1, column_rect(x, P_CONTACT.0 - LI1_ENCLOSE_LICON_END, Z_CHANNEL.1));
+        cell.rect(li1, Rect::new(x - WIDE, P_CONTACT.0, x + WIDE, P_CONTACT.1));
+        cell.rect(li1, column_rect(x, P_CONTACT.0, Z_CHANNEL.1));
     }
     cell.rect(li1, Rect::new(c1 - HALF, Z_CHANNEL.0, c5 + HALF, Z_CHANNEL.1));
     for x in [c7, c9] {
@@ -179,51 +185,51 @@ pub fn staoi21_1(template: &Template) -> Drawn {
         cell.rect(layer::MCON, column_rect(x, P_MCON.0, P_MCON.1));
     }
     cell.rect(layer::MET1, Rect::new(c5 - HALF - MET1_PAST_MCON, WZ_RUN.0, c9 + HALF + MET1_PAST_MCON, WZ_RUN.1));
-    assert!(WZ_RUN.0 - Y_RUN.1 >= MET1_SPACE && Y_RUN.0 - A1_RUN.1 >= MET1_SPACE && A1_RUN.0 - X_RUN.1 >= MET1_SPACE);
+    assert!(WZ_RUN.0 - Y_RUN.1 >= MET1_SPACE && Y_RUN.0 - X_PAD.1 >= MET1_SPACE);
 
     // Y: the nfet drain of B at c0, the pfet drain at c4 and the feedback gate contact at c7, on a met1 run.
-    // The li1 at c7 widens left to hold the track crossings at x 4.83. The run stays in the pin although it
-    // lies between the met1 tracks, because with the drains and the run as OBS the detailed router finds
-    // no access point on Y in some placements (DRT-0073).
+    // The c0 drain widens left over the track at x 0.69 and the c7 contact over the one at x 4.83, where
+    // the hit points are. The run stays in the pin although it lies between the met1 tracks, because with
+    // the drains and the run as OBS the detailed router finds no access point on Y in some placements
+    // (DRT-0073). The c4 drain meets the run through an mcon on its contact, since the A1 lane passes
+    // below it.
     let y_tracks = (template.vertical_track((c7 - template.vertical_tracks.0) / template.vertical_tracks.1), template.horizontal_track(2));
-    let y_c0 = [column_rect(c0, N_CONTACT.0 - LI1_ENCLOSE_LICON_END, Y_MCON.1)];
-    let y_c4 = vec![Rect::new(c4 - WIDE, P_CONTACT.0, c4 + WIDE, P_CONTACT.1), column_rect(c4, Y_MCON.0, P_CONTACT.1)];
-    let y_c7 = vec![Rect::new((c7 - HALF).min(y_tracks.0 - MCON / 2), POLY_BAR.0, c7 + HALF, Y_MCON.1)];
-    for x in [c0, c4, c7] {
+    let y_c0 = [column_rect(c0, N_CONTACT.0 - LI1_ENCLOSE_LICON_END, Y_MCON.1), Rect::new(template.vertical_track(1) - MCON / 2, POLY_BAR.0, c0 + HALF, Y_MCON.1)];
+    let y_c4 = [Rect::new(c4 - WIDE, P_CONTACT.0, c4 + WIDE, P_PAD.1)];
+    let y_c7 = [Rect::new((c7 - HALF).min(y_tracks.0 - MCON / 2), POLY_BAR.0, c7 + HALF, Y_MCON.1)];
+    for x in [c0, c7] {
         cell.rect(layer::MCON, column_rect(x, Y_MCON.0, Y_MCON.1));
     }
+    cell.rect(layer::MCON, column_rect(c4, P_MCON.0, P_MCON.1));
     let y_run = Rect::new(c0 - HALF - MET1_PAST_MCON, Y_RUN.0, c7 + HALF + MET1_PAST_MCON, Y_RUN.1);
+    let y_riser = Rect::new(c4 - HALF - MET1_PAST_MCON, Y_RUN.0, c4 + HALF + MET1_PAST_MCON, WZ_RUN.1);
+    assert!((c5 - HALF - MET1_PAST_MCON) - y_riser.x1 >= MET1_SPACE && y_riser.x0 - (c2 + HALF + MET1_PAST_MCON) >= MET1_SPACE);
     row::pin(&mut cell, "Y", li1, &y_c0, Point::new(c0, Y_MCON.0));
     row::pin(&mut cell, "Y", li1, &y_c4, Point::new(c4, P_CONTACT.0));
     row::pin(&mut cell, "Y", li1, &y_c7, Point::new(y_tracks.0, y_tracks.1));
-    row::pin(&mut cell, "Y", layer::MET1, &[y_run], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
+    row::pin(&mut cell, "Y", layer::MET1, &[y_run, y_riser], Point::new(c4, (Y_RUN.0 + Y_RUN.1) / 2));
 
-    // A1: two pads on the band, joined on met1 across the first A2 gate. Each pad reaches down so that an
-    // mcon fits on the track crossing below the band, because a pad without one gives the router a pin
-    // shape it cannot land on.
-    let a1_run = Rect::new(a1_contacts[0].x0 - MET1_PAST_MCON, A1_RUN.0, a1_contacts[1].x1 + MET1_PAST_MCON, A1_RUN.1);
-    let pad_bottom = band.0.min(template.horizontal_track(2) - MCON / 2);
-    for contact in a1_contacts {
-        let pad = Rect::new(contact.x0 - LI1_ENCLOSE_LICON_END, pad_bottom, contact.x1 + LI1_ENCLOSE_LICON_END, band.1);
-        cell.rect(layer::MCON, contact);
-        let centre = Point::new((contact.x0 + contact.x1) / 2, (band.0 + band.1) / 2);
-        row::pin(&mut cell, "A1", li1, &[pad], centre);
-    }
-    row::pin(&mut cell, "A1", layer::MET1, &[a1_run], Point::new(template.vertical_track(4), template.horizontal_track(2)));
+    // A1: two pads on the band, joined on an li1 lane under the Y run. The first pad reaches down past
+    // the crossing at y 0.51 and the second to the one at 0.85, because the Y run takes the crossings
+    // at 1.19.
+    let a1_pads = [
+        Rect::new(a1_contacts[0].x0 - LI1_ENCLOSE_LICON_END, template.horizontal_track(1) - MCON / 2, a1_contacts[0].x1 + LI1_ENCLOSE_LICON_END, A1_LANE.1),
+        Rect::new(a1_contacts[1].x0 - LI1_ENCLOSE_LICON_END, template.horizontal_track(2) - MCON / 2, a1_contacts[1].x1 + LI1_ENCLOSE_LICON_END, A1_LANE.1),
+    ];
+    let a1_lane = Rect::new(a1_pads[0].x0, A1_LANE.0, a1_pads[1].x1, A1_LANE.1);
+    assert!(A1_LANE.0 - band.1 >= LI1_SPACE && P_CONTACT.0 - A1_LANE.1 >= LI1_SPACE);
+    assert!(a1_pads[0].x0 - (c0 + HALF) >= LI1_SPACE && (c2 - WIDE) - a1_pads[0].x1 >= LI1_SPACE);
+    let centre = Point::new(template.vertical_track(2), template.horizontal_track(2));
+    row::pin(&mut cell, "A1", li1, &[a1_pads[0], a1_lane, a1_pads[1]], centre);
 
-    // A2: up from its contact, past the Y run, to a met1 pin below VPWR that holds two track crossings
-    cell.rect(li1, Rect::new(a2_column - HALF, POLY_BAR.0, a2_column + HALF, P_MCON.1));
-    cell.rect(layer::MCON, column_rect(a2_column, P_MCON.0, P_MCON.1));
-    let a2_track = template.horizontal_track(5);
-    let a2_right = template.vertical_track(6) + MCON / 2;
-    let a2_pin = Rect::new(a2_column - HALF - MET1_PAST_MCON, A2_PIN.0, a2_right, A2_PIN.1);
-    assert!(a2_pin.x0 - (c2 + HALF + MET1_PAST_MCON) >= MET1_SPACE && (c5 - HALF - MET1_PAST_MCON) - a2_pin.x1 >= MET1_SPACE);
-    assert!(a2_track + MCON / 2 <= A2_PIN.1 && height - template.rail_width / 2 - A2_PIN.1 >= MET1_SPACE);
-    row::pin(&mut cell, "A2", layer::MET1, &[a2_pin], Point::new(template.vertical_track(5), a2_track));
+    // A2: one pad on the band over the crossings at x 2.53 and 2.99
+    let a2_pad = Rect::new(a2_contact.x0 - LI1_ENCLOSE_LICON_END, template.horizontal_track(2) - MCON / 2, template.vertical_track(6) + MCON / 2, band.1);
+    assert!(a2_pad.x0 - a1_pads[0].x1 >= LI1_SPACE && a1_pads[1].x0 - a2_pad.x1 >= LI1_SPACE);
+    row::pin(&mut cell, "A2", li1, &[a2_pad], Point::new(template.vertical_track(5), template.horizontal_track(2)));
 
     // B: its contact left of its gate, and an li1 pin over two horizontal tracks
     let b_pin = Rect::new(template.vertical_track(0) - MCON / 2, POLY_BAR.0, b_contact.x1, template.horizontal_track(3) + MCON / 2);
-    assert!(b_pin.x0 >= budget.side_margin_li1);
+    assert!(b_pin.x0 >= budget.side_margin_li1 && y_c0[1].x0 - b_pin.x1 >= LI1_SPACE);
     row::pin(&mut cell, "B", li1, &[b_pin], Point::new(template.vertical_track(0), template.horizontal_track(2)));
 
     let mut pins = vec![

@@ -230,7 +230,7 @@ mod tests {
 
     #[test]
     fn aoi21_output_crossing_near_the_x_run_is_not_a_hit_point() {
-        // lr_sc__staoi21_1's Y pad over the met1 OBS of node X
+        // lr_sc__staoi21_1's Y pad over the met1 OBS of node X, as first drawn
         let pad = Region::from_rects([Rect::new(4745, 765, 4925, 1385)]);
         let x_run = [Rect::new(1805, 380, 4985, 610)];
         let found = crossings(&pad, &[], &x_run, &li1(), TRACKS);

@@ -19,17 +19,22 @@ fn pdk_root() -> String {
     std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
 }
 
-/// A scratch library of inv_1 and tap_1 as `lucidrows draw` writes them.
+/// A scratch library of inv_1 and tap_1, or of other cells, as `lucidrows draw` writes them.
 struct Scratch {
     folder: tempfile::TempDir,
     template_file: PathBuf,
+    cells: Vec<&'static str>,
 }
 
 impl Scratch {
     fn new() -> Scratch {
+        Scratch::of(&["lr_sc__inv_1", "lr_sc__tap_1"])
+    }
+
+    fn of(cells: &[&'static str]) -> Scratch {
         let folder = tempfile::tempdir().unwrap();
         let template = template();
-        for name in ["lr_sc__inv_1", "lr_sc__tap_1"] {
+        for &name in cells {
             let drawn = cells::generator(name).unwrap()(&template);
             let view = lef::Abstract { cell: &drawn.cell, class: drawn.class, site: &template.site, symmetry: drawn.symmetry, pins: drawn.pins.clone() };
             std::fs::write(folder.path().join(format!("{name}.lef")), lef::macro_text(&view, "scratch", &template.grid).unwrap()).unwrap();
@@ -39,7 +44,7 @@ impl Scratch {
         std::fs::write(folder.path().join("lr_site.lef"), lef::site_text(&template.site, template.site_width, template.height, "scratch")).unwrap();
         std::fs::write(folder.path().join("row.rows"), "u_tap lr_sc__tap_1 0 0 N\nu_inv lr_sc__inv_1 0.46 0 N\n").unwrap();
         let template_file = repository().join("template/lr_sc.toml");
-        Scratch { folder, template_file }
+        Scratch { folder, template_file, cells: cells.to_vec() }
     }
 
     fn path(&self, file: &str) -> PathBuf {
@@ -65,19 +70,18 @@ cdl = "{root}/cells/{{cell}}/{{cell}}.cdl"
 
 [views.liberty]
 tt_025C_1v80 = "{root}/lib/lr_sc__tt_025C_1v80.lib"
-
-[[cell]]
-name = "lr_sc__inv_1"
-
-[[cell]]
-name = "lr_sc__tap_1"
-wells = "tap"
-liberty = false
 "#,
             template = self.template_file.display(),
             pdk = pdk_root(),
             root = root.display(),
         );
+        let mut text = text;
+        for name in &self.cells {
+            text.push_str(&format!("\n[[cell]]\nname = \"{name}\"\n"));
+            if *name == TAP {
+                text.push_str("wells = \"tap\"\nliberty = false\n");
+            }
+        }
         Manifest::parse(&text, "scratch.toml", &|_| None).unwrap()
     }
 
@@ -767,6 +771,18 @@ fn pin_access_counts_hit_points_of_the_drawn_inverter() {
     assert_eq!(found.status, Status::Pass, "{}", reason(&found));
     assert_eq!((found.measured["hit_points:A"], found.measured["hit_points:Y"], found.limit["hit_points_min"]), (2.0, 4.0, 2.0));
     assert_eq!(verdict(&scratch.run(), TAP, "pins.access").measured["signal_pins"], 0.0);
+}
+
+#[test]
+fn aoi21_pins_each_hold_two_hit_points_or_more() {
+    // A1 at (1.15, 0.51) and (1.15, 0.85), A2 at (2.53, 0.85) and (2.99, 0.85), B at (0.23, 0.85) and
+    // (0.23, 1.19), Y at (0.69, 0.85), (0.69, 1.19) and (4.83, 1.19)
+    let scratch = Scratch::of(&["lr_sc__staoi21_1"]);
+    let found = verdict(&scratch.run(), "lr_sc__staoi21_1", "pins.access").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    let counts: Vec<f64> = ["A1", "A2", "B", "Y"].iter().map(|pin| found.measured[&format!("hit_points:{pin}")]).collect();
+    assert_eq!(counts, [2.0, 2.0, 2.0, 3.0]);
+    assert_eq!(found.measured["least_hit_points"], 2.0);
 }
 
 #[test]

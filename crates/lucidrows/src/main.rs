@@ -149,17 +149,17 @@ const VERILOG_POINT: (usize, usize) = (3, 3);
 const HISTORY_NOTES: [(&str, &str); 2] = [
     (
         "tt_025C_1v80",
-        "Every table is taken from a settled operating point. When the same input had its opposite edge less than 72 ns earlier, \
-         a delay can exceed its table by more than 5% or 2 ps. The worst case is lr_sc__staoi21_1 from A1 with Y rising, 13.8% slower \
-         4.2 ns after that edge (20 ps, 0.5 fF). Every other arc stays within 4.4% once the edges are 4 ns plus 400 ns/pF of load \
+        "Every table is taken from a settled operating point. When the same input had its opposite edge less than 32 ns earlier, \
+         a delay can exceed its table by more than 5% or 2 ps. The worst case is lr_sc__staoi21_1 from A1 with Y rising, 9.9% slower \
+         4.2 ns after that edge (20 ps, 0.5 fF). Every other arc stays within 5% once the edges are 4 ns plus 400 ns/pF of load \
          apart. See doc/datasheet.rst.",
     ),
     (
         "ss_100C_1v60",
         "Every table is taken from a settled operating point. When the same input had its opposite edge less than 16 ns earlier, \
-         a delay can exceed its table by more than 5% or 2 ps. The worst cases are lr_sc__staoi21_1 from A1, 9.6% slower with Y rising \
-         (40 ps, 0.5 fF) and 6.1% with Y falling (480 ps, 0.5 fF), 4.2 ns after that edge. Every other arc stays within 4.9% once \
-         the edges are 4 ns plus 400 ns/pF of load apart. See doc/datasheet.rst.",
+         a delay can exceed its table by more than 5% or 2 ps. The worst cases are lr_sc__staoi21_1 from A1, 7.4% slower with Y rising \
+         (20 ps, 0.5 fF) and 7.1% with Y falling (480 ps, 0.5 fF), and from A2 with Y falling, 5.2% slower (320 ps, 0.5 fF), 4.2 ns \
+         after that edge. Every other arc stays within 4.7% once the edges are 4 ns plus 400 ns/pF of load apart. See doc/datasheet.rst.",
     ),
 ];
 
