@@ -12,7 +12,7 @@ The slow enable goes through the gain-oriented Schmitt trigger lr_sc__stinvhg_1 
 Each address bit A[i] goes through lr_sc__stinv_1 to an[i], and then through lr_sc__inv_1 to its true phase ap[i] and through a second lr_sc__inv_1 to its complement bn[i].
 A Schmitt-trigger output rises slowly, so each one drives a single inverter and the inverters carry the fanout.
 The predecode and the outputs use lr_sc__staoi21_1 as a NOR2, with A1 and A2 tied to one operand and B on the other.
-A1 and A2 tied load a net five times as much as B (10.5 against 2.2 fF), so the net with the larger fanout goes on B, that is en_n in the upper predecode and q_hi in the outputs, and each address phase is used once on A1 and A2 and once on B.
+A1 and A2 tied load a net four times as much as B (9.7 against 2.2 fF), so the net with the larger fanout goes on B, that is en_n in the upper predecode and q_hi in the outputs, and each address phase is used once on A1 and A2 and once on B.
 The upper predecode gives EN & !A[2] and EN & A[2], the lower predecode gives the four states of A[1:0], and each predecode line is inverted by lr_sc__inv_1.
 Each output is then the NOR of one inverted upper and one inverted lower line.
 VALID is the one AOI21 used whole, with ap[2] and ap[1] on A1 and A2 and en_n on B.
@@ -153,7 +153,7 @@ Magic's full rules, which ``signoff`` runs on the routed GDS, hold the latch-up 
 Results
 -------
 
-The figures are from ``make block`` of the change that added the block (``build/block/report.txt``), OpenROAD 26Q2 with 2 threads and seed 1.
+The figures are from ``make block`` of the change that redrew lr_sc__staoi21_1 for pin access (``build/block/report.txt``), OpenROAD 26Q2 with 2 threads and seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -171,18 +171,18 @@ The figures are from ``make block`` of the change that added the block (``build/
    * - Utilisation (logic and taps over the core)
      - 52.3%
    * - Fill cells
-     - 80, 339.39 um2
+     - 78, 339.39 um2
    * - Signal nets
      - 35
    * - Routed wire length
-     - 369.5 um
+     - 370.2 um (369.5 um before the redraw)
    * - Nets over the Liberty's slew or load limit
-     - none (the largest slew is 1.10 ns at u_y_5/Y, against 1.28 ns)
+     - none (the largest slew is 1.08 ns at u_valid/Y, against 1.28 ns)
    * - Worst path at tt_025C_1v80
-     - 3.969 ns, from A[1] rising to Y[3] rising (3.965 ns before the AOI21's A1 pads were lengthened at ef8944e)
+     - 3.822 ns, from A[1] rising to Y[3] rising (3.969 ns before the redraw)
 
 Logic, taps and fill add up to 711.62 um2, which is the core area, so every site of the core is taken.
-The detailed router's own total in the same run is 372 um, against 369.5 um summed over the nets by ``report_wire_length``.
+The detailed router's own total in the same run is 372 um, against 370.2 um summed over the nets by ``report_wire_length``.
 
 .. list-table:: Cells by type
    :header-rows: 1
@@ -209,28 +209,28 @@ The detailed router's own total in the same run is 372 um, against 369.5 um summ
      - 25
      - 218.96
    * - lr_sc__fill_4
-     - 10
-     - 43.79
+     - 13
+     - 56.93
    * - lr_sc__fill_2
-     - 25
-     - 54.74
+     - 18
+     - 39.41
    * - lr_sc__fill_1
-     - 20
-     - 21.90
+     - 22
+     - 24.09
 
 Every signal pin is held to the Liberty's max_transition (1.28 ns by default) and max_capacitance (0.064 pF on each output).
 ``report.tcl`` lists the max slew and max capacitance tables of ``report_check_types`` for every pin, with the net of each pin, and ``lucidrows block-limits`` reads them and fails ``make block`` on a value past its limit, naming the net, the pin and both figures.
 A value exactly at the limit passes.
-In ``make check`` at d23bc42 the 31 driven pins were read in each table, and the nearest to its limit were Y[5] at 1.09515 ns of slew and q_lo[0] at 0.02382 pF.
+In ``make block`` of the redraw the 31 driven pins were read in each table, and the nearest to its limit were VALID at 1.08114 ns of slew and ap[1] at 0.02160 pF.
 
 The worst path is timed by OpenSTA inside OpenROAD, on our tt Liberty with the SPEF that the flow extracts, against a virtual clock of 10 ns with no port delays, 0.08 ns input slew and 4 fF on every output.
-Its two rising AOI21 stages take 1.19 and 1.45 ns of the 3.97 ns, because the Schmitt-trigger pull-up is slow (design review, row 16).
+Its two rising AOI21 stages take 1.15 and 1.38 ns of the 3.82 ns, because the Schmitt-trigger pull-up is slow (design review, row 16).
 
 Sign-off
 --------
 
 ``signoff run`` judges ``build/block/decoder.odb`` and ``decoder.gds`` under ``[routed]``.
-In ``signoff run signoff/lucidrows.toml --only routed`` of this change, the block uses every cell drawn so far as it is now drawn, Magic's full rules and the kit's KLayout deck find no violation, and LVS matches 228 devices.
+In ``signoff run signoff/lucidrows.toml --only routed`` of the redraw, the block uses every cell drawn so far as it is now drawn, Magic's full rules and the kit's KLayout deck find no violation, and LVS matches 228 devices.
 The ST NAND2, the buffer and the tie cell are not drawn yet, so their items fail and stand on ``signoff/pending``.
 
 .. figure:: block.png
@@ -246,12 +246,12 @@ The deck chains the cells of the path in ngspice as subcircuits from ``build/ext
 The start port gets a linear ramp with the report's slew between 20 and 80 %.
 
 Each stage is wired as the Liberty times its arc, with the side inputs tied to the first state of the arc's ``when``.
-In the block, A1 and A2 of each AOI21 are tied, but the Liberty times the A1 arc with A2 high and B low, so the deck does the same.
+In the block, A1 and A2 of each AOI21 are tied, but the Liberty times each of them with the other high and B low, so the deck does the same.
 Each net carries a lumped capacitor that brings its load up to the report's Cap, less the Liberty capacitance of the next stage's input for the net's edge.
 The wire resistance is left out, and OpenSTA's delay of a stage runs from the previous output's arrival to its own, so it includes the small wire delay into the stage.
 ``make check`` runs the deck after ``signoff run`` and fails if the path delay differs from OpenSTA's by more than 5 %, naming the stage that differs most in ns.
 
-.. list-table:: Worst path at tt_025C_1v80, A[1] rising to Y[3] rising, in ``make check`` at d23bc42
+.. list-table:: Worst path at tt_025C_1v80, A[1] rising to Y[3] rising, in ``make block-path`` of the redraw of lr_sc__staoi21_1
    :header-rows: 1
 
    * - Stage
@@ -263,50 +263,51 @@ The wire resistance is left out, and OpenSTA's delay of a stage runs from the pr
    * - u_an_1, lr_sc__stinv_1
      - A rise, Y fall
      -
-     - 0.1368
-     - 0.1326 (-3.1 %)
-     - 0.074, 0.073
+     - 0.1383
+     - 0.1342 (-3.0 %)
+     - 0.076, 0.075
    * - u_ap_1, lr_sc__inv_1
      - A fall, Y rise
      -
-     - 0.5172
-     - 0.5271 (+1.9 %)
-     - 0.639, 0.643
+     - 0.5029
+     - 0.5133 (+2.1 %)
+     - 0.619, 0.622
    * - u_bn_1, lr_sc__inv_1
      - A rise, Y fall
      -
-     - 0.2824
-     - 0.2703 (-4.3 %)
-     - 0.240, 0.230
+     - 0.2714
+     - 0.2676 (-1.4 %)
+     - 0.230, 0.226
    * - u_p_lo_3, lr_sc__staoi21_1
-     - A1 fall, Y rise
-     - A2 = 1, B = 0
-     - 1.1947
-     - 1.1814 (-1.1 %)
-     - 0.795, 0.711
+     - A2 fall, Y rise
+     - A1 = 1, B = 0
+     - 1.1533
+     - 1.1463 (-0.6 %)
+     - 0.806, 0.797
    * - u_q_lo_3, lr_sc__inv_1
      - A rise, Y fall
      -
-     - 0.3844
-     - 0.3617 (-5.9 %)
-     - 0.315, 0.307
+     - 0.3733
+     - 0.3602 (-3.5 %)
+     - 0.307, 0.306
    * - u_y_3, lr_sc__staoi21_1
      - A2 fall, Y rise
      - A1 = 1, B = 0
-     - 1.4531
-     - 1.4894 (+2.5 %)
-     - 1.029, 1.023
+     - 1.3824
+     - 1.4144 (+2.3 %)
+     - 1.006, 0.999
    * - Path
      - A[1] rise, Y[3] rise
      -
-     - 3.9687
-     - 3.9625 (-0.2 %)
+     - 3.8217
+     - 3.8361 (+0.4 %)
      -
 
-The path agrees with OpenSTA within 0.2 %, and every stage within 6 %.
+The path agrees with OpenSTA within 0.4 %, and every stage within 3.5 %.
+Before the redraw the same path ran through A1 of u_p_lo_3 and took 3.969 ns in OpenSTA and 3.963 ns in ngspice.
 The fault ``path_arc_slow`` scales the A1 rise table of lr_sc__staoi21_1 by 1.5 in a copy, and ``make block-report block-path`` must then fail.
-Run by hand on a copy of the tree of d23bc42, the worst path moved through A1 of u_y_3 and ngspice gave -25.1 %, with u_y_3 differing most (1.4929 ns against 2.1769 ns).
-The fault ``slew_limit_below_block`` lowers the Liberty's max_transition to 1.0 ns in a copy, and ``make block-report`` must then fail on Y[5] and the other outputs above it.
+Run by hand on a copy of the redrawn tree, the worst path moved through A1 of u_p_lo_3 and u_y_3 and ngspice gave -25.0 %, with u_y_3 differing most (1.3933 ns against 2.0411 ns).
+The fault ``slew_limit_below_block`` lowers the Liberty's max_transition to 1.0 ns in a copy, and ``make block-report`` must then fail on VALID (1.08114 ns) and the seven outputs above 1.0 ns.
 The faults check of ``signoff run`` in the same ``make check`` caught both.
 
 Wired as in the block, with A1 and A2 tied, the same path is faster.

@@ -215,7 +215,7 @@ Layout
 The generator is ``crates/cells/src/staoi21.rs``.
 Every A1 and A2 gate, and the B gate, is shared by an nfet and a pfet.
 The first island holds, left to right, VGND, B, Y, A1, u, A2, X in the n row, with VPWR, B, W, A1, Z, A2, W above.
-A2 is contacted once, in the gap between the first and second islands, and the two A2 gates join on a poly bar in the contact band.
+The two A2 gates join on a poly bar in the contact band, across the gap between the first and second islands.
 The second n island holds VGND, A2, l, A1, X and the two NF fingers, and the p row above it holds Z, A2, Y, A1, Z.
 The three PF fingers follow on an island of their own in the p row.
 The NF gates stop at the poly bar that carries Y, and the PF gates start there, so that one contact on the bar, above an X contact of NF, drives all five.
@@ -223,37 +223,45 @@ The NF gates stop at the poly bar that carries Y, and the PF gates start there, 
 X joins on a met1 run just above VGND, and W and Z join on met1 runs just below VPWR.
 The Z pads of the first islands also meet on li1 above the p row.
 Y joins its three pieces on a met1 run across the middle of the cell, which belongs to the Y pin.
-The run and the drains at c0 and c4 lie between tracks, and the piece at c7 is widened to the track at x = 4.83, where the hit points are.
 The run is 0.26 um high, so a via1 lands on it with the kit's enclosures.
+The pfet drain at c4 meets the run through an mcon on its own contact and a met1 riser, and the drain at c0 and the feedback contact at c7 through mcons at y = 1.3 um.
 With the run and the drains as OBS and only the c7 piece as the pin, the detailed router of the decoder block found no access point on Y (DRT-0073), so they stay in the pin.
-The two A1 contacts join on a met1 run that belongs to the A1 pin, and their li1 pads reach down to y = 0.765 so that each holds an mcon at y = 0.85.
-The A2 pin is met1 only, over its li1 riser, and B is the one pin on li1 alone.
-Pins with met1 are common in the kit as well: 47 of the 437 macros of ``sky130_fd_sc_hd.lef`` carry met1 in a signal pin (counted with a script over the file's PIN sections), among them sky130_fd_sc_hd__a211oi_4.
 
-.. list-table:: Pin hit points, where an mcon fits inside the pin at a track crossing (x, y in um)
+The inputs are on li1 alone.
+The two A1 contacts join on an li1 lane from y = 1.185 to 1.355 um, under the Y run and 0.17 um clear of the band and of the p contacts, and the first A1 pad reaches down into the n row to y = 0.425 um.
+A2 is contacted once, on a pad of its own in the band between the islands, which spans the tracks at x = 2.53 and 2.99 um.
+B keeps its pad left of its gate.
+Between its mcons the X run is 0.215 um high (y 0.38 to 0.595 um) and widens to 0.23 um only around each mcon, so that an mcon landing at y = 0.85 um, which reaches down to 0.735 um, keeps the 0.14 um met1 spacing above it.
+The hit points below are those that ``pins.access`` counts, where an mcon fits inside the pin on li1 and its met1 landing clears every OBS and every other net.
+
+.. list-table:: Pin hit points (x, y in um)
    :header-rows: 1
 
    * - Pin
-     - Layer
      - Hit points
+     - Crossings refused, and why
    * - A1
-     - met1
-     - (1.15, 0.85) to (3.45, 0.85), six crossings
-   * - A1
-     - li1
-     - (1.15, 0.85), (3.45, 0.85)
+     - (1.15, 0.51), (1.15, 0.85)
+     - (1.15, 1.19) and (3.45, 1.19) lie under the Y run, and (3.45, 0.85) is 0.131 um from the X run's pad at c5
    * - A2
-     - met1
-     - (2.53, 1.87), (2.99, 1.87)
+     - (2.53, 0.85), (2.99, 0.85)
+     -
    * - B
-     - li1
      - (0.23, 0.85), (0.23, 1.19)
+     -
    * - Y
-     - li1
-     - (4.83, 0.85), (4.83, 1.19)
+     - (0.69, 0.85), (0.69, 1.19), (4.83, 1.19)
+     - (4.83, 0.85) is 0.125 um from the X run's pad at c7
+
+The first drawing joined A1 on a met1 run across the band and brought A2 up through the p row to a met1 pin below VPWR.
+A2 then had no hit point on li1, and A1 and Y had one each, because their crossings on y = 0.85 um put a landing 0.125 um from the X run (``doc/design_review.rst``, row 46).
+The redraw kept every device, column and gate, and the routes of W and Z, and moved only A1, A2, the c4 drain of Y and the X run.
+The old A1 run lay 0.155 um above the X run and 0.14 um below the Y run over 2.6 um.
+In the netlists that ``signoff extract`` writes, the coupling from A1 to X fell from 0.22 to 0.05 fF, from A1 to Y from 0.41 to 0.26 fF and from A2 to Y from 0.17 to 0.04 fF, and the cell's wiring from 9.03 to 8.71 fF.
+A1's input capacitance fell from 5.54 to 5.18 fF and its rise delay from 1395 to 1274 ps at tt, 80 ps and 4 fF (``doc/cell_tables.rst``).
 
 The plan estimated 10 sites.
-The cell takes 15 because the split stacks need five shared gates on two islands, A2's contact needs a column of its own between them, and the feedback fingers cannot share columns with each other, NF being n only and PF p only.
+The cell takes 15 because the split stacks need five shared gates on two islands, which part by 0.77 um to leave A2's pad two tracks, and the feedback fingers cannot share columns with each other, NF being n only and PF p only.
 It fits between two taps (the cargo test ``every_logic_cell_fits_between_two_taps``).
 The ``aoi21_swap`` fault of ``signoff/lucidrows.toml`` swaps the A1 and B labels in the generator, and LVS catches it.
 The same patch as ``aoi21_swap_logic`` is caught by the logic check, where the extracted layout no longer does what the cell's Verilog and Liberty functions say.
@@ -353,8 +361,87 @@ A threshold is the input at which Y crosses VDD/2, hysteresis is the upward thre
      - 84.7
      - 251.2
 
-Every figure meets its limit.
-The same command without ``--schematic`` runs the extracted netlist, and there the figures move by at most 0.6 mV.
+Every figure meets its limit, and the command gave the same figures to the last digit when it was run again on the redrawn cell.
+The same command without ``--schematic`` runs the netlist that ``signoff extract`` writes, with the wiring capacitance of the layout.
+
+.. code-block:: sh
+
+   signoff sim signoff/lucidrows.toml staoi21_vtc --at vdd=1.8,0.4 --at temp=25
+
+.. list-table:: Extracted figures in mV from the command above, on the cell as redrawn for pin access
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - A1 hysteresis
+     - A1 midpoint
+     - A2 hysteresis
+     - A2 midpoint
+   * - tt
+     - 1.8
+     - 755.4
+     - 855.6
+     - 733.4
+     - 844.6
+   * - ss
+     - 1.8
+     - 738.7
+     - 866.9
+     - 718.0
+     - 856.5
+   * - ff
+     - 1.8
+     - 771.6
+     - 845.4
+     - 748.7
+     - 833.9
+   * - sf
+     - 1.8
+     - 766.9
+     - 805.2
+     - 741.6
+     - 792.6
+   * - fs
+     - 1.8
+     - 743.4
+     - 905.6
+     - 724.9
+     - 896.4
+   * - tt
+     - 0.40
+     - 84.4
+     - 190.2
+     - 79.0
+     - 185.8
+   * - ss
+     - 0.40
+     - 59.5
+     - 196.8
+     - 52.2
+     - 188.1
+   * - ff
+     - 0.40
+     - 98.5
+     - 184.7
+     - 96.3
+     - 183.0
+   * - sf
+     - 0.40
+     - 58.2
+     - 115.3
+     - 46.7
+     - 108.5
+   * - fs
+     - 0.40
+     - 82.3
+     - 253.8
+     - 84.2
+     - 251.6
+
+The extracted figures lie within 0.6 mV of the schematic ones.
+The first drawing, before A1 and A2 moved to li1 (``doc/design_review.rst``, row 46), gave the same figures within 0.1 mV in the same command, A2 at sf and 0.40 V included (46.74 mV both times).
+The ramp is slow enough for every point to settle, and the extraction holds capacitance and no resistance, so the new wiring on the feedback nodes X and Z cannot move a threshold here.
+It shows in the delays instead (``doc/cell_tables.rst``).
 The cargo tests in ``crates/lucidrows/tests/staoi21_benches.rs`` check the bench twice.
 On a behavioural stand-in whose folds follow by hand (``tests/cases/staoi21_stub_hysteresis.sp``), it must read 134.4 mV of hysteresis on both pins and midpoints of 600 and 900 mV.
 On the schematic at sf and 0.40 V, it must agree within 0.5 mV with up and down DC sweeps run in plain ngspice (``tests/cases/staoi21_dc_sweep.sp``).
@@ -421,7 +508,7 @@ The shortest is the settle time of the characterisation runs, 4 ns plus 400 ns/p
 A delay is counted as beyond its table when it is longer than the settled one by more than 5% or 2 ps, the agreement that ``signoff run`` holds the tables to.
 Each run writes ``build/characterise/CORNER/history_SPACING.csv``.
 
-.. list-table:: Largest lengthening of the delay at the settle time, over every grid point and side state, from ``make history`` of the change that added it
+.. list-table:: Largest lengthening of the delay at the settle time, over every grid point and side state, from ``make history`` of the redraw of lr_sc__staoi21_1 for pin access
    :header-rows: 1
 
    * - Arc
@@ -438,23 +525,25 @@ Each run writes ``build/characterise/CORNER/history_SPACING.csv``.
      - 2.65, 3.37
    * - lr_sc__staoi21_1, A1
      - rise, fall
-     - 13.79, 4.40
-     - 9.60, 6.11
+     - 9.94, 4.94
+     - 7.36, 7.06
    * - lr_sc__staoi21_1, A2
      - rise, fall
-     - 4.33, 3.31
-     - 4.41, 4.86
+     - 4.70, 3.61
+     - 4.62, 5.24
    * - lr_sc__staoi21_1, B
      - rise, fall
-     - -0.04, 0.77
-     - -0.10, 1.15
+     - -0.03, 0.84
+     - -0.08, 1.22
    * - lr_sc__inv_1, A
      - rise, fall
      - 0.15, 0.71
      - 0.16, 0.15
 
-Only A1 of the AOI21 goes beyond its table, and every delay beyond it in the next table is one of A1's.
-Its worst points are at the smallest loads, where the settle time is shortest, and at tt they are at fast slews (13.8% at 20 ps and 0.5 fF, 1.289 against 1.132 ns).
+Only the AOI21 goes beyond its tables, and of its 54 delays beyond them at the settle time all but one are A1's, the one being A2 with Y falling at ss_100C_1v60 (5.24% at 320 ps and 0.5 fF).
+The worst points are at the smallest loads, where the settle time is shortest, and at tt they are at fast slews (9.9% at 20 ps and 0.5 fF, 1.071 against 0.974 ns).
+In ``make history`` of the change that added the study, before the redraw, A1 rose up to 13.8% slower at tt and every delay beyond its table was one of A1's.
+The redraw changed only wiring (``doc/design_review.rst``, row 46), and we did not look into which part of it shortened the effect.
 The next table follows it out to longer spacings.
 
 .. list-table:: Delays beyond their table, of 1280 in the four logic cells, and the largest lengthening of any, by spacing, from the same run
@@ -464,35 +553,35 @@ The next table follows it out to longer spacings.
      - tt_025C_1v80
      - ss_100C_1v60
    * - settle time
-     - 28, 13.79%
-     - 38, 9.60%
+     - 19, 9.94%
+     - 35, 7.36%
    * - 8
-     - 20, 10.78%
-     - 13, 6.87%
+     - 8, 7.73%
+     - 8, 5.72%
    * - 12
-     - 11, 9.28%
-     - 4, 5.54%
+     - 7, 6.68%
+     - 1, 5.09%
    * - 16
-     - 10, 8.38%
-     - 0, 4.82%
+     - 4, 5.99%
+     - 0, 4.71%
    * - 32
-     - 7, 6.56%
-     - 0, 3.47%
+     - 0, 4.64%
+     - 0, 3.89%
    * - 64
-     - 1, 5.11%
-     - 0, 2.63%
+     - 0, 3.59%
+     - 0, 3.19%
    * - 72
-     - 0, 4.89%
-     - 0, 2.52%
+     - 0, 3.44%
+     - 0, 3.09%
    * - 96
-     - 0, 4.41%
-     - 0, 2.29%
+     - 0, 3.08%
+     - 0, 2.82%
 
 We keep the tables from the operating point and state the spacing instead of characterising both ways and keeping the slower.
-``signoff run`` simulates every arc from the operating point and holds the tables within 5% or 2 ps of that, and the slower figures would miss it by up to 13.8%.
-The header of each Liberty file says so: below 72 ns at tt_025C_1v80 and 16 ns at ss_100C_1v60 between two edges of one input, a delay can exceed its table by more than 5% or 2 ps.
+``signoff run`` simulates every arc from the operating point and holds the tables within 5% or 2 ps of that, and the slower figures would miss it by up to 9.9%.
+The header of each Liberty file says so: below 32 ns at tt_025C_1v80 and 16 ns at ss_100C_1v60 between two edges of one input, a delay can exceed its table by more than 5% or 2 ps.
 The slow corner needs the shorter spacing because the feedback pfet carries more subthreshold current at 100 C, so Z settles sooner.
-A timing run of a design whose inputs toggle faster than that should add margin to the A1 arcs of lr_sc__staoi21_1.
+A timing run of a design whose inputs toggle faster than that should add margin to the A1 arcs of lr_sc__staoi21_1, and at ss_100C_1v60 to its A2 arc with Y falling.
 Every other arc stays within 5% of its table at every spacing that the settle time allows.
 
 The cargo test ``a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench`` runs the same two simulations on the AOI21's schematic at 20 ps and 0.5 fF, and compares them with a plain ngspice testbench, ``tests/cases/staoi21_history.sp``.

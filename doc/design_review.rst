@@ -9,6 +9,7 @@ Rows 18 and 19 come from a review of the Liberty work: row 18 is a score, not a 
 Row 20 was found when the decoder block was routed after a change to a pin, and rows 21 to 33 by a reviewer of the check engine who got the requirements, the plan and ``doc/qa.rst``, and who ran each case on a copy of the tree.
 Rows 34 to 36 come from a review of the block, history and readers work. Row 34 is a second draw of mutations, and like row 18 it is a score, not a gate.
 Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check, and row 45 while reading the change once more.
+Row 46 records the redraw of lr_sc__staoi21_1 that mended row 37.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -113,7 +114,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 19
      - The Liberty tables are characterised from a settled operating point. A second simulation at tt, 80 ps and 4 fF gave lr_sc__staoi21_1 a Y rise from A1 of 1464 ps when the previous edge of A1 was 3.8 ns earlier, against 1391 ps from rest (+5.2%). ``make history`` finds it on the whole grid: at the settle time of the characterisation runs (4 ns plus 400 ns/pF), that arc is up to 13.8% slower at tt (20 ps, 0.5 fF) and 9.6% at ss_100C_1v60, and 28 and 38 of the AOI21's 800 delays exceed their tables by more than 5% or 2 ps. The same review gave B falling with A1 = A2 = 0 as 101 ps against 111 ps. We measure 111.0 against 110.7 ps in that state, and 100.0 to 100.7 ps in the two states with one A input high, so the 101 ps looks like a figure of another state.
      - major
-     - No change to the tables. ``signoff run`` re-simulates every arc from the operating point and holds the tables to 5% or 2 ps of it, which tables of the slower case would miss by up to 13.8%. The header comment of each Liberty file and ``doc/datasheet.rst`` state instead that below 72 ns (tt) or 16 ns (ss) between two edges of one input a delay can exceed its table by more than 5% or 2 ps, with the worst arc and figure. The two inverters and the other arcs of the AOI21 stay within 4.9% at every spacing the settle time allows. A feedback node that settles faster, in a redrawn AOI21, is left for a later change.
+     - No change to the tables. ``signoff run`` re-simulates every arc from the operating point and holds the tables to 5% or 2 ps of it, which tables of the slower case would miss by up to 13.8%. The header comment of each Liberty file and ``doc/datasheet.rst`` state instead that below 32 ns (tt) or 16 ns (ss) between two edges of one input a delay can exceed its table by more than 5% or 2 ps, with the worst arc and figure. Before the redraw of row 46 the tt spacing was 72 ns. The two inverters and the other arcs of the AOI21 stay within 5% at every spacing the settle time allows, except A2 with Y falling at ss (5.24% at the settle time).
      - ``make history`` (a study, not gated) at both corners, with its figures in ``doc/datasheet.rst``. The cargo test ``a1_rise_after_the_opposite_edge_agrees_with_a_plain_testbench`` compares the runs after an edge with a plain ngspice testbench, and ``[[rebuilt]]`` holds the Liberty headers equal to a rebuild.
    * - 20
      - ``grid.pins`` as first written merged a pin's shapes on each layer alone and failed lr_sc__staoi21_1, whose Y pin has li1 drains and a met1 run between tracks. With those pieces made OBS and only the on-track pad as the pin, the CI run at 0fbf773 stopped in detailed routing with ``No access point for u_p_hi_0/Y (lr_sc__staoi21_1)`` (DRT-0073), and the same for u_p_hi_1.
@@ -183,8 +184,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 33
      - A signal pin moved to met1 passes, although the template puts pins on li1.
      - minor
-     - ``pins.access`` counts hit points on the template's pin layer (li1) alone, so a pin on met1 alone has none and fails. The A2 pin of lr_sc__staoi21_1 is such a pin, and it stands open on ``signoff/pending`` (row 37).
-     - ``pin_on_met1_alone_has_no_hit_point``, and the OPEN line of lr_sc__staoi21_1 in ``make qa``
+     - ``pins.access`` counts hit points on the template's pin layer (li1) alone, so a pin on met1 alone has none and fails. The A2 pin of lr_sc__staoi21_1 was such a pin until its redraw (row 46).
+     - ``pin_on_met1_alone_has_no_hit_point``
    * - 34
      - A draw of 40 single-token mutations that compile (seed 20261221) of ``gds_read.rs``, ``lef_read.rs``, ``mag.rs``, ``region.rs``, ``roundtrip.rs``, ``read.rs``, ``netlist.rs``, ``truth.rs`` and ``history.rs`` was caught by ``cargo test -p geometry -p lucidrows -p characterise`` in 30 cases. The survivors that change behaviour sit in six places. Our own GDS parser refused a TAPENUM, LIBSECUR or ENDMASKS record at library level when that record's code was one higher. The LEF parser stepped forward instead of back when UNITS was closed by a wrong END, so the error named the line after it. Octal and binary netlist constants were read in base 9 and 3, which only one-bit binary constants had tested. Line breaks inside a block comment of a netlist were counted backwards. The lexer skipped the character after the ``s`` of a signed constant, so ``1's;`` took the semicolon. A section title of a truth table was judged by its second character, so "A decoder" was not found.
      - minor
@@ -203,12 +204,12 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 37
      - ``pins.access`` finds pins of lr_sc__staoi21_1 short: A2 has no hit point, and A1 and Y have one each, because their other crossings on y = 0.85 um would put a met1 landing 0.125 um or less from the met1 OBS of node X. The change holds that open by narrowing the locked row ``unbuilt:part:check_engine`` to the failure's words, although the check engine is now built, and a central cell then passes CI short of access.
      - major
-     - Not mended in this change. The issue that brought the check asks that a cell that falls short stays on a pending row saying by how much, and the project may only narrow its locked rows, so the row is narrowed to the failure's words. ``lucidrows check`` holds only a failure whose whole reason a row holds, and fails on a row that names a failure no longer there. The redraw (A2 on li1, and the X run or the A1 and Y pads moved) changes the cell's Liberty and the block, and an earlier change to Y's pin stopped the block's router (``doc/qa.rst``), so it is work of its own.
-     - ``pending_row_holds_open_only_the_failure_in_its_words``, the tests of ``crates/checks/src/pending.rs``, and the OPEN line in ``make qa``
+     - Mended by the redraw of row 46, and the row is gone from ``signoff/pending``. Until then it was narrowed to the failure's words, and ``lucidrows check`` held only a failure whose whole reason a row held, and failed on a row that named a failure no longer there.
+     - ``aoi21_pins_each_hold_two_hit_points_or_more``, ``pending_row_holds_open_only_the_failure_in_its_words`` and the tests of ``crates/checks/src/pending.rs``
    * - 38
      - Taking the via from met2 as the access of a met1 shape passed A2 of lr_sc__staoi21_1, a pin on met1 alone, with two hit points, although the template puts pins on li1.
      - major
-     - Hit points are counted on the template's pin layer alone, with an mcon inside the pin and its met1 landing clear, as the plan defines them. A2 then has none (row 37).
+     - Hit points are counted on the template's pin layer alone, with an mcon inside the pin and its met1 landing clear, as the plan defines them. A2 then had none (row 37), until the redraw of row 46 gave it an li1 pad.
      - ``pin_on_met1_alone_has_no_hit_point``
    * - 39
      - The plan measured tap reach from the cell boundary, and the tap fault and its twin were set at 15.005 and 15 um in that measure. Measured from the diffusion instead, the same rows move by the difference of the insets, and the fault could pass or the twin fail.
@@ -245,3 +246,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - The words must stand as a clause of their own in the row, ending it or followed by a semicolon or a full stop.
      - ``a_failure_that_shrank_is_not_held_by_a_row_that_says_more``
+   * - 46
+     - lr_sc__staoi21_1 as first drawn failed ``pins.access``. A2 was on met1 alone, with no hit point on li1, and A1 and Y had one each, because the met1 landings of their second crossings on y = 0.85 um lay 0.125 um from the X run.
+     - major
+     - Redrawn in its 15 sites, keeping every device, column and gate and the W and Z routes. A1 joins on an li1 lane under the Y run instead of a met1 run in the band, and its first pad reaches the crossing at y = 0.51 um. A2 has an li1 pad on the band over x = 2.53 and 2.99 um. Y's drain at c0 widens over x = 0.69 um, and its drain at c4 meets the run through met1. The X run is 0.215 um high between its mcons. Hit points went from A1 1, A2 0, B 2, Y 1 to A1 2, A2 2, B 2, Y 3. Before and after: area 16.422 um2 both, A1 to Y rise at tt, 80 ps and 4 fF 1395 and 1274 ps, and from ``signoff sim`` of ``staoi21_vtc`` on the extracted netlist at sf, 0.40 V and 25 C, A1 hysteresis 58.16 mV both and A2 46.74 mV both (58.5 and 46.7 mV on the schematic).
+     - ``aoi21_pins_each_hold_two_hit_points_or_more``, ``make qa`` in CI, ``signoff run`` drc, lvs, pex, lef, original, abutment and routed, the Magic round trip, and ``make block-path`` (``doc/block.rst``)

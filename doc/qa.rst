@@ -235,7 +235,7 @@ The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` wen
 
    lr_sc: 90 verdicts, 89 pass, 0 fail, 1 open, 0 not run
 
-Every cell passes the checks that ran but one, and sign-off's LEF and abutment results were taken for all nine.
+Every cell passes every check that ran, and sign-off's LEF and abutment results were taken for all nine.
 In the decoder's rows no diffusion lies more than 7.286 um from a tap of its well, about half of the 15 um reach, and all 648 joins of the library's 81 ordered pairs are continuous.
 The hit points of each signal pin in ``verdicts.json`` of that run are these (tap and fill cells have no signal pin).
 
@@ -251,24 +251,26 @@ The hit points of each signal pin in ``verdicts.json`` of that run are these (ta
    * - lr_sc__stinvhg_1
      - A 2, Y 2
    * - lr_sc__staoi21_1
-     - A1 1, A2 0, B 2, Y 1
+     - A1 2, A2 2, B 2, Y 3
 
-lr_sc__staoi21_1 falls short by 4 hit points over three pins, and it stands open on ``signoff/pending`` with that shortfall.
-A2 is drawn on met1 alone.
-A1 and Y each have a second crossing on y = 0.85 um, at (3.45, 0.85) and (4.83, 0.85), where the mcon fits, but a met1 landing there lies 0.125 um from the met1 OBS of node X (y 0.38 to 0.61 um), inside the 0.14 um spacing.
-Moving the X run down does not help, by arithmetic: between 0.14 um above the VGND rail (y = 0.38 um) and 0.14 um below the landing (y = 0.595 um) there is 0.215 um, less than the 0.23 um of met1 that an mcon needs, so the fix is a redraw of the pads or of node X's route.
-The decoder still routes, so the router found an access to every instance of the cell; we did not look at which.
+lr_sc__staoi21_1 was redrawn to reach these counts, and ``doc/datasheet.rst`` gives each of its hit points.
+As first drawn it had A1 1, A2 0, B 2 and Y 1.
+A2 was drawn on met1 alone.
+A1 and Y each had a second crossing on y = 0.85 um, at (3.45, 0.85) and (4.83, 0.85), where the mcon fits, but a met1 landing there lay 0.125 um from the met1 OBS of node X (y 0.38 to 0.61 um), inside the 0.14 um spacing.
+Moving the X run down could not help, by arithmetic: between 0.14 um above the VGND rail (y = 0.38 um) and 0.14 um below the landing (y = 0.595 um) there is 0.215 um, less than the 0.23 um of met1 that an mcon needs.
+The redraw uses that 0.215 um for the run between its mcons and keeps 0.23 um only around them, joins A1 on li1 under the Y run instead of on met1 and reaches its first pad down to the crossing at y = 0.51 um, gives A2 a pad on the band, and widens Y's drain at c0 over the track at x = 0.69 um.
+Of the crossings refused now, (3.45, 0.85) lies 0.131 um from the X run's pad at c5 and (4.83, 0.85) 0.125 um from its pad at c7, and those on y = 1.19 um under the Y run are refused to every pin but Y.
+The cargo test ``aoi21_pins_each_hold_two_hit_points_or_more`` draws the cell from its generator and holds these counts.
+The decoder block routes with the redrawn cell, and sign-off finds the routed GDS clean in DRC and LVS.
 
 The first version of ``grid.pins`` merged a pin's shapes on each layer alone, and it failed lr_sc__staoi21_1.
 Its A1 pin had two li1 pads on the poly-contact band (0.845 to 1.015 um), too low for an mcon at y = 0.85 and too narrow for one at 1.19.
 Its Y pin had the drain column at x 0.705 to 0.875, the pfet drain at 3.085 to 3.415 and the met1 run at y 1.185 to 1.445, all between tracks.
-The A1 pads now reach down to 0.765 um, so each holds the crossing below the band.
-They added 0.4% to A1's capacitance, and the A1 to Y rise at tt, 80 ps and 4 fF went from 1391 to 1395 ps (``doc/cell_tables.rst``).
+The A1 pads were then lengthened down to 0.765 um, so each held the crossing below the band.
 We then tried Y with the c7 pad alone as its pin and the rest as OBS.
 In the CI run of that change (0fbf773), the detailed router of the decoder block stopped with ``No access point for u_p_hi_0/Y (lr_sc__staoi21_1)`` (DRT-0073), and the same for u_p_hi_1.
 The pad lies under the met1 run, which had become an obstruction, and we did not take the router's reasons further apart.
 So Y keeps its run and drains in the pin, and ``grid.pins`` merges a pin's stacked shapes across layers.
-Y is then one shape, which holds the crossings (4.83, 0.85) and (4.83, 1.19) on li1.
 
 Faults
 ------

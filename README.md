@@ -15,7 +15,7 @@ The library has its five central cells, all clean through sign-off in DRC, LVS, 
 
 The areas are the `CELL.area_um2` figures of a `signoff run` of this tree. Every one of these cells is placed and routed in a small decoder block (`doc/block.rst`), whose DRC and LVS sign-off also judges. What is not built yet is listed, row by row, in `signoff/pending`.
 
-The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks, the well and implant edges, tap reach in the decoder's rows and in a test row of every cell, and the continuity of rails, nwell and implants across every abutted pair. Pin access passes every cell but lr_sc__staoi21_1, whose A2 pin has no hit point on li1 and whose A1 and Y pins have one each where the template asks for two. That shortfall stands open on `signoff/pending` until the cell is redrawn.
+The kit's own checks of the library (`make qa`, described in `doc/qa.rst`) pass every cell on its views, the 0.005 um grid, the site width, pins on the tracks, the well and implant edges, tap reach in the decoder's rows and in a test row of every cell, and the continuity of rails, nwell and implants across every abutted pair. Pin access passes every cell, with at least the two hit points on li1 that the template asks of each signal pin.
 
 ## Set-up on a fresh machine
 
