@@ -146,14 +146,14 @@ OpenROAD's ``tapcell -distance 14.72`` does not give that, because it lays taps 
 The core is 65 sites wide, so the third tap of each row is its last site.
 Every cell then lies between two taps of its own row that are 31 sites (14.26 um) apart.
 The tap diffusions of two such taps are 14.55 um apart, and a pdiff starts 0.4 um below the ntap, so no point of diffusion is more than sqrt(7.275^2 + 0.4^2) = 7.286 um from a tap of its well, against the reach of 15 um.
-The kit's ``wells.taps`` reads ``build/block/decoder.def`` and finds that largest distance at the pdiff of u_ap_0, halfway between two taps.
+The kit's ``wells.taps`` reads ``build/block/decoder.def`` and finds that largest distance at the pdiff of u_y_2, halfway between two taps, in the CI run of 554b143.
 
 Magic's full rules, which ``signoff`` runs on the routed GDS, hold the latch-up reach (LU.2, LU.3).
 
 Results
 -------
 
-The figures are from ``make block`` of the change that redrew lr_sc__staoi21_1 for pin access (``build/block/report.txt``), OpenROAD 26Q2 with 2 threads and seed 1.
+The figures are from ``make block`` of the change that redrew lr_sc__staoi21_1 for pin access (``build/block/report.txt``), OpenROAD 26Q2 with 2 threads and seed 1, and the CI run of 554b143 gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ Before the redraw the same path ran through A1 of u_p_lo_3 and took 3.969 ns in 
 The fault ``path_arc_slow`` scales the A1 rise table of lr_sc__staoi21_1 by 1.5 in a copy, and ``make block-report block-path`` must then fail.
 Run by hand on a copy of the redrawn tree, the worst path moved through A1 of u_p_lo_3 and u_y_3 and ngspice gave -25.0 %, with u_y_3 differing most (1.3933 ns against 2.0411 ns).
 The fault ``slew_limit_below_block`` lowers the Liberty's max_transition to 1.0 ns in a copy, and ``make block-report`` must then fail on VALID (1.08114 ns) and the seven outputs above 1.0 ns.
-The faults check of ``signoff run`` in the same ``make check`` caught both.
+The faults check of ``signoff run`` caught both in the CI run of 554b143.
 
 Wired as in the block, with A1 and A2 tied, the same path is faster.
 In the hand-written deck of the change that added the block (fffa992) it took 3.390 ns, 14.5 % less than OpenSTA's 3.965 ns then, because both pfets of each parallel pair in the AOI21 pull-up conduct, where the Liberty arcs have one.

@@ -228,7 +228,7 @@ The pfet drain at c4 meets the run through an mcon on its own contact and a met1
 With the run and the drains as OBS and only the c7 piece as the pin, the detailed router of the decoder block found no access point on Y (DRT-0073), so they stay in the pin.
 
 The inputs are on li1 alone.
-The two A1 contacts join on an li1 lane from y = 1.185 to 1.355 um, under the Y run and 0.17 um clear of the band and of the p contacts, and the first A1 pad reaches down into the n row to y = 0.425 um.
+The two A1 contacts join on an li1 lane from y = 1.185 to 1.355 um, under the Y run, 0.17 um above the band and 0.215 um below the p pads, and the first A1 pad reaches down into the n row to y = 0.425 um.
 A2 is contacted once, on a pad of its own in the band between the islands, which spans the tracks at x = 2.53 and 2.99 um.
 B keeps its pad left of its gate.
 Between its mcons the X run is 0.215 um high (y 0.38 to 0.595 um) and widens to 0.23 um only around each mcon, so that an mcon landing at y = 0.85 um, which reaches down to 0.735 um, keeps the 0.14 um met1 spacing above it.

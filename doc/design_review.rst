@@ -250,4 +250,4 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - lr_sc__staoi21_1 as first drawn failed ``pins.access``. A2 was on met1 alone, with no hit point on li1, and A1 and Y had one each, because the met1 landings of their second crossings on y = 0.85 um lay 0.125 um from the X run.
      - major
      - Redrawn in its 15 sites, keeping every device, column and gate and the W and Z routes. A1 joins on an li1 lane under the Y run instead of a met1 run in the band, and its first pad reaches the crossing at y = 0.51 um. A2 has an li1 pad on the band over x = 2.53 and 2.99 um. Y's drain at c0 widens over x = 0.69 um, and its drain at c4 meets the run through met1. The X run is 0.215 um high between its mcons. Hit points went from A1 1, A2 0, B 2, Y 1 to A1 2, A2 2, B 2, Y 3. Before and after: area 16.422 um2 both, A1 to Y rise at tt, 80 ps and 4 fF 1395 and 1274 ps, and from ``signoff sim`` of ``staoi21_vtc`` on the extracted netlist at sf, 0.40 V and 25 C, A1 hysteresis 58.16 mV both and A2 46.74 mV both (58.5 and 46.7 mV on the schematic).
-     - ``aoi21_pins_each_hold_two_hit_points_or_more``, ``make qa`` in CI, ``signoff run`` drc, lvs, pex, lef, original, abutment and routed, the Magic round trip, and ``make block-path`` (``doc/block.rst``)
+     - ``aoi21_pins_each_hold_two_hit_points_or_more``, ``make qa`` in the CI run of 554b143 (90 pass, 0 open), ``signoff run`` drc, lvs, pex, lef, original, abutment and routed, the Magic round trip, and ``make block-path`` (``doc/block.rst``)

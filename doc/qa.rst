@@ -204,7 +204,7 @@ For example, a template without ``row.site_width_um`` fails all four grid and we
 Our library
 -----------
 
-In the CI run of 251944c (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
+In the CI run of 554b143 (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
 The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` went to our own reader, because lef21 refuses ``MANUFACTURINGGRID`` on its line 29, and ``lef/lr_site.lef`` to lef21.
 
 .. code-block:: text
@@ -219,21 +219,18 @@ The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` wen
    grid.width                   9     0     0  lucidrows
    grid.pins                    9     0     0  lucidrows
    wells.edges                  9     0     0  lucidrows
-   pins.access                  8     0     1  lucidrows
+   pins.access                  9     0     0  lucidrows
    wells.taps                   9     0     0  lucidrows
    abutment.continuity          9     0     0  lucidrows
    lef.gds                      9     0     0  taken from signoff run
    abutment.drc                 9     0     0  taken from signoff run
 
    Notes
-   wells.taps: build/block/decoder.def: 141 placements of 9 cells, largest distance 7.286 um (lr_sc__inv_1 u_ap_0)
+   wells.taps: build/block/decoder.def: 139 placements of 9 cells, largest distance 7.286 um (lr_sc__staoi21_1 u_y_2)
    wells.taps: tests/cases/tap_reach.rows: 11 placements of 9 cells, largest distance 8.434 um (lr_sc__staoi21_1 u_staoi21)
    abutment.continuity: 9 cells, 81 ordered pairs in N, FN, S and FS, 648 joins, 0 fail
 
-   Failures (OPEN where a pending row holds the failure in its words)
-   OPEN pins.access lr_sc__staoi21_1: pin A2 has 0 hit points, 2 short of 2, and pin A1 has 1 hit point, 1 short of 2, and pin Y has 1 hit point, 1 short of 2 (pending row unbuilt:part:check_engine)
-
-   lr_sc: 90 verdicts, 89 pass, 0 fail, 1 open, 0 not run
+   lr_sc: 90 verdicts, 90 pass, 0 fail, 0 open, 0 not run
 
 Every cell passes every check that ran, and sign-off's LEF and abutment results were taken for all nine.
 In the decoder's rows no diffusion lies more than 7.286 um from a tap of its well, about half of the 15 um reach, and all 648 joins of the library's 81 ordered pairs are continuous.
