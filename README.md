@@ -41,7 +41,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
 | `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, and last `make qa`, which takes sign-off's LEF and abutment results from its report |
 
-`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 12 min 21 s at 554b143, where lr_sc__staoi21_1 was redrawn for pin access, Rust builds from an empty cache, the place and route of the block, the worst path in ngspice and the thirteen faults of sign-off included.
+`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 12 min 21 s at 554b143, after the redraw of lr_sc__staoi21_1 for pin access, with Rust builds from an empty cache, the place and route of the block, the worst path in ngspice and the thirteen faults of sign-off included.
 
 ## Mutation tests
 
