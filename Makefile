@@ -30,8 +30,11 @@ cells: $(LUCIDROWS)
 
 # The kit's checks of our library on the views already built, into build/qa/lr_sc; it draws nothing, so a
 # damaged copy stays damaged. LEF against GDS and the abutted arrays come from the last signoff run's report.
+# Alone it prints a check without a current report as not run; `make check`, which has just run sign-off,
+# sets QA_FLAGS=--every-check, so that a verdict that did not run fails the step.
+QA_FLAGS ?=
 qa: $(LUCIDROWS)
-	$(LUCIDROWS) check libraries/lr_sc.toml
+	$(LUCIDROWS) check $(QA_FLAGS) libraries/lr_sc.toml
 
 # Magic writes GDS from each build/mag/CELL.mag and KLayout XORs it against build/gds/CELL.gds,
 # one worker per cell in build/roundtrip/CELL
@@ -144,7 +147,7 @@ check: test
 	$(MAKE) roundtrip
 	$(MAKE) signoff
 	$(MAKE) block-path
-	$(MAKE) qa
+	$(MAKE) qa QA_FLAGS=--every-check
 
 clean:
 	rm -rf build target

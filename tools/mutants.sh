@@ -7,9 +7,9 @@ root=$PWD
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export CARGO_TARGET_DIR="$root/build/mutants/target"
 cargo=${CARGO:-cargo}
-# geometry is tested for every patch, not only for patches of crates/geometry, so the unpatched run
-# passes the same tests that judge each patch
-tests=(test --locked -p geometry -p characterise -p lucidrows)
+# Every crate with product code under test is tested for every patch, not only for patches of its own
+# source, so the unpatched run passes the same tests that judge each patch
+tests=(test --locked -p geometry -p characterise -p checks -p lucidrows)
 work=$root/build/mutants
 mkdir -p "$CARGO_TARGET_DIR"
 

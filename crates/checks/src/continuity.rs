@@ -337,11 +337,16 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
         }
     }
 
-    let mut note = format!("{} cells, {} ordered pairs in N, FN, S and FS, {total} joins, {failed} fail", cells.len(), cells.len() * cells.len());
+    // A join that cannot be judged fails the verdicts of both its cells, so the note counts it as failing too.
+    let mut note = format!("{} cells, {} ordered pairs in N, FN, S and FS, {} joins, {} fail", cells.len(), cells.len() * cells.len(), total + unjudged, failed + unjudged);
     if unjudged > 0 {
         let others: Vec<&str> = unread.iter().map(|other| names[*other]).collect();
-        note += &format!(", {unjudged} not judged beside {}, whose GDS gives no edges", others.join(", "));
+        let (whose, cause) = (names[unread[0]], profiles[unread[0]].as_ref().err().unwrap());
+        let verb = if unread.len() == 1 { "has" } else { "have" };
+        note += &format!(": {failed} differ from the row's band, and {unjudged} cannot be judged because {} {verb} no edges to join ({whose}: {cause})", others.join(", "));
     }
+    let failing = verdicts.iter().filter(|verdict| verdict.status == crate::Status::Fail).count();
+    note += &format!("; {} cells pass, {failing} fail", verdicts.len() - failing);
     Judged { verdicts, notes: vec![note] }
 }
 

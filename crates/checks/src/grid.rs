@@ -265,7 +265,8 @@ fn judge_size(verdict: &mut Verdict, view: &str, width: Nm, height: Nm, template
         verdict.fail(format!("{view} width is {} um", microns(width)));
     } else if off != 0 {
         let (amount, sense) = if off < 0 { (-off, "short of") } else { (off, "over") };
-        verdict.fail(format!("{view} width {} um is {} um {sense} {count} sites of {} um", microns(width), microns(amount), microns(template.site_width)));
+        let sites = if count == 1 { "site" } else { "sites" };
+        verdict.fail(format!("{view} width {} um is {} um {sense} {count} {sites} of {} um", microns(width), microns(amount), microns(template.site_width)));
     }
     if height != template.height {
         verdict.fail(format!("{view} height {} um is not the row height {} um", microns(height), microns(template.height)));

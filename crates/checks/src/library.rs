@@ -1,4 +1,4 @@
-use std::collections::HashMap;
+use std::collections::{HashMap, HashSet};
 use std::path::{Path, PathBuf};
 use std::rc::Rc;
 
@@ -96,23 +96,83 @@ pub struct CellViews {
     pub liberty: Vec<(String, Result<String, String>)>,
 }
 
-/// True when a Liberty text holds `cell (NAME)`, with or without quotes.
-pub fn liberty_has_cell(text: &str, name: &str) -> bool {
-    let mut rest = text;
-    while let Some(start) = rest.find("cell") {
-        let before = rest[..start].chars().next_back();
-        let after = rest[start + 4..].trim_start();
-        rest = &rest[start + 4..];
-        if before.is_some_and(|c| c.is_ascii_alphanumeric() || c == '_') {
-            continue;
-        }
-        let Some(inside) = after.strip_prefix('(') else { continue };
-        let Some(end) = inside.find(')') else { continue };
-        if inside[..end].trim().trim_matches('"') == name {
-            return true;
+/// A word, a quoted string or a punctuation mark of a Liberty text.
+#[derive(Clone, Debug, PartialEq, Eq)]
+enum Token<'a> {
+    Word(&'a str),
+    Quoted(&'a str),
+    Mark(char),
+}
+
+/// Liberty tokens, with `/* */` comments, `//` comments to the end of a line and line continuations left out.
+fn liberty_tokens(text: &str) -> Vec<Token<'_>> {
+    let bytes = text.as_bytes();
+    let mut tokens = Vec::new();
+    let mut at = 0;
+    while at < bytes.len() {
+        let rest = &text[at..];
+        let byte = bytes[at];
+        if byte.is_ascii_whitespace() || byte == b'\\' {
+            at += 1;
+        } else if rest.starts_with("/*") {
+            at += rest.find("*/").map_or(rest.len(), |end| end + 2);
+        } else if rest.starts_with("//") {
+            at += rest.find('\n').unwrap_or(rest.len());
+        } else if byte == b'"' {
+            let mut escaped = false;
+            let close = rest.char_indices().skip(1).find(|&(_, c)| {
+                let closes = c == '"' && !escaped;
+                escaped = c == '\\' && !escaped;
+                closes
+            });
+            match close {
+                Some((end, _)) => {
+                    tokens.push(Token::Quoted(&rest[1..end]));
+                    at += end + 1;
+                }
+                None => {
+                    tokens.push(Token::Quoted(&rest[1..]));
+                    at = bytes.len();
+                }
+            }
+        } else if b"(){}:;,".contains(&byte) {
+            tokens.push(Token::Mark(byte as char));
+            at += 1;
+        } else {
+            let end = rest.find(|c: char| c.is_ascii_whitespace() || "(){}:;,\"\\".contains(c)).unwrap_or(rest.len());
+            let end = if rest[..end].contains("/*") { rest.find("/*").unwrap().max(1) } else { end };
+            tokens.push(Token::Word(&rest[..end]));
+            at += end;
         }
     }
-    false
+    tokens
+}
+
+/// Names of the groups `cell (NAME) {` directly inside a Liberty text's library group, with or without quotes
+/// about the name, in the order of the text; words in a comment or a string are not a group.
+pub fn liberty_cells(text: &str) -> Vec<String> {
+    let tokens = liberty_tokens(text);
+    let mut depth = 0usize;
+    let mut names = Vec::new();
+    for (index, token) in tokens.iter().enumerate() {
+        match token {
+            Token::Mark('{') => depth += 1,
+            Token::Mark('}') => depth = depth.saturating_sub(1),
+            Token::Word("cell") if depth == 1 => {
+                let shape = (tokens.get(index + 1), tokens.get(index + 2), tokens.get(index + 3), tokens.get(index + 4));
+                if let (Some(Token::Mark('(')), Some(Token::Word(name) | Token::Quoted(name)), Some(Token::Mark(')')), Some(Token::Mark('{'))) = shape {
+                    names.push(name.to_string());
+                }
+            }
+            _ => {}
+        }
+    }
+    names
+}
+
+/// True when a Liberty text holds the group `cell (NAME) {` directly inside its library group.
+pub fn liberty_has_cell(text: &str, name: &str) -> bool {
+    liberty_cells(text).iter().any(|found| found == name)
 }
 
 /// True when a CDL or SPICE text holds `.subckt NAME`.
@@ -128,6 +188,7 @@ struct Files {
     gds: HashMap<PathBuf, Result<Rc<gds_read::Library>, String>>,
     lef: HashMap<PathBuf, Result<Rc<lef_read::Library>, String>>,
     text: HashMap<PathBuf, Result<Rc<String>, String>>,
+    liberty: HashMap<PathBuf, Result<Rc<HashSet<String>>, String>>,
 }
 
 impl Files {
@@ -137,6 +198,16 @@ impl Files {
 
     fn lef(&mut self, path: &Path) -> Result<Rc<lef_read::Library>, String> {
         self.lef.entry(path.to_path_buf()).or_insert_with(|| lef_read::read_file(path).map(Rc::new).map_err(|error| format!("LEF {error}"))).clone()
+    }
+
+    /// The cells of a Liberty file, read once for every cell that names it.
+    fn liberty(&mut self, path: &Path) -> Result<Rc<HashSet<String>>, String> {
+        if let Some(found) = self.liberty.get(path) {
+            return found.clone();
+        }
+        let found = self.text(path).map(|text| Rc::new(liberty_cells(&text).into_iter().collect()));
+        self.liberty.insert(path.to_path_buf(), found.clone());
+        found
     }
 
     fn text(&mut self, path: &Path) -> Result<Rc<String>, String> {
@@ -188,8 +259,8 @@ pub fn load(manifest: &Manifest) -> Vec<CellViews> {
             }
             for (corner, pattern) in &manifest.views.liberty {
                 let path = view_file(pattern, name);
-                let found = files.text(&path).and_then(|text| {
-                    if liberty_has_cell(&text, name) {
+                let found = files.liberty(&path).and_then(|cells| {
+                    if cells.contains(name) {
                         Ok(path.display().to_string())
                     } else {
                         Err(format!("Liberty file {} ({corner}): no cell ({name})", path.display()))
@@ -211,10 +282,25 @@ mod tests {
     #[test]
     fn liberty_cell_is_found_with_or_without_quotes() {
         assert!(liberty_has_cell("library (x) {\n  cell (lr_sc__inv_1) {", "lr_sc__inv_1"));
-        assert!(liberty_has_cell("cell(\"lr_sc__inv_1\"){", "lr_sc__inv_1"));
-        assert!(!liberty_has_cell("cell (lr_sc__inv_12) {", "lr_sc__inv_1"));
-        assert!(!liberty_has_cell("subcell (lr_sc__inv_1) {", "lr_sc__inv_1"));
-        assert!(!liberty_has_cell("cell (lr_sc__inv_1", "lr_sc__inv_1"));
+        assert!(liberty_has_cell("library(x){cell(\"lr_sc__inv_1\"){", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) { cell (lr_sc__inv_12) {", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) { subcell (lr_sc__inv_1) {", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) { cell (lr_sc__inv_1", "lr_sc__inv_1"));
+    }
+
+    #[test]
+    fn liberty_cell_in_a_comment_a_string_or_another_group_is_not_found() {
+        assert!(!liberty_has_cell("library (x) {\n  /* cell (lr_sc__inv_1) { */\n}\n", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) {\n  // cell (lr_sc__inv_1) {\n}\n", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) {\n  comment : \"cell (lr_sc__inv_1) {\" ;\n}\n", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) {\n  cell (lr_sc__inv_1) ;\n}\n", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("cell (lr_sc__inv_1) {\n}\n", "lr_sc__inv_1"));
+        assert!(!liberty_has_cell("library (x) {\n  cell (other) {\n    cell (lr_sc__inv_1) {\n", "lr_sc__inv_1"));
+        // a comment closed before the group leaves the group, and a string with an escaped quote ends at its close
+        assert!(liberty_has_cell("library (x) {\n  /* old */ cell (lr_sc__inv_1) {\n", "lr_sc__inv_1"));
+        assert!(liberty_has_cell("library (x) {\n  comment : \"a \\\" b\" ;\n  cell (lr_sc__inv_1) {\n", "lr_sc__inv_1"));
+        // an unclosed comment runs to the end of the file
+        assert!(!liberty_has_cell("library (x) {\n  /* cell (lr_sc__inv_1) {\n", "lr_sc__inv_1"));
     }
 
     #[test]

@@ -116,6 +116,13 @@ mod tests {
     }
 
     #[test]
+    fn blank_lines_are_passed_over() {
+        let view = parse(&SMALL.replacen("magic\n", "magic\n\n", 1).replacen("<< end >>", "\n   \n<< end >>", 1)).unwrap();
+        assert_eq!(view.vertices.len(), 6);
+        assert_eq!(view.vertices[0].line, 7);
+    }
+
+    #[test]
     fn garbled_or_cut_files_fail_with_a_line() {
         assert!(parse("").unwrap_err().contains("not a Magic file"));
         let error = parse(&SMALL.replace("rect -38 206 314 514", "rect -38 206 31x 514")).unwrap_err();

@@ -237,6 +237,17 @@ mod tests {
     }
 
     #[test]
+    fn signoff_report_reads_back_its_value() {
+        let text = MANIFEST.replace("signoff_report = \"build/signoff/lucidrows/report.json\"", "signoff_report = \"x/report.json\"");
+        assert_ne!(text, MANIFEST);
+        let manifest = Manifest::parse(&text, "m.toml", &kit).unwrap();
+        assert_eq!(manifest.signoff_report, Some(PathBuf::from("x/report.json")));
+        let text = MANIFEST.replace("signoff_report = \"build/signoff/lucidrows/report.json\"", "signoff_report = \"$NOKIT_REPORTS/report.json\"");
+        let error = Manifest::parse(&text, "m.toml", &kit).unwrap_err().to_string();
+        assert_eq!(error, "manifest m.toml: signoff_report: '$NOKIT_REPORTS/report.json' names $NOKIT_REPORTS, which is not set");
+    }
+
+    #[test]
     fn lambda_must_be_whole_nanometres() {
         for value in ["nan", "0.0", "-0.01", "0.0105", "inf"] {
             let text = MANIFEST.replace("mag_lambda_um = 0.01", &format!("mag_lambda_um = {value}"));

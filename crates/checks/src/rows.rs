@@ -306,6 +306,7 @@ mod tests {
             (base.replace("( 0 0 )", "( 0 zero )"), "x.def line 3: component a: 'zero' is not a whole number of database units"),
             (base.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "x.def line 1: COMPONENTS comes before any UNITS DISTANCE MICRONS"),
             (base.replace("END COMPONENTS\n", ""), "x.def line 3: the COMPONENTS section has no END COMPONENTS"),
+            (base.replace("PLACED ( 0 0 ) N", "PLACED ( 0 0 ) N + FIXED ( 460 0 ) N"), "x.def line 3: component a is placed twice"),
         ];
         for (text, expected) in cases {
             assert_eq!(parse_def(&text, "x.def", 5).unwrap_err(), expected);

@@ -208,6 +208,69 @@ fn worst_vertex_is_picked_in_either_order() {
     }
 }
 
+/// Moves the second point of each of the first `count` boundaries by dx nm, one offence each.
+fn move_vertices(library: &mut GdsLibrary, count: usize, dx: i32) {
+    let boundaries = library.structs[0].elems.iter_mut().filter_map(|element| match element {
+        GdsElement::GdsBoundary(boundary) => Some(boundary),
+        _ => None,
+    });
+    let mut moved = 0;
+    for boundary in boundaries.take(count) {
+        boundary.xy[1] = GdsPoint::new(boundary.xy[1].x + dx, boundary.xy[1].y);
+        moved += 1;
+    }
+    assert_eq!(moved, count, "the cell has fewer boundaries");
+}
+
+#[test]
+fn six_vertices_off_the_grid_list_five_places_and_count_six() {
+    let scratch = Scratch::new();
+    scratch.edit_stream(INV, |library| move_vertices(library, 6, 1));
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(found.places.len(), 5);
+    assert!(reason(&found).contains(", and 6 of "), "{}", reason(&found));
+
+    // five offences are all listed
+    scratch.edit_stream(INV, |library| move_vertices(library, 5, 1));
+    let found = verdict(&scratch.run(), INV, "grid.vertices").clone();
+    assert_eq!(found.places.len(), 5);
+    assert!(reason(&found).contains(", and 5 of "), "{}", reason(&found));
+}
+
+#[test]
+fn vertices_of_the_one_site_filler_by_hand() {
+    // lr_sc__fill_1 as drawn: in the GDS 15 rectangles of 5 points each (the first repeated to close it) and 4
+    // labels of one point, 79; in the .mag 16 rect and 4 rlabel records of 2 corners and 4 boxes of properties
+    // (FIXED_BBOX and MASKHINTS of NSDM, PSDM and STDCELL) of 2, 48; in the LEF SIZE, ORIGIN, the 4 pin
+    // rectangles and the 2 OBS rectangles at 2 corners each, 14. 79 + 48 + 14 = 141.
+    let scratch = Scratch::of(&["lr_sc__fill_1"]);
+    let found = verdict(&scratch.run(), "lr_sc__fill_1", "grid.vertices").clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    assert_eq!(found.measured["vertices"], 141.0);
+}
+
+#[test]
+fn box_on_a_layer_that_no_shape_check_reads_leaves_their_verdicts() {
+    // poly (66/20) is read by none of the shape checks; a BOX there must not change what they find
+    const SHAPE_CHECKS: [&str; 4] = ["grid.width", "wells.edges", "wells.taps", "abutment.continuity"];
+    let clean = Scratch::new().run();
+    let scratch = Scratch::new();
+    scratch.edit_stream(INV, |library| {
+        let corner = |x, y| GdsPoint::new(x, y);
+        let xy = [corner(500, 600), corner(500, 900), corner(700, 900), corner(700, 600), corner(500, 600)];
+        library.structs[0].elems.push(GdsElement::GdsBox(gds21::GdsBox { layer: 66, boxtype: 0, xy, ..Default::default() }));
+    });
+    let boxed = scratch.run();
+    for check in SHAPE_CHECKS {
+        for cell in [INV, TAP] {
+            let (before, after) = (verdict(&clean, cell, check), verdict(&boxed, cell, check));
+            assert_eq!(after.status, Status::Pass, "{cell} {check}: {}", reason(after));
+            assert_eq!(before.measured, after.measured, "{cell} {check}");
+        }
+    }
+}
+
 #[test]
 fn mag_coordinate_off_the_grid_fails() {
     // Under magscale 1 4 a unit is 2.5 nm, so the pwell label's x of 29 units is 72.5 nm, 2.5 nm off the grid
@@ -389,6 +452,16 @@ fn second_pin_shape_off_the_tracks_fails() {
     assert_eq!(found.status, Status::Fail);
     assert_eq!(found.measured["pin_shapes"], 3.0);
     assert!(reason(&found).contains("(0.6, 1.5) to (0.78, 1.7)"), "{}", reason(&found));
+}
+
+#[test]
+fn grid_pins_counts_the_inverter_signal_pins_and_names_the_technology_reader() {
+    // lr_sc__inv_1 has the signal pins A and Y; VGND, VPWR, VNB and VPB are power and ground
+    let scratch = Scratch::new();
+    let found = verdict(&scratch.run(), INV, "grid.pins").clone();
+    assert_eq!(found.measured["signal_pins"], 2.0);
+    let technology = found.readers.get("technology_lef").unwrap_or_else(|| panic!("readers {:?}", found.readers));
+    assert!(technology.contains("sky130_fd_sc_hd__nom.tlef: own reader") && technology.ends_with("lr_site.lef: lef21"), "{technology}");
 }
 
 #[test]
@@ -596,7 +669,7 @@ fn drawn_cells_abut_cleanly_in_every_orientation() {
         assert_eq!(found.measured["worst_mismatch_um2"], 0.0);
         assert_eq!(found.limit["worst_mismatch_um2_max"], 0.0);
     }
-    assert!(outcome.summary.contains("abutment.continuity: 2 cells, 4 ordered pairs in N, FN, S and FS, 32 joins, 0 fail\n"), "{}", outcome.summary);
+    assert!(outcome.summary.contains("abutment.continuity: 2 cells, 4 ordered pairs in N, FN, S and FS, 32 joins, 0 fail; 2 cells pass, 0 fail\n"), "{}", outcome.summary);
 }
 
 #[test]
@@ -724,7 +797,13 @@ fn missing_gds_fails_its_cell_and_every_pair_with_it() {
     assert!(reason(found).starts_with("joins with lr_sc__inv_1 cannot be judged (lr_sc__inv_1: GDS file "), "{}", reason(found));
     assert_eq!((found.measured["joins"], found.measured["unjudged_joins"]), (8.0, 16.0));
     assert!(!found.measured.contains_key("worst_mismatch_um2"));
-    assert!(outcome.summary.contains("2 cells, 4 ordered pairs in N, FN, S and FS, 8 joins, 0 fail, 24 not judged beside lr_sc__inv_1, whose GDS gives no edges"), "{}", outcome.summary);
+    // the note counts what the verdicts count: 32 joins, of which the 24 beside the inverter fail, and both cells
+    let note = format!(
+        "abutment.continuity: 2 cells, 4 ordered pairs in N, FN, S and FS, 32 joins, 24 fail: 0 differ from the row's band, and 24 cannot be judged because lr_sc__inv_1 has no edges to join (lr_sc__inv_1: GDS file {}: cannot read",
+        file.display()
+    );
+    assert!(outcome.summary.contains(&note), "{}", outcome.summary);
+    assert!(outcome.summary.contains("; 0 cells pass, 2 fail\n"), "{}", outcome.summary);
 }
 
 #[test]
@@ -736,27 +815,37 @@ fn cell_without_a_box_fails_continuity() {
     assert_eq!(verdict(&verdicts, TAP, CONTINUITY).status, Status::Fail);
 }
 
-// Listed misses: cases that the checks get wrong today, kept so that a fix shows up.
-
 #[test]
-#[ignore = "listed miss: a LEF with SIZE twice keeps the last one, so the first goes unjudged"]
-fn duplicate_size_fails() {
+fn duplicate_size_is_refused_with_both_lines() {
+    // lef21 reads the file and keeps the last SIZE, so the first, 0.003 um off a site, would go unjudged
     let scratch = Scratch::new();
     scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.380 BY 2.380 ;", "SIZE 1.377 BY 2.380 ;\n  SIZE 1.380 BY 2.380 ;");
+    let text = std::fs::read_to_string(scratch.path(&format!("{INV}.lef"))).unwrap();
+    let first = 1 + text.lines().position(|line| line.contains("SIZE 1.377")).unwrap();
     let verdicts = scratch.run();
-    assert_eq!(verdict(&verdicts, INV, "grid.width").status, Status::Fail);
+    let found = verdict(&verdicts, INV, "grid.width");
+    assert_eq!(found.status, Status::Fail);
+    let expected = format!("line {}: SIZE given twice in MACRO {INV}, first on line {first}; lef21 reads the file but keeps only the last", first + 1);
+    assert!(reason(found).contains(&expected), "{}", reason(found));
+    // one SIZE passes
+    let scratch = Scratch::new();
+    assert_eq!(verdict(&scratch.run(), INV, "grid.width").status, Status::Pass);
 }
 
 #[test]
-#[ignore = "listed miss: views finds cell (NAME) by a text scan, so a Liberty comment satisfies it"]
 fn liberty_comment_is_not_a_cell() {
     let scratch = Scratch::new();
     let liberty = scratch.path("commented.lib");
-    std::fs::write(&liberty, "library (x) {\n  /* cell (lr_sc__inv_1) */\n}\n").unwrap();
+    std::fs::write(&liberty, "library (x) {\n  /* cell (lr_sc__inv_1) { } */\n}\n").unwrap();
     let mut manifest = scratch.manifest();
     manifest.views.liberty = vec![("tt_025C_1v80".into(), liberty.display().to_string())];
     let verdicts = checks::run(&manifest).verdicts;
-    assert_eq!(verdict(&verdicts, INV, "views").status, Status::Fail);
+    let found = verdict(&verdicts, INV, "views");
+    assert_eq!(found.status, Status::Fail);
+    assert_eq!(reason(found), format!("Liberty file {} (tt_025C_1v80): no cell ({INV})", liberty.display()));
+    // the same group outside the comment is found
+    std::fs::write(&liberty, "library (x) {\n  /* the inverter */\n  cell (lr_sc__inv_1) { }\n}\n").unwrap();
+    assert_eq!(verdict(&checks::run(&manifest).verdicts, INV, "views").status, Status::Pass);
 }
 
 fn obstruct(scratch: &Scratch, rect: &str) {
@@ -771,6 +860,22 @@ fn pin_access_counts_hit_points_of_the_drawn_inverter() {
     assert_eq!(found.status, Status::Pass, "{}", reason(&found));
     assert_eq!((found.measured["hit_points:A"], found.measured["hit_points:Y"], found.limit["hit_points_min"]), (2.0, 4.0, 2.0));
     assert_eq!(verdict(&scratch.run(), TAP, "pins.access").measured["signal_pins"], 0.0);
+}
+
+#[test]
+fn least_hit_points_is_the_smaller_of_two_pins() {
+    // the inverter's A holds 2 hit points and Y 4, so the least is 2, whichever pin comes first in the LEF
+    let scratch = Scratch::new();
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!((found.measured["hit_points:A"], found.measured["hit_points:Y"]), (2.0, 4.0));
+    assert_eq!(found.measured["least_hit_points"], 2.0);
+    let text = std::fs::read_to_string(scratch.path(&format!("{INV}.lef"))).unwrap();
+    let (start, end) = (text.find("  PIN A\n").unwrap(), text.find("  END A\n").unwrap() + "  END A\n".len());
+    let pin_a = &text[start..end];
+    let moved = text.replacen(pin_a, "", 1).replacen("  OBS\n", &format!("{pin_a}  OBS\n"), 1);
+    std::fs::write(scratch.path(&format!("{INV}.lef")), moved).unwrap();
+    let found = verdict(&scratch.run(), INV, "pins.access").clone();
+    assert_eq!(found.measured["least_hit_points"], 2.0, "{}", reason(&found));
 }
 
 #[test]

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use checks::rows;
 use checks::{Judged, Manifest, Status, Verdict};
+use gds21::{GdsElement, GdsPoint};
 use geometry::shape::{Orientation, Point};
 use geometry::{gds, Template};
 
@@ -274,4 +275,50 @@ fn def_reader_takes_the_components_of_a_small_block() {
     assert_eq!(staoi21.measured["largest_distance_um"], 9.9281);
     assert_eq!(staoi21.places[0].area, [14.835, 8.27, 14.835, 8.27]);
     assert!(judged.notes[0].ends_with("tap_rows.def: 6 placements of 5 cells, largest distance 9.928 um (lr_sc__staoi21_1 u_c)"), "{}", judged.notes[0]);
+}
+
+#[test]
+fn cell_whose_box_does_not_start_at_the_origin_is_placed_by_its_box() {
+    // the inverter with every point one site to the right: its box runs from x = 0.46 um, and placed by the box
+    // it stands where the drawn one does, 12.27152 um from the ntap as in inverter_distance_by_hand
+    let library = Library::new();
+    let template = template();
+    let drawn = cells::generator("lr_sc__inv_1").unwrap()(&template);
+    let mut stream = gds::library("lr_sc__inv_1", &[drawn.cell], &template.grid).unwrap();
+    for element in &mut stream.structs[0].elems {
+        match element {
+            GdsElement::GdsBoundary(boundary) => boundary.xy.iter_mut().for_each(|point| *point = GdsPoint::new(point.x + 460, point.y)),
+            GdsElement::GdsTextElem(text) => text.xy = GdsPoint::new(text.xy.x + 460, text.xy.y),
+            other => panic!("the drawn inverter holds {other:?}"),
+        }
+    }
+    stream.save(library.path("lr_sc__inv_1.gds")).unwrap();
+    let judged = library.judge(&[case("tap_hand.rows")]);
+    let found = verdict(&judged, "lr_sc__inv_1");
+    assert_eq!(found.status, Status::Pass, "{}", reason(found));
+    assert_eq!(found.measured["largest_distance_um"], 12.2715);
+    assert_eq!(found.places[0].area, [12.58, 1.25, 12.58, 1.25]);
+}
+
+#[test]
+fn distance_exactly_at_reach_between_two_taps_stops_undecided_at_the_split_cap() {
+    // The case of doc/qa.rst: a diffusion of its own (x 0.1 to 3.58 um, y 0.4 to 0.6 um, inside the ptap's
+    // y 0.315 to 0.73 um) placed at x = 13.8 um between the ptaps of taps at x = 0 and x = 30.17 um, which end at
+    // 0.315 and start at 30.315 um. Its farthest point, x = 15.315 um, lies exactly 15 um from both, and no halving
+    // of 13.9 to 17.38 um lands on it (1.415 / 3.48 is not a dyadic fraction).
+    let library = Library::new();
+    let template = template();
+    let mut cell = geometry::Cell::new("lr_sc__fill_8", 3680, 2380);
+    cell.rect(geometry::layer::PR_BOUNDARY, geometry::shape::Rect::new(0, 0, 3680, 2380));
+    cell.rect(geometry::layer::DIFF, geometry::shape::Rect::new(100, 400, 3580, 600));
+    gds::write(library.path("lr_sc__fill_8.gds"), &[cell], &template.grid).unwrap();
+    let rows = library.written("tap_undecided.rows", "u_tap_a lr_sc__tap_1 0 0 N\nu_fill lr_sc__fill_8 13.8 0 N\nu_tap_b lr_sc__tap_1 30.17 0 N\n");
+    let judged = library.judge(std::slice::from_ref(&rows));
+    let found = verdict(&judged, "lr_sc__fill_8");
+    assert_eq!(found.status, Status::Fail);
+    let start = format!("u_fill in {}: the tap distance of diffusion (13.9, 0.4) to (17.38, 0.6) um is undecided after 100000 splits, between ", rows.display());
+    let text = reason(found);
+    let bounds = text.strip_prefix(&start).unwrap_or_else(|| panic!("{text}"));
+    let numbers: Vec<f64> = bounds.trim_end_matches(" um").split(" and ").map(|number| number.parse().unwrap()).collect();
+    assert!(numbers.len() == 2 && numbers[0] <= 15.0 && numbers[1] >= 15.0 && numbers[1] - numbers[0] < 1e-3, "{text}");
 }

@@ -3,7 +3,7 @@
 use std::fmt;
 use std::path::Path;
 
-use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacroClass, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefSiteClass, LefSymmetry};
+use lef21::{LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacroClass, LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefSiteClass, LefSymmetry};
 
 use crate::quiet;
 use crate::shape::{nm, Nm, Point, Rect};
@@ -19,7 +19,7 @@ impl fmt::Display for Reader {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         match self {
             Reader::Lef21 => write!(formatter, "lef21"),
-            Reader::Own { refusal } => write!(formatter, "own reader (lef21 refused: {refusal})"),
+            Reader::Own { refusal } => write!(formatter, "own reader (lef21 refused {refusal})"),
         }
     }
 }
@@ -236,15 +236,41 @@ pub struct Via {
 pub enum LefFileError {
     #[error("file {file}: {message}")]
     Io { file: String, message: String },
-    #[error("file {file}: line {line}: {cause} (lef21 refused it too: {refusal})")]
+    #[error("file {file}: line {line}: {cause} (lef21 refused it too, {refusal})")]
     Parse { file: String, line: usize, cause: String, refusal: String },
+    #[error("file {file}: line {line}: {cause}; lef21 reads the file but keeps only the last, so it is refused")]
+    Repeated { file: String, line: usize, cause: String },
 }
+
+/// The start of our own parser's fault for a macro with a second SIZE, which lef21 reads by keeping the last.
+const SIZE_TWICE: &str = "SIZE given twice";
 
 /// Where and why our own parser stopped.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Fault {
     pub line: usize,
     pub cause: String,
+}
+
+/// Whether some MACRO block holds the word SIZE twice, comments left out: a quick look before the parsers, which
+/// may also find the word in a string.
+fn macro_with_two_sizes(text: &str) -> bool {
+    let mut words = text.lines().map(|line| line.split('#').next().unwrap_or("")).flat_map(str::split_whitespace);
+    let mut inside: Option<(&str, usize)> = None;
+    while let Some(word) = words.next() {
+        match (word, &mut inside) {
+            ("MACRO", None) => inside = words.next().map(|name| (name, 0)),
+            ("END", Some((name, _))) if words.next() == Some(*name) => inside = None,
+            ("SIZE", Some((_, count))) => {
+                *count += 1;
+                if *count > 1 {
+                    return true;
+                }
+            }
+            _ => {}
+        }
+    }
+    false
 }
 
 /// Reads a LEF file with lef21 and, where lef21 refuses it, with our own parser.
@@ -255,6 +281,15 @@ pub fn read_file(path: &Path) -> Result<Library, LefFileError> {
         let line = 1 + error.as_bytes()[..error.utf8_error().valid_up_to()].iter().filter(|byte| **byte == b'\n').count();
         LefFileError::Io { file: file.clone(), message: format!("line {line}: not UTF-8 text") }
     })?;
+    // lef21 keeps the last of two SIZE statements of a macro, so the first would go unjudged. Where a macro seems
+    // to hold two, our own parser reads the file first and refuses it if it finds them.
+    if macro_with_two_sizes(&text) {
+        if let Err(fault) = with_own_reader(&text) {
+            if fault.cause.starts_with(SIZE_TWICE) {
+                return Err(LefFileError::Repeated { file, line: fault.line, cause: fault.cause });
+            }
+        }
+    }
     let refusal = match with_lef21(path) {
         Ok(library) => return Ok(library),
         Err(refusal) => refusal,
@@ -354,12 +389,61 @@ fn macro_class(class: &LefMacroClass) -> String {
     }
 }
 
-/// Reads with lef21 alone; the error is its refusal.
+/// The text of a `field: value` pair in a Debug rendering, up to the next comma or brace.
+fn debug_field<'a>(shown: &'a str, field: &str) -> Option<&'a str> {
+    let start = shown.find(&format!("{field}: "))? + field.len() + 2;
+    let rest = &shown[start..];
+    if let Some(quoted) = rest.strip_prefix('"') {
+        return quoted.find('"').map(|end| &quoted[..end]);
+    }
+    Some(rest[..rest.find([',', '}']).unwrap_or(rest.len())].trim())
+}
+
+/// lef21's refusal as a clause that follows "lef21 refused": the line, its statement and the cause. lef21
+/// keeps the line and token of a parse error in a structure whose fields are private and shows it only in Debug
+/// form, so they are read from that form; where it does not hold them, the Debug form is given as it is.
+pub fn refusal_sentence(error: &LefError, text: Option<&str>) -> String {
+    let statement = |line: usize| -> String {
+        let found = text.and_then(|text| text.lines().nth(line.wrapping_sub(1))).map(str::trim).unwrap_or("");
+        match found.char_indices().nth(80) {
+            _ if found.is_empty() => String::new(),
+            Some((end, _)) => format!(", `{} ...`", &found[..end]),
+            None => format!(", `{found}`"),
+        }
+    };
+    match error {
+        LefError::Lex { next_char, line, .. } => {
+            let character = next_char.map_or("the end of the file".to_string(), |found| format!("the character {found:?}"));
+            format!("line {line}{}: it cannot read {character}", statement(*line))
+        }
+        LefError::Parse { msg, tp, state } => {
+            let shown = format!("{state:?}");
+            let (Some(line), Some(token)) = (debug_field(&shown, "line_num").and_then(|value| value.parse::<usize>().ok()), debug_field(&shown, "token")) else {
+                return format!("the file: {error}");
+            };
+            let token = if token == "EOF" { "the end of the file".to_string() } else { format!("`{token}`") };
+            let kind = format!("{tp:?}");
+            let cause = match kind.split([' ', '{']).next().unwrap_or("") {
+                "Unsupported" => format!("it does not support {}", token.trim_matches('`')),
+                "InvalidKey" => format!("it does not take the keyword {token} there"),
+                "InvalidValue" => format!("it does not take the value {token}"),
+                "InvalidToken" => format!("it expected a {} where {token} stands", debug_field(&kind, "expected").unwrap_or("other token").to_lowercase()),
+                "RequiredWord" => format!("it requires {} where {token} stands", debug_field(&kind, "expected").unwrap_or("another word")),
+                _ => format!("it stopped at {token}"),
+            };
+            let note = msg.as_ref().map_or(String::new(), |msg| format!(" ({msg})"));
+            format!("line {line}{}: {cause}{note}", statement(line))
+        }
+        other => format!("the file: {other}"),
+    }
+}
+
+/// Reads with lef21 alone; the error is its refusal, a clause that follows "lef21 refused".
 pub fn with_lef21(path: &Path) -> Result<Library, String> {
-    let library = match quiet::catch(|| LefLibrary::open(path).map_err(|error| error.to_string())) {
+    let library = match quiet::catch(|| LefLibrary::open(path).map_err(Box::new)) {
         Ok(Ok(library)) => library,
-        Ok(Err(refusal)) => return Err(refusal),
-        Err(message) => return Err(format!("panicked: {message}")),
+        Ok(Err(error)) => return Err(refusal_sentence(&error, std::fs::read_to_string(path).ok().as_deref())),
+        Err(message) => return Err(format!("the file and panicked: {message}")),
     };
     let mut outside = Conversion::default();
     let sites = library
@@ -920,6 +1004,7 @@ impl<'a> Parser<'a> {
             rounded: Vec::new(),
         };
         let outside = self.rounded.len();
+        let mut size_line: Option<usize> = None;
         loop {
             let keyword = self.keyword(&inside)?;
             match keyword.as_str() {
@@ -947,7 +1032,14 @@ impl<'a> Parser<'a> {
                     cell.origin = Some(self.point("ORIGIN")?);
                     self.end_of("ORIGIN")?;
                 }
-                "SIZE" => cell.size = Some(self.size()?),
+                "SIZE" => {
+                    let line = self.tokens[self.next - 1].line;
+                    if let Some(first) = size_line {
+                        return Err(Fault { line, cause: format!("{SIZE_TWICE} in {inside}, first on line {first}") });
+                    }
+                    size_line = Some(line);
+                    cell.size = Some(self.size()?);
+                }
                 "SYMMETRY" => cell.symmetry = self.symmetry()?,
                 "SITE" => {
                     cell.site = Some(self.word("SITE")?.to_string());

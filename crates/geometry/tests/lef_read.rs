@@ -36,7 +36,9 @@ fn own_refusal(library: &lef_read::Library) -> &str {
 #[test]
 fn kit_technology_lef_reads_through_our_parser() {
     let library = timed_read(&kit("techlef/sky130_fd_sc_hd__nom.tlef"));
-    assert!(own_refusal(&library).contains("MANUFACTURINGGRID"), "{}", library.reader);
+    // lef21's refusal as a sentence with the line and the statement, as the summary of `lucidrows check` prints it
+    assert_eq!(own_refusal(&library), "line 29, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID");
+    assert_eq!(library.reader.to_string(), "own reader (lef21 refused line 29, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID)");
     assert_eq!(library.database_microns, Some(1000));
     assert_eq!(library.manufacturing_grid, Some(5));
 
@@ -90,7 +92,7 @@ fn committed_views_read_the_same_through_both_parsers() {
     paths.sort();
     assert!(paths.len() >= 10, "{paths:?}");
     for path in paths {
-        let theirs = lef_read::with_lef21(&path).unwrap_or_else(|refusal| panic!("{}: lef21 refused: {refusal}", path.display()));
+        let theirs = lef_read::with_lef21(&path).unwrap_or_else(|refusal| panic!("{}: lef21 refused {refusal}", path.display()));
         let mut ours = lef_read::with_own_reader(&std::fs::read_to_string(&path).unwrap()).unwrap_or_else(|fault| panic!("{}: {fault:?}", path.display()));
         ours.reader = Reader::Lef21;
         assert_eq!(ours, theirs, "{}", path.display());
@@ -235,4 +237,43 @@ fn rounded_values_are_named_where_lef21_refuses_the_file() {
     assert_eq!(library.rounded, rounded(&[(2, "0.0005")]));
     assert_eq!(library.macros[0].rounded, rounded(&[(4, "2.7205")]));
     assert_eq!(library.all_rounded().len(), 2);
+}
+
+#[test]
+fn refusal_of_a_garbled_number_gives_its_line_and_statement() {
+    let path = case("read_garbled_number.lef");
+    let message = failure(&path);
+    assert!(message.contains("(lef21 refused it too, line 13, `RECT 0.085 0.7x5 0.375 1.275 ;`: it expected a number where"), "{message}");
+    assert!(!message.contains("ParserState") && !message.contains("line_num"), "{message}");
+}
+
+#[test]
+fn refusal_of_an_empty_file_names_its_end() {
+    let message = failure(&case("read_empty.lef"));
+    assert!(message.contains("lef21 refused it too, line 1: it expected a name where the end of the file stands"), "{message}");
+}
+
+/// A copy of a case file with one statement doubled, and the lines of the original and its copy.
+fn with_second_size(folder: &Path, name: &str, size: &str, other: &str) -> (PathBuf, usize) {
+    let text = std::fs::read_to_string(case(name)).unwrap();
+    assert!(text.contains(size), "{size} not in {name}");
+    let first = 1 + text.lines().position(|line| line.contains(size)).unwrap();
+    let path = folder.join(name);
+    std::fs::write(&path, text.replacen(size, &format!("{other}\n  {size}"), 1)).unwrap();
+    (path, first)
+}
+
+#[test]
+fn second_size_of_a_macro_is_refused_by_either_reader() {
+    let folder = tempfile::tempdir().unwrap();
+    // lef21 reads this file and keeps the last SIZE; our parser reads it again and refuses it
+    let (path, first) = with_second_size(folder.path(), "read_macro.lef", "SIZE 1.380 BY 2.720 ;", "SIZE 1.375 BY 2.720 ;");
+    assert_eq!(
+        failure(&path),
+        format!("file {}: line {}: SIZE given twice in MACRO read_buffer, first on line {first}; lef21 reads the file but keeps only the last, so it is refused", path.display(), first + 1)
+    );
+    // a SIZE in a comment is no statement
+    let text = std::fs::read_to_string(case("read_macro.lef")).unwrap().replacen("SIZE 1.380 BY 2.720 ;", "SIZE 1.380 BY 2.720 ; # SIZE 1.375 BY 2.720", 1);
+    std::fs::write(&path, text).unwrap();
+    assert_eq!(lef_read::read_file(&path).unwrap().macros[0].size, Some((1380, 2720)));
 }

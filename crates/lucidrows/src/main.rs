@@ -43,7 +43,13 @@ enum Command {
         cells: Vec<String>,
     },
     /// Runs the kit's checks on a library manifest into OUT/qa/LIBRARY/verdicts.json and summary.txt; fails on any failing verdict
-    Check { manifest: PathBuf },
+    Check {
+        manifest: PathBuf,
+        /// Fail also when a verdict did not run, naming each, as `make check` needs: there the sign-off report has just
+        /// been written, so a check without a result is a fault of the run
+        #[arg(long)]
+        every_check: bool,
+    },
     /// Reads GDS and LEF files and prints the reader used and what each holds
     Read { files: Vec<PathBuf> },
     /// Times our readers on a GDS and a LEF file, and KLayout on the same GDS
@@ -446,7 +452,7 @@ fn draw(template: &Template, out: &PathBuf, names: &[String]) -> Result<()> {
     Ok(())
 }
 
-fn check_library(out: &Path, manifest: &Path) -> Result<()> {
+fn check_library(out: &Path, manifest: &Path, every_check: bool) -> Result<()> {
     let manifest = checks::Manifest::load(manifest)?;
     let outcome = checks::run(&manifest);
     let folder = out.join("qa").join(&manifest.name);
@@ -454,10 +460,20 @@ fn check_library(out: &Path, manifest: &Path) -> Result<()> {
     print!("{}", outcome.summary);
     println!("verdicts: {}", folder.join("verdicts.json").display());
     let failed = outcome.failed();
-    if failed > 0 {
-        bail!("{failed} verdicts of {} fail", manifest.name);
+    let idle: Vec<String> = outcome
+        .verdicts
+        .iter()
+        .filter(|verdict| verdict.status == checks::Status::NotRun)
+        .map(|verdict| format!("{} {}: {}", verdict.check, verdict.cell, verdict.reason.as_deref().unwrap_or("no reason given")))
+        .collect();
+    match (failed, every_check && !idle.is_empty()) {
+        (0, false) => Ok(()),
+        (_, false) => bail!("{failed} verdicts of {} fail", manifest.name),
+        (_, true) => {
+            let fails = if failed > 0 { format!("{failed} verdicts of {} fail, and ", manifest.name) } else { String::new() };
+            bail!("{fails}{} verdicts of {} did not run, which --every-check does not allow:\n  {}", idle.len(), manifest.name, idle.join("\n  "))
+        }
     }
-    Ok(())
 }
 
 // Prints the error chain itself, because anyhow's report from main adds a stack backtrace under RUST_BACKTRACE,
@@ -476,7 +492,7 @@ fn run() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
         Command::Draw { cells } => draw(&Template::load(&cli.template)?, &cli.out, &cells),
-        Command::Check { manifest } => check_library(&cli.out, &manifest),
+        Command::Check { manifest, every_check } => check_library(&cli.out, &manifest, every_check),
         Command::Read { files } => read::read_files(&files),
         Command::BenchRead { gds, lef, python, script } => read::bench_read(&gds, &lef, &python, &script),
         Command::Roundtrip { jobs, magic, magicrc, python, xor_script, cells } => {

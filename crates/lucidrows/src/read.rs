@@ -25,6 +25,11 @@ pub fn kind_of(path: &Path) -> Result<Kind> {
     }
 }
 
+/// A count with its noun, singular for one.
+fn counted(count: usize, noun: &str) -> String {
+    format!("{count} {noun}{}", if count == 1 { "" } else { "s" })
+}
+
 /// What `read` prints for one file: a line of counts, then a line for each value that is not a whole number
 /// of nanometres.
 pub fn describe(path: &Path) -> Result<String> {
@@ -32,7 +37,7 @@ pub fn describe(path: &Path) -> Result<String> {
     match kind_of(path)? {
         Kind::Gds => {
             let library = gds_read::read_file(path)?;
-            lines.push(format!("{}: GDS, {}, {} structures", path.display(), library.reader, library.structures.len()));
+            lines.push(format!("{}: GDS, {}, {}", path.display(), library.reader, counted(library.structures.len(), "structure")));
             for value in &library.off_nanometre {
                 lines.push(format!(
                     "{}: byte {}: {} value {} in structure {} is {} um, not a whole number of nanometres",
@@ -48,12 +53,12 @@ pub fn describe(path: &Path) -> Result<String> {
         Kind::Lef => {
             let library = lef_read::read_file(path)?;
             lines.push(format!(
-                "{}: LEF, {}, {} layers, {} sites, {} macros",
+                "{}: LEF, {}, {}, {}, {}",
                 path.display(),
                 library.reader,
-                library.layers.len(),
-                library.sites.len(),
-                library.macros.len()
+                counted(library.layers.len(), "layer"),
+                counted(library.sites.len(), "site"),
+                counted(library.macros.len(), "macro")
             ));
             for (cell, value) in library.all_rounded() {
                 let inside = cell.map(|name| format!(" in MACRO {name}")).unwrap_or_default();
@@ -124,7 +129,7 @@ pub fn own_parsers_agree(gds: &Path, lef: &Path) -> Result<(Timing, Timing)> {
     let bytes = std::fs::read(gds).with_context(|| format!("reading {}", gds.display()))?;
     let text = std::fs::read_to_string(lef).with_context(|| format!("reading {}", lef.display()))?;
     let crate_gds = gds_read::with_gds21(&bytes).map_err(|refusal| anyhow::anyhow!("{}: gds21 refused it: {refusal}", gds.display()))?;
-    let crate_lef = lef_read::with_lef21(lef).map_err(|refusal| anyhow::anyhow!("{}: lef21 refused it: {refusal}", lef.display()))?;
+    let crate_lef = lef_read::with_lef21(lef).map_err(|refusal| anyhow::anyhow!("{}: lef21 refused {refusal}", lef.display()))?;
     let (mut own_gds, gds_seconds) = timed(|| gds_read::with_own_reader(&bytes).map_err(|fault| anyhow::anyhow!("{}: {fault:?}", gds.display())))?;
     let (mut own_lef, lef_seconds) = timed(|| lef_read::with_own_reader(&text).map_err(|fault| anyhow::anyhow!("{}: {fault:?}", lef.display())))?;
     let own = own_gds.reader.to_string();

@@ -45,13 +45,13 @@ fn each_file_gets_its_kind_reader_and_counts() {
     let tech = case("read_tech.lef");
     let text = read::describe(&tech).unwrap();
     let lines: Vec<&str> = text.lines().collect();
-    assert!(lines[0].starts_with(&format!("{}: LEF, own reader (lef21 refused: ", tech.display())), "{text}");
-    assert!(lines[0].ends_with(", 3 layers, 1 sites, 0 macros"), "{text}");
+    assert!(lines[0].starts_with(&format!("{}: LEF, own reader (lef21 refused line 11, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID)", tech.display())), "{text}");
+    assert!(lines[0].ends_with(", 3 layers, 1 site, 0 macros"), "{text}");
     assert_eq!(lines[1..], [format!("{}: line 34: 0.0905 um is not a whole number of nanometres, held as 91 nm", tech.display())]);
 
     let cell = case("read_macro.lef");
     let expected = [
-        format!("{}: LEF, lef21, 0 layers, 1 sites, 1 macros", cell.display()),
+        format!("{}: LEF, lef21, 0 layers, 1 site, 1 macro", cell.display()),
         format!("{}: line 35: 0.0005 um in MACRO read_buffer is not a whole number of nanometres, held as 1 nm", cell.display()),
     ];
     assert_eq!(read::describe(&cell).unwrap(), expected.join("\n"));
@@ -83,7 +83,7 @@ fn values_between_nanometres_are_named_with_file_and_line() {
     let text = read::describe(&path).unwrap();
     let file = path.display();
     let expected = [
-        format!("{file}: LEF, lef21, 0 layers, 1 sites, 1 macros"),
+        format!("{file}: LEF, lef21, 0 layers, 1 site, 1 macro"),
         format!("{file}: line 10: 0.4605 um is not a whole number of nanometres, held as 461 nm"),
         format!("{file}: line 24: 0.6055 um in MACRO read_half is not a whole number of nanometres, held as 606 nm"),
     ];
@@ -105,7 +105,7 @@ fn gds_coordinates_between_nanometres_are_named() {
     let text = read::describe(&path).unwrap();
     let lines: Vec<&str> = text.lines().collect();
     assert_eq!(lines.len(), 3, "{text}");
-    assert_eq!(lines[0], format!("{}: GDS, gds21, 1 structures", path.display()));
+    assert_eq!(lines[0], format!("{}: GDS, gds21, 1 structure", path.display()));
     for line in &lines[1..] {
         assert!(line.starts_with(&format!("{}: byte ", path.display())), "{line}");
         assert!(line.ends_with(": XY value 1211 in structure read_half is 0.6055 um, not a whole number of nanometres"), "{line}");
