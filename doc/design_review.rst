@@ -10,6 +10,7 @@ Row 20 was found when the decoder block was routed after a change to a pin, and 
 Rows 34 to 36 come from a review of the block, history and readers work. Row 34 is a second draw of mutations, and like row 18 it is a score, not a gate.
 Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check, and row 45 while reading the change once more.
 Row 46 records the redraw of lr_sc__staoi21_1 that mended row 37.
+Rows 47 to 50 come from a review after the check engine, pin access and their repairs had landed, which tried faults on the kit as a new user would and drew mutations of ``crates/checks/src``. Row 47 is a third draw of mutations, and like rows 18 and 34 it is a score, not a gate.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -159,8 +160,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 28
      - A LEF with ``SIZE 1.377 BY 2.380`` followed by ``SIZE 1.380 BY 2.380`` passed, because the reader keeps the last SIZE.
      - minor
-     - None yet. The fix belongs in the LEF readers, which would refuse a repeated statement.
-     - the ignored test ``duplicate_size_fails``, a listed miss
+     - Our own LEF parser refuses a macro with a second SIZE, naming both lines. lef21 would read the file and keep the last, so where a MACRO block holds the word SIZE twice our parser reads the file first (row 50).
+     - ``duplicate_size_is_refused_with_both_lines`` and ``second_size_of_a_macro_is_refused_by_either_reader``
    * - 29
      - A cell that places a child with an off-grid li1 box, or draws an nwell PATH below the band, failed ``views`` but passed ``grid.vertices`` and ``wells.edges``, which had not read those elements.
      - minor
@@ -251,3 +252,23 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - major
      - Redrawn in its 15 sites, keeping every device, column and gate and the W and Z routes. A1 joins on an li1 lane under the Y run instead of a met1 run in the band, and its first pad reaches the crossing at y = 0.51 um. A2 has an li1 pad on the band over x = 2.53 and 2.99 um. Y's drain at c0 widens over x = 0.69 um, and its drain at c4 meets the run through met1. The X run is 0.215 um high between its mcons. Hit points went from A1 1, A2 0, B 2, Y 1 to A1 2, A2 2, B 2, Y 3. Before and after: area 16.422 um2 both, A1 to Y rise at tt, 80 ps and 4 fF 1395 and 1274 ps, and from ``signoff sim`` of ``staoi21_vtc`` on the extracted netlist at sf, 0.40 V and 25 C, A1 hysteresis 58.16 mV both and A2 46.74 mV both (58.5 and 46.7 mV on the schematic).
      - ``aoi21_pins_each_hold_two_hit_points_or_more``, ``make qa`` in the CI run of 554b143 (90 pass, 0 open), ``signoff run`` drc, lvs, pex, lef, original, abutment and routed, the Magic round trip, and ``make block-path`` (``doc/block.rst``)
+   * - 47
+     - A draw of 40 single-token mutations of ``crates/checks/src`` that compile (seed 20261220), each tested with ``cargo test -p checks -p lucidrows``, was caught in 27 cases. Two survivors change nothing reported. Eleven changed what the kit reports: five in ``grid.rs`` (up to six places listed, a BOX on another layer refusing the shape checks, the technology reader filed under its own text, LEF points counted down, signal pins counted twice), ``least_hit_points`` taking the largest pin, the tap search's shift with x and y swapped and its cap one higher, a DEF component placed twice taken, ``signoff_report`` read as its key's name, and a blank .mag line not passed over. ``tools/mutants.sh`` did not run the checks crate's own tests.
+     - minor
+     - A test for each survivor, each failing with the mutation and passing without it, listed in ``doc/qa.rst`` (Mutation tests). ``tools/mutants.sh`` runs ``-p checks`` too, for the unpatched tree and every patch.
+     - ``make mutants`` plants each of the eleven as one patch of ``tests/mutations/`` (32 patches in all). The draw of 40 was made outside the change that added the patches and was not repeated, so 27 of 40 stays its score.
+   * - 48
+     - A sign-off report that is missing, or that read another version of a view, leaves ``lef.gds`` and ``abutment.drc`` not run, and ``lucidrows check`` exits 0. In CI, where ``signoff run`` has just written the report, that would skip two checks without failing.
+     - major
+     - ``make check`` runs ``lucidrows check --every-check``, which fails on any verdict that did not run and names each with its reason. ``make qa`` alone, and the faults that run it in a copy without a current report, print the not-run verdicts and do not fail on them.
+     - ``missing_report_passes_alone_and_fails_under_every_check`` and ``current_report_passes_under_every_check_and_a_stale_one_fails`` (``crates/lucidrows/tests/check_command.rs``)
+   * - 49
+     - Three messages read badly: the technology LEF line printed lef21's refusal as a Rust Debug structure (``Parse { msg: None, tp: Unsupported, state: ParserState { ... line_num: 29 ... } }``), a ``grid.width`` reason said ``1 sites``, and with a cell whose GDS cannot be read the continuity note said ``648 joins, 0 fail, 152 not judged`` beside a failing verdict for every cell.
+     - minor
+     - lef21's refusal is given as its line, statement and cause (``line 29, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID``); one site is ``1 site``; the note counts every join, a join that cannot be judged as failing, names the unreadable cell with its cause and ends with the cells that pass and fail.
+     - ``kit_technology_lef_reads_through_our_parser``, ``refusal_of_a_garbled_number_gives_its_line_and_statement``, ``refusal_of_an_empty_file_names_its_end``, ``one_site_cell_five_nanometres_short_says_one_site`` and ``missing_gds_fails_its_cell_and_every_pair_with_it``
+   * - 50
+     - The ignored tests ``duplicate_size_fails`` and ``liberty_comment_is_not_a_cell`` of ``crates/checks/tests/library.rs`` were misses that ``doc/qa.rst`` listed but ``signoff/pending``, the one list that CI prints, did not.
+     - minor
+     - Both are mended and run. A macro with SIZE twice is refused (row 28). ``views`` reads a Liberty file's tokens, leaving out comments and strings, and finds ``cell (NAME) {`` directly inside the library group.
+     - ``duplicate_size_is_refused_with_both_lines``, ``liberty_comment_is_not_a_cell`` and ``liberty_cell_in_a_comment_a_string_or_another_group_is_not_found``

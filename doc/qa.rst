@@ -6,7 +6,8 @@ The manifest (``libraries/lr_sc.toml`` for ours) says where each view of each ce
 Every check gives one verdict for every cell, written to ``build/qa/LIBRARY/verdicts.json``, and a summary of what ran and what did not goes to ``build/qa/LIBRARY/summary.txt`` and to the console.
 The command exits with 1 when a verdict fails that no row of the pending list holds open (see Open failures below).
 ``make`` runs it on our library at the end of the main job, and ``make check`` runs it after ``signoff run``, so that sign-off's own results are in the summary too.
-``make qa`` runs it alone on the views already built and draws nothing, which is what the faults below rely on.
+There it runs as ``lucidrows check --every-check``, which also exits with 1 when any verdict did not run, and names each with its reason: sign-off has just written its report, so a check without a result is a fault of the run, not a library without a report.
+``make qa`` runs it alone on the views already built and draws nothing, which is what the faults below rely on; alone it prints the verdicts that did not run and does not fail on them.
 
 The manifest
 ------------
@@ -157,6 +158,7 @@ Two checks are sign-off's for our own library, and the kit takes them from its r
 A cell's verdict counts the report's items named for the cell (``CELL`` or ``CELL/...``) and the items of the whole library, whose names do not start with ``NAME__`` (the abutment rows).
 The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
 Where the report is missing, did not read a view or read another version of one, every such verdict is not run, with that reason, as the plan asks for a library without a report.
+Under ``--every-check`` (``make check``) those not-run verdicts fail the command, each named on its own line, for example ``lef.gds lr_sc__inv_1: build/signoff/lucidrows/report.json judged another lef/lr_sc__staoi21_1.lef (its sha256 differs); run signoff again``; the cargo tests of ``crates/lucidrows/tests/check_command.rs`` run the command with a missing, a current and a stale report.
 A report that cannot be read, a check in error, or a report without the check or without an item for the cell fails.
 
 Open failures
@@ -320,7 +322,7 @@ Limits of the checks
 --------------------
 
 - LEF coordinates are read to the nearest nanometre, so a LEF vertex off the grid by less than 0.5 nm is not seen.
-- ``views`` finds ``.subckt NAME`` and ``cell (NAME)`` by a text scan and does not parse CDL or Liberty.
+- ``views`` finds ``.subckt NAME`` by a text scan of the CDL lines. In a Liberty file it reads tokens, leaving out ``/* */`` and ``//`` comments and quoted strings, and finds the group ``cell (NAME) {`` directly inside the library group; it does not parse the rest of the Liberty.
 - ``wells.edges`` reads the GDS only. The .mag holds the same bands through its mask hints, which the Magic round trip compares with the GDS.
 - ``grid.pins`` takes pin shapes relative to the cell's origin and does not apply a LEF ORIGIN other than 0 0.
 - ``wells.taps`` places the GDS shapes of a cell by its box, and reads neither the ROW statements of a DEF nor its sites, so a placement off the rows is judged where it stands.
@@ -330,5 +332,62 @@ Limits of the checks
 - ``wells.taps`` and ``abutment.continuity`` name the worst placement or join in their reason and count the others, so a pending row that holds one of them holds its count too.
 - ``abutment.continuity`` judges nsdm and psdm as one band, so where they meet at a join is left to sign-off's DRC of the abutted arrays.
 - Items of sign-off's report are matched to cells by name, as ``CELL`` or ``CELL/...``.
-- A LEF file with SIZE twice keeps the last one, as our reader takes it, and the check does not see the first.
-- A Liberty comment that holds ``cell (NAME)`` satisfies ``views``.
+- A MACRO with SIZE twice is refused, with the lines of both, by our own parser; lef21 would keep the last. The file is refused as a whole, so every check that reads the cell's LEF fails with that reason (``duplicate_size_is_refused_with_both_lines``). Before this, it and a Liberty comment holding ``cell (NAME)`` were listed misses of ``crates/checks/tests/library.rs``; both tests now run and pass (``liberty_comment_is_not_a_cell``).
+
+Mutation tests
+--------------
+
+A draw of 40 single-token mutations of ``crates/checks/src`` that compile (seed 20261220), each built and tested alone with ``cargo test -p checks -p lucidrows``, was caught by the tests in 27 cases.
+That draw was made outside this repository's history of runs and was not repeated, so 27 of 40 stays its score; it is a score, not a gate.
+Two survivors change nothing that the kit reports.
+The other eleven each changed what the kit reports while every test passed.
+Each now has a test that fails with the mutation in place and passes without it, and each is planted again as one patch of ``tests/mutations/``, which ``make mutants`` runs over the tests of ``geometry``, ``characterise``, ``checks`` and ``lucidrows``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - What the mutation did
+     - The test that catches it
+   * - ``grid_vertex_places_six``
+     - ``grid.vertices`` listed up to six places
+     - ``six_vertices_off_the_grid_list_five_places_and_count_six`` (``crates/checks/tests/library.rs``)
+   * - ``grid_raw_rects_box_layer``
+     - the shape checks refused a GDS BOX on any layer but the one they read
+     - ``box_on_a_layer_that_no_shape_check_reads_leaves_their_verdicts``: a BOX on poly (66/20) leaves ``grid.width``, ``wells.edges``, ``wells.taps`` and ``abutment.continuity`` passing with the same figures
+   * - ``grid_pins_reader_key``
+     - ``grid.pins`` filed the technology LEF's readers under the reader text instead of ``technology_lef``
+     - ``grid_pins_counts_the_inverter_signal_pins_and_names_the_technology_reader``
+   * - ``grid_vertex_count_down``
+     - ``grid.vertices`` counted each LEF point down
+     - ``vertices_of_the_one_site_filler_by_hand``: lr_sc__fill_1 holds 79 GDS, 48 .mag and 14 LEF points, 141 in all, counted by reading each file
+   * - ``grid_signal_pins_twice``
+     - ``grid.pins`` counted each signal pin twice
+     - ``grid_pins_counts_the_inverter_signal_pins_and_names_the_technology_reader``: 2 on lr_sc__inv_1
+   * - ``access_least_hit_points_largest``
+     - ``least_hit_points`` took the largest pin's count
+     - ``least_hit_points_is_the_smaller_of_two_pins``: A 2 and Y 4 on lr_sc__inv_1, in both orders of the pins in the LEF
+   * - ``taps_shift_swapped``
+     - ``wells.taps`` moved a cell to its box corner with x and y swapped
+     - ``cell_whose_box_does_not_start_at_the_origin_is_placed_by_its_box`` (``crates/checks/tests/taps.rs``): the inverter drawn one site to the right keeps 12.2715 um
+   * - ``taps_split_cap``
+     - the tap search gave up after 100001 splits
+     - ``distance_exactly_at_reach_between_two_taps_stops_undecided_at_the_split_cap``: a diffusion whose farthest point lies exactly 15 um from two ptaps fails after exactly 100000 splits, with both bounds in the reason
+   * - ``rows_placed_twice``
+     - a DEF component with both PLACED and FIXED was taken at its last place
+     - ``def_faults_name_their_line`` (``crates/checks/src/rows.rs``): ``component a is placed twice`` on its line
+   * - ``manifest_signoff_report_key``
+     - the manifest's ``signoff_report`` was read as the key's name
+     - ``signoff_report_reads_back_its_value`` (``crates/checks/src/manifest.rs``), with an unset ``$NOKIT_REPORTS`` named in the error
+   * - ``mag_read_blank_line``
+     - a blank line of a .mag was not passed over, and the reader panicked
+     - ``blank_lines_are_passed_over`` (``crates/checks/src/mag_read.rs``)
+
+Messages
+--------
+
+Three messages were reworded so that a new user reads a sentence rather than a data structure:
+
+- The technology LEF line gives lef21's refusal with its line and statement, ``own reader (lef21 refused line 29, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID)``. lef21 keeps the line and token of a parse error in a structure with private fields and shows it only in its Debug form, so ``refusal_sentence`` in ``crates/geometry/src/lef_read.rs`` reads them from that form, and gives the Debug form unchanged where it does not hold them. The cargo tests ``kit_technology_lef_reads_through_our_parser``, ``refusal_of_a_garbled_number_gives_its_line_and_statement`` and ``refusal_of_an_empty_file_names_its_end`` hold the wording.
+- A ``grid.width`` reason says ``1 site`` for one, and ``lucidrows read`` counts ``1 site``, ``1 macro`` and ``1 structure`` the same way.
+- The continuity note counts what the verdicts count. A join beside a cell whose GDS gives no edges fails the verdicts of both its cells, so the note counts it as failing, names the cell and its cause, and ends with the cells that pass and fail, for example ``2 cells, 4 ordered pairs in N, FN, S and FS, 32 joins, 24 fail: 0 differ from the row's band, and 24 cannot be judged because lr_sc__inv_1 has no edges to join (lr_sc__inv_1: GDS file ...: cannot read ...); 0 cells pass, 2 fail`` (``missing_gds_fails_its_cell_and_every_pair_with_it``).

@@ -345,6 +345,19 @@ fn width_five_nanometres_short_fails_and_a_site_wider_passes() {
 }
 
 #[test]
+fn one_site_cell_five_nanometres_short_says_one_site() {
+    let scratch = Scratch::new();
+    let cell = scratch.redraw(TAP, |cell| set_width(cell, 455));
+    write_lef(&scratch, &cell);
+    let found = verdict(&scratch.run(), TAP, "grid.width").clone();
+    assert_eq!(reason(&found), "GDS width 0.455 um is 0.005 um short of 1 site of 0.46 um");
+    let cell = scratch.redraw(TAP, |cell| set_width(cell, 925));
+    write_lef(&scratch, &cell);
+    let found = verdict(&scratch.run(), TAP, "grid.width").clone();
+    assert_eq!(reason(&found), "GDS width 0.925 um is 0.005 um over 2 sites of 0.46 um");
+}
+
+#[test]
 fn width_over_and_height_off_fail_in_the_lef_alone() {
     let scratch = Scratch::new();
     scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.380 BY 2.380", "SIZE 1.385 BY 2.380");

@@ -24,7 +24,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws every cell, places and routes the decoder block, runs the kit's checks on the library and prints where the views are |
-| `make qa` | `lucidrows check libraries/lr_sc.toml` on the views already built: a JSON verdict for every cell and check in `build/qa/lr_sc/verdicts.json` and a summary of what ran and what did not in `build/qa/lr_sc/summary.txt` (`doc/qa.rst`); it fails on any failing verdict that no row of `signoff/pending` holds open |
+| `make qa` | `lucidrows check libraries/lr_sc.toml` on the views already built: a JSON verdict for every cell and check in `build/qa/lr_sc/verdicts.json` and a summary of what ran and what did not in `build/qa/lr_sc/summary.txt` (`doc/qa.rst`); it fails on any failing verdict that no row of `signoff/pending` holds open, and prints the checks that did not run without failing on them |
 | `make roundtrip` | Magic writes GDS from each cell's `build/mag/CELL.mag` and KLayout XORs it against `build/gds/CELL.gds`, one worker per cell in `build/roundtrip/CELL` (`doc/geometry.rst`) |
 | `make read` | reads the kit's technology LEF, cell LEF and GDS and every view of ours, naming the reader used for each |
 | `make bench-read` | read times of the kit's GDS and LEF with our readers, beside KLayout reading the same GDS (figures in `doc/geometry.rst`) |
@@ -39,13 +39,13 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make pictures` | a PNG of each drawn cell in `build/doc`, for `doc/datasheet.rst` |
 | `make history` | the delay of every arc after an opposite edge of the same input against the tables, at both Liberty corners and several spacings, in `build/characterise/CORNER/history_SPACING.csv` (a study for `doc/datasheet.rst`, not part of `make check`) |
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
-| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, and last `make qa`, which takes sign-off's LEF and abutment results from its report |
+| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, and last `make qa` with `--every-check`, which takes sign-off's LEF and abutment results from its report and fails when any verdict did not run, naming it |
 
 `.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 12 min 21 s at 554b143, after the redraw of lr_sc__staoi21_1 for pin access, with Rust builds from an empty cache, the place and route of the block, the worst path in ngspice and the thirteen faults of sign-off included.
 
 ## Mutation tests
 
-`make mutants` checks that the tests of `geometry`, `characterise` and `lucidrows` notice small bugs in the product code. Each patch in `tests/mutations/` plants one bug, a single changed line. For each patch, `tools/mutants.sh` copies the working tree (tracked files and new ones) into `build/mutants/NAME/`, applies the patch there with `patch -p1` and runs `cargo test --locked -p geometry -p characterise -p lucidrows`. The unpatched tree and every patch run the same three crates, including patches that touch only one of them. A patch is caught when the tests fail. The target fails if any patch survives, does not apply or does not build, and also if the unpatched tree fails its own tests first.
+`make mutants` checks that the tests of `geometry`, `characterise`, `checks` and `lucidrows` notice small bugs in the product code. Each patch in `tests/mutations/` plants one bug, a single changed line. For each patch, `tools/mutants.sh` copies the working tree (tracked files and new ones) into `build/mutants/NAME/`, applies the patch there with `patch -p1` and runs `cargo test --locked -p geometry -p characterise -p checks -p lucidrows`. The unpatched tree and every patch run the same four crates, including patches that touch only one of them. A patch is caught when the tests fail. The target fails if any patch survives, does not apply or does not build, and also if the unpatched tree fails its own tests first.
 
 The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. On two cores a caught mutant takes 25 to 60 s, and a surviving one longer, because cargo stops at the first test binary that fails. A patch of `crates/geometry` is among the slowest, and once one has run, every later copy rebuilds geometry and the crates above it. The 21 patches took 15 min 39 s with the unpatched tree. The log of each is left in `build/mutants/NAME.log`.
 
