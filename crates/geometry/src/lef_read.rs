@@ -255,12 +255,16 @@ pub struct Fault {
 /// Whether some MACRO block holds the word SIZE twice, comments left out: a quick look before the parsers, which
 /// may also find the word in a string.
 fn macro_with_two_sizes(text: &str) -> bool {
-    let mut words = text.lines().map(|line| line.split('#').next().unwrap_or("")).flat_map(str::split_whitespace);
+    let mut words = text.lines().map(|line| line.split('#').next().unwrap_or("")).flat_map(str::split_whitespace).peekable();
     let mut inside: Option<(&str, usize)> = None;
     while let Some(word) = words.next() {
         match (word, &mut inside) {
             ("MACRO", None) => inside = words.next().map(|name| (name, 0)),
-            ("END", Some((name, _))) if words.next() == Some(*name) => inside = None,
+            // a bare END closes a PORT or OBS and leaves the next word to be read
+            ("END", Some((name, _))) if words.peek() == Some(name) => {
+                words.next();
+                inside = None;
+            }
             ("SIZE", Some((_, count))) => {
                 *count += 1;
                 if *count > 1 {
@@ -1209,7 +1213,18 @@ pub fn with_own_reader(text: &str) -> Result<Library, Fault> {
 
 #[cfg(test)]
 mod tests {
-    use super::whole_nanometres;
+    use super::{macro_with_two_sizes, whole_nanometres};
+
+    #[test]
+    fn quick_look_finds_a_second_size_in_one_macro_only() {
+        // each macro ends after an OBS closed by a bare END, so the next macro's SIZE is its own
+        let two_macros = "MACRO a\n  SIZE 1 BY 2 ;\n  OBS\n    LAYER li1 ;\n  END\nEND a\nMACRO b\n  SIZE 1 BY 2 ;\n  PIN A\n    PORT\n    END\n  END A\nEND b\n";
+        assert!(!macro_with_two_sizes(two_macros));
+        assert!(macro_with_two_sizes(&two_macros.replace("END b\n", "  SIZE 2 BY 2 ;\nEND b\n")));
+        assert!(!macro_with_two_sizes(&two_macros.replace("END b\n", "  # SIZE 2 BY 2 ;\nEND b\n")));
+        // sites are outside every macro
+        assert!(!macro_with_two_sizes(&format!("SITE s\n  SIZE 1 BY 2 ;\nEND s\n{two_macros}")));
+    }
 
     #[test]
     fn whole_nanometres_by_the_digits() {
