@@ -256,7 +256,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - A draw of 40 single-token mutations of ``crates/checks/src`` that compile (seed 20261220), each tested with ``cargo test -p checks -p lucidrows``, was caught in 27 cases. Two survivors change nothing reported. Eleven changed what the kit reports: five in ``grid.rs`` (up to six places listed, a BOX on another layer refusing the shape checks, the technology reader filed under its own text, LEF points counted down, signal pins counted twice), ``least_hit_points`` taking the largest pin, the tap search's shift with x and y swapped and its cap one higher, a DEF component placed twice taken, ``signoff_report`` read as its key's name, and a blank .mag line not passed over. ``tools/mutants.sh`` did not run the checks crate's own tests.
      - minor
      - A test for each survivor, each failing with the mutation and passing without it, listed in ``doc/qa.rst`` (Mutation tests). ``tools/mutants.sh`` runs ``-p checks`` too, for the unpatched tree and every patch.
-     - ``make mutants`` plants each of the eleven as one patch of ``tests/mutations/`` (32 patches in all). The draw of 40 was made outside the change that added the patches and was not repeated, so 27 of 40 stays its score.
+     - ``make mutants`` plants each of the eleven as one patch of ``tests/mutations/``. In its run at 5bc8659 all 32 patches were caught, each of the eleven by the test named for it in ``doc/qa.rst`` (read from its log), and the unpatched tree passed, in 30 min 20 s on two cores. The draw of 40 was made outside the change that added the patches and was not repeated, so 27 of 40 stays its score.
    * - 48
      - A sign-off report that is missing, or that read another version of a view, leaves ``lef.gds`` and ``abutment.drc`` not run, and ``lucidrows check`` exits 0. In CI, where ``signoff run`` has just written the report, that would skip two checks without failing.
      - major

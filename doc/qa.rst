@@ -206,13 +206,15 @@ For example, a template without ``row.site_width_um`` fails all four grid and we
 Our library
 -----------
 
-In the CI run of 554b143 (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran after ``signoff run`` and printed the summary below.
-The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` went to our own reader, because lef21 refuses ``MANUFACTURINGGRID`` on its line 29, and ``lef/lr_site.lef`` to lef21.
+In the CI run of 5bc8659 (``.ci/run`` on a fresh clone, two cores), ``make qa`` ran with ``--every-check`` after ``signoff run`` and printed the summary below.
+The technology LEF line is wrapped here: the kit's ``sky130_fd_sc_hd__nom.tlef`` went to our own reader, because lef21 refuses ``MANUFACTURINGGRID`` on its line 29, and ``lef/lr_site.lef`` to lef21.
 
 .. code-block:: text
 
    lucidrows check of lr_sc (libraries/lr_sc.toml), 9 cells
    template: template/lr_sc.toml
+   technology LEF: /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef: own reader
+     (lef21 refused line 29, `MANUFACTURINGGRID 0.005 ;`: it does not support MANUFACTURINGGRID); lef/lr_site.lef: lef21
    sign-off report: build/signoff/lucidrows/report.json, verdict OPEN
 
    check                     pass  fail  open  source
@@ -230,11 +232,11 @@ The technology LEF line is left out: the kit's ``sky130_fd_sc_hd__nom.tlef`` wen
    Notes
    wells.taps: build/block/decoder.def: 139 placements of 9 cells, largest distance 7.286 um (lr_sc__staoi21_1 u_y_2)
    wells.taps: tests/cases/tap_reach.rows: 11 placements of 9 cells, largest distance 8.434 um (lr_sc__staoi21_1 u_staoi21)
-   abutment.continuity: 9 cells, 81 ordered pairs in N, FN, S and FS, 648 joins, 0 fail
+   abutment.continuity: 9 cells, 81 ordered pairs in N, FN, S and FS, 648 joins, 0 fail; 9 cells pass, 0 fail
 
    lr_sc: 90 verdicts, 90 pass, 0 fail, 0 open, 0 not run
 
-Every cell passes every check that ran, and sign-off's LEF and abutment results were taken for all nine.
+Every cell passes every check, no verdict was left not run, and sign-off's LEF and abutment results were taken for all nine.
 In the decoder's rows no diffusion lies more than 7.286 um from a tap of its well, about half of the 15 um reach, and all 648 joins of the library's 81 ordered pairs are continuous.
 The hit points of each signal pin in ``verdicts.json`` of that run are these (tap and fill cells have no signal pin).
 
@@ -342,6 +344,7 @@ That draw was made outside this repository's history of runs and was not repeate
 Two survivors change nothing that the kit reports.
 The other eleven each changed what the kit reports while every test passed.
 Each now has a test that fails with the mutation in place and passes without it, and each is planted again as one patch of ``tests/mutations/``, which ``make mutants`` runs over the tests of ``geometry``, ``characterise``, ``checks`` and ``lucidrows``.
+In the run of ``make mutants`` at 5bc8659 every patch was caught, and the log of each of the eleven names the test below among its failures.
 
 .. list-table::
    :header-rows: 1
