@@ -438,7 +438,8 @@ pub fn refusal_sentence(error: &LefError, text: Option<&str>) -> String {
             let note = msg.as_ref().map_or(String::new(), |msg| format!(" ({msg})"));
             format!("line {line}{}: {cause}{note}", statement(line))
         }
-        other => format!("the file: {other}"),
+        LefError::Str(message) => format!("the file: {message}"),
+        LefError::Boxed(inner) => format!("the file: {inner}"),
     }
 }
 
@@ -1213,7 +1214,14 @@ pub fn with_own_reader(text: &str) -> Result<Library, Fault> {
 
 #[cfg(test)]
 mod tests {
-    use super::{macro_with_two_sizes, whole_nanometres};
+    use super::{macro_with_two_sizes, refusal_sentence, whole_nanometres};
+
+    #[test]
+    fn refusal_of_a_message_or_a_wrapped_error_gives_its_text_alone() {
+        assert_eq!(refusal_sentence(&lef21::LefError::Str("no UNITS".into()), None), "the file: no UNITS");
+        let wrapped = lef21::LefError::Boxed(Box::new(std::io::Error::other("disk gone")));
+        assert_eq!(refusal_sentence(&wrapped, None), "the file: disk gone");
+    }
 
     #[test]
     fn quick_look_finds_a_second_size_in_one_macro_only() {
