@@ -12,15 +12,17 @@ LOGIC_CELLS := lr_sc__inv_1 lr_sc__stinv_1 lr_sc__stinvhg_1 lr_sc__staoi21_1
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: all qa cells roundtrip read bench-read extract lib verilog tables pictures truth block block-report block-path block-picture check test mutants history signoff clean
+.PHONY: all qa qa-kit kit-drc kit-drc-magic kit-drc-klayout bench-qa cells roundtrip read bench-read extract lib verilog tables pictures truth block block-report block-path block-picture check test mutants history signoff clean
 
 all: cells block
 	$(MAKE) qa
+	$(MAKE) qa-kit
 	@echo "GDS:      build/gds/"
 	@echo "LEF:      build/lef/ (committed copies in lef/)"
 	@echo "Template: template/lr_sc.toml"
 	@echo "Block:    build/block/decoder.{odb,gds,def,v}, figures in build/block/report.txt"
 	@echo "Checks:   build/qa/lr_sc/verdicts.json and summary.txt"
+	@echo "Kit:      build/qa/sky130_fd_sc_hd/verdicts.json and summary.txt (reported, not gated)"
 
 $(LUCIDROWS): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	$(CARGO) build --release --locked -p lucidrows
@@ -35,6 +37,37 @@ cells: $(LUCIDROWS)
 QA_FLAGS ?=
 qa: $(LUCIDROWS)
 	$(LUCIDROWS) check $(QA_FLAGS) libraries/lr_sc.toml
+
+# The kit's sky130_fd_sc_hd, read in place as a second library. Its findings are reported and never fail the
+# step; only a run that cannot read what it needs does. Sign-off cannot judge this library, so the kit lays out
+# the abutted arrays of libraries/sky130_fd_sc_hd.toml and hands them to Magic's and KLayout's DRC, one core each.
+KIT_MANIFEST := libraries/sky130_fd_sc_hd.toml
+KIT_QA := build/qa/sky130_fd_sc_hd
+KIT_GDS = $(KIT_LIBRARY)/gds/sky130_fd_sc_hd.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+qa-kit: kit-drc
+	$(LUCIDROWS) check --report-only $(KIT_MANIFEST)
+
+kit-drc: $(LUCIDROWS)
+	rm -rf $(KIT_QA)/drc
+	mkdir -p $(KIT_QA)/drc/magic $(KIT_QA)/drc/klayout
+	$(LUCIDROWS) arrays $(KIT_MANIFEST)
+	$(PYTHON_EXE) tools/arrays_gds.py $(KIT_GDS) $(KIT_QA)/arrays.rows $(KIT_QA)/arrays.gds arrays
+	$(MAKE) -j2 kit-drc-magic kit-drc-klayout
+
+kit-drc-magic:
+	cd $(KIT_QA)/drc/magic && DRC_GDS=$(CURDIR)/$(KIT_QA)/arrays.gds DRC_TOP=arrays \
+	  DRC_ROWS_SHA256=$$(sha256sum $(CURDIR)/$(KIT_QA)/arrays.rows | cut -d' ' -f1) DRC_REPORT=$(CURDIR)/$(KIT_QA)/drc/magic/report.txt \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tools/drc_magic.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+
+kit-drc-klayout:
+	cd $(KIT_QA)/drc/klayout && $(PYTHON_EXE) $(CURDIR)/tools/drc_klayout.py $(CURDIR)/$(KIT_QA)/arrays.gds arrays \
+	  $$(sha256sum $(CURDIR)/$(KIT_QA)/arrays.rows | cut -d' ' -f1) $(CURDIR)/$(KIT_QA)/drc/klayout/report.txt
+
+# The whole check of the kit's library against KLayout reading its GDS, for doc/qa.rst
+bench-qa: qa-kit
+	$(LUCIDROWS) bench-qa --python $(PYTHON_EXE) $(KIT_MANIFEST)
 
 # Magic writes GDS from each build/mag/CELL.mag and KLayout XORs it against build/gds/CELL.gds,
 # one worker per cell in build/roundtrip/CELL
@@ -148,6 +181,7 @@ check: test
 	$(MAKE) signoff
 	$(MAKE) block-path
 	$(MAKE) qa QA_FLAGS=--every-check
+	$(MAKE) qa-kit
 
 clean:
 	rm -rf build target

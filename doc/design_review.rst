@@ -11,6 +11,7 @@ Rows 34 to 36 come from a review of the block, history and readers work. Row 34 
 Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check, and row 45 while reading the change once more.
 Row 46 records the redraw of lr_sc__staoi21_1 that mended row 37.
 Rows 47 to 50 come from a review after the check engine, pin access and their repairs had landed, which tried faults on the kit as a new user would and drew mutations of ``crates/checks/src``. Row 47 is a third draw of mutations, and like rows 18 and 34 it is a score, not a gate.
+Rows 51 to 60 come from a reviewer of the second library, who got the requirements, the plan and the section of ``doc/qa.rst`` on the kit's library, and who ran each case on copies of the kit's files with the built command, with Magic and KLayout on small arrays. Rows 61 to 64 were found while the second library was built.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -86,7 +87,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - For sky130_fd_sc_hd, LEF against GDS and the abutted-array DRC would be listed as not run, so a LEF pin outside its labelled shape goes unreported.
      - major
      - For a library that sign-off cannot judge, the kit compares LEF with GDS itself and hands the abutted arrays to Magic and KLayout, reporting without gating. Our own library keeps sign-off's results.
-     - Not covered yet. The rule stands on the pending row of the second library.
+     - ``lef.gds`` and ``abutment.drc`` of ``lucidrows check`` for a manifest without a sign-off report (``doc/qa.rst``, The kit's library). The cargo tests ``pin_5_nm_past_its_labelled_shape_fails_and_one_on_its_edge_passes``, ``pin_on_the_shape_of_another_net_fails``, ``metal_left_out_of_obs_fails``, ``an_error_at_a_join_fails_the_cells_that_draw_its_layer`` and ``arrays_reports_that_do_not_fit_fail_the_run`` cover the rules, and ``make qa-kit`` runs both on the kit's library in ``make check``.
    * - 14
      - The tap policy (lr_sc__tap_1 every 32 sites in every row) is not what OpenROAD's ``tapcell -distance 14.72`` places. It lays a checkerboard, so in a row of 164 sites starting at x = 2.30 the odd rows get their first tap at x = 31.74. The inverter's diffusion at the start of such a row is then 14.73 um from the nearest tap contact (rows above and below), 0.185 um inside Magic's latch-up reach, against the 7.4 um that the plan states. With ``-distance 7.36`` the inner rows get the policy but the first and last rows get a tap every 16 sites, where lr_sc__stinvhg_1 (about 21 sites) cannot fit.
      - minor
@@ -272,3 +273,74 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - Both are mended and run. A macro with SIZE twice is refused (row 28). ``views`` reads a Liberty file's tokens, leaving out comments and strings, and finds ``cell (NAME) {`` directly inside the library group.
      - ``duplicate_size_is_refused_with_both_lines``, ``liberty_comment_is_not_a_cell`` and ``liberty_cell_in_a_comment_a_string_or_another_group_is_not_found``
+   * - 51
+     - ``abutment.continuity`` judged every join against the logic bands. The kit's tap stops its implants 0.04 um short of the logic split on either side by its own plan, so it failed every join, and every cell failed beside it: a manifest of inv_1, nand2_1 and tapvpwrvgnd_1 gave 16 of 40 joins failing for the inverter, where Magic and KLayout find no error in the same arrays.
+     - major
+     - Each cell's side of the strip takes the bands of its own class.
+     - ``each_side_of_a_join_takes_its_own_class_bands``; in ``make qa-kit`` the tap cells fail only beside cells whose own implants or metal leave their bands
+   * - 52
+     - ``lef.gds`` passed an abstract with a pin left out: inv_1 with PIN Y deleted and its shapes moved to OBS, and the same for VPWR.
+     - major
+     - Every net that the GDS labels on a pin layer must be a PIN of the LEF.
+     - ``a_labelled_net_without_a_pin_and_two_nets_on_one_shape_fail``
+   * - 53
+     - A DRC marker that touched no placed box was dropped: one on an nwell overhang above a block, and in the reviewer's reading of a full run 140 of 1110 Magic markers and 22 of 273 KLayout markers.
+     - major
+     - A marker outside every box goes to the nearest box within 3 um, and one further from every cell is a fault of the run.
+     - ``arrays_reports_that_do_not_fit_fail_the_run``
+   * - 54
+     - Errors were laid on every cell whose box they touched, so inv_1 and the tap, which stand beside every cell, failed for the met4 and met5 of the probe cells overhanging their boxes (246 errors on inv_1, which draws no met4).
+     - major
+     - An error goes to the cells that draw its rule's layer nearest to it, the layer read from the rule's name in either deck; where no cell near it draws that layer, or the layer is not known, to the cells whose boxes it touches.
+     - ``an_error_at_a_join_fails_the_cells_that_draw_its_layer``; in ``make qa-kit`` inv_1 and the tap pass ``abutment.drc``
+   * - 55
+     - The DRC reports were bound to the placement file only, so reports of a clean GDS stood for a damaged copy with the same placement (Magic finds 213 li.3 errors in the damaged arrays).
+     - major
+     - ``lucidrows arrays`` writes the sha256 of the library's GDS into the placement, and the check holds it to the file as it is, so every report of another GDS is stale too.
+     - ``arrays_reports_that_do_not_fit_fail_the_run``
+   * - 56
+     - The fixed set of pairs misses a shape that crosses the cell box. fill_2 with li1 0.13 um past its right edge, and an OBS over it, passes both DRCs beside itself and the inverter, while fill_2 beside a2bb2oi_1 gives 8 Magic and 1 KLayout li.3 errors. The reviewer's scan finds such shapes in the kit's probec_p_8 (via, met2) and o32ai_2 (npc). ``lef.gds`` also takes OBS past SIZE.
+     - major
+     - None in this change. The cover the reviewer proposes is a check that nothing but rails, wells and implants crosses the box, with the reason for the pair set stated: the four joins of a cell with itself bound every same-layer spacing to any other cell whose shapes stay inside its box.
+     - not covered
+   * - 57
+     - The DRC tool and deck were not held: a manifest with KLayout's report alone, a Magic report with KLayout's header, or one of ``drc(fast)``, all passed.
+     - minor
+     - The two reports must be one of Magic's ``drc(full)`` and one of the kit's ``sky130A_mr.drc``.
+     - ``report_reads_only_when_whole_and_of_these_rows`` and ``arrays_reports_that_do_not_fit_fail_the_run``
+   * - 58
+     - A report's lines after its closing count were not read: an error line after ``# end``, a second run appended, or other text.
+     - minor
+     - A line after ``# end`` is a fault of the run.
+     - ``report_reads_only_when_whole_and_of_these_rows``
+   * - 59
+     - A GDS conductor that carries the labels of two nets passed ``lef.gds`` where the LEF drew one net's pin on it.
+     - minor
+     - One conductor may carry the labels of one net only. A poly resistor's body (poly.short) parts the nets at its ends, so the tie cell's HI and VPWR stay two nets.
+     - ``a_labelled_net_without_a_pin_and_two_nets_on_one_shape_fail``; in ``make qa-kit`` conb_1 and macro_sparecell pass
+   * - 60
+     - Cells left out of the arrays read as judged: the nine cells whose joins with themselves are too wide for a run between taps pass with 0 errors, the seven double-height cells are not run in ``abutment.drc`` but fail ``wells.taps`` and ``abutment.continuity``, and a neighbour listed twice built its blocks twice and counted the copies.
+     - minor
+     - Each verdict measures ``junctions`` and ``junctions_left_out``, the note names every join left out, and a neighbour listed twice is refused. The double-height cells keep their verdicts, each with its reason.
+     - ``arrays_need_known_neighbours_once_each_and_no_signoff_report`` and ``runs_keep_each_junction_and_leave_out_a_pair_too_wide``
+   * - 61
+     - The first run on the kit's library failed ``views`` for all 437 cells. The kit's GDS holds 872 PATHs (its met1 rails among them), a boundary layer 236/0 and 17 other layers outside our table, and macro_sparecell places seven other cells.
+     - major
+     - Paths become one rectangle for each segment, references turned by 0 or 180 degrees are flattened, and the layer table holds the kit's layers up to met5.
+     - ``a_bent_path_fills_its_corner``, ``unreadable_paths_are_refused``, ``flattening_mirrors_turns_and_drops_child_texts``, ``nested_placements_compose``, ``arrays_are_laid_out_and_odd_placements_refused`` and ``placements_are_flattened_and_judged``
+   * - 62
+     - The seven double-height lpflow cells failed every other cell's ``abutment.continuity``, because a 5.44 um cell beside a 2.72 um one leaves nwell outside the band of every join.
+     - major
+     - A cell with a box of another height than the row is not joined, and its own verdict says so. The note names the cells.
+     - ``make qa-kit``, note of ``abutment.continuity``
+   * - 63
+     - The first ``lef.gds`` failed 47 kit cells that are right: met1 pins over li1 labels, li1 pads joined through poly, and the taps' well pins, which the kit ties through taps rather than labels.
+     - major
+     - Nets run on through the cuts from poly to met5, an nwell pin may carry its net by an n tap under li1 of that net, and a pwell pin, which the kit does not draw, must lie outside nwell with its net on the substrate by a label or a p tap.
+     - ``make qa-kit``: 428 of 437 pass, and the nine that fail are the double-height cells and the probe cells (``doc/qa.rst``)
+   * - 64
+     - ``make bench-qa`` sets a target of 3 times KLayout's read of the kit's GDS for the whole check of the kit's library. The check reads two Liberty files of 12 MB, 437 .mag files and the LEF besides the GDS, and judges tap reach over 27087 placements, so it takes far longer.
+     - minor
+     - None. The ratio is recorded in ``doc/qa.rst`` with the run, and stays open on ``signoff/pending``.
+     - ``make bench-qa``
+

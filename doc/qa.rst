@@ -38,8 +38,10 @@ Paths are taken from the project's root.
      - the Magic technology that every .mag must name (sky130A) and the length of its lambda (0.01 um)
    * - ``views.liberty.CORNER``
      - the Liberty file of each corner
-   * - ``[[cell]]``
+   * - ``[[cell]]`` or ``cell = [...]``
      - ``name``, ``wells`` (the template's class, ``logic`` by default or ``tap``) and ``liberty`` (false for physical cells)
+   * - ``arrays.neighbours``, ``arrays.rows``, ``arrays.reports``
+     - for a library without a sign-off report only: the cells that every cell is abutted with besides itself, the placement that ``lucidrows arrays`` writes, and the DRC reports of it (see The kit's library below)
 
 A manifest that is not valid TOML, has an unknown or a missing key, lists a cell twice or names an unset variable stops the command with the file, the line where TOML gives one, and the cause.
 
@@ -109,8 +111,9 @@ An nwell bottom edge 5 nm high in lr_sc__inv_1 is (1.38 + 2 x 0.19) x 0.005 = 0.
 
 ``abutment.continuity`` judges 8 joins for each ordered pair, so our nine cells make 81 pairs and 648 joins.
 At each join we take the union of both cells' shapes in a strip across the join line and compare it with the row's bands.
-These are the rails, 0.48 um wide on y = 0 and y = 2.38 um, the logic nwell band and the union of the logic nsdm and psdm bands, all mirrored in y for the flipped row.
-Only the union of nsdm and psdm is judged, so the tap's reversed implants meet a logic cell's without fault.
+These are the rails, 0.48 um wide on y = 0 and y = 2.38 um, the nwell band and the union of the nsdm and psdm bands, all mirrored in y for the flipped row.
+Each cell's side of the strip takes the bands of its own class (``wells`` in the manifest), so the kit's tap, whose implants stop 0.04 um short of the logic split on either side by its own plan, meets a logic cell without fault.
+Only the union of nsdm and psdm is judged, so our tap's reversed implants meet a logic cell's without fault too.
 The strip reaches one grid step past the farthest shape of either cell across the join, which is 0.005 um for the rails and implants and 0.195 um for the nwell.
 A strip of one step alone would miss a gap or step in a cell's nwell just past the neighbour's 0.19 um overhang.
 A cell's verdict covers every join it takes part in, on either side.
@@ -121,8 +124,10 @@ For example, a ground rail of lr_sc__inv_1 that stops 5 nm short of the right ed
 
 A LEF value of the cell that is not a whole number of nanometres (0.1445 um, say, under ``DATABASE MICRONS 2000``) fails ``grid.vertices`` with its line, although the reader holds it as 145 nm, which lies on the grid.
 
-The GDS shape checks read boundaries of a flat cell.
-A cell that places other structures fails ``grid.vertices``, ``grid.width`` and ``wells.edges`` with that reason, and so does a PATH or BOX on a layer that a check reads, rather than passing what it did not read.
+The GDS shape checks read boundaries and paths of a flat cell.
+A cell that places other structures (SREF or AREF, turned by 0 or 180 degrees and mirrored or not) is flattened when its GDS is read, and the texts of the structures it places are left out, because they name those structures' nets.
+A path becomes one rectangle for each segment, run on by half its width at each bend, and a path with round ends, an odd width or a diagonal segment fails the checks that read its layer.
+A BOX on a layer that a check reads fails it, rather than passing what it did not read.
 
 ``wells.taps`` judges cells where they stand in rows, so it reads the placed rows as well as each cell's GDS.
 Diffusion (diff, 65/20) inside nwell is pdiff and needs an ntap (tap, 65/44, inside nwell) in the same connected nwell, and diffusion outside nwell needs a ptap, any ptap, because the p substrate is one well.
@@ -160,6 +165,50 @@ The results are taken only when the report read the GDS and LEF of every cell of
 Where the report is missing, did not read a view or read another version of one, every such verdict is not run, with that reason, as the plan asks for a library without a report.
 Under ``--every-check`` (``make check``) those not-run verdicts fail the command, each named on its own line, for example ``lef.gds lr_sc__inv_1: build/signoff/lucidrows/report.json judged another lef/lr_sc__staoi21_1.lef (its sha256 differs); run signoff again``; the cargo tests of ``crates/lucidrows/tests/check_command.rs`` run the command with a missing, a current and a stale report.
 A report that cannot be read, a check in error, or a report without the check or without an item for the cell fails.
+
+The kit's library
+-----------------
+
+``make qa-kit`` runs the same checks on the kit's sky130_fd_sc_hd, as a library's user would run them on any vendor library.
+Its manifest, ``libraries/sky130_fd_sc_hd.toml``, is written by ``tools/kit_manifest.py`` from the kit's LEF and lists every one of its 437 macros, with the GDS, .mag, LEF, CDL and the Liberty of tt_025C_1v80 and ss_100C_1v60 read in place under ``$PDK_ROOT``.
+Its template, ``template/sky130_fd_sc_hd.toml``, states the kit's row in numbers and says where each was read: 2.72 um high on the site unithd (0.46 by 2.72 um), met1 rails 0.48 um wide with li1 0.17 um wide under them, pins on li1, the li1 and met1 tracks of the technology LEF, the nwell and implant edges of sky130_fd_sc_hd__inv_1 and of the tap sky130_fd_sc_hd__tapvpwrvgnd_1, and the flow's tap policy.
+The kit states no count of hit points, so the template asks for one, the least a router needs.
+The template has no ``[budget]``, which only our generators read.
+
+The kit's findings are reported and never gated.
+``lucidrows check --report-only`` writes the verdicts and the summary and exits 0 whatever they hold, and fails only where the run could not read what it needs: a view file that cannot be read or parsed, the template or technology LEF, or a DRC report that is missing, unfinished, garbled or made from another placement.
+A kit cell that fails a check fails its verdict and nothing else.
+
+Sign-off cannot judge this library, so the manifest names no sign-off report and the kit makes ``lef.gds`` and ``abutment.drc`` itself.
+
+``lef.gds`` compares each macro with its GDS structure.
+SIZE must equal the cell box, and the LEF's coordinates are placed with the box's lower-left corner at minus ORIGIN.
+Each PIN shape must lie inside the GDS shapes of its layer that carry the pin's net.
+A label names the piece of its carrier layer that it sits on, and a net runs on through the cuts between conductors, from poly through licon1, li1, mcon and met1 up to met5, so a met1 pin over an li1 label and two li1 pads joined by poly are on the pin's net.
+Diffusion is left out, because one shape of it runs under gates and would join nets that a transistor keeps apart.
+A well pin is judged against the well: an nwell pin must lie inside nwell that carries the net, by a label or by an n tap under li1 of the net, and a pwell pin, which the kit does not draw, must lie outside nwell, with the net on the substrate by a pwell label or a p tap.
+A poly resistor's body (poly.short, as in the tie cell) parts the nets at its ends.
+Every other metal, li1 to met5, must lie under a PIN or OBS shape of its layer.
+Every net that the GDS labels on a pin layer must be a PIN of the LEF, and one conductor may carry the labels of one net only.
+Areas are exact, so a pin 5 nm past its piece fails and one that ends on the piece's edge passes.
+
+``abutment.drc`` hands abutted arrays to Magic's and KLayout's DRC.
+Every pair of 430 row cells in every flip would make 184900 ordered pairs, far too many arrays for DRC in CI, so the arrays hold a fixed set: each cell beside itself and beside sky130_fd_sc_hd__inv_1, in both orders.
+``lucidrows arrays`` lays each cell and neighbour out as a block of three rows, an N row, its flip above sharing VPWR and an N row above that sharing VGND.
+In the N rows, the nine cells X, B, FN X, FN B, X, FN B, FN X, B, X meet every left and right orientation of X and B once in both orders (four joins for a cell beside itself), and the flipped row repeats them in S and FS.
+A tap cell starts every run, and a run holds at most 60 sites, as the flow's taps leave them.
+Where a run must end, the next starts again with its last cell, so no join is lost, and a join whose two cells are wider together than a run cannot be placed and is left out and named.
+An empty row parts one block from the next, so that metal overhanging a cell's box stays in its block.
+The placement is a row description, ``build/qa/sky130_fd_sc_hd/arrays.rows``, which ``wells.taps`` also reads, and ``tools/arrays_gds.py`` streams it into ``arrays.gds`` with KLayout.
+``tools/drc_magic.tcl`` runs Magic's full rules (``drc(full)``) on a flattened copy and ``tools/drc_klayout.py`` the kit's KLayout deck ``sky130A_mr.drc``, each on one core, and each writes every error box with its rule, the sha256 of the placement it judged and a closing count that only a finished run writes.
+The placement names the sha256 of the library's GDS it was laid out for, each report names the sha256 of the placement it judged, and the check holds both to the files as they are, so a report of another GDS or another placement is a fault of the run.
+The two reports must be one of Magic's full rules and one of the kit's KLayout deck, and a line after a report's closing count is a fault too.
+An error is laid on the cells that draw its rule's layer nearest to it, from the rule's name (``m5.2`` in KLayout's deck, ``(met5.2)`` in Magic's).
+Metal that overhangs one cell's box then fails that cell, not the one it lies over.
+Where the rule's layer is not known, or no cell near the error draws it, the error goes to every cell whose placed box it touches, and a marker outside every box to the nearest box within 3 um.
+A marker further than that from every cell is a fault of the run.
+The reason gives the tool, the rule, the place in the arrays and the cells beside it, and ``junctions`` and ``junctions_left_out`` count the cell's joins that went to DRC and those that did not fit a run.
+A cell of another height than the row is not placed, and its verdict is not run, with that reason.
 
 Open failures
 -------------

@@ -7,7 +7,7 @@ use crate::rules::*;
 
 /// lr_sc__inv_1: one nfet and one pfet finger on a shared gate, three sites wide.
 pub fn inv_1(template: &Template) -> Drawn {
-    let budget = &template.budget;
+    let budget = template.drawn_budget();
     let mut cell = row::frame(template, "lr_sc__inv_1", 3, Class::Logic);
     let width = cell.width();
     let (left_track, gate_track, right_track) = (template.vertical_track(0), template.vertical_track(1), template.vertical_track(2));

@@ -73,11 +73,11 @@ mod tests {
             for rect in drawn.cell.rects_on(layer::LI1) {
                 let is_strap = rect.x0 == 0 && rect.x1 == width && (rect.y1 <= straps || rect.y0 >= template.height - straps);
                 if !is_strap {
-                    assert!(rect.x0 >= template.budget.side_margin_li1 && width - rect.x1 >= template.budget.side_margin_li1, "{name}: {rect:?}");
+                    assert!(rect.x0 >= template.drawn_budget().side_margin_li1 && width - rect.x1 >= template.drawn_budget().side_margin_li1, "{name}: {rect:?}");
                 }
             }
             for rect in drawn.cell.rects_on(layer::DIFF).into_iter().chain(drawn.cell.rects_on(layer::TAP)) {
-                assert!(rect.x0 >= template.budget.side_margin_diffusion && width - rect.x1 >= template.budget.side_margin_diffusion, "{name}: {rect:?}");
+                assert!(rect.x0 >= template.drawn_budget().side_margin_diffusion && width - rect.x1 >= template.drawn_budget().side_margin_diffusion, "{name}: {rect:?}");
             }
         }
     }

@@ -49,7 +49,7 @@ const PIN_HIGH: Nm = 1275;
 /// the Y contact of the feedback gates, then Y, N1/P1 and N0/P0 on shared A gates. X crosses the Y
 /// column on a met1 bus, and Z runs in li1 above the p row.
 pub fn schmitt_inverter(template: &Template, name: &str, sizing: Sizing) -> Drawn {
-    let budget = &template.budget;
+    let budget = template.drawn_budget();
     let (nfet_bottom, nfet_top) = budget.nfet_diffusion;
     let pfet_bottom = budget.pfet_diffusion_bottom;
     let pfet_top = pfet_bottom + PFET_WIDTH;

@@ -50,7 +50,7 @@ const ISLAND_GAP: Nm = 770;
 /// under the Y run; A2 is contacted once, on a band pad in the gap between the islands. Every signal
 /// pin is li1 with two track crossings or more where an mcon lands clear of the other nets' met1.
 pub fn staoi21_1(template: &Template) -> Drawn {
-    let budget = &template.budget;
+    let budget = template.drawn_budget();
     let (nfet_bottom, nfet_top) = budget.nfet_diffusion;
     let pfet_bottom = budget.pfet_diffusion_bottom;
     let pfet_top = pfet_bottom + PFET_WIDTH;

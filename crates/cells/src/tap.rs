@@ -17,7 +17,7 @@ pub fn tap_1(template: &Template) -> Drawn {
     let ptap = Rect::new(x.0, plan.psdm[0].0 + IMPLANT_ENCLOSE_DIFF, x.1, plan.psdm[0].0 + IMPLANT_ENCLOSE_DIFF + tie_height);
     let ntap = Rect::new(x.0, plan.nsdm[1].1 - IMPLANT_ENCLOSE_DIFF - tie_height, x.1, plan.nsdm[1].1 - IMPLANT_ENCLOSE_DIFF);
     assert!(ntap.y0 >= plan.nsdm[1].0 + IMPLANT_ENCLOSE_DIFF && ptap.y1 <= plan.psdm[0].1 - IMPLANT_ENCLOSE_DIFF);
-    let side = LI1_ENCLOSE_LICON_END.min(track - LICON / 2 - template.budget.side_margin_li1);
+    let side = LI1_ENCLOSE_LICON_END.min(track - LICON / 2 - template.drawn_budget().side_margin_li1);
     for (tie, toward_rail) in [(ptap, -strap), (ntap, template.height + strap)] {
         cell.rect(layer::TAP, tie);
         let inset = (tie.height() - LICON) / 2 / template.grid.step * template.grid.step;

@@ -1,12 +1,15 @@
 //! abutment.continuity: every ordered pair of cells abutted in N, FN, S and FS, with rails, nwell and the
 //! implant band continuous across the join.
 
+use std::collections::HashMap;
+
 use geometry::layer::{self, Layer};
 use geometry::shape::{microns, Nm, Orientation, Point, Rect, Transform};
+use geometry::template::WellPlan;
 use geometry::{Region, Template};
 
-use crate::grid::{outline, raw_rects};
-use crate::library::CellViews;
+use crate::grid::{boxes, outline, raw_rects};
+use crate::library::{CellViews, GdsView};
 use crate::verdict::{um2, Place, Verdict};
 use crate::{Context, Judged};
 
@@ -37,14 +40,24 @@ pub struct Group {
 
 /// Rails on the template's rail layer, nwell, and nsdm with psdm as one band, all from the logic plan.
 pub fn groups(template: &Template) -> Vec<Group> {
+    groups_of(template, &template.logic)
+}
+
+/// The same groups with the bands of one class's plan.
+pub fn groups_of(template: &Template, plan: &WellPlan) -> Vec<Group> {
     let half = template.rail_width / 2;
     let rails = vec![(-half, template.rail_width - half), (template.height - half, template.height + template.rail_width - half)];
-    let implants = template.logic.nsdm.iter().chain(&template.logic.psdm).copied().collect();
+    let implants = plan.nsdm.iter().chain(&plan.psdm).copied().collect();
     vec![
         Group { name: template.rail_layer.carrier.name.into(), layers: vec![template.rail_layer.carrier], band: rails },
-        Group { name: layer::NWELL.name.into(), layers: vec![layer::NWELL], band: vec![template.logic.nwell] },
+        Group { name: layer::NWELL.name.into(), layers: vec![layer::NWELL], band: vec![plan.nwell] },
         Group { name: format!("{} with {}", layer::NSDM.name, layer::PSDM.name), layers: vec![layer::NSDM, layer::PSDM], band: implants },
     ]
+}
+
+/// The bands at a join: each cell's side of the strip takes the bands of its own class.
+fn expected_at(left: &Group, right: &Group, template: &Template, flipped: bool, (x0, x1): (Nm, Nm)) -> Region {
+    expected(left, template, flipped, (x0, 0)).or(&expected(right, template, flipped, (0, x1)))
 }
 
 /// What a group must be inside the strip from x0 to x1 about a join at x = 0.
@@ -68,13 +81,15 @@ fn clip(rects: &[Rect], (x0, x1): (Nm, Nm)) -> impl Iterator<Item = Rect> + '_ {
 struct Edge {
     shapes: Vec<Vec<Rect>>,
     reach: Vec<Nm>,
+    /// Edges that hold the same shapes near the join share an id, and so share their judgements
+    id: usize,
 }
 
 impl Edge {
     fn new(placed: &[Vec<Rect>], at: Nm, outward: Nm) -> Edge {
         let shapes: Vec<Vec<Rect>> = placed.iter().map(|rects| rects.iter().map(|rect| Rect::new(rect.x0 - at, rect.y0, rect.x1 - at, rect.y1)).collect()).collect();
         let reach = shapes.iter().map(|rects| rects.iter().map(|rect| (rect.x0 * outward).max(rect.x1 * outward)).max().unwrap_or(0).max(0)).collect();
-        Edge { shapes, reach }
+        Edge { shapes, reach, id: 0 }
     }
 }
 
@@ -87,6 +102,8 @@ struct Edges {
 struct Profile {
     file: String,
     reader: String,
+    /// 0 for the logic plan, 1 for the tap plan
+    class: usize,
     cell_box: Rect,
     edges: Vec<Edges>,
 }
@@ -96,6 +113,9 @@ impl Profile {
         let view = cell.gds.as_ref().map_err(Clone::clone)?;
         let fault = |error: String| format!("GDS {}: {error}", view.file);
         let (cell_box, _) = outline(&view.structure, view.metres, template).map_err(fault)?;
+        if let Some((other, on)) = tall(view, template) {
+            return Err(format!("its {on} box is {} um high, not the row height of {} um, so it is not joined in the row", microns(other.height()), microns(template.height)));
+        }
 
         // shapes by group, with the box's lower-left corner at the origin
         let mut shapes = Vec::new();
@@ -117,7 +137,8 @@ impl Profile {
                 Edges { left: Edge::new(&placed, 0, -1), right: Edge::new(&placed, width, 1) }
             })
             .collect();
-        Ok(Profile { file: view.file.clone(), reader: view.reader.clone(), cell_box, edges })
+        let class = usize::from(cell.entry.wells == "tap");
+        Ok(Profile { file: view.file.clone(), reader: view.reader.clone(), class, cell_box, edges })
     }
 
     /// A rectangle about a join back in the cell's own coordinates, for the cell placed on the given side.
@@ -130,6 +151,35 @@ impl Profile {
         let back = mirror.rect(&Rect::new(rect.x0 + shift - place.dx, rect.y0 - place.dy, rect.x1 + shift - place.dx, rect.y1 - place.dy));
         let origin = Point::new(self.cell_box.x0, self.cell_box.y0);
         Rect::new(back.x0 + origin.x, back.y0 + origin.y, back.x1 + origin.x, back.y1 + origin.y)
+    }
+}
+
+/// What decides a join's judgement: the row, both edges, both widths as far as the strip can reach, and both classes.
+type JoinKey = (usize, usize, usize, Nm, Nm, usize, usize);
+
+/// What each group draws outside its band and leaves missing from it at one join, None where it matches.
+type Differences = Vec<Option<(Region, Region)>>;
+
+/// Gives every edge an id shared with the edges whose shapes agree within `window` of the join, which holds
+/// every strip that a join is judged in.
+fn intern(profiles: &mut [Result<Profile, String>], window: Nm) {
+    let mut seen: HashMap<Vec<Vec<Rect>>, usize> = HashMap::new();
+    for profile in profiles.iter_mut().flatten() {
+        for edges in &mut profile.edges {
+            for edge in [&mut edges.left, &mut edges.right] {
+                let near: Vec<Vec<Rect>> = edge
+                    .shapes
+                    .iter()
+                    .map(|rects| {
+                        let mut near: Vec<Rect> = clip(rects, (-window, window)).collect();
+                        near.sort_unstable();
+                        near
+                    })
+                    .collect();
+                let next = seen.len();
+                edge.id = *seen.entry(near).or_insert(next);
+            }
+        }
     }
 }
 
@@ -198,6 +248,20 @@ struct Tally {
     worst: Option<Offence>,
 }
 
+fn plural(count: usize, noun: &str) -> String {
+    if count == 1 { format!("1 {noun}") } else { format!("{count} {noun}s") }
+}
+
+/// The first of the cell's boxes that is not the row's height.
+fn tall(view: &GdsView, template: &Template) -> Option<(Rect, &'static str)> {
+    boxes(&view.structure, view.metres, template).ok()?.into_iter().find(|(found, _)| found.height() != template.height)
+}
+
+/// True when the cell's boxes read and one of them is not the row's height.
+fn other_height(cell: &CellViews, template: &Template) -> bool {
+    cell.gds.as_ref().is_ok_and(|view| tall(view, template).is_some())
+}
+
 pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
     let mut verdicts: Vec<Verdict> = cells
         .iter()
@@ -218,7 +282,18 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
     };
     let names: Vec<&str> = cells.iter().map(|cell| cell.entry.name.as_str()).collect();
     let groups = groups(template);
-    let profiles: Vec<Result<Profile, String>> = cells.iter().map(|cell| Profile::read(cell, template, &groups)).collect();
+    let classes = [groups_of(template, &template.logic), groups_of(template, &template.tap)];
+    let mut profiles: Vec<Result<Profile, String>> = cells.iter().map(|cell| Profile::read(cell, template, &groups)).collect();
+    let mut others: Vec<usize> = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        if profiles[index].is_err() && cell.gds.is_ok() && other_height(cell, template) {
+            others.push(index);
+        }
+    }
+    let reach = profiles.iter().flatten().flat_map(|profile| profile.edges.iter().flat_map(|edges| edges.left.reach.iter().chain(&edges.right.reach))).copied().max().unwrap_or(0);
+    let window = template.grid.step + reach;
+    intern(&mut profiles, window);
+    let mut judged: HashMap<JoinKey, Differences> = HashMap::new();
 
     // every ordered pair, itself included, in both rows
     let mut tallies: Vec<Tally> = cells.iter().map(|_| Tally::default()).collect();
@@ -227,6 +302,10 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
         for right in 0..cells.len() {
             let sides: &[usize] = if left == right { &[left] } else { &[left, right] };
             let (Ok(first), Ok(second)) = (&profiles[left], &profiles[right]) else {
+                // A cell of another height is not a row cell, so a pair with one is not a join of the row.
+                if !sides.iter().any(|index| profiles[*index].is_err() && !others.contains(index)) {
+                    continue;
+                }
                 unjudged += ROWS.len() * 4;
                 for index in sides {
                     tallies[*index].unjudged += ROWS.len() * 4;
@@ -239,20 +318,32 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
                         let join = Join { left, right, row, orientations: (left_orientation, right_orientation) };
                         let mut fails = false;
                         let (facing, following) = (&first.edges[slot(left_orientation)].right, &second.edges[slot(right_orientation)].left);
-                        for (group, judged) in groups.iter().enumerate() {
-                            // The strip reaches a grid step past the farthest shape of either cell across the join, because
-                            // a neighbour's 0.19 um nwell overhang would otherwise hide a gap or step just beyond it.
-                            let reach = template.grid.step + facing.reach[group].max(following.reach[group]);
-                            let strip = (-reach.min(first.cell_box.width()), reach.min(second.cell_box.width()));
-                            let drawn = Region::from_rects(clip(&facing.shapes[group], strip).chain(clip(&following.shapes[group], strip)));
-                            let band = expected(judged, template, row == 1, strip);
-                            let offence = Offence { join, group, extra: drawn.not(&band), missing: band.not(&drawn) };
-                            if offence.area() == 0 {
-                                continue;
-                            }
+                        let key = (row, facing.id, following.id, first.cell_box.width().min(window), second.cell_box.width().min(window), first.class, second.class);
+                        let differences = judged.entry(key).or_insert_with(|| {
+                            groups
+                                .iter()
+                                .enumerate()
+                                .map(|(group, _)| {
+                                    // The strip reaches a grid step past the farthest shape of either cell across the join, because
+                                    // a neighbour's 0.19 um nwell overhang would otherwise hide a gap or step just beyond it.
+                                    let reach = template.grid.step + facing.reach[group].max(following.reach[group]);
+                                    let strip = (-reach.min(first.cell_box.width()), reach.min(second.cell_box.width()));
+                                    let drawn = Region::from_rects(clip(&facing.shapes[group], strip).chain(clip(&following.shapes[group], strip)));
+                                    let band = expected_at(&classes[first.class][group], &classes[second.class][group], template, row == 1, strip);
+                                    let (extra, missing) = (drawn.not(&band), band.not(&drawn));
+                                    (extra.area() + missing.area() > 0).then_some((extra, missing))
+                                })
+                                .collect()
+                        });
+                        for (group, difference) in differences.iter().enumerate() {
+                            let Some((extra, missing)) = difference else { continue };
                             fails = true;
+                            let area = extra.area() + missing.area();
                             for index in sides {
-                                keep_worst(&mut tallies[*index].worst, &offence);
+                                if tallies[*index].worst.as_ref().is_none_or(|held| area > held.area()) {
+                                    let offence = Offence { join, group, extra: extra.clone(), missing: missing.clone() };
+                                    keep_worst(&mut tallies[*index].worst, &offence);
+                                }
                             }
                         }
                         total += 1;
@@ -268,7 +359,7 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
     }
 
     // verdicts
-    let unread: Vec<usize> = (0..cells.len()).filter(|index| profiles[*index].is_err()).collect();
+    let unread: Vec<usize> = (0..cells.len()).filter(|index| profiles[*index].is_err() && !others.contains(index)).collect();
     for (index, verdict) in verdicts.iter_mut().enumerate() {
         let tally = &tallies[index];
         verdict.measure("joins", tally.joins as f64);
@@ -338,12 +429,17 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
     }
 
     // A join that cannot be judged fails the verdicts of both its cells, so the note counts it as failing too.
-    let mut note = format!("{} cells, {} ordered pairs in N, FN, S and FS, {} joins, {} fail", cells.len(), cells.len() * cells.len(), total + unjudged, failed + unjudged);
+    let joined = cells.len() - others.len();
+    let mut note = format!("{joined} cells, {} ordered pairs in N, FN, S and FS, {} joins, {} fail", joined * joined, total + unjudged, failed + unjudged);
     if unjudged > 0 {
         let others: Vec<&str> = unread.iter().map(|other| names[*other]).collect();
         let (whose, cause) = (names[unread[0]], profiles[unread[0]].as_ref().err().unwrap());
         let verb = if unread.len() == 1 { "has" } else { "have" };
         note += &format!(": {failed} differ from the row's band, and {unjudged} cannot be judged because {} {verb} no edges to join ({whose}: {cause})", others.join(", "));
+    }
+    if !others.is_empty() {
+        let named: Vec<&str> = others.iter().map(|other| names[*other]).collect();
+        note += &format!("; {} of another height than the row's are not joined ({})", plural(others.len(), "cell"), named.join(", "));
     }
     let failing = verdicts.iter().filter(|verdict| verdict.status == crate::Status::Fail).count();
     note += &format!("; {} cells pass, {failing} fail", verdicts.len() - failing);
@@ -367,6 +463,20 @@ mod tests {
         assert_eq!(expected(&groups[1], &template, false, strip).rects(), &[Rect::new(-5, 1030, 5, 2570)]);
         assert_eq!(expected(&groups[1], &template, true, strip).rects(), &[Rect::new(-5, -190, 5, 1350)]);
         assert_eq!(expected(&groups[2], &template, true, strip).rects(), &[Rect::new(-5, -190, 5, 2570)]);
+    }
+
+    #[test]
+    fn each_side_of_a_join_takes_its_own_class_bands() {
+        // the kit's tap leaves its implants 0.04 um short of the logic split on either side, which is its own plan
+        let kit = Template::load(concat!(env!("CARGO_MANIFEST_DIR"), "/../../template/sky130_fd_sc_hd.toml")).unwrap();
+        let (logic, tap) = (groups_of(&kit, &kit.logic), groups_of(&kit, &kit.tap));
+        let band = expected_at(&logic[2], &tap[2], &kit, false, (-5, 5));
+        let left = Region::from_rects([Rect::new(-5, -190, 0, 1015), Rect::new(-5, 1355, 0, 2910)]);
+        let right = Region::from_rects([Rect::new(0, -190, 5, 975), Rect::new(0, 1395, 5, 2910)]);
+        assert_eq!(band.not(&left.or(&right)).area() + left.or(&right).not(&band).area(), 0);
+        // in the other order the bands swap sides
+        let swapped = expected_at(&tap[2], &logic[2], &kit, false, (-5, 5));
+        assert!(!swapped.not(&band).is_empty());
     }
 
     #[test]
@@ -402,7 +512,7 @@ mod tests {
 
     #[test]
     fn place_returns_to_the_cell_box() {
-        let profile = Profile { file: String::new(), reader: String::new(), cell_box: Rect::new(100, 0, 1480, 2380), edges: Vec::new() };
+        let profile = Profile { file: String::new(), reader: String::new(), class: 0, cell_box: Rect::new(100, 0, 1480, 2380), edges: Vec::new() };
         // the last 5 nm of the bottom rail, left of the join on the cell's right
         let rect = Rect::new(-5, -240, 0, 240);
         assert_eq!(profile.own(&rect, Orientation::N, true), Rect::new(1475, -240, 1480, 240));

@@ -213,9 +213,6 @@ pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Res
     if !structure.references.is_empty() {
         return Err(format!("{} places other structures, and the shape checks do not flatten them", structure.name));
     }
-    if structure.paths.iter().any(|path| (path.layer, path.datatype) == (on.layer, on.datatype)) {
-        return Err(format!("{} holds a PATH on {}, which the shape checks do not read", structure.name, on.name));
-    }
     if structure.boxes.iter().any(|element| element.layer == on.layer) {
         return Err(format!("{} holds a BOX on layer {}, which the shape checks do not read", structure.name, on.layer));
     }
@@ -224,13 +221,17 @@ pub fn raw_rects(structure: &Structure, metres: f64, on: geometry::Layer) -> Res
         let shape = geometry::gds::shape_of(&boundary.points).map_err(|error| format!("{} boundary: {error}", on.name))?;
         rects.extend(shape.rects());
     }
+    for path in structure.paths.iter().filter(|path| (path.layer, path.datatype) == (on.layer, on.datatype)) {
+        rects.extend(geometry::gds::path_rects(path).map_err(|error| format!("{} path: {error}", on.name))?);
+    }
     Ok(rects)
 }
 
-/// The cell's boxes on prBoundary and the template's areaid layer, each exactly one rectangle, prBoundary first.
+/// The cell's boxes on prBoundary, the kit's boundary layer and the template's areaid layer, each exactly one
+/// rectangle, in that order.
 pub fn boxes(structure: &Structure, metres: f64, template: &Template) -> Result<Vec<(Rect, &'static str)>, String> {
     let mut found = Vec::new();
-    for on in [layer::PR_BOUNDARY, template.areaid_layer] {
+    for on in [layer::PR_BOUNDARY, layer::BOUNDARY, template.areaid_layer] {
         let region = Region::from_rects(raw_rects(structure, metres, on)?);
         match region.rects() {
             [] => continue,
@@ -239,12 +240,12 @@ pub fn boxes(structure: &Structure, metres: f64, template: &Template) -> Result<
         }
     }
     if found.is_empty() {
-        return Err(format!("no {} or {} box", layer::PR_BOUNDARY.name, template.areaid_layer.name));
+        return Err(format!("no {}, {} or {} box", layer::PR_BOUNDARY.name, layer::BOUNDARY.name, template.areaid_layer.name));
     }
     Ok(found)
 }
 
-/// The cell's box: its prBoundary, or else the template's areaid layer.
+/// The cell's box: its prBoundary, or else its boundary, or else the template's areaid layer.
 pub fn outline(structure: &Structure, metres: f64, template: &Template) -> Result<(Rect, &'static str), String> {
     boxes(structure, metres, template).map(|found| found[0])
 }

@@ -1,8 +1,10 @@
 //! The kit's checks of a standard-cell library, with a JSON verdict for each cell and check and a text summary.
 
 pub mod access;
+pub mod arrays;
 pub mod continuity;
 pub mod grid;
+pub mod lef_gds;
 pub mod library;
 pub mod mag_read;
 pub mod manifest;
@@ -58,7 +60,8 @@ pub const CHECKS: &[(&str, Check)] = &[
 /// Checks that judge cells together, in placed rows or in pairs, after the checks of single cells.
 pub const LIBRARY_CHECKS: &[(&str, LibraryCheck)] = &[("wells.taps", taps::reach), ("abutment.continuity", continuity::joins)];
 
-/// Checks that `signoff run` makes for our own library: our name and its check's.
+/// Checks that `signoff run` makes for our own library: our name and its check's. For a library that sign-off
+/// cannot judge, the kit makes them itself.
 pub const FROM_SIGNOFF: &[(&str, &str)] = &[("lef.gds", "lef"), ("abutment.drc", "abutment")];
 
 pub struct Outcome {
@@ -94,7 +97,7 @@ pub fn context(manifest: &Manifest) -> Context {
 /// Runs every check on every cell of the manifest.
 pub fn run(manifest: &Manifest) -> Outcome {
     let context = context(manifest);
-    let cells = library::load(manifest);
+    let (cells, unreadable) = library::load_with_faults(manifest);
     let report = Report::load(manifest.signoff_report.as_deref());
     let views: Vec<String> = manifest
         .cells
@@ -110,6 +113,21 @@ pub fn run(manifest: &Manifest) -> Outcome {
         notes.extend(judged.notes.into_iter().map(|note| format!("{name}: {note}")));
         together.push(judged.verdicts.into_iter());
     }
+    // inputs that could not be read at all are faults of the run as well as findings of every cell that needs them
+    let mut problems: Vec<String> = unreadable.into_iter().map(|fault| format!("unreadable input: {fault}")).collect();
+    for fault in [context.template.as_ref().err(), context.technology.as_ref().err()].into_iter().flatten() {
+        problems.push(format!("unreadable input: {fault}"));
+    }
+    let own = matches!(report, Report::None);
+    let mut drc = match (&manifest.arrays, own) {
+        (Some(arrays), true) => {
+            let (judged, found) = arrays::judge(&context, &cells, arrays, &manifest.views.gds);
+            notes.extend(judged.notes.into_iter().map(|note| format!("abutment.drc: {note}")));
+            problems.extend(found);
+            Some(judged.verdicts.into_iter())
+        }
+        _ => None,
+    };
     let mut verdicts = Vec::new();
     for cell in &cells {
         for (_, check) in CHECKS {
@@ -119,10 +137,15 @@ pub fn run(manifest: &Manifest) -> Outcome {
             verdicts.push(judged.next().unwrap());
         }
         for (name, signoff_check) in FROM_SIGNOFF {
-            verdicts.push(signoff::taken(&context, &report, &fresh, &cell.entry.name, signoff_check, name));
+            let verdict = match (*name, own, drc.as_mut()) {
+                ("lef.gds", true, _) => lef_gds::judge(&context, cell),
+                ("abutment.drc", true, Some(judged)) => judged.next().unwrap(),
+                ("abutment.drc", true, None) => Verdict::new(&context.library, &cell.entry.name, name).not_run("sign-off cannot judge this library, and its manifest names no [arrays] to hand to DRC"),
+                _ => signoff::taken(&context, &report, &fresh, &cell.entry.name, signoff_check, name),
+            };
+            verdicts.push(verdict);
         }
     }
-    let mut problems = Vec::new();
     if let Some(path) = &manifest.pending {
         match pending::load(path) {
             Ok(rows) => problems = pending::hold_open(&mut verdicts, &rows, &own_checks(), &path.display().to_string()),

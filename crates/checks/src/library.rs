@@ -218,8 +218,30 @@ impl Files {
     }
 }
 
+impl Files {
+    /// The files that could not be read or parsed, each once, with why.
+    fn faults(&self) -> Vec<String> {
+        let mut found: Vec<String> = Vec::new();
+        let gds = self.gds.values().filter_map(|read| read.as_ref().err());
+        let lef = self.lef.values().filter_map(|read| read.as_ref().err());
+        let text = self.text.values().filter_map(|read| read.as_ref().err());
+        for fault in gds.chain(lef).chain(text) {
+            if !found.contains(fault) {
+                found.push(fault.clone());
+            }
+        }
+        found.sort();
+        found
+    }
+}
+
 /// Reads every view of every cell that the manifest lists.
 pub fn load(manifest: &Manifest) -> Vec<CellViews> {
+    load_with_faults(manifest).0
+}
+
+/// Every view of every cell, and the files that could not be read at all.
+pub fn load_with_faults(manifest: &Manifest) -> (Vec<CellViews>, Vec<String>) {
     let mut files = Files::default();
     let mut cells = Vec::new();
     for entry in &manifest.cells {
@@ -228,7 +250,12 @@ pub fn load(manifest: &Manifest) -> Vec<CellViews> {
         let path = view_file(&manifest.views.gds, name);
         let gds = files.gds(&path).and_then(|library| {
             let structure = library.structures.iter().find(|structure| structure.name == name).ok_or_else(|| format!("GDS file {}: no structure named {name}", path.display()))?;
-            Ok(GdsView { file: path.display().to_string(), reader: library.reader.to_string(), metres: library.units.metres, structure: structure.clone() })
+            let structure = if structure.references.is_empty() {
+                structure.clone()
+            } else {
+                gds_read::flatten(&library, structure).map_err(|error| format!("GDS file {}: {error}", path.display()))?
+            };
+            Ok(GdsView { file: path.display().to_string(), reader: library.reader.to_string(), metres: library.units.metres, structure })
         });
 
         let path = view_file(&manifest.views.lef, name);
@@ -272,7 +299,8 @@ pub fn load(manifest: &Manifest) -> Vec<CellViews> {
 
         cells.push(CellViews { entry: entry.clone(), gds, lef, mag, cdl, liberty });
     }
-    cells
+    let faults = files.faults();
+    (cells, faults)
 }
 
 #[cfg(test)]

@@ -24,8 +24,17 @@ struct Raw {
     rows: Vec<String>,
     pending: Option<String>,
     views: RawViews,
+    arrays: Option<RawArrays>,
     #[serde(rename = "cell")]
     cells: Vec<RawCell>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawArrays {
+    neighbours: Vec<String>,
+    rows: String,
+    reports: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -59,6 +68,15 @@ fn yes() -> bool {
     true
 }
 
+/// The abutted arrays that a library without a sign-off report hands to DRC itself: each cell beside itself and
+/// each neighbour, the placement file `lucidrows arrays` writes, and the DRC reports of it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arrays {
+    pub neighbours: Vec<String>,
+    pub rows: PathBuf,
+    pub reports: Vec<PathBuf>,
+}
+
 /// Where each view of a cell lives, with `{cell}` standing for its name.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ViewPaths {
@@ -90,6 +108,7 @@ pub struct Manifest {
     /// The project's list of open items, whose rows may name a failing verdict
     pub pending: Option<PathBuf>,
     pub views: ViewPaths,
+    pub arrays: Option<Arrays>,
     pub cells: Vec<CellEntry>,
 }
 
@@ -161,6 +180,29 @@ impl Manifest {
             return Err(fail(format!("views.mag_lambda_um = {} is not a whole number of nanometres", raw.views.mag_lambda_um)));
         }
 
+        if raw.arrays.is_some() && raw.signoff_report.is_some() {
+            return Err(fail("names both a signoff_report and [arrays]; the abutted arrays of a library that sign-off judges are its own".into()));
+        }
+        if let Some(arrays) = &raw.arrays {
+            if arrays.reports.is_empty() {
+                return Err(fail("arrays.reports names no DRC report".into()));
+            }
+            if let Some(unknown) = arrays.neighbours.iter().find(|neighbour| !raw.cells.iter().any(|cell| &cell.name == *neighbour)) {
+                return Err(fail(format!("arrays.neighbours names {unknown}, which is not a listed cell")));
+            }
+            if let Some((index, twice)) = arrays.neighbours.iter().enumerate().find(|(index, neighbour)| arrays.neighbours[..*index].contains(neighbour)) {
+                return Err(fail(format!("arrays.neighbours names {twice} twice (entry {})", index + 1)));
+            }
+        }
+        let arrays = match &raw.arrays {
+            None => None,
+            Some(arrays) => Some(Arrays {
+                neighbours: arrays.neighbours.clone(),
+                rows: file("arrays.rows", &arrays.rows)?,
+                reports: arrays.reports.iter().map(|value| file("arrays.reports", value)).collect::<Result<_, _>>()?,
+            }),
+        };
+
         Ok(Manifest {
             path: path.into(),
             name: raw.name,
@@ -178,6 +220,7 @@ impl Manifest {
                 cdl: pattern("cdl", &raw.views.cdl)?,
                 liberty: raw.views.liberty.iter().map(|(corner, value)| Ok((corner.clone(), pattern(&format!("liberty.{corner}"), value)?))).collect::<Result<_, ManifestError>>()?,
             },
+            arrays,
             cells: raw.cells.into_iter().map(|cell| CellEntry { name: cell.name, wells: cell.wells, liberty: cell.liberty }).collect(),
         })
     }
@@ -254,6 +297,23 @@ mod tests {
             let error = Manifest::parse(&text, "m.toml", &kit).unwrap_err().to_string();
             assert!(error.contains("is not a whole number of nanometres"), "{value}: {error}");
         }
+    }
+
+    #[test]
+    fn arrays_need_known_neighbours_once_each_and_no_signoff_report() {
+        let library = include_str!("../../../libraries/sky130_fd_sc_hd.toml");
+        let manifest = Manifest::parse(library, "kit.toml", &kit).unwrap();
+        assert_eq!(manifest.arrays.as_ref().unwrap().neighbours, ["sky130_fd_sc_hd__inv_1"]);
+        assert_eq!(manifest.cells.len(), 437);
+        let twice = library.replace(r#"neighbours = ["sky130_fd_sc_hd__inv_1"]"#, r#"neighbours = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_1"]"#);
+        let error = Manifest::parse(&twice, "kit.toml", &kit).unwrap_err().to_string();
+        assert_eq!(error, "manifest kit.toml: arrays.neighbours names sky130_fd_sc_hd__inv_1 twice (entry 2)");
+        let unknown = library.replace(r#"neighbours = ["sky130_fd_sc_hd__inv_1"]"#, r#"neighbours = ["nokit__inv_1"]"#);
+        let error = Manifest::parse(&unknown, "kit.toml", &kit).unwrap_err().to_string();
+        assert_eq!(error, "manifest kit.toml: arrays.neighbours names nokit__inv_1, which is not a listed cell");
+        let both = library.replace("rows = [", "signoff_report = \"report.json\"\nrows = [");
+        let error = Manifest::parse(&both, "kit.toml", &kit).unwrap_err().to_string();
+        assert!(error.contains("names both a signoff_report and [arrays]"), "{error}");
     }
 
     #[test]

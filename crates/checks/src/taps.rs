@@ -161,6 +161,24 @@ pub fn farthest(shape: &Rect, taps: &[Rect], reach: Nm, cap: usize) -> Farthest 
     }
 }
 
+/// The taps, sorted by their bottom edge, that can be the nearest to some point of a shape. Taps within twice the
+/// reach of the shape are taken; where one of them lies wholly within that distance of every point of the shape, no
+/// tap outside can be nearer to any point, and otherwise every tap is taken.
+pub fn nearby(shape: &Rect, sorted: &[Rect], reach: Nm) -> Vec<Rect> {
+    let window = 2 * reach;
+    let tallest = sorted.iter().map(Rect::height).max().unwrap_or(0);
+    let start = sorted.partition_point(|tap| tap.y0 < shape.y0 - window - tallest);
+    let near: Vec<Rect> = sorted[start..]
+        .iter()
+        .take_while(|tap| tap.y0 <= shape.y1 + window)
+        .filter(|tap| tap.gap_squared(shape) <= (window as i128).pow(2))
+        .copied()
+        .collect();
+    let corners = shape.points();
+    let enough = near.iter().any(|tap| corners.iter().all(|corner| squared(corner.x as f64, corner.y as f64, tap) <= (window as f64).powi(2)));
+    if enough { near } else { sorted.to_vec() }
+}
+
 /// A cell's shapes, from the lower-left corner of its box.
 struct Drawn {
     width: Nm,
@@ -178,23 +196,31 @@ fn drawn(view: &GdsView, template: &Template) -> Result<Drawn, String> {
     Ok(Drawn { width: outer.width(), height: outer.height(), diffusion: on(layer::DIFF)?, taps: on(layer::TAP)?, nwell: on(layer::NWELL)? })
 }
 
-/// Rectangles sorted by their left edge, for the ones that may touch a query.
+/// Rectangles sorted by their low edge along the longer side of the rows, for the ones that may touch a query.
+/// A tall column of short rows, as the arrays of the kit's cells make, is swept in y.
 struct Sweep<'a> {
     rects: &'a [Rect],
     order: Vec<usize>,
     widest: Nm,
+    upward: bool,
 }
 
 impl<'a> Sweep<'a> {
     fn new(rects: &'a [Rect]) -> Sweep<'a> {
+        let spread = |low: fn(&Rect) -> Nm, high: fn(&Rect) -> Nm| rects.iter().map(high).max().unwrap_or(0) - rects.iter().map(low).min().unwrap_or(0);
+        let upward = spread(|rect| rect.y0, |rect| rect.y1) > spread(|rect| rect.x0, |rect| rect.x1);
+        let low = |rect: &Rect| if upward { rect.y0 } else { rect.x0 };
         let mut order: Vec<usize> = (0..rects.len()).collect();
-        order.sort_by_key(|index| rects[*index].x0);
-        Sweep { rects, order, widest: rects.iter().map(Rect::width).max().unwrap_or(0) }
+        order.sort_by_key(|index| low(&rects[*index]));
+        let widest = rects.iter().map(|rect| if upward { rect.height() } else { rect.width() }).max().unwrap_or(0);
+        Sweep { rects, order, widest, upward }
     }
 
     fn near(&self, query: &Rect) -> impl Iterator<Item = usize> + '_ {
-        let first = self.order.partition_point(|index| self.rects[*index].x0 < query.x0 - self.widest);
-        let last = self.order.partition_point(|index| self.rects[*index].x0 <= query.x1);
+        let low = |rect: &Rect| if self.upward { rect.y0 } else { rect.x0 };
+        let (start, end) = if self.upward { (query.y0, query.y1) } else { (query.x0, query.x1) };
+        let first = self.order.partition_point(|index| low(&self.rects[*index]) < start - self.widest);
+        let last = self.order.partition_point(|index| low(&self.rects[*index]) <= end);
         self.order[first..last].iter().copied()
     }
 }
@@ -320,6 +346,10 @@ fn judge_file(rows: &Rows, index: &HashMap<&str, usize>, cells: &[Option<Drawn>]
             Well::Across => across(&mut tallies[cell_of(*number)], *number, "tap", rect),
         }
     }
+    ptaps.sort_unstable_by_key(|rect| rect.y0);
+    for list in ntaps.values_mut() {
+        list.sort_unstable_by_key(|rect| rect.y0);
+    }
 
     let none = Vec::new();
     let mut worst_of_file: Option<Worst> = None;
@@ -337,7 +367,7 @@ fn judge_file(rows: &Rows, index: &HashMap<&str, usize>, cells: &[Option<Drawn>]
             tally.problems.push(format!("{} in {}: diffusion {} has no {kind} in {well}", owner(*number).instance, rows.file, shown_rect(rect)));
             continue;
         }
-        let found = farthest(rect, candidates, reach, SPLIT_CAP);
+        let found = farthest(rect, &nearby(rect, candidates, reach), reach, SPLIT_CAP);
         if found.decision == Decision::Undecided {
             tally.undecided.push(format!(
                 "{} in {}: the tap distance of diffusion {} is undecided after {} splits, between {:.4} and {:.4} um",

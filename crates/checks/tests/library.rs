@@ -150,9 +150,10 @@ fn drawn_cells_pass_every_built_check() {
             let found = verdict(&verdicts, cell, check);
             assert_eq!(found.status, Status::Pass, "{cell} {check}: {}", reason(found));
         }
-        for check in ["lef.gds", "abutment.drc"] {
-            assert_eq!(verdict(&verdicts, cell, check).status, Status::NotRun, "{cell} {check}");
-        }
+        // without a sign-off report the kit compares LEF with GDS itself, and without [arrays] hands nothing to DRC
+        assert_eq!(verdict(&verdicts, cell, "lef.gds").status, Status::Pass, "{cell}: {}", reason(verdict(&verdicts, cell, "lef.gds")));
+        assert_eq!(verdict(&verdicts, cell, "lef.gds").source, "lucidrows");
+        assert_eq!(verdict(&verdicts, cell, "abutment.drc").status, Status::NotRun, "{cell}");
     }
     let mut manifest = scratch.manifest();
     manifest.rows.clear();
@@ -560,9 +561,10 @@ fn summary_names_what_did_not_run() {
         assert!(!idle.contains(check), "{text}");
     }
     assert!(text.contains("wells.taps                   2     0     0  lucidrows"), "{text}");
-    assert!(text.contains("lef.gds                 signoff run cannot judge this library"), "{text}");
+    assert!(text.contains("lef.gds                      2     0     0  lucidrows"), "{text}");
+    assert!(text.contains("abutment.drc            sign-off cannot judge this library, and its manifest names no [arrays] to hand to DRC"), "{text}");
     assert!(text.contains("grid.pins                    2     0     0  lucidrows"), "{text}");
-    assert!(text.ends_with("lr_sc: 20 verdicts, 16 pass, 0 fail, 0 open, 4 not run\n"), "{text}");
+    assert!(text.ends_with("lr_sc: 20 verdicts, 18 pass, 0 fail, 0 open, 2 not run\n"), "{text}");
     let folder = scratch.path("qa");
     checks::write(&outcome, &folder).unwrap();
     let json: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(folder.join("verdicts.json")).unwrap()).unwrap();
@@ -597,7 +599,7 @@ fn areaid_box_short_of_the_boundary_fails() {
 }
 
 #[test]
-fn placements_are_not_passed_unread() {
+fn placements_are_flattened_and_judged() {
     let scratch = Scratch::new();
     scratch.edit_stream(INV, |library| {
         let mut child = gds21::GdsStruct::new("child");
@@ -606,11 +608,11 @@ fn placements_are_not_passed_unread() {
         library.structs.push(child);
     });
     let verdicts = scratch.run();
-    for check in ["grid.vertices", "wells.edges", "grid.width"] {
-        let found = verdict(&verdicts, INV, check);
-        assert_eq!(found.status, Status::Fail, "{check}");
-        assert!(reason(found).contains("places other structures"), "{check}: {}", reason(found));
-    }
+    // the placed child is flattened into the cell, so its off-grid nwell is found and judged
+    let found = verdict(&verdicts, INV, "grid.vertices");
+    assert!(reason(found).starts_with("vertex (0.1010, 0.1000) um on nwell (64/20)"), "{}", reason(found));
+    let found = verdict(&verdicts, INV, "wells.edges");
+    assert!(reason(found).starts_with("nwell differs from the template's logic band"), "{}", reason(found));
 }
 
 fn write_report(scratch: &Scratch, manifest: &mut Manifest) {
@@ -824,7 +826,7 @@ fn cell_without_a_box_fails_continuity() {
     let scratch = Scratch::new();
     scratch.redraw(INV, |cell| cell.shapes.retain(|(on, _)| *on != layer::PR_BOUNDARY && *on != layer::AREAID_SC));
     let verdicts = scratch.run();
-    assert!(reason(verdict(&verdicts, INV, CONTINUITY)).ends_with("no prBoundary or areaid.sc box"), "{}", reason(verdict(&verdicts, INV, CONTINUITY)));
+    assert!(reason(verdict(&verdicts, INV, CONTINUITY)).ends_with("no prBoundary, boundary or areaid.sc box"), "{}", reason(verdict(&verdicts, INV, CONTINUITY)));
     assert_eq!(verdict(&verdicts, TAP, CONTINUITY).status, Status::Fail);
 }
 
@@ -980,4 +982,182 @@ fn rail_broken_inside_a_cell_fails_though_every_join_is_whole() {
     assert_eq!(found.measured["failing_joins"], 0.0);
     assert_eq!(found.measured["rail_missing_um2"], 0.096);
     assert_eq!(reason(&found), "the met1 rails do not run the cell's full width: 0.096 um2 of their band is missing, first at (0.5, -0.24) to (0.7, 0.24) um");
+}
+
+// lef.gds of a library without a sign-off report, which the kit then judges itself. By a hand reading of the two
+// files (KLayout's merge of li1 in lr_sc__inv_1.gds and the LEF text), the li1 piece under label A runs from
+// (0.145, 0.765) to (0.325, 1.275) um, and the LEF's PIN A is the same rectangle, so its top edge lies exactly on
+// the piece's. Moved up 5 nm, the pin leaves a strip of 0.18 by 0.005 um, 0.0009 um2, outside the piece.
+#[test]
+fn pin_5_nm_past_its_labelled_shape_fails_and_one_on_its_edge_passes() {
+    let scratch = Scratch::new();
+    let found = checks::run(&scratch.manifest()).verdicts;
+    let clean = verdict(&found, INV, "lef.gds");
+    assert_eq!(clean.status, Status::Pass, "{}", reason(clean));
+    assert_eq!((clean.measured["pin_outside_um2"], clean.measured["size_off_um"], clean.measured["uncovered_metal_um2"]), (0.0, 0.0, 0.0));
+
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275 ;", "RECT 0.145 0.765 0.325 1.280 ;");
+    let found = scratch.run();
+    let moved = verdict(&found, INV, "lef.gds");
+    assert_eq!(reason(moved), "pin A: shape (0.145, 0.765) to (0.325, 1.28) um on li1 lies outside the GDS li1 labelled A by 0.0009 um2, first at (0.145, 1.275) to (0.325, 1.28) um");
+    assert_eq!(moved.measured["pin_outside_um2"], 0.0009);
+    assert_eq!(moved.places[0].area, [0.145, 1.275, 0.325, 1.28]);
+}
+
+#[test]
+fn pin_on_the_shape_of_another_net_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.145 0.765 0.325 1.275 ;", "RECT 0.870 0.280 1.235 1.695 ;");
+    let found = scratch.run();
+    let swapped = verdict(&found, INV, "lef.gds");
+    assert_eq!(swapped.status, Status::Fail);
+    assert!(reason(swapped).starts_with("pin A: shape (0.87, 0.28) to (1.235, 1.695) um on li1 lies outside the GDS li1 labelled A by 0.516475 um2"), "{}", reason(swapped));
+    assert!(reason(swapped).ends_with(", where the li1 is labelled Y"), "{}", reason(swapped));
+    // the same shape under the net it belongs to passes
+    assert_eq!(verdict(&found, TAP, "lef.gds").status, Status::Pass);
+}
+
+#[test]
+fn metal_left_out_of_obs_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "      RECT 0.260 1.445 0.590 2.465 ;\n", "");
+    let found = scratch.run();
+    let open = verdict(&found, INV, "lef.gds");
+    // the strap under VPWR keeps its own OBS, so 0.33 by 0.85 um of the pull-up's li1 is left uncovered
+    assert_eq!(reason(open), "0.2805 um2 of li1 in the GDS lies under no PIN or OBS of the LEF, first at (0.26, 1.445) to (0.59, 2.295) um");
+    assert_eq!(open.measured["uncovered_metal_um2"], 0.2805);
+}
+
+#[test]
+fn size_and_well_pins_are_held_to_the_layout() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "SIZE 1.380 BY 2.380 ;", "SIZE 1.840 BY 2.380 ;");
+    scratch.edit_text(&format!("{TAP}.lef"), "LAYER pwell ;\n        RECT", "LAYER pwell ;\n        RECT 0.100 1.100 0.200 1.200 ;\n        RECT");
+    let found = scratch.run();
+    assert_eq!(reason(verdict(&found, INV, "lef.gds")), "SIZE 1.84 by 2.38 um differs from the GDS prBoundary box of 1.38 by 2.38 um");
+    assert_eq!(verdict(&found, INV, "lef.gds").measured["size_off_um"], 0.46);
+    let tap = verdict(&found, TAP, "lef.gds");
+    assert_eq!(reason(tap), "pin VNB: shape (0.1, 1.1) to (0.2, 1.2) um on pwell lies in nwell by 0.01 um2, first at (0.1, 1.1) to (0.2, 1.2) um");
+}
+
+/// The scratch cells in one GDS file, with [arrays] naming the placement and two DRC reports that the test writes.
+fn arrays_manifest(scratch: &Scratch) -> Manifest {
+    let template = template();
+    let drawn: Vec<Cell> = scratch.cells.iter().map(|name| cells::generator(name).unwrap()(&template).cell).collect();
+    gds::write(scratch.path("library.gds"), &drawn, &template.grid).unwrap();
+    let mut manifest = scratch.manifest();
+    manifest.views.gds = scratch.path("library.gds").display().to_string();
+    manifest.rows.clear();
+    manifest.arrays = Some(checks::manifest::Arrays {
+        neighbours: Vec::new(),
+        rows: scratch.path("arrays.rows"),
+        reports: vec![scratch.path("magic.txt"), scratch.path("klayout.txt")],
+    });
+    manifest
+}
+
+/// Lays the arrays out as `lucidrows arrays` does and writes both DRC reports of them with the given error lines.
+fn lay_out_and_judge(manifest: &Manifest, magic_errors: &[&str], klayout_errors: &[&str]) -> checks::Outcome {
+    let arrays = manifest.arrays.as_ref().unwrap();
+    let cells = checks::library::load(manifest);
+    let plan = checks::arrays::plan(&cells, &template(), &arrays.neighbours).unwrap();
+    let library = checks::arrays::library_digest(&manifest.views.gds).unwrap();
+    std::fs::write(&arrays.rows, checks::arrays::rows_text(&plan, "scratch", &library)).unwrap();
+    let rows = checks::signoff::digest(&arrays.rows).unwrap();
+    for (path, tool, deck, errors) in [(&arrays.reports[0], "magic", "drc(full)", magic_errors), (&arrays.reports[1], "klayout", "/kit/sky130A_mr.drc", klayout_errors)] {
+        let mut text = format!("# drc {tool} of arrays.gds, top arrays, deck {deck}\n# rows sha256 {rows}\n");
+        for line in errors {
+            text += &format!("{line}\n");
+        }
+        text += &format!("# end: {} errors\n", errors.len());
+        std::fs::write(path, text).unwrap();
+    }
+    checks::run(manifest)
+}
+
+#[test]
+fn arrays_place_each_cell_beside_itself_between_taps() {
+    let scratch = Scratch::new();
+    let manifest = arrays_manifest(&scratch);
+    let outcome = lay_out_and_judge(&manifest, &[], &[]);
+    assert!(outcome.problems.is_empty(), "{:?}", outcome.problems);
+    for cell in [INV, TAP] {
+        let found = verdict(&outcome.verdicts, cell, "abutment.drc");
+        assert_eq!(found.status, Status::Pass, "{cell}: {}", reason(found));
+    }
+    // the inverter's four joins with itself, and the tap's with itself, each in two blocks of three rows
+    let rows = std::fs::read_to_string(scratch.path("arrays.rows")).unwrap();
+    assert_eq!(rows.lines().filter(|line| line.contains(" lr_sc__inv_1 ")).count(), 15);
+    assert_eq!(verdict(&outcome.verdicts, INV, "abutment.drc").measured["junctions"], 4.0);
+    assert!(outcome.summary.contains("abutment.drc: 2 cells placed in 6 rows; 8 junctions of 2 ordered pairs went to DRC"), "{}", outcome.summary);
+}
+
+#[test]
+fn an_error_at_a_join_fails_the_cells_that_draw_its_layer() {
+    let scratch = Scratch::new();
+    let manifest = arrays_manifest(&scratch);
+    // In the first block the tap spans x = 0 to 0.46 and the inverters follow, so the first inverter's li1
+    // output (0.87 to 1.235 um from its box) lies at x = 1.33 to 1.695. A li1 spacing marker there is the
+    // inverter's alone; a met1 marker on the tap's rail at the join names both, because both draw met1 there.
+    let outcome = lay_out_and_judge(&manifest, &["li.3 1.40 0.50 1.45 0.60"], &["m1.2 0.46 -0.10 0.46 0.10"]);
+    assert!(outcome.problems.is_empty(), "{:?}", outcome.problems);
+    let inverter = verdict(&outcome.verdicts, INV, "abutment.drc");
+    assert_eq!(reason(inverter), "magic li.3 at (1.4, 0.5) to (1.45, 0.6) um of the arrays, on i2 (N)");
+    assert_eq!(inverter.measured["errors"], 2.0);
+    let tap = verdict(&outcome.verdicts, TAP, "abutment.drc");
+    assert_eq!(reason(tap), "klayout m1.2 at (0.46, -0.1) to (0.46, 0.1) um of the arrays, on i1 (N), beside lr_sc__inv_1 (N)");
+    assert_eq!(tap.measured["errors"], 1.0);
+}
+
+#[test]
+fn arrays_reports_that_do_not_fit_fail_the_run() {
+    let scratch = Scratch::new();
+    let manifest = arrays_manifest(&scratch);
+
+    // a marker far from every cell
+    let outcome = lay_out_and_judge(&manifest, &["li.3 500 500 501 501"], &[]);
+    assert_eq!(outcome.problems, ["abutment.drc: magic li.3 at (500, 500) to (501, 501) um lies near no placed cell"]);
+
+    // one tool twice and the other not at all
+    let mut twice = manifest.clone();
+    let arrays = twice.arrays.as_mut().unwrap();
+    arrays.reports = vec![arrays.reports[1].clone(), arrays.reports[1].clone()];
+    lay_out_and_judge(&manifest, &[], &[]);
+    let outcome = checks::run(&twice);
+    assert_eq!(outcome.problems, ["abutment.drc: the arrays must go to Magic and to KLayout once each, and the reports are of klayout and klayout"]);
+    assert_eq!(verdict(&outcome.verdicts, INV, "abutment.drc").status, Status::Fail);
+
+    // the library's GDS changed after the arrays were laid out
+    let template = template();
+    let mut moved = cells::generator(INV).unwrap()(&template).cell;
+    moved.labels.clear();
+    gds::write(scratch.path("library.gds"), &[moved, cells::generator(TAP).unwrap()(&template).cell], &template.grid).unwrap();
+    let outcome = checks::run(&manifest);
+    assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);
+    assert!(outcome.problems[0].contains("was laid out for another") && outcome.problems[0].ends_with("run `lucidrows arrays` and the DRC again"), "{}", outcome.problems[0]);
+}
+
+#[test]
+fn a_labelled_net_without_a_pin_and_two_nets_on_one_shape_fail() {
+    // PIN Y dropped from the abstract, its shape kept as an obstruction
+    let scratch = Scratch::new();
+    let lef = std::fs::read_to_string(scratch.path(&format!("{INV}.lef"))).unwrap();
+    let start = lef.find("  PIN Y\n").unwrap();
+    let end = lef.find("  END Y\n").unwrap() + "  END Y\n".len();
+    let without = format!("{}{}", &lef[..start], &lef[end..]).replace("    LAYER li1 ;\n      RECT 0.000 -0.085", "    LAYER li1 ;\n      RECT 0.870 0.280 1.235 1.695 ;\n      RECT 0.000 -0.085");
+    std::fs::write(scratch.path(&format!("{INV}.lef")), without).unwrap();
+    let found = scratch.run();
+    let missing = verdict(&found, INV, "lef.gds");
+    assert_eq!(reason(missing), "the GDS labels net Y on li1.label, and the LEF has no PIN Y");
+    assert_eq!(missing.measured["unlisted_nets"], 1.0);
+
+    // a second label, Y, on the li1 of input A
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| {
+        cell.label(layer::LI1_LABEL, "Y", geometry::shape::Point::new(230, 1190));
+    });
+    let found = scratch.run();
+    let joined = verdict(&found, INV, "lef.gds");
+    assert_eq!(reason(joined), "the GDS joins nets A and Y on one conductor, which holds li1 at (0.145, 0.765) to (0.325, 1.275) um");
+    assert_eq!(joined.measured["joined_nets"], 1.0);
 }

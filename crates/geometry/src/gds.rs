@@ -123,11 +123,50 @@ pub fn cells(library: &gds_read::Library) -> Result<Vec<Cell>, GdsReadError> {
     library.structures.iter().map(cell_of).collect()
 }
 
+/// A Manhattan path as one rectangle for each segment. Each segment runs on by half the width at a bend,
+/// which fills the corner as the stream's outline does, and by the path type's extension at the two ends.
+pub fn path_rects(path: &gds_read::Path) -> Result<Vec<Rect>, String> {
+    let width = Nm::from(path.width.unwrap_or(0)).abs();
+    if width == 0 || width % 2 != 0 {
+        return Err(format!("a PATH on {}/{} has width {width}, which is not a positive even number of units", path.layer, path.datatype));
+    }
+    let half = width / 2;
+    let (begin, end) = match path.path_type.unwrap_or(0) {
+        0 => (0, 0),
+        2 => (half, half),
+        4 => (Nm::from(path.begin_extension.unwrap_or(0)), Nm::from(path.end_extension.unwrap_or(0))),
+        other => return Err(format!("a PATH on {}/{} has path type {other}; round ends are not read", path.layer, path.datatype)),
+    };
+    let mut points = path.points.clone();
+    points.dedup();
+    if points.len() < 2 {
+        return Err(format!("a PATH on {}/{} has fewer than two distinct points", path.layer, path.datatype));
+    }
+    let last = points.len() - 2;
+    let mut rects = Vec::new();
+    for (index, pair) in points.windows(2).enumerate() {
+        let (from, to) = (pair[0], pair[1]);
+        if from.x != to.x && from.y != to.y {
+            return Err(format!("a PATH on {}/{} runs diagonally from ({}, {}) to ({}, {})", path.layer, path.datatype, from.x, from.y, to.x, to.y));
+        }
+        let before = if index == 0 { begin } else { half };
+        let after = if index == last { end } else { half };
+        let rect = if from.y == to.y {
+            let (low, high) = if from.x < to.x { (from.x - before, to.x + after) } else { (to.x - after, from.x + before) };
+            Rect::new(low, from.y - half, high, from.y + half)
+        } else {
+            let (low, high) = if from.y < to.y { (from.y - before, to.y + after) } else { (to.y - after, from.y + before) };
+            Rect::new(from.x - half, low, from.x + half, high)
+        };
+        rects.push(rect);
+    }
+    Ok(rects)
+}
+
 /// One structure of a stream in nanometre units as a flat kit cell.
 pub fn cell_of(structure: &gds_read::Structure) -> Result<Cell, GdsReadError> {
     let name = &structure.name;
     let foreign = [
-        ("PATH", structure.paths.is_empty()),
         ("SREF or AREF", structure.references.is_empty()),
         ("NODE", structure.nodes.is_empty()),
         ("BOX", structure.boxes.is_empty()),
@@ -142,10 +181,15 @@ pub fn cell_of(structure: &gds_read::Structure) -> Result<Cell, GdsReadError> {
         let shape = shape_of(&boundary.points).map_err(|message| GdsReadError::Shape { cell: name.clone(), message })?;
         cell.shapes.push((known(boundary.layer, boundary.datatype)?, shape));
     }
+    for path in &structure.paths {
+        let rects = path_rects(path).map_err(|message| GdsReadError::Shape { cell: name.clone(), message })?;
+        let on = known(path.layer, path.datatype)?;
+        cell.shapes.extend(rects.into_iter().map(|rect| (on, Shape::Rect(rect))));
+    }
     for text in &structure.texts {
         cell.labels.push(Label { text: text.string.clone(), layer: known(text.layer, text.texttype)?, at: text.position });
     }
-    if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first() {
+    if let Some(outline) = cell.rects_on(layer::PR_BOUNDARY).first().or(cell.rects_on(layer::BOUNDARY).first()) {
         cell.boundary = *outline;
     }
     Ok(cell)
@@ -223,5 +267,35 @@ mod tests {
         stray.write(&mut bytes).unwrap();
         assert!(matches!(read(&bytes), Err(GdsReadError::UnknownLayer { layer: 999, .. })));
         assert!(matches!(read(b"not a stream"), Err(GdsReadError::Parse(_))));
+    }
+
+    fn path(points: &[(i64, i64)], width: i32, path_type: i16) -> gds_read::Path {
+        gds_read::Path {
+            layer: 68,
+            datatype: 20,
+            width: Some(width),
+            path_type: Some(path_type),
+            begin_extension: None,
+            end_extension: None,
+            points: points.iter().map(|(x, y)| Point::new(*x, *y)).collect(),
+        }
+    }
+
+    #[test]
+    fn a_bent_path_fills_its_corner() {
+        // flush ends; the corner square belongs to the first segment's run-on
+        let rects = path_rects(&path(&[(0, 0), (1000, 0), (1000, 500)], 200, 0)).unwrap();
+        assert_eq!(rects, vec![Rect::new(0, -100, 1100, 100), Rect::new(900, -100, 1100, 500)]);
+        // square ends run on by half the width, and the points may run backwards
+        let rects = path_rects(&path(&[(1000, 0), (0, 0)], 200, 2)).unwrap();
+        assert_eq!(rects, vec![Rect::new(-100, -100, 1100, 100)]);
+    }
+
+    #[test]
+    fn unreadable_paths_are_refused() {
+        assert!(path_rects(&path(&[(0, 0), (100, 100)], 200, 0)).unwrap_err().contains("runs diagonally"));
+        assert!(path_rects(&path(&[(0, 0), (100, 0)], 201, 0)).unwrap_err().contains("not a positive even number"));
+        assert!(path_rects(&path(&[(0, 0), (100, 0)], 200, 1)).unwrap_err().contains("round ends"));
+        assert!(path_rects(&path(&[(0, 0), (0, 0)], 200, 0)).unwrap_err().contains("fewer than two distinct points"));
     }
 }

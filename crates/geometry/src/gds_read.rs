@@ -7,6 +7,101 @@ use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 use crate::quiet;
 use crate::shape::Point;
 
+/// Deepest chain of references that `flatten` follows before it calls the hierarchy cyclic.
+const DEEPEST: usize = 32;
+
+/// An orthogonal placement of a referenced structure: a reflection about x, then a turn by 0 or 180 degrees.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Placement {
+    reflected: bool,
+    turned: bool,
+    origin: Point,
+}
+
+impl Placement {
+    const NONE: Placement = Placement { reflected: false, turned: false, origin: Point::new(0, 0) };
+
+    fn of(reference: &Reference, origin: Point) -> Result<Placement, String> {
+        let transform = reference.transform.clone().unwrap_or_default();
+        if transform.magnification.is_some_and(|magnification| magnification != 1.0) || transform.absolute_magnification || transform.absolute_angle {
+            return Err(format!("reference to {} is magnified or absolute, which flattening does not read", reference.name));
+        }
+        let angle = transform.angle.unwrap_or(0.0).rem_euclid(360.0);
+        let turned = match angle {
+            0.0 => false,
+            180.0 => true,
+            _ => return Err(format!("reference to {} turns by {angle} degrees; flattening reads 0 and 180 only", reference.name)),
+        };
+        Ok(Placement { reflected: transform.reflected, turned, origin })
+    }
+
+    fn point(&self, point: Point) -> Point {
+        let y = if self.reflected { -point.y } else { point.y };
+        let (x, y) = if self.turned { (-point.x, -y) } else { (point.x, y) };
+        Point::new(x + self.origin.x, y + self.origin.y)
+    }
+
+    /// This placement inside an outer one.
+    fn within(&self, outer: &Placement) -> Placement {
+        Placement { reflected: self.reflected != outer.reflected, turned: self.turned != outer.turned, origin: outer.point(self.origin) }
+    }
+}
+
+/// A structure with every SREF and AREF below it replaced by the shapes they place. The texts of referenced
+/// structures are left out, because they name the nets of those structures, not of this one.
+pub fn flatten(library: &Library, structure: &Structure) -> Result<Structure, String> {
+    let mut flat = Structure { name: structure.name.clone(), texts: structure.texts.clone(), ..Structure::default() };
+    gather(library, structure, &Placement::NONE, 0, &mut flat)?;
+    Ok(flat)
+}
+
+fn gather(library: &Library, structure: &Structure, placement: &Placement, depth: usize, flat: &mut Structure) -> Result<(), String> {
+    if depth > DEEPEST {
+        return Err(format!("references below {} run deeper than {DEEPEST} levels, so the hierarchy is cyclic or too deep", flat.name));
+    }
+    let moved = |points: &[Point]| points.iter().map(|point| placement.point(*point)).collect::<Vec<_>>();
+    for boundary in &structure.boundaries {
+        flat.boundaries.push(Boundary { points: moved(&boundary.points), ..boundary.clone() });
+    }
+    for path in &structure.paths {
+        flat.paths.push(Path { points: moved(&path.points), ..path.clone() });
+    }
+    for shape in &structure.boxes {
+        flat.boxes.push(BoxElement { points: moved(&shape.points), ..shape.clone() });
+    }
+    for node in &structure.nodes {
+        flat.nodes.push(Node { points: moved(&node.points), ..node.clone() });
+    }
+    for reference in &structure.references {
+        let child = library.structures.iter().find(|found| found.name == reference.name).ok_or_else(|| format!("{} places {}, which the stream does not hold", structure.name, reference.name))?;
+        let origins = match &reference.array {
+            None => vec![reference.origin],
+            Some(array) => lattice(reference.origin, array),
+        };
+        for origin in origins {
+            let inner = Placement::of(reference, origin)?.within(placement);
+            gather(library, child, &inner, depth + 1, flat)?;
+        }
+    }
+    Ok(())
+}
+
+/// The origins of an AREF's instances.
+fn lattice(origin: Point, array: &Array) -> Vec<Point> {
+    let columns = i64::from(array.columns.max(1));
+    let rows = i64::from(array.rows.max(1));
+    let step = |corner: Point, count: i64| ((corner.x - origin.x) / count, (corner.y - origin.y) / count);
+    let (column_x, column_y) = step(array.column_corner, columns);
+    let (row_x, row_y) = step(array.row_corner, rows);
+    let mut found = Vec::new();
+    for row in 0..rows {
+        for column in 0..columns {
+            found.push(Point::new(origin.x + column * column_x + row * row_x, origin.y + column * column_y + row * row_y));
+        }
+    }
+    found
+}
+
 /// Which parser produced a library.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Reader {
@@ -893,5 +988,89 @@ mod tests {
         let at = offset_of(&bytes, ENDEL);
         unused[at + 2] = 0x14;
         assert!(fault(&unused).cause.contains("TEXTNODE (0x14) is marked unused"));
+    }
+
+    fn leaf(name: &str, rect: [i64; 4]) -> Structure {
+        let [x0, y0, x1, y1] = rect;
+        let points = vec![Point::new(x0, y0), Point::new(x1, y0), Point::new(x1, y1), Point::new(x0, y1), Point::new(x0, y0)];
+        Structure {
+            name: name.into(),
+            boundaries: vec![Boundary { layer: 64, datatype: 20, points }],
+            texts: vec![Text { layer: 67, texttype: 5, string: "Y".into(), position: Point::new(x0, y0), transform: None }],
+            ..Structure::default()
+        }
+    }
+
+    fn placed(name: &str, origin: Point, reflected: bool, angle: Option<f64>) -> Reference {
+        Reference { name: name.into(), origin, transform: Some(Strans { reflected, angle, ..Strans::default() }), array: None }
+    }
+
+    fn stream(structures: Vec<Structure>) -> Library {
+        Library { name: "t".into(), units: Units { user: 1e-3, metres: 1e-9 }, structures, reader: Reader::Gds21, off_nanometre: Vec::new() }
+    }
+
+    fn corners(flat: &Structure) -> Vec<(Point, Point)> {
+        flat.boundaries.iter().map(|boundary| (boundary.points[0], boundary.points[2])).collect()
+    }
+
+    #[test]
+    fn flattening_mirrors_turns_and_drops_child_texts() {
+        let child = leaf("child", [10, 20, 30, 60]);
+        let mut top = Structure { name: "top".into(), ..Structure::default() };
+        top.texts.push(Text { layer: 67, texttype: 5, string: "A".into(), position: Point::new(0, 0), transform: None });
+        top.references.push(placed("child", Point::new(1000, 0), false, None));
+        // mirrored about y as DEF's FN: reflect about x, then turn by 180
+        top.references.push(placed("child", Point::new(2000, 0), true, Some(180.0)));
+        top.references.push(placed("child", Point::new(3000, 100), false, Some(180.0)));
+        top.references.push(placed("child", Point::new(4000, 100), true, None));
+        let library = stream(vec![top.clone(), child]);
+        let flat = flatten(&library, &top).unwrap();
+        assert_eq!(
+            corners(&flat),
+            vec![
+                (Point::new(1010, 20), Point::new(1030, 60)),
+                (Point::new(1990, 20), Point::new(1970, 60)),
+                (Point::new(2990, 80), Point::new(2970, 40)),
+                (Point::new(4010, 80), Point::new(4030, 40)),
+            ]
+        );
+        assert!(flat.references.is_empty());
+        assert_eq!(flat.texts.iter().map(|text| text.string.as_str()).collect::<Vec<_>>(), vec!["A"]);
+    }
+
+    #[test]
+    fn nested_placements_compose() {
+        let child = leaf("child", [10, 20, 30, 60]);
+        let mut middle = Structure { name: "middle".into(), ..Structure::default() };
+        middle.references.push(placed("child", Point::new(100, 0), true, None));
+        let mut top = Structure { name: "top".into(), ..Structure::default() };
+        top.references.push(placed("middle", Point::new(0, 1000), false, Some(180.0)));
+        let library = stream(vec![top.clone(), middle, child]);
+        // child point (10, 20): mirrored in middle to (110, -20), then turned in top to (-110, 1020)
+        assert_eq!(corners(&flatten(&library, &top).unwrap())[0], (Point::new(-110, 1020), Point::new(-130, 1060)));
+    }
+
+    #[test]
+    fn arrays_are_laid_out_and_odd_placements_refused() {
+        let child = leaf("child", [0, 0, 10, 10]);
+        let mut top = Structure { name: "top".into(), ..Structure::default() };
+        let array = Array { columns: 3, rows: 2, column_corner: Point::new(300, 0), row_corner: Point::new(0, 200) };
+        top.references.push(Reference { name: "child".into(), origin: Point::new(0, 0), transform: None, array: Some(array) });
+        let library = stream(vec![top.clone(), child.clone()]);
+        let origins: Vec<Point> = corners(&flatten(&library, &top).unwrap()).into_iter().map(|(first, _)| first).collect();
+        assert_eq!(origins, [(0, 0), (100, 0), (200, 0), (0, 100), (100, 100), (200, 100)].map(|(x, y)| Point::new(x, y)));
+
+        let mut turned = Structure { name: "top".into(), ..Structure::default() };
+        turned.references.push(placed("child", Point::new(0, 0), false, Some(90.0)));
+        let error = flatten(&stream(vec![turned.clone(), child.clone()]), &turned).unwrap_err();
+        assert_eq!(error, "reference to child turns by 90 degrees; flattening reads 0 and 180 only");
+
+        let mut missing = Structure { name: "top".into(), ..Structure::default() };
+        missing.references.push(placed("nothing", Point::new(0, 0), false, None));
+        assert_eq!(flatten(&stream(vec![missing.clone()]), &missing).unwrap_err(), "top places nothing, which the stream does not hold");
+
+        let mut looped = Structure { name: "top".into(), ..Structure::default() };
+        looped.references.push(placed("top", Point::new(0, 0), false, None));
+        assert!(flatten(&stream(vec![looped.clone()]), &looped).unwrap_err().contains("cyclic"));
     }
 }

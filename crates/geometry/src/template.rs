@@ -99,7 +99,8 @@ pub struct Template {
     pub tap_cell: String,
     pub tap_every_sites: i64,
     pub tap_reach: Nm,
-    pub budget: Budget,
+    /// The generators' vertical budget; a template of a library that we did not draw states none
+    pub budget: Option<Budget>,
 }
 
 struct Reader<'a> {
@@ -195,6 +196,19 @@ impl<'a> Reader<'a> {
         list.iter().enumerate().map(|(index, item)| self.span_of(&format!("{key}.{index}"), item)).collect()
     }
 
+    fn budget(&self) -> Result<Budget, TemplateError> {
+        Ok(Budget {
+            nfet_diffusion: self.span("budget.nfet_diffusion_um")?,
+            poly_contact_band: self.span("budget.poly_contact_band_um")?,
+            pfet_diffusion_bottom: self.length("budget.pfet_diffusion_bottom_um")?,
+            pfet_diffusion_top_max: self.length("budget.pfet_diffusion_top_max_um")?,
+            poly_end_margin: self.length("budget.poly_end_margin_um")?,
+            side_margin_diffusion: self.length("budget.side_margin_diffusion_um")?,
+            side_margin_poly: self.length("budget.side_margin_poly_um")?,
+            side_margin_li1: self.length("budget.side_margin_li1_um")?,
+        })
+    }
+
     fn wells(&self, class: &str) -> Result<WellPlan, TemplateError> {
         Ok(WellPlan {
             nwell: self.span(&format!("wells.{class}.nwell_um"))?,
@@ -249,16 +263,7 @@ impl Template {
             tap_cell: reader.text("taps.cell")?,
             tap_every_sites: reader.integer("taps.every_sites")?,
             tap_reach: reader.length("taps.reach_um")?,
-            budget: Budget {
-                nfet_diffusion: reader.span("budget.nfet_diffusion_um")?,
-                poly_contact_band: reader.span("budget.poly_contact_band_um")?,
-                pfet_diffusion_bottom: reader.length("budget.pfet_diffusion_bottom_um")?,
-                pfet_diffusion_top_max: reader.length("budget.pfet_diffusion_top_max_um")?,
-                poly_end_margin: reader.length("budget.poly_end_margin_um")?,
-                side_margin_diffusion: reader.length("budget.side_margin_diffusion_um")?,
-                side_margin_poly: reader.length("budget.side_margin_poly_um")?,
-                side_margin_li1: reader.length("budget.side_margin_li1_um")?,
-            },
+            budget: if reader.root.contains_key("budget") { Some(reader.budget()?) } else { None },
         };
         template.consistent(path)?;
         Ok(template)
@@ -280,10 +285,17 @@ impl Template {
                 return fail("wells", "nwell starts above the cell".into());
             }
         }
-        if self.budget.pfet_diffusion_top_max > self.height - self.budget.poly_end_margin {
-            return fail("budget.pfet_diffusion_top_max_um", "leaves no room for the poly end".into());
+        if let Some(budget) = &self.budget {
+            if budget.pfet_diffusion_top_max > self.height - budget.poly_end_margin {
+                return fail("budget.pfet_diffusion_top_max_um", "leaves no room for the poly end".into());
+            }
         }
         Ok(())
+    }
+
+    /// The generators' budget. `lucidrows draw` refuses a template without one before any generator runs.
+    pub fn drawn_budget(&self) -> &Budget {
+        self.budget.as_ref().expect("a template that generators draw on states its [budget]")
     }
 
     /// The width of a cell of this many sites.
@@ -315,6 +327,30 @@ mod tests {
         assert_eq!(template.sites(3), 1380);
         assert_eq!(template.vertical_track(1), 690);
         assert_eq!(template.horizontal_track(6), 2210);
+    }
+
+    const KIT: &str = include_str!("../../../template/sky130_fd_sc_hd.toml");
+
+    #[test]
+    fn kit_template_reads_without_a_budget() {
+        let template = Template::parse(KIT, "sky130_fd_sc_hd.toml").unwrap();
+        assert_eq!((template.height, template.pitches, template.site.as_str()), (2720, 8, "unithd"));
+        assert_eq!((template.logic.nwell, template.tap.nsdm.len(), template.tap_every_sites), ((1305, 2910), 2, 60));
+        assert!(template.budget.is_none());
+        assert!(Template::parse(TEMPLATE, "lr_sc.toml").unwrap().budget.is_some());
+    }
+
+    #[test]
+    fn key_missing_from_the_kit_template_is_named() {
+        for (line, key) in [("every_sites = 60\n", "taps.every_sites"), ("height_um = 2.72\n", "row.height_um"), ("psdm_um = [[1.355, 2.91]]\n", "wells.logic.psdm_um")] {
+            assert!(KIT.contains(line), "{line}");
+            let error = Template::parse(&KIT.replacen(line, "", 1), "sky130_fd_sc_hd.toml").unwrap_err().to_string();
+            assert_eq!(error, format!("template sky130_fd_sc_hd.toml: key {key} is missing"));
+        }
+        // a budget, once stated, must be whole
+        let partial = format!("{KIT}\n[budget]\nnfet_diffusion_um = [0.235, 0.655]\n");
+        let error = Template::parse(&partial, "sky130_fd_sc_hd.toml").unwrap_err().to_string();
+        assert!(error.ends_with("key budget.poly_contact_band_um is missing"), "{error}");
     }
 
     #[test]

@@ -8,7 +8,7 @@ use anyhow::{bail, Context, Result};
 use geometry::{gds_read, lef_read};
 
 /// Reads of each file per figure, for both our readers and KLayout.
-const REPEATS: usize = 20;
+pub const REPEATS: usize = 20;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {

@@ -222,8 +222,8 @@ mod tests {
         let text = "layer 95/20 differs area 373700 ours_only 373700 magic_only 0 first 0 745 55 1115\ncompared 1 layers\n";
         let layers = parse_xor(text).unwrap();
         assert_eq!(layers[0].describe(), "npc (95/20) differs by 0.373700 um2 (0.373700 only in ours, 0.000000 only in Magic's), first box (0.000, 0.745) to (0.055, 1.115) um");
-        let unknown = LayerXor { layer: 236, datatype: 0, area: 25, ours_only: 0, magic_only: 25, first: Some([0, 0, 5, 5]) };
-        assert!(unknown.describe().starts_with("236/0 differs"));
+        let unknown = LayerXor { layer: 1, datatype: 0, area: 25, ours_only: 0, magic_only: 25, first: Some([0, 0, 5, 5]) };
+        assert!(unknown.describe().starts_with("1/0 differs"));
     }
 
     #[test]

@@ -130,3 +130,45 @@ fn current_report_passes_under_every_check_and_a_stale_one_fails() {
     let stale = format!("abutment.drc lr_sc__inv_1: {} judged another {}", folder.path().join("report.json").display(), out.join("gds/lr_sc__tap_1.gds").display());
     assert!(error.contains("4 verdicts of lr_sc did not run") && error.contains(&stale), "{error}");
 }
+
+#[test]
+fn draw_refuses_a_template_without_a_budget() {
+    let folder = tempfile::tempdir().unwrap();
+    let drawn = Command::new(env!("CARGO_BIN_EXE_lucidrows"))
+        .arg("--template")
+        .arg(repository().join("template/sky130_fd_sc_hd.toml"))
+        .arg("--out")
+        .arg(folder.path())
+        .args(["draw", "lr_sc__inv_1"])
+        .output()
+        .unwrap();
+    assert!(!drawn.status.success());
+    assert_eq!(String::from_utf8_lossy(&drawn.stderr).trim(), "Error: template sky130_fd_sc_hd states no [budget], which the generators draw by");
+    assert!(!folder.path().join("gds").exists());
+}
+
+#[test]
+fn report_only_passes_a_failing_cell_and_fails_an_unreadable_view() {
+    let folder = tempfile::tempdir().unwrap();
+    let manifest = drawn_library(folder.path());
+    // no sign-off report: the kit judges LEF against GDS itself, and a pin moved off its shape fails that verdict
+    let text = std::fs::read_to_string(&manifest).unwrap().replace(&format!("signoff_report = \"{}/report.json\"\n", folder.path().display()), "");
+    std::fs::write(&manifest, text).unwrap();
+    let lef = folder.path().join("build/lef/lr_sc__inv_1.lef");
+    let moved = std::fs::read_to_string(&lef).unwrap().replacen("RECT 0.145 0.765 0.325 1.275 ;", "RECT 0.145 0.765 0.325 1.280 ;", 1);
+    std::fs::write(&lef, moved).unwrap();
+    let out = folder.path().join("build");
+    let manifest = manifest.display().to_string();
+
+    let plain = lucidrows(&out, &["check", &manifest]);
+    assert!(!plain.status.success());
+    let reported = lucidrows(&out, &["check", "--report-only", &manifest]);
+    assert!(reported.status.success(), "{}", String::from_utf8_lossy(&reported.stderr));
+    assert!(String::from_utf8_lossy(&reported.stdout).contains("FAIL lef.gds lr_sc__inv_1: pin A:"));
+
+    std::fs::remove_file(out.join("gds/lr_sc__tap_1.gds")).unwrap();
+    let unreadable = lucidrows(&out, &["check", "--report-only", &manifest]);
+    assert!(!unreadable.status.success());
+    let error = String::from_utf8_lossy(&unreadable.stderr);
+    assert!(error.contains("the check of lr_sc could not read all it needs") && error.contains("unreadable input: GDS file") && error.contains("lr_sc__tap_1.gds"), "{error}");
+}

@@ -23,8 +23,10 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: draws every cell, places and routes the decoder block, runs the kit's checks on the library and prints where the views are |
+| `make` | the main job: draws every cell, places and routes the decoder block, runs the kit's checks on our library and on the kit's sky130_fd_sc_hd, and prints where the views and verdicts are |
 | `make qa` | `lucidrows check libraries/lr_sc.toml` on the views already built: a JSON verdict for every cell and check in `build/qa/lr_sc/verdicts.json` and a summary of what ran and what did not in `build/qa/lr_sc/summary.txt` (`doc/qa.rst`); it fails on any failing verdict that no row of `signoff/pending` holds open, and prints the checks that did not run without failing on them |
+| `make qa-kit` | `lucidrows check --report-only libraries/sky130_fd_sc_hd.toml`: the kit's own library, read in place under `$PDK_ROOT`, with its abutted arrays handed to Magic's and KLayout's DRC first (`make kit-drc`); verdicts and summary in `build/qa/sky130_fd_sc_hd/`. Its findings are reported and never fail the step, which fails only where the run cannot read what it needs (`doc/qa.rst`, The kit's library) |
+| `make bench-qa` | the whole check of the kit's library against KLayout reading the kit's GDS in the same run, and their ratio (figures in `doc/qa.rst`) |
 | `make roundtrip` | Magic writes GDS from each cell's `build/mag/CELL.mag` and KLayout XORs it against `build/gds/CELL.gds`, one worker per cell in `build/roundtrip/CELL` (`doc/geometry.rst`) |
 | `make read` | reads the kit's technology LEF, cell LEF and GDS and every view of ours, naming the reader used for each |
 | `make bench-read` | read times of the kit's GDS and LEF with our readers, beside KLayout reading the same GDS (figures in `doc/geometry.rst`) |
@@ -39,7 +41,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make pictures` | a PNG of each drawn cell in `build/doc`, for `doc/datasheet.rst` |
 | `make history` | the delay of every arc after an opposite edge of the same input against the tables, at both Liberty corners and several spacings, in `build/characterise/CORNER/history_SPACING.csv` (a study for `doc/datasheet.rst`, not part of `make check`) |
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
-| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, and last `make qa` with `--every-check`, which takes sign-off's LEF and abutment results from its report and fails when any verdict did not run, naming it |
+| `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, then `make qa` with `--every-check`, which takes sign-off's LEF and abutment results from its report and fails when any verdict did not run, naming it, and last `make qa-kit` |
 
 `.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 17 s at 5bc8659, after the repairs of the check engine, with Rust builds from an empty cache, the place and route of the block, the worst path in ngspice and the thirteen faults of sign-off included.
 
@@ -59,12 +61,12 @@ The project needs the machine's `signoff` command, which judges what we build. I
 |---|---|
 | crates/geometry | kit layers, shapes and regions in integer nanometres, the row template reader, GDS and LEF readers (gds21 and lef21, with our own parsers where they refuse a file), and the GDS, LEF and Magic writers |
 | crates/cells | one layout generator for each cell |
-| crates/checks | the kit's checks: library manifest, views, grid and wells checks, pin access, tap reach in placed rows with readers of DEF and row descriptions, abutment continuity of every pair, verdicts, summary, failures held open by the pending list, and sign-off results taken from its report |
-| libraries/ | library manifests that say where each view of each cell lives (`lr_sc.toml`) |
+| crates/checks | the kit's checks: library manifest, views, grid and wells checks, pin access, tap reach in placed rows with readers of DEF and row descriptions, abutment continuity of every pair, verdicts, summary, failures held open by the pending list, sign-off results taken from its report, and for a library that sign-off cannot judge, LEF against GDS and the abutted arrays with their DRC reports |
+| libraries/ | library manifests that say where each view of each cell lives: `lr_sc.toml`, and `sky130_fd_sc_hd.toml` for the kit's library, written by `tools/kit_manifest.py` |
 | crates/characterise | characterisation: ngspice decks and runs, waveform measurements, Liberty writer and reader, timed Verilog, datasheet tables, the gate-level netlist simulator with its truth-table reader, and the OpenSTA report reader and worst-path deck of the block |
-| crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`, `block-limits`, `block-path`) |
+| crates/lucidrows | the `lucidrows` binary (`draw`, `check MANIFEST`, `arrays MANIFEST`, `bench-qa MANIFEST`, `roundtrip`, `read`, `bench-read`, `characterise --corner NAME [CELL...]`, `history`, `verilog`, `tables`, `truth`, `block-limits`, `block-path`) |
 | cells/NAME/ | schematic (`NAME.cdl`) and functional Verilog, written by hand |
-| template/lr_sc.toml | every number of the row |
+| template/ | every number of the row: `lr_sc.toml` for ours, `sky130_fd_sc_hd.toml` for the kit's, each number with where it was read |
 | lef/ | committed LEF, generated by `lucidrows draw` and held equal to a rebuild |
 | lib/ | committed Liberty, generated by `lucidrows characterise` and held equal to a rebuild; `reference__CORNER.lib` holds the kit's inverter for comparison |
 | views/verilog/ | committed timed Verilog, generated by `lucidrows verilog` and held equal to a rebuild |
@@ -72,7 +74,7 @@ The project needs the machine's `signoff` command, which judges what we build. I
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | row template notes, the geometry core, the library checks, the datasheet, the decoder block and the design review table |
 | benches/ | ngspice decks that `signoff` runs: the AOI21's static current (two spec rows of our own) and its switching thresholds (a design aid) |
-| tools/ | KLayout scripts for the cell and block pictures, the round-trip XOR (`roundtrip_xor.py`) and the read benchmark (`bench_read.py`), and the mutation runner `mutants.sh` |
+| tools/ | KLayout scripts for the cell and block pictures, the round-trip XOR (`roundtrip_xor.py`) and the read benchmark (`bench_read.py`), the mutation runner `mutants.sh`, the kit's manifest writer (`kit_manifest.py`), and the abutted arrays' GDS writer (`arrays_gds.py`) and DRC runners (`drc_magic.tcl`, `drc_klayout.py`) |
 | tests/cases/ | test inputs we wrote: stand-in cells and decks for the bench tests, LEF files for the readers (`read_*.lef`), and the OpenSTA report of a routed decoder (`block_report.txt`) |
 | tests/faults/ | patches and damage scripts that plant the faults of `signoff/lucidrows.toml` |
 | tests/mutations/ | patches that plant the bugs of `make mutants` |
