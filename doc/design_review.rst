@@ -341,6 +341,6 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 64
      - ``make bench-qa`` sets a target of 3 times KLayout's read of the kit's GDS for the whole check of the kit's library. The check reads two Liberty files of 12 MB, 437 .mag files and the LEF besides the GDS, and judges tap reach over 27087 placements, so it takes far longer.
      - minor
-     - None. The ratio is recorded in ``doc/qa.rst`` with the run, and stays open on ``signoff/pending``.
+     - None. The ratio, 205 in the run of bac2f51, is recorded in ``doc/qa.rst`` with the run, and stays open on ``signoff/pending`` (``miss:bench_qa``).
      - ``make bench-qa``
 

@@ -8,6 +8,7 @@ The command exits with 1 when a verdict fails that no row of the pending list ho
 ``make`` runs it on our library at the end of the main job, and ``make check`` runs it after ``signoff run``, so that sign-off's own results are in the summary too.
 There it runs as ``lucidrows check --every-check``, which also exits with 1 when any verdict did not run, and names each with its reason: sign-off has just written its report, so a check without a result is a fault of the run, not a library without a report.
 ``make qa`` runs it alone on the views already built and draws nothing, which is what the faults below rely on; alone it prints the verdicts that did not run and does not fail on them.
+``make qa-kit`` runs it on the kit's sky130_fd_sc_hd after the main job and at the end of ``make check``, reporting and not gating (see The kit's library below).
 
 The manifest
 ------------
@@ -160,6 +161,7 @@ A row description is our own short format for test rows, one placement a line, w
 
 The coordinates are the lower-left corner of the placed cell box, on the 5 nm grid.
 Two checks are sign-off's for our own library, and the kit takes them from its report, as ``lef.gds`` (sign-off's ``lef``) and ``abutment.drc`` (sign-off's ``abutment``).
+For a manifest that names no sign-off report, as the kit's library's, the kit makes both itself (see The kit's library below).
 A cell's verdict counts the report's items named for the cell (``CELL`` or ``CELL/...``) and the items of the whole library, whose names do not start with ``NAME__`` (the abutment rows).
 The results are taken only when the report read the GDS and LEF of every cell of the manifest as they are now, by the sha256 that the report lists for each input, because an abutment row holds every cell.
 Where the report is missing, did not read a view or read another version of one, every such verdict is not run, with that reason, as the plan asks for a library without a report.
@@ -209,6 +211,96 @@ Where the rule's layer is not known, or no cell near the error draws it, the err
 A marker further than that from every cell is a fault of the run.
 The reason gives the tool, the rule, the place in the arrays and the cells beside it, and ``junctions`` and ``junctions_left_out`` count the cell's joins that went to DRC and those that did not fit a run.
 A cell of another height than the row is not placed, and its verdict is not run, with that reason.
+
+Findings on the kit's library
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The counts below are from ``make qa-kit`` of bac2f51 on two cores (``taskset -c 6,7``), which took 274 s by the times of its files: 4 s to lay out and stream the arrays, then Magic's and KLayout's DRC side by side, which took 131 s and 256 s, and 12 s for the check itself.
+They are findings against our template, which states the kit's row as its inverter and tap draw it, and many of them are the kit's design rather than its faults, as the notes under the table say.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Pass
+     - Fail
+     - Not run
+   * - ``views``
+     - 437
+     - 0
+     - 0
+   * - ``grid.vertices``
+     - 428
+     - 9
+     - 0
+   * - ``grid.width``
+     - 430
+     - 7
+     - 0
+   * - ``grid.pins``
+     - 340
+     - 97
+     - 0
+   * - ``wells.edges``
+     - 294
+     - 143
+     - 0
+   * - ``pins.access``
+     - 311
+     - 126
+     - 0
+   * - ``wells.taps``
+     - 430
+     - 7
+     - 0
+   * - ``abutment.continuity``
+     - 0
+     - 437
+     - 0
+   * - ``lef.gds``
+     - 428
+     - 9
+     - 0
+   * - ``abutment.drc``
+     - 426
+     - 4
+     - 7
+
+``grid.vertices`` fails nine cells on labels and pwell.pin shapes 2 nm off the grid, for example the VNB text of sky130_fd_sc_hd__a222oi_1 at (1.975, 0.123) um and the pwell.pin corner of sky130_fd_sc_hd__a2111oi_1 at (1.975, -0.067) um, and the VPWR label at (3.6, 2.598) um in the double-height lpflow cells.
+
+``grid.width`` and ``lef.gds`` fail the seven double-height lpflow cells (sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 and the ``_tap`` level shifters).
+Their LEF SIZE and areaid.sc are 5.44 um high, but their boundary layer (236/0) is one row high, for example (0, 0) to (6.44, 2.72) um in sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1, so the GDS contradicts itself.
+A two-row cell does not fit a one-row template, so these cells are not joined in ``abutment.continuity`` and not placed in the arrays, and ``wells.taps`` fails them as placed in no row.
+
+``grid.pins`` and ``pins.access`` fail the cells with a pin shape that holds no track crossing where a whole 0.17 um mcon fits, for example pin A1_N of sky130_fd_sc_hd__a2bb2o_2, (1.345, 0.995) to (1.675, 1.615) um, whose nearest track at x = 1.61 um would put the mcon 0.02 um past the pin.
+The kit draws many pins off the li1 tracks, and OpenROAD reaches them at points off the tracks, so these are findings of our template's rule (pins on tracks, as our row asks), not faults a router meets.
+
+``wells.edges`` compares each cell with the inverter's bands.
+Of the 143 cells that differ, 122 differ in psdm, for example sky130_fd_sc_hd__a2bb2o_1, whose psdm starts at 1.865 um rather than 1.355 um between x = 2.43 and 3.68 um, 20 in nwell and 1 in nsdm.
+The kit cuts its implants to each cell's devices, so these are its design.
+
+``abutment.continuity`` passes no cell, because 21 cells leave part of the implant band uncovered at both edges and every cell is joined with them.
+They are sky130_fd_sc_hd__conb_1, the decaps, buf_1, clkbuf_1, seven small logic cells and six lpflow kapwr cells; sky130_fd_sc_hd__lpflow_decapkapwr_3, for example, has no psdm from y = 1.355 to 1.485 um at its edges.
+These 21 fail every join (for the kapwr cells the worst is beside sky130_fd_sc_hd__probec_p_8, whose met1 reaches 0.325 um past its box).
+Sixty more leave the band at one edge and fail the joins at that edge, for example sky130_fd_sc_hd__a2bb2o_1, whose psdm starts at 1.865 um rather than 1.355 um up to its right edge, and the other 349 cells fail between 816 and 936 of their 6872 joins, most of them beside these cells.
+The DRC of the arrays finds no implant or met1 error at any join, so these are departures from our template's bands, not faults of abutment.
+
+``lef.gds`` fails, besides the double-height cells, the two probe cells.
+sky130_fd_sc_hd__probe_p_8 draws one met5 rectangle, (1.25, 0.56) to (4.27, 2.16) um, with its resistor body (met5.short) from y = 1.945 to 1.95 um, and its LEF gives PIN X two met5 ports, 0.56 to 1.945 and 1.95 to 2.16 um, so the 5 nm strip between them, 3.02 x 0.005 = 0.0151 um2, is under no PIN or OBS.
+That figure was read by hand from the LEF text and from KLayout's merge of 72/20 and 72/15, and agrees with the check's.
+sky130_fd_sc_hd__probec_p_8 leaves 0.26 um2 of met5 out, first at (4.36, -0.455) to (4.56, -0.355) um.
+
+``abutment.drc`` fails four cells, and both tools find both faults.
+sky130_fd_sc_hd__tapvgnd_1 and sky130_fd_sc_hd__tapvgnd2_1 hold a met1 island of 0.29 by 0.23 um (0.067 um2, under met1.6's 0.083 um2), which both decks find in every instance and in the cell alone.
+sky130_fd_sc_hd__probe_p_8 and sky130_fd_sc_hd__probec_p_8 cannot abut themselves: their met4 and met5 reach past their boxes (probec_p_8's met5 up to 1.26 um), so two of them in flipped rows break met4.2, met5.2 and the via4 rules, for example Magic's met5.2 at (1.71, 8346.64) to (1.83, 8346.82) um of the arrays.
+Magic reported 1110 error boxes and KLayout 273 markers, and every one of the 1383 was laid on one of these four cells and on no other.
+No LU.2 or LU.3 error appears, so the runs of at most 60 sites between taps hold the latch-up reach, which ``wells.taps`` confirms on the same placement: no diffusion is more than 13.945 um from a tap of its well (sky130_fd_sc_hd__a311oi_2).
+
+``make bench-qa`` at bac2f51 (``taskset -c 6``, release build) took 8.953 s for the whole check of the kit's library, the mean of three, against 0.0437 s for KLayout reading the kit's GDS, the mean of 20, so the check took 205 times as long, against a target of 3.
+KLayout's read time moves between 0.044 and 0.076 s from run to run on this machine.
+With a copy of the manifest that gives ``wells.taps`` no rows, the same command took 3.423 s, so tap reach over the arrays' 27087 placements is most of the time.
+The rest is reading two Liberty files of 12 MB, 437 .mag files, the LEF and the CDL, which KLayout's read of one GDS does not do.
+The target is not met, and ``signoff/pending`` holds it open.
 
 Open failures
 -------------

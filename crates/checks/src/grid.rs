@@ -348,16 +348,18 @@ pub fn width(context: &Context, cell: &CellViews) -> Verdict {
     verdict
 }
 
+/// The representative of an item's set in a union-find forest, halving the path on the way.
+pub(crate) fn root(owner: &mut [usize], mut index: usize) -> usize {
+    while owner[index] != index {
+        owner[index] = owner[owner[index]];
+        index = owner[index];
+    }
+    index
+}
+
 /// Indices of the rectangles in each connected group, touching or overlapping, in first-seen order.
 pub fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
     let mut owner: Vec<usize> = (0..rects.len()).collect();
-    fn root(owner: &mut [usize], mut index: usize) -> usize {
-        while owner[index] != index {
-            owner[index] = owner[owner[index]];
-            index = owner[index];
-        }
-        index
-    }
     for first in 0..rects.len() {
         for second in first + 1..rects.len() {
             if rects[first].connects(&rects[second]) {

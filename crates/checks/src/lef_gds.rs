@@ -7,37 +7,14 @@ use geometry::layer::{self, Layer};
 use geometry::shape::{microns, Point, Rect};
 use geometry::Region;
 
-use crate::grid::{outline, pin_rects};
+use crate::grid::{groups, outline, pin_rects, root};
 use crate::library::CellViews;
 use crate::verdict::{needs, um2, Place, Verdict};
 use crate::Context;
 
 /// The pieces of one layer that touch each other, as regions.
 fn pieces(rects: &[Rect]) -> Vec<Region> {
-    let mut owner: Vec<usize> = (0..rects.len()).collect();
-    fn root(owner: &mut [usize], mut index: usize) -> usize {
-        while owner[index] != index {
-            owner[index] = owner[owner[index]];
-            index = owner[index];
-        }
-        index
-    }
-    for first in 0..rects.len() {
-        for second in first + 1..rects.len() {
-            if rects[first].connects(&rects[second]) || rects[first].overlaps(&rects[second]) {
-                let (a, b) = (root(&mut owner, first), root(&mut owner, second));
-                owner[a] = b;
-            }
-        }
-    }
-    let mut grouped: HashMap<usize, Vec<Rect>> = HashMap::new();
-    for (index, rect) in rects.iter().enumerate() {
-        let key = root(&mut owner, index);
-        grouped.entry(key).or_default().push(*rect);
-    }
-    let mut keys: Vec<usize> = grouped.keys().copied().collect();
-    keys.sort_unstable();
-    keys.into_iter().map(|key| Region::from_rects(grouped.remove(&key).unwrap())).collect()
+    groups(rects).into_iter().map(|members| Region::from_rects(members.into_iter().map(|index| rects[index]))).collect()
 }
 
 fn touches(region: &Region, point: Point) -> bool {
@@ -92,13 +69,6 @@ impl Layered {
         }
         let boxes: Vec<Rect> = found.iter().map(|(_, piece)| piece.rects().iter().fold(piece.rects()[0], |all, rect| all.union(rect))).collect();
         let mut owner: Vec<usize> = (0..found.len()).collect();
-        fn root(owner: &mut [usize], mut index: usize) -> usize {
-            while owner[index] != index {
-                owner[index] = owner[owner[index]];
-                index = owner[index];
-            }
-            index
-        }
         for (level, (_, cut)) in STACK.iter().enumerate() {
             let Some(cut) = cut else { continue };
             for rect in drawn.get(cut).map_or(&[][..], Vec::as_slice) {

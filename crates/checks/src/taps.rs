@@ -8,7 +8,7 @@ use geometry::layer;
 use geometry::shape::{microns, Nm, Rect, Transform};
 use geometry::{Region, Template};
 
-use crate::grid::{outline, raw_rects};
+use crate::grid::{outline, raw_rects, root};
 use crate::library::{CellViews, GdsView};
 use crate::rows::{self, Rows};
 use crate::verdict::{Place, Verdict};
@@ -223,14 +223,6 @@ impl<'a> Sweep<'a> {
         let last = self.order.partition_point(|index| low(&self.rects[*index]) <= end);
         self.order[first..last].iter().copied()
     }
-}
-
-fn root(owner: &mut [usize], mut index: usize) -> usize {
-    while owner[index] != index {
-        owner[index] = owner[owner[index]];
-        index = owner[index];
-    }
-    index
 }
 
 /// The connected nwell region of each nwell rectangle, touching edges included.
