@@ -301,8 +301,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 56
      - The fixed set of pairs misses a shape that crosses the cell box. fill_2 with li1 0.13 um past its right edge, and an OBS over it, passes both DRCs beside itself and the inverter, while fill_2 beside a2bb2oi_1 gives 8 Magic and 1 KLayout li.3 errors. The reviewer's scan finds such shapes in the kit's probec_p_8 (via, met2) and o32ai_2 (npc). ``lef.gds`` also takes OBS past SIZE.
      - major
-     - None in this change. The cover the reviewer proposes is a check that nothing but rails, wells and implants crosses the box, with the reason for the pair set stated: the four joins of a cell with itself bound every same-layer spacing to any other cell whose shapes stay inside its box.
-     - not covered
+     - ``abutment.continuity`` fails a cell with a shape past its box other than wells, implants, and the rails, straps, their contacts and well pins within the rail band, and ``lef.gds`` holds PIN and OBS shapes to SIZE the same way. The reason for the pair set is stated in ``doc/qa.rst``: the four joins of a cell with itself bound every same-layer spacing to any other cell whose shapes stay inside its box. Rules between layers and cells that never meet in the arrays stay outside the set, as the note says.
+     - ``a_shape_past_the_cell_box_fails_continuity_and_one_on_its_edge_passes`` and ``obstruction_past_size_fails``; on the kit, sky130_fd_sc_hd__o32ai_2 (npc 5 nm past its right edge) and sky130_fd_sc_hd__probec_p_8 (met4, met5 and their cuts)
    * - 57
      - The DRC tool and deck were not held: a manifest with KLayout's report alone, a Magic report with KLayout's header, or one of ``drc(fast)``, all passed.
      - minor

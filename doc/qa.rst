@@ -120,6 +120,8 @@ A strip of one step alone would miss a gap or step in a cell's nwell just past t
 A cell's verdict covers every join it takes part in, on either side.
 The reason counts the failing joins and names the one with the largest mismatch (the first in the manifest's order among equal ones), with x taken from the join line and y from the row's bottom edge.
 The same verdict fails a cell whose rails do not run its full width, because a rail broken inside a cell leaves every join whole.
+It also fails a cell with a shape past its box where none may be: wells and implants may reach past it on any side, and the rails, their straps, the contacts between them and the well pins past the top and bottom edges within the rail band, and nothing else.
+The joins of a pair only bound what two cells meet when each keeps its shapes inside its box, and ``past_box_um2`` measures what does not.
 A cell whose GDS cannot be read or has no box fails, and so does every other cell, naming it, because their pairs with it cannot be judged.
 For example, a ground rail of lr_sc__inv_1 that stops 5 nm short of the right edge fails 14 of the 32 joins of a library of the inverter and the tap, and where two short ends face each other they leave 0.01 x 0.48 = 0.0048 um2 uncovered.
 
@@ -192,10 +194,14 @@ A well pin is judged against the well: an nwell pin must lie inside nwell that c
 A poly resistor's body (poly.short, as in the tie cell) parts the nets at its ends.
 Every other metal, li1 to met5, must lie under a PIN or OBS shape of its layer.
 Every net that the GDS labels on a pin layer must be a PIN of the LEF, and one conductor may carry the labels of one net only.
+PIN and OBS shapes must stay inside SIZE as the layout's shapes stay inside the box (``abutment.continuity`` below), so only well pins and the rail and strap layers reach past it, those within the rail band.
 Areas are exact, so a pin 5 nm past its piece fails and one that ends on the piece's edge passes.
 
 ``abutment.drc`` hands abutted arrays to Magic's and KLayout's DRC.
 Every pair of 430 row cells in every flip would make 184900 ordered pairs, far too many arrays for DRC in CI, so the arrays hold a fixed set: each cell beside itself and beside sky130_fd_sc_hd__inv_1, in both orders.
+A cell's four joins with itself put each of its edges against each of its edges, the mirrored ones against themselves, so a cell that passes them keeps its shapes at least half of each one-layer spacing from its box on both sides.
+Where every cell keeps its shapes inside its box (``abutment.continuity`` checks that), two cells that each pass beside themselves then keep that spacing beside each other.
+Rules between two layers, and cells of different edges that never meet in the arrays, stay outside the set.
 ``lucidrows arrays`` lays each cell and neighbour out as a block of three rows, an N row, its flip above sharing VPWR and an N row above that sharing VGND.
 In the N rows, the nine cells X, B, FN X, FN B, X, FN B, FN X, B, X meet every left and right orientation of X and B once in both orders (four joins for a cell beside itself), and the flipped row repeats them in S and FS.
 A tap cell starts every run, and a run holds at most 60 sites, as the flow's taps leave them.
@@ -203,7 +209,7 @@ Where a run must end, the next starts again with its last cell, so no join is lo
 An empty row parts one block from the next, so that metal overhanging a cell's box stays in its block.
 The placement is a row description, ``build/qa/sky130_fd_sc_hd/arrays.rows``, which ``wells.taps`` also reads, and ``tools/arrays_gds.py`` streams it into ``arrays.gds`` with KLayout.
 ``tools/drc_magic.tcl`` runs Magic's full rules (``drc(full)``) on a flattened copy and ``tools/drc_klayout.py`` the kit's KLayout deck ``sky130A_mr.drc``, each on one core, and each writes every error box with its rule, the sha256 of the placement it judged and a closing count that only a finished run writes.
-The placement names the sha256 of the library's GDS it was laid out for, each report names the sha256 of the placement it judged, and the check holds both to the files as they are, so a report of another GDS or another placement is a fault of the run.
+The placement names the sha256 of the library's GDS it was laid out for, ``tools/arrays_gds.py`` refuses to stream it from any other GDS, each report names the sha256 of the placement it judged, and the check holds both to the files as they are, so a report of another GDS or another placement is a fault of the run.
 The two reports must be one of Magic's full rules and one of the kit's KLayout deck, and a line after a report's closing count is a fault too.
 An error is laid on the cells that draw its rule's layer nearest to it, from the rule's name (``m5.2`` in KLayout's deck, ``(met5.2)`` in Magic's).
 Metal that overhangs one cell's box then fails that cell, not the one it lies over.

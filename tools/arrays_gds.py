@@ -1,4 +1,5 @@
 # $PYTHON_EXE tools/arrays_gds.py KIT_GDS ROWS OUT_GDS TOP
+import hashlib
 import sys
 from decimal import Decimal, InvalidOperation
 
@@ -7,6 +8,9 @@ import klayout.db as db
 # We place by areaid.sc, which matches LEF SIZE in all 437 cells; prBoundary (236/0) is missing or
 # one row short in 17 of them.
 CELL_BOX_LAYER = (81, 4)
+
+# the placement's own record of the GDS it was laid out for
+LIBRARY_LINE = "# library sha256 "
 
 ORIENTATIONS = {
     "N": db.Trans.R0,
@@ -63,8 +67,20 @@ def cell_box(layout, cell, where):
     return box
 
 
+def check_library(kit_path, rows_path):
+    with open(rows_path) as text:
+        held = [line[len(LIBRARY_LINE):].strip() for line in text if line.startswith(LIBRARY_LINE)]
+    if len(held) != 1:
+        raise RowsError(f"{rows_path} gives the sha256 of its library's GDS {len(held)} times, not once")
+    with open(kit_path, "rb") as kit:
+        found = hashlib.sha256(kit.read()).hexdigest()
+    if found != held[0]:
+        raise RowsError(f"{rows_path} was laid out for another GDS than {kit_path} (its sha256 differs)")
+
+
 def main(kit_path, rows_path, out_path, top_name):
     # kit and rows
+    check_library(kit_path, rows_path)
     layout = db.Layout()
     layout.read(kit_path)
     if layout.cell(top_name) is not None:

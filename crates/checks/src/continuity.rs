@@ -252,6 +252,38 @@ fn plural(count: usize, noun: &str) -> String {
     if count == 1 { format!("1 {noun}") } else { format!("{count} {noun}s") }
 }
 
+/// The parts of a cell's shapes that lie outside its box where they may not. Wells and implants may reach past it
+/// on any side, as the template's overhangs do, and the rails, their straps, the contacts between them and the
+/// well pins may reach past the top and bottom edges within the rail band. Everything else must stay inside, so
+/// that the joins of a pair bound what any two cells meet.
+pub fn past_the_box(cell: &CellViews, cell_box: Rect, template: &Template) -> Vec<(Layer, Rect)> {
+    let Ok(layout) = cell.gds.as_ref().map_err(Clone::clone).and_then(|view| view.cell()) else { return Vec::new() };
+    let free = [layer::NWELL, layer::NSDM, layer::PSDM, layer::NWELL_PIN, layer::NWELL_LABEL];
+    let rail = template.rail_layer;
+    let mut banded = vec![rail.carrier, rail.pin, rail.label, template.strap_layer, layer::MCON, layer::PWELL_PIN, layer::PWELL_LABEL];
+    if let Some(strap) = layer::pin_layer_of_carrier(template.strap_layer) {
+        banded.extend([strap.pin, strap.label]);
+    }
+    let half = template.rail_width / 2;
+    let allowed = Region::from_rects([
+        cell_box,
+        Rect::new(cell_box.x0, cell_box.y0 - half, cell_box.x1, cell_box.y0 + half),
+        Rect::new(cell_box.x0, cell_box.y1 - half, cell_box.x1, cell_box.y1 + half),
+    ]);
+    let inside = Region::from_rects([cell_box]);
+    let mut found = Vec::new();
+    for (on, shape) in &layout.shapes {
+        if free.contains(on) {
+            continue;
+        }
+        let room = if banded.contains(on) { &allowed } else { &inside };
+        for rect in Region::from_rects(shape.rects()).not(room).rects() {
+            found.push((*on, *rect));
+        }
+    }
+    found
+}
+
 /// The first of the cell's boxes that is not the row's height.
 fn tall(view: &GdsView, template: &Template) -> Option<(Rect, &'static str)> {
     boxes(&view.structure, view.metres, template).ok()?.into_iter().find(|(found, _)| found.height() != template.height)
@@ -418,6 +450,24 @@ pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {
             ));
             for rect in missing.rects().iter().take(5) {
                 verdict.places.push(Place::new(&format!("GDS {}", profile.file), &groups[0].name, *rect, "rail missing inside the cell"));
+            }
+        }
+
+        // shapes past the box, which a neighbour's own shapes would meet in ways the joins of a pair do not show
+        let crossing = past_the_box(&cells[index], profile.cell_box, template);
+        verdict.bound("past_box_um2_max", 0.0);
+        verdict.measure("past_box_um2", um2(crossing.iter().map(|(_, rect)| rect.area()).sum()));
+        if let Some((on, first)) = crossing.first() {
+            verdict.fail(format!(
+                "{} reaches past the cell box at ({}, {}) to ({}, {}) um, where only wells, implants and the rails may",
+                on.name,
+                microns(first.x0),
+                microns(first.y0),
+                microns(first.x1),
+                microns(first.y1)
+            ));
+            for (on, rect) in crossing.iter().take(5) {
+                verdict.places.push(Place::new(&format!("GDS {}", profile.file), on.name, *rect, "past the cell box"));
             }
         }
 

@@ -336,6 +336,35 @@ pub fn judge(context: &Context, cell: &CellViews) -> Verdict {
     verdict.measure("pin_shapes", shapes as f64);
     verdict.measure("pin_outside_um2", um2(outside_total));
 
+    // abstract shapes past the box, held as the layout's are in abutment.continuity
+    let half = template.rail_width / 2;
+    let cell_box = Rect::new(cell_box.x0, cell_box.y0, cell_box.x0 + width, cell_box.y0 + height);
+    let banded = Region::from_rects([
+        cell_box,
+        Rect::new(cell_box.x0, cell_box.y0 - half, cell_box.x1, cell_box.y0 + half),
+        Rect::new(cell_box.x0, cell_box.y1 - half, cell_box.x1, cell_box.y1 + half),
+    ]);
+    let inside = Region::from_rects([cell_box]);
+    let rail_names = [template.rail_layer.lef_name, layer::pin_layer_of_carrier(template.strap_layer).map_or("", |strap| strap.lef_name), "mcon"];
+    let mut past_total: i128 = 0;
+    let shown_groups = lef.cell.pins.iter().flat_map(|pin| pin.ports.iter().flat_map(move |port| port.layers.iter().map(move |group| (format!("PIN {}", pin.name), group))));
+    let obstruction_groups = lef.cell.obstructions.iter().map(|group| ("OBS".to_string(), group));
+    for (owner, group) in shown_groups.chain(obstruction_groups) {
+        if group.layer == "nwell" || group.layer == "pwell" {
+            continue;
+        }
+        let room = if rail_names.contains(&group.layer.as_str()) { &banded } else { &inside };
+        let Ok(found) = group.shapes.iter().map(|shape| pin_rects(shape, group.width)).collect::<Result<Vec<_>, _>>() else { continue };
+        let past = Region::from_rects(found.into_iter().flatten().map(|rect| moved(&rect))).not(room);
+        if let Some(first) = past.rects().first() {
+            past_total += past.area();
+            verdict.fail(format!("{owner} on {} reaches past SIZE at {}, where only wells and the rails may", group.layer, shown(first)));
+            verdict.places.push(Place::new(&lef_view, &group.layer, *first, format!("{owner} past SIZE")));
+        }
+    }
+    verdict.measure("past_size_um2", um2(past_total));
+    verdict.bound("past_size_um2_max", 0.0);
+
     // every other metal under a PIN or OBS
     let mut uncovered_total: i128 = 0;
     for (metal, lef_name) in layer::METALS {

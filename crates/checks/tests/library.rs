@@ -1161,3 +1161,34 @@ fn a_labelled_net_without_a_pin_and_two_nets_on_one_shape_fail() {
     assert_eq!(reason(joined), "the GDS joins nets A and Y on one conductor, which holds li1 at (0.145, 0.765) to (0.325, 1.275) um");
     assert_eq!(joined.measured["joined_nets"], 1.0);
 }
+
+#[test]
+fn a_shape_past_the_cell_box_fails_continuity_and_one_on_its_edge_passes() {
+    // li1 that ends on the right edge stays in the box, and the same shape 0.13 um longer reaches past it
+    let scratch = Scratch::new();
+    scratch.redraw(INV, |cell| {
+        cell.rect(layer::LI1, Rect::new(1250, 1000, 1380, 1280));
+    });
+    let found = verdict(&scratch.run(), INV, CONTINUITY).clone();
+    assert_eq!(found.status, Status::Pass, "{}", reason(&found));
+    assert_eq!(found.measured["past_box_um2"], 0.0);
+
+    scratch.redraw(INV, |cell| {
+        cell.rect(layer::LI1, Rect::new(1250, 1000, 1510, 1280));
+    });
+    let found = verdict(&scratch.run(), INV, CONTINUITY).clone();
+    assert_eq!(reason(&found), "li1 reaches past the cell box at (1.38, 1) to (1.51, 1.28) um, where only wells, implants and the rails may");
+    assert_eq!(found.measured["past_box_um2"], 0.0364);
+    // the rails and their straps may cross the top and bottom edges within the rail band, as every drawn cell's do
+    assert_eq!(verdict(&scratch.run(), TAP, CONTINUITY).status, Status::Pass);
+}
+
+#[test]
+fn obstruction_past_size_fails() {
+    let scratch = Scratch::new();
+    scratch.edit_text(&format!("{INV}.lef"), "RECT 0.260 1.445 0.590 2.465 ;", "RECT 0.260 1.445 1.500 2.465 ;");
+    let found = scratch.run();
+    let past = verdict(&found, INV, "lef.gds");
+    assert_eq!(reason(past), "OBS on li1 reaches past SIZE at (1.38, 1.445) to (1.5, 2.465) um, where only wells and the rails may");
+    assert_eq!(past.measured["past_size_um2"], 0.1224);
+}
