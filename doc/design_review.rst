@@ -296,7 +296,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
    * - 55
      - The DRC reports were bound to the placement file only, so reports of a clean GDS stood for a damaged copy with the same placement (Magic finds 213 li.3 errors in the damaged arrays).
      - major
-     - ``lucidrows arrays`` writes the sha256 of the library's GDS into the placement, and the check holds it to the file as it is, so every report of another GDS is stale too.
+     - ``lucidrows arrays`` writes the sha256 of the library's GDS into the placement, ``tools/arrays_gds.py`` refuses to stream the arrays from another GDS, and the check holds the sha256 to the file as it is, so every report of another GDS is stale too.
      - ``arrays_reports_that_do_not_fit_fail_the_run``
    * - 56
      - The fixed set of pairs misses a shape that crosses the cell box. fill_2 with li1 0.13 um past its right edge, and an OBS over it, passes both DRCs beside itself and the inverter, while fill_2 beside a2bb2oi_1 gives 8 Magic and 1 KLayout li.3 errors. The reviewer's scan finds such shapes in the kit's probec_p_8 (via, met2) and o32ai_2 (npc). ``lef.gds`` also takes OBS past SIZE.
