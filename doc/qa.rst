@@ -222,6 +222,7 @@ Findings on the kit's library
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The counts below are from ``make qa-kit`` of bac2f51 on two cores (``taskset -c 6,7``), which took 274 s by the times of its files: 4 s to lay out and stream the arrays, then Magic's and KLayout's DRC side by side, which took 131 s and 256 s, and 12 s for the check itself.
+The CI run of 34dd614, whose checks also hold shapes to the cell box, gave the same counts.
 They are findings against our template, which states the kit's row as its inverter and tap draw it, and many of them are the kit's design rather than its faults, as the notes under the table say.
 
 .. list-table::
@@ -492,6 +493,7 @@ Two survivors change nothing that the kit reports.
 The other eleven each changed what the kit reports while every test passed.
 Each now has a test that fails with the mutation in place and passes without it, and each is planted again as one patch of ``tests/mutations/``, which ``make mutants`` runs over the tests of ``geometry``, ``characterise``, ``checks`` and ``lucidrows``.
 In the run of ``make mutants`` at 5bc8659 every patch was caught, and the log of each of the eleven names the test below among its failures.
+The second library moved lines of ``grid.rs``, ``taps.rs``, ``manifest.rs`` and ``gds_read.rs``, so eight patches were written again against the moved lines with the same change, and ``make mutants`` at 34dd614 caught all 32.
 
 .. list-table::
    :header-rows: 1

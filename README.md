@@ -43,13 +43,13 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make mutants` | plants each bug of `tests/mutations` in its own copy of the tree and checks that the tests catch it (not part of `make check`) |
 | `make check` | the tests: `cargo test` (the bench tests run ngspice on the kit's models, the round-trip tests Magic and KLayout), a rebuild of every cell and its Magic round trip, its Liberty and its views from source, the routed block, then `signoff run signoff/lucidrows.toml` whole, printing `signoff/pending`, then `make block-path`, then `make qa` with `--every-check`, which takes sign-off's LEF and abutment results from its report and fails when any verdict did not run, naming it, and last `make qa-kit` |
 
-`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 11 min 17 s at 5bc8659, after the repairs of the check engine, with Rust builds from an empty cache, the place and route of the block, the worst path in ngspice and the thirteen faults of sign-off included.
+`.ci/run` runs `make check` with toolchain caches of its own, as CI does. On a fresh clone held to two cores (`taskset -c 0,1`), it took 15 min 9 s at 34dd614, with Rust builds from an empty cache, the place and route of the block, the worst path in ngspice, the thirteen faults of sign-off and the kit's library with the DRC of its arrays (`make qa-kit`, about 4 min of it) included.
 
 ## Mutation tests
 
 `make mutants` checks that the tests of `geometry`, `characterise`, `checks` and `lucidrows` notice small bugs in the product code. Each patch in `tests/mutations/` plants one bug, a single changed line. For each patch, `tools/mutants.sh` copies the working tree (tracked files and new ones) into `build/mutants/NAME/`, applies the patch there with `patch -p1` and runs `cargo test --locked -p geometry -p characterise -p checks -p lucidrows`. The unpatched tree and every patch run the same four crates, including patches that touch only one of them. A patch is caught when the tests fail. The target fails if any patch survives, does not apply or does not build, and also if the unpatched tree fails its own tests first.
 
-The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. On two cores a caught mutant takes 25 to 60 s, and a surviving one longer, because cargo stops at the first test binary that fails. A patch of `crates/geometry` is among the slowest, and once one has run, every later copy rebuilds geometry and the crates above it. At 5bc8659 the 32 patches were all caught and took 30 min 20 s with the unpatched tree, on two cores (`taskset -c 2,3`). The log of each is left in `build/mutants/NAME.log`.
+The first line of a patch must start with `Deliberate test bug:` and say what the bug breaks, otherwise the runner refuses it. The copies share one target folder, `build/mutants/target`, so only the crates that a patch touches are rebuilt. On two cores a caught mutant takes 25 to 60 s, and a surviving one longer, because cargo stops at the first test binary that fails. A patch of `crates/geometry` is among the slowest, and once one has run, every later copy rebuilds geometry and the crates above it. At 34dd614 the 32 patches were all caught and took 31 min 45 s with the unpatched tree, on two cores (`taskset -c 2,3`). The log of each is left in `build/mutants/NAME.log`.
 
 ## Sign-off
 
