@@ -11,7 +11,7 @@ Rows 34 to 36 come from a review of the block, history and readers work. Row 34 
 Rows 37 to 43 come from a reviewer of pin access, tap reach, abutment continuity and the pending rule, who got the requirements, the plan and a page on the change, and who worked each case by script on the committed LEFs. Row 44 was found while writing the continuity check, and row 45 while reading the change once more.
 Row 46 records the redraw of lr_sc__staoi21_1 that mended row 37.
 Rows 47 to 50 come from a review after the check engine, pin access and their repairs had landed, which tried faults on the kit as a new user would and drew mutations of ``crates/checks/src``. Row 47 is a third draw of mutations, and like rows 18 and 34 it is a score, not a gate.
-Rows 51 to 60 come from a reviewer of the second library, who got the requirements, the plan and the section of ``doc/qa.rst`` on the kit's library, and who ran each case on copies of the kit's files with the built command, with Magic and KLayout on small arrays. Rows 61 to 64 were found while the second library was built.
+Rows 51 to 60 come from a reviewer of the second library, who got the requirements, the plan and the section of ``doc/qa.rst`` on the kit's library, and who ran each case on copies of the kit's files with the built command, with Magic and KLayout on small arrays. Rows 61 to 64 were found while the second library was built, and row 65 while reading the change once more.
 Where the cover does not exist yet, the row says so and names the part of the work that brings it.
 
 .. list-table::
@@ -343,4 +343,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - None. The ratio, 205 in the run of bac2f51, is recorded in ``doc/qa.rst`` with the run, and stays open on ``signoff/pending`` (``miss:bench_qa``).
      - ``make bench-qa``
-
+   * - 65
+     - Where the manifest names a pending list, its problems replaced the list of problems of the run, so an unreadable view of our own library was a failing verdict but no longer a problem of the run.
+     - minor
+     - The pending list's problems are added to the others.
+     - ``an_unreadable_view_stays_a_problem_beside_the_pending_list``

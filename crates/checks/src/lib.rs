@@ -148,7 +148,7 @@ pub fn run(manifest: &Manifest) -> Outcome {
     }
     if let Some(path) = &manifest.pending {
         match pending::load(path) {
-            Ok(rows) => problems = pending::hold_open(&mut verdicts, &rows, &own_checks(), &path.display().to_string()),
+            Ok(rows) => problems.extend(pending::hold_open(&mut verdicts, &rows, &own_checks(), &path.display().to_string())),
             Err(error) => problems.push(error),
         }
     }

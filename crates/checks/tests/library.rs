@@ -1192,3 +1192,15 @@ fn obstruction_past_size_fails() {
     assert_eq!(reason(past), "OBS on li1 reaches past SIZE at (1.38, 1.445) to (1.5, 2.465) um, where only wells and the rails may");
     assert_eq!(past.measured["past_size_um2"], 0.1224);
 }
+
+#[test]
+fn an_unreadable_view_stays_a_problem_beside_the_pending_list() {
+    let scratch = Scratch::new();
+    std::fs::write(scratch.path("pending"), "lucidrows:spec    not built yet\n").unwrap();
+    std::fs::remove_file(scratch.path(&format!("{TAP}.gds"))).unwrap();
+    let mut manifest = scratch.manifest();
+    manifest.pending = Some(scratch.path("pending"));
+    let outcome = checks::run(&manifest);
+    assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);
+    assert!(outcome.problems[0].starts_with("unreadable input: GDS file") && outcome.problems[0].contains("lr_sc__tap_1.gds"), "{}", outcome.problems[0]);
+}
