@@ -8,10 +8,10 @@ use geometry::layer::{self, Layer};
 use geometry::shape::{microns, Nm, Orientation, Point, Rect, Transform};
 use geometry::Template;
 
-use crate::grid::boxes;
+use crate::grid::{boxes, off_row};
 use crate::library::CellViews;
 use crate::manifest::Arrays;
-use crate::rows::{self, Placement};
+use crate::rows::{self, word, Placement};
 use crate::signoff::digest;
 use crate::verdict::{Place, Verdict};
 use crate::{Context, Judged};
@@ -105,10 +105,10 @@ pub fn runs(sequence: &[(usize, Orientation)], widths: &[Nm], run: Nm) -> (Vec<V
 fn row_box(cell: &CellViews, template: &Template) -> Result<Rect, String> {
     let view = cell.gds.as_ref().map_err(Clone::clone)?;
     let found = boxes(&view.structure, view.metres, template).map_err(|error| format!("GDS {}: {error}", view.file))?;
-    if let Some((tall, on)) = found.iter().find(|(found, _)| found.height() != template.height) {
-        return Err(format!("its {on} box is {} um high, not the row height of {} um", microns(tall.height()), microns(template.height)));
+    match off_row(&found, template) {
+        Some(reason) => Err(reason),
+        None => Ok(found[0].0),
     }
-    Ok(found[0].0)
 }
 
 /// Lays out every row cell beside itself and each neighbour. Each pair fills a block of three rows, an N row, its
@@ -184,13 +184,7 @@ pub fn plan(cells: &[CellViews], template: &Template, neighbours: &[String]) -> 
 pub fn rows_text(plan: &Plan, first_line: &str, library_digest: &str) -> String {
     let mut text = format!("# {first_line}\n{LIBRARY_LINE}{library_digest}\n# instance cell x_um y_um orient\n");
     for placement in &plan.placements {
-        let orientation = match placement.orientation {
-            N => "N",
-            FN => "FN",
-            S => "S",
-            FS => "FS",
-        };
-        text += &format!("{} {} {} {} {orientation}\n", placement.instance, placement.cell, microns(placement.at.x), microns(placement.at.y));
+        text += &format!("{} {} {} {} {}\n", placement.instance, placement.cell, microns(placement.at.x), microns(placement.at.y), word(placement.orientation));
     }
     text
 }
@@ -361,15 +355,6 @@ fn drawn(cell: &CellViews, template: &Template) -> Option<Drawn> {
 fn gap_to(placement: &Placement, shapes: &Drawn, width: Nm, height: Nm, layers: &[Layer], area: &Rect) -> Option<i128> {
     let place = Transform::place(placement.orientation, placement.at.x, placement.at.y, width, height);
     layers.iter().filter_map(|on| shapes.get(on)).flatten().map(|rect| place.rect(rect).gap_squared(area)).min()
-}
-
-fn word(orientation: Orientation) -> &'static str {
-    match orientation {
-        N => "N",
-        FN => "FN",
-        S => "S",
-        FS => "FS",
-    }
 }
 
 /// The verdicts of abutment.drc from the arrays' DRC reports, and faults of the run: a report that is missing,

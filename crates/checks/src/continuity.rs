@@ -8,8 +8,9 @@ use geometry::shape::{microns, Nm, Orientation, Point, Rect, Transform};
 use geometry::template::WellPlan;
 use geometry::{Region, Template};
 
-use crate::grid::{boxes, outline, raw_rects};
-use crate::library::{CellViews, GdsView};
+use crate::grid::{boxes, off_row, outline, rail_room, raw_rects};
+use crate::library::CellViews;
+use crate::rows::word;
 use crate::verdict::{um2, Place, Verdict};
 use crate::{Context, Judged};
 
@@ -17,15 +18,6 @@ const ORIENTATIONS: [Orientation; 4] = [Orientation::N, Orientation::FN, Orienta
 
 /// The rows a pair is joined in, with the orientations each cell may take there.
 const ROWS: [(&str, [Orientation; 2]); 2] = [("an N row", [Orientation::N, Orientation::FN]), ("a flipped row", [Orientation::S, Orientation::FS])];
-
-fn word(orientation: Orientation) -> &'static str {
-    match orientation {
-        Orientation::N => "N",
-        Orientation::FN => "FN",
-        Orientation::S => "S",
-        Orientation::FS => "FS",
-    }
-}
 
 fn slot(orientation: Orientation) -> usize {
     ORIENTATIONS.iter().position(|each| *each == orientation).unwrap()
@@ -113,8 +105,8 @@ impl Profile {
         let view = cell.gds.as_ref().map_err(Clone::clone)?;
         let fault = |error: String| format!("GDS {}: {error}", view.file);
         let (cell_box, _) = outline(&view.structure, view.metres, template).map_err(fault)?;
-        if let Some((other, on)) = tall(view, template) {
-            return Err(format!("its {on} box is {} um high, not the row height of {} um, so it is not joined in the row", microns(other.height()), microns(template.height)));
+        if let Some(reason) = boxes(&view.structure, view.metres, template).ok().and_then(|found| off_row(&found, template)) {
+            return Err(format!("{reason}, so it is not joined in the row"));
         }
 
         // shapes by group, with the box's lower-left corner at the origin
@@ -264,12 +256,7 @@ pub fn past_the_box(cell: &CellViews, cell_box: Rect, template: &Template) -> Ve
     if let Some(strap) = layer::pin_layer_of_carrier(template.strap_layer) {
         banded.extend([strap.pin, strap.label]);
     }
-    let half = template.rail_width / 2;
-    let allowed = Region::from_rects([
-        cell_box,
-        Rect::new(cell_box.x0, cell_box.y0 - half, cell_box.x1, cell_box.y0 + half),
-        Rect::new(cell_box.x0, cell_box.y1 - half, cell_box.x1, cell_box.y1 + half),
-    ]);
+    let allowed = rail_room(cell_box, template);
     let inside = Region::from_rects([cell_box]);
     let mut found = Vec::new();
     for (on, shape) in &layout.shapes {
@@ -284,14 +271,9 @@ pub fn past_the_box(cell: &CellViews, cell_box: Rect, template: &Template) -> Ve
     found
 }
 
-/// The first of the cell's boxes that is not the row's height.
-fn tall(view: &GdsView, template: &Template) -> Option<(Rect, &'static str)> {
-    boxes(&view.structure, view.metres, template).ok()?.into_iter().find(|(found, _)| found.height() != template.height)
-}
-
 /// True when the cell's boxes read and one of them is not the row's height.
 fn other_height(cell: &CellViews, template: &Template) -> bool {
-    cell.gds.as_ref().is_ok_and(|view| tall(view, template).is_some())
+    cell.gds.as_ref().is_ok_and(|view| boxes(&view.structure, view.metres, template).is_ok_and(|found| off_row(&found, template).is_some()))
 }
 
 pub fn joins(context: &Context, cells: &[CellViews]) -> Judged {

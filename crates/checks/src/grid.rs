@@ -245,6 +245,23 @@ pub fn boxes(structure: &Structure, metres: f64, template: &Template) -> Result<
     Ok(found)
 }
 
+/// Why a cell with these boxes stands outside the template's row: the first box that is not one row high.
+pub fn off_row(found: &[(Rect, &'static str)], template: &Template) -> Option<String> {
+    let (tall, on) = found.iter().find(|(found, _)| found.height() != template.height)?;
+    Some(format!("its {on} box is {} um high, not the row height of {} um", microns(tall.height()), microns(template.height)))
+}
+
+/// Where a cell's rails, straps and their contacts may lie: its box, and the rail bands across its top and bottom
+/// edges.
+pub fn rail_room(cell_box: Rect, template: &Template) -> Region {
+    let half = template.rail_width / 2;
+    Region::from_rects([
+        cell_box,
+        Rect::new(cell_box.x0, cell_box.y0 - half, cell_box.x1, cell_box.y0 + half),
+        Rect::new(cell_box.x0, cell_box.y1 - half, cell_box.x1, cell_box.y1 + half),
+    ])
+}
+
 /// The cell's box: its prBoundary, or else its boundary, or else the template's areaid layer.
 pub fn outline(structure: &Structure, metres: f64, template: &Template) -> Result<(Rect, &'static str), String> {
     boxes(structure, metres, template).map(|found| found[0])

@@ -7,7 +7,7 @@ use geometry::layer::{self, Layer};
 use geometry::shape::{microns, Point, Rect};
 use geometry::Region;
 
-use crate::grid::{groups, outline, pin_rects, root};
+use crate::grid::{groups, outline, pin_rects, rail_room, root};
 use crate::library::CellViews;
 use crate::verdict::{needs, um2, Place, Verdict};
 use crate::Context;
@@ -337,13 +337,8 @@ pub fn judge(context: &Context, cell: &CellViews) -> Verdict {
     verdict.measure("pin_outside_um2", um2(outside_total));
 
     // abstract shapes past the box, held as the layout's are in abutment.continuity
-    let half = template.rail_width / 2;
     let cell_box = Rect::new(cell_box.x0, cell_box.y0, cell_box.x0 + width, cell_box.y0 + height);
-    let banded = Region::from_rects([
-        cell_box,
-        Rect::new(cell_box.x0, cell_box.y0 - half, cell_box.x1, cell_box.y0 + half),
-        Rect::new(cell_box.x0, cell_box.y1 - half, cell_box.x1, cell_box.y1 + half),
-    ]);
+    let banded = rail_room(cell_box, template);
     let inside = Region::from_rects([cell_box]);
     let rail_names = [template.rail_layer.lef_name, layer::pin_layer_of_carrier(template.strap_layer).map_or("", |strap| strap.lef_name), "mcon"];
     let mut past_total: i128 = 0;

@@ -50,6 +50,16 @@ pub fn orientation(word: &str) -> Option<Orientation> {
     }
 }
 
+/// The name of an orientation as rows, DEF and LEF give it.
+pub fn word(orientation: Orientation) -> &'static str {
+    match orientation {
+        Orientation::N => "N",
+        Orientation::FN => "FN",
+        Orientation::S => "S",
+        Orientation::FS => "FS",
+    }
+}
+
 fn check_orientation(word: &str, file: &str, line: usize) -> Result<Orientation, String> {
     orientation(word).ok_or_else(|| format!("{file} line {line}: orientation {word} is not one of N, FN, S and FS that rows of the template use"))
 }
