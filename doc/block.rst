@@ -177,7 +177,7 @@ The figures are from ``make block`` of the change that redrew lr_sc__staoi21_1 f
    * - Routed wire length
      - 370.2 um (369.5 um before the redraw)
    * - Nets over the Liberty's slew or load limit
-     - none (the largest slew is 1.08 ns at u_valid/Y, against 1.28 ns)
+     - none at tt_025C_1v80 (the largest slew is 1.08 ns at u_valid/Y, against 1.28 ns); at ss_100C_1v60 VALID's slew is over 1.28 ns
    * - Worst path at tt_025C_1v80
      - 3.822 ns, from A[1] rising to Y[3] rising (3.969 ns before the redraw)
 
@@ -218,7 +218,7 @@ The detailed router's own total in the same run is 372 um, against 370.2 um summ
      - 22
      - 24.09
 
-Every signal pin is held to the Liberty's max_transition (1.28 ns by default) and max_capacitance (0.064 pF on each output).
+Every signal pin is held to the max_transition (1.28 ns by default) and max_capacitance (0.064 pF on each output) of the tt_025C_1v80 Liberty, which is the only corner checked.
 ``report.tcl`` lists the max slew and max capacitance tables of ``report_check_types`` for every pin, with the net of each pin, and ``lucidrows block-limits`` reads them and fails ``make block`` on a value past its limit, naming the net, the pin and both figures.
 A value exactly at the limit passes.
 In ``make block`` of the redraw the 31 driven pins were read in each table, and the nearest to its limit were VALID at 1.08114 ns of slew and ap[1] at 0.02160 pF.
@@ -313,6 +313,8 @@ The faults check of ``signoff run`` caught both in the CI run of 554b143.
 Wired as in the block, with A1 and A2 tied, the same path is faster.
 In the hand-written deck of the change that added the block (fffa992) it took 3.390 ns, 14.5 % less than OpenSTA's 3.965 ns then, because both pfets of each parallel pair in the AOI21 pull-up conduct, where the Liberty arcs have one.
 STA is therefore pessimistic by about 0.6 ns on this path, which is the safe side.
+That holds for a rising output only.
+When A1 and A2 rise together, Y falls later than either single-pin arc gives, so STA is optimistic on a path that ends in that edge.
 The generated deck does not run that chain.
 
 A ``when`` of several states, such as the AOI21's B arc with three, gives a Liberty table of the slowest state at each point, and the deck takes the first state only.

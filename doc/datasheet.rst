@@ -464,6 +464,8 @@ The cells are characterised per arc and side state.
 The side states are found from the function in ``cells/CELL/CELL.v``, and each timing group names them in its ``when``.
 B of lr_sc__staoi21_1 is sensitised by three states of A1 and A2, and its tables hold, entry by entry, the slowest of the three.
 The others have one state each.
+Every table has one input switching.
+With A1 and A2 of lr_sc__staoi21_1 switching together, Y rises sooner and falls later than either single-pin arc gives.
 
 .. list-table:: Other figures
    :header-rows: 1
@@ -475,7 +477,7 @@ The others have one state each.
    * - rise_power, fall_power
      - energy from VPWR and VPB over the run, less the power at rest times the run's length, and less C_load VDD^2 when the output rises
    * - leakage_power
-     - power from every source at the operating point of each input state, at ngspice's default gmin; cell_leakage_power is their mean
+     - power from every source at the operating point of each input state, at ngspice's default gmin, whose conductances are counted with the devices' leakage, so the figures overstate the cells' own; cell_leakage_power is their mean
 
 Energy is only characterised for transitions that switch Y.
 An input that toggles without moving Y (A1 of the AOI21 with A2 low, for example) costs some internal energy, and the Liberty files have no figure for it.
@@ -605,7 +607,7 @@ The tables below are written by ``lucidrows tables`` (``make tables``) from the 
 
 Next to the kit's inverter, lr_sc__inv_1 takes 12% less area and 27% less energy for a rise and a fall, and its input is 8% lighter.
 It rises 1.8 times slower at tt (151 against 83 ps), because its pfet is one 0.55 um finger at L = 0.25 um where the kit's is a 1 um pfet_01v8_hvt at L = 0.15 um.
-For the same reason it leaks 4.5 times as much at ss_100C_1v60 (34.8 against 7.7 pW), while the two are equal at tt.
+For the same reason it leaks more at ss_100C_1v60 (34.8 against 7.7 pW, gmin counted in both), while the two are equal at tt.
 
 The Schmitt-trigger cells are slow to rise.
 At 80 ps and 4 fF, lr_sc__stinv_1 rises in 465 ps and lr_sc__staoi21_1 in 1.1 to 1.4 ns, where its fall from B takes 111 ps.

@@ -107,7 +107,7 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - A first decoder netlist let each lr_sc__stinv_1 drive its address phase straight into the predecode (five pins, 26 fF) and put the four-way q_hi lines on the tied A1 and A2 pins of the output AOI21s (10.5 fF each). Routed, OpenSTA at tt found three nets over the Liberty's 1.28 ns slew limit (1.68 ns on an[1], 1.37 and 1.35 ns on q_hi[1] and q_hi[0]), and u_ap_1 was timed by extrapolation past the tables. The library has no buffer, so the flow could not repair it.
      - minor
      - Each Schmitt-trigger output drives one lr_sc__inv_1, and a second inverter gives the complement. Where an AOI21 is used as a NOR2, the net with the larger fanout goes on B (2.2 fF). Until lr_sc__buf_2 is drawn, a block over these cells must be written with the fanout in mind.
-     - ``make block`` fails on any net over the slew or load limit (``lucidrows block-limits``, fault ``slew_limit_below_block``). At d23bc42 the largest slew is 1.10 ns (``doc/block.rst``).
+     - ``make block`` fails on any net over the slew or load limit at tt_025C_1v80 (``lucidrows block-limits``, fault ``slew_limit_below_block``). At d23bc42 the largest slew is 1.10 ns (``doc/block.rst``).
    * - 18
      - A draw of 30 single-line mutations of ``crates/characterise/src`` at 4008256, each built and tested alone with ``cargo test -p characterise -p lucidrows``, was caught by the tests in 15 cases. Nine survivors changed behaviour: ``input_threshold_pct_rise``, ``slew_upper_threshold_pct_rise`` and ``slew_upper_threshold_pct_fall`` each written as the other edge in the Liberty header, the driver waveform's ``slew / share`` as ``slew * share``, the load in the energy and the ramp time in the deck scaled the wrong way (``/ 1e-12``, ``/ 1e-9``), the datasheet's slew scaled by 2000 instead of 1000, and the tokeniser's handling of a Verilog constant ahead of other terms, of ``^~`` without spaces, of the first character of the source and of the column of a syntax error. No test ran ``characterise()`` through ngspice.
      - major
@@ -348,3 +348,8 @@ Where the cover does not exist yet, the row says so and names the part of the wo
      - minor
      - The pending list's problems are added to the others.
      - ``an_unreadable_view_stays_a_problem_beside_the_pending_list``
+   * - 66
+     - The documents left three conditions unnamed: the block's slew limit is checked at tt only, STA on tied AOI21 inputs is safe for a rising Y only, and leakage includes gmin.
+     - minor
+     - The documents name each.
+     - No test.

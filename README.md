@@ -30,7 +30,7 @@ The machine needs the sky130A kit under `$PDK_ROOT`, Rust 1.95, Magic, Netgen, K
 | `make roundtrip` | Magic writes GDS from each cell's `build/mag/CELL.mag` and KLayout XORs it against `build/gds/CELL.gds`, one worker per cell in `build/roundtrip/CELL` (`doc/geometry.rst`) |
 | `make read` | reads the kit's technology LEF, cell LEF and GDS and every view of ours, naming the reader used for each |
 | `make bench-read` | read times of the kit's GDS and LEF with our readers, beside KLayout reading the same GDS (figures in `doc/geometry.rst`) |
-| `make block` | the decoder block alone, in `build/block`, with its figures in `build/block/report.txt`; it fails when a net breaks the Liberty's max_transition or max_capacitance, naming the net |
+| `make block` | the decoder block alone, in `build/block`, with its figures in `build/block/report.txt`; it fails when a net breaks the max_transition or max_capacitance of the tt_025C_1v80 Liberty, the only corner checked, naming the net |
 | `make block-report` | the figures and the limit check of `make block` again, on the flow's results as they are |
 | `make block-picture` | a PNG of the routed block in `build/doc/block.png`, for `doc/block.rst` |
 | `make block-path` | writes the worst path of `build/block/report.txt` as an ngspice deck of the extracted cells, wired as the Liberty times each arc, and fails when its delay is more than 5% from OpenSTA's (`doc/block.rst`) |
